@@ -1,0 +1,26 @@
+# ----------------------------------------------------------------------------
+# Makefile   Views, sign-off and tests of daeslope
+# ----------------------------------------------------------------------------
+
+PYTHON ?= python3
+SPEC   ?= specs/fine_11b.toml
+
+.PHONY: all size views signoff test clean
+
+all: views signoff
+
+size:
+	$(PYTHON) -m daeslope size $(SPEC)
+
+views:
+	$(PYTHON) -m daeslope build $(SPEC)
+
+signoff: views
+	signoff run signoff/fine.toml
+
+test: views
+	$(PYTHON) -m pytest -q
+	signoff run signoff/fine.toml
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# build.py   Netlists and layout from a specification
+# ----------------------------------------------------------------------------
+
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+from daeslope import layout, magic, render, spec as specs
+from daeslope.fine import comparator
+
+PORTS = ["INP", "INN", "OUT", "EN", "VDD", "VSS"]
+GROUP = ["xdm1", "xm1a", "xm2a", "xm2b", "xm1b", "xdm2"]
+
+
+def device_cell(device: comparator.Device, guard: bool) -> tuple[str, dict]:
+    params = {"w": device.finger_w, "l": device.l, "nf": device.nf, "guard": int(guard), "full_metal": 1, "botc": 0}
+    if guard:
+        params["viagl"] = 100
+    return f"sky130_fd_pr__{device.model}", params
+
+
+def resistor_cell(res: comparator.Resistor) -> tuple[str, dict]:
+    return f"sky130_fd_pr__{res.model}", {"l": res.l, "guard": 1, "viagl": 100}
+
+
+def words(params: dict) -> str:
+    return " ".join(f"{k} {v}" for k, v in params.items())
+
+
+def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
+    spec = specs.load(spec_path)
+    cmp = comparator.size(spec)
+    netlist = render.render("ct_comparator.spice.j2", build / "netlist" / "ct_comparator.spice",
+                            spec=spec_path, devices=cmp.devices, resistors=cmp.resistors)
+
+    # one generated cell for each distinct device
+    wanted: dict[str, tuple[str, dict]] = {}
+    keys = {}
+    for item in cmp.devices + cmp.resistors:
+        if isinstance(item, comparator.Resistor):
+            generator, params = resistor_cell(item)
+        else:
+            generator, params = device_cell(item, item.name not in GROUP)
+        key = re.sub(r"[^a-z0-9]+", "_", f"{generator}_{words(params)}".lower())
+        wanted[key] = (generator, params)
+        keys[item.name] = key
+    geometry = magic.probe(wanted, build / "magic" / "probe")
+
+    # row order: bias, input group, stages, output
+    slots = {}
+    for d in cmp.devices:
+        slots[d.name] = layout.Slot(geometry[keys[d.name]], {"d": d.d, "g": d.g, "s": d.s, "b": d.b})
+    for r in cmp.resistors:
+        slots[r.name] = layout.Slot(geometry[keys[r.name]], {"a": r.a, "b": r.b, "body": r.body}, resistor=True)
+    order = [d.name for d in cmp.devices if d.name not in GROUP]
+    order = order[:9] + [r.name for r in cmp.resistors] + order[9:10] + GROUP + order[10:]
+    row = [slots[name] for name in order]
+    group = [slots[name] for name in GROUP]
+    drawn, frame = layout.build_row(row, [group], "VSS", PORTS)
+
+    ports = []
+    for name in PORTS:
+        y = frame["tracks"][name]
+        ports.append({"name": name, "x0": frame["left"], "y0": layout.snap(y - 0.2),
+                      "x1": layout.snap(frame["left"] + 0.4), "y1": layout.snap(y + 0.2)})
+    gds = (build / "gds" / "ct_comparator.gds").resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    script = render.render("ct_comparator.tcl.j2", build / "tcl" / "ct_comparator.tcl", spec=spec_path,
+                           cells=[(g, words(p)) for g, p in wanted.values()],
+                           places=[c for c in drawn.commands if c[0] == "place"],
+                           paints=[c for c in drawn.commands if c[0] == "paint"],
+                           ports=ports, gds=str(gds))
+    log = magic.run(script, build / "magic" / "ct_comparator")
+    count = re.search(r"^DRCCOUNT (\d+)", log, re.M)
+    size_json = build / "size" / "ct_comparator.json"
+    size_json.parent.mkdir(parents=True, exist_ok=True)
+    size_json.write_text(json.dumps(cmp.as_dict(), indent=1) + "\n")
+    return {"netlist": netlist, "gds": gds, "magic_drc": int(count[1]) if count else None,
+            "drc_why": re.findall(r"^DRCWHY (.*)$", log, re.M), "frame": frame, "comparator": cmp}

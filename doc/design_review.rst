@@ -1,0 +1,187 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------------
+
+Design Review
+=============
+
+1. Plan Review
+--------------
+
+The plan was reviewed before design work began. Each finding is kept below
+with its failing case, its severity, the fix taken and the test or run that
+covers it. A bench that belongs to a block not yet built is named as that
+block's, and its row stands in ``signoff/pending`` until it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR1
+     - A residue of +3.5 LSB with a negative SIGN reads crossed before START, so
+       a slow comparator never gives an edge and the full code comes out.
+     - serious
+     - SHIFT is its own input, START follows it by the overload recovery time,
+       and the capture is armed at START on the level of the comparator XOR SIGN.
+     - ramp bench wrong-side residues, both signs (code capture step)
+   * - DR2
+     - After the sixteenth step the overdrive is static, so a residue in the
+       last bin decides late or never.
+     - serious
+     - A last tap L raises DONE and late counts clip to the top code. L comes
+       from the largest same-corner ratio of comparator delay to unit delay.
+     - convert bench in the top 1/32 LSB and beyond the range (delay line step)
+   * - DR3
+     - Delay calibration at zero residue lands on a code edge.
+     - serious
+     - The model takes the comparator delay as a real number of taps for each
+       sign, and the code map uses conversions at +0.5 and -0.5 LSB.
+     - model unit test with a 0.6 tap shift, ramp bench zero residue with
+       10 uV of each polarity (model step)
+   * - DR4
+     - The ring cannot reach 400 MHz at ss_cold, nor clock the divider at ff_hot.
+     - serious, stretch
+     - Pass regulator or native follower, level shifter, tuning range proved in
+       sizing.
+     - PLL sizing test and locks row (PLL step)
+   * - DR5
+     - Lock from a discharged filter takes longer than the bench.
+     - serious, stretch
+     - Start-up path, printed slew bound, bench length from both bounds.
+     - locks row (PLL step)
+   * - DR6
+     - A dense ramp cannot finish in CI.
+     - serious
+     - Code edges bracketed around the model's prediction, transients end at
+       DONE, a CPU budget per bench.
+     - CI wall time recorded at each landing
+   * - DR7
+     - A committed datasheet cannot be rebuilt by the run that it reports.
+     - serious
+     - The datasheet is printed again by CI from its own run and compared.
+     - datasheet tests with missing, partial and garbled values (views step)
+   * - DR8
+     - At ss_cold the top plates sit at 0.80 V, which leaves an ordinary input
+       pair no headroom.
+     - moderate
+     - Wide nfet_01v8_lvt pair in weak inversion, tail margin checked in sizing.
+     - ``daeslope size`` tail margin at ss_cold (0.088 V), noise and offset rows
+       at ss_cold
+   * - DR9
+     - The phase detector's sampling delay is left out of the phase margin.
+     - moderate, stretch
+     - Half a reference period of delay in the linear model.
+     - loop-gain rows (PLL step)
+   * - DR10
+     - The kT/C capacitor and the first-stage bits did not follow from the
+       plan's own numbers.
+     - moderate
+     - Both capacitor values printed, first stage of 7 bits plus the sign.
+     - budget tests (sizing step) and the specification reader's stage-bit rule
+
+2. Second Review Cases
+----------------------
+
+A second reading of the plan gave five cases. They concern blocks that are not
+built yet, so no simulation could show them. Each rule taken is written in
+``doc/plan_changes.rst`` and each case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 22 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule taken
+     - State
+   * - 1
+     - RST does not clear a buffer-chain delay line, so the second conversion
+       starts with units in their end positions.
+     - serious
+     - R1: RST clears taps, capture and DONE, with stated widths; two
+       conversions 50 ns apart in the convert bench.
+     - not built yet
+   * - 2
+     - DNL depends on where the comparator delay falls within a tap.
+     - serious
+     - R2: selectable half-tap capture delay, DNL swept over one tap of delay.
+     - not built yet
+   * - 3
+     - A fixed whole-tap correction in the code map loses codes at the sign
+       boundary once the delay drifts.
+     - serious
+     - R3: per-sign correction measured on chip.
+     - not built yet
+   * - 4
+     - EN lead time is undefined, so energy and accuracy pass with different
+       timings.
+     - serious
+     - R4: one timing for every bench, energy counted from EN.
+     - comparator wake-up measured, convert bench not built
+   * - 5
+     - Crossed corners run only the noise bench, which cannot see a conversion.
+     - moderate
+     - R5: convert bench and short ramp at every crossing, L from the crossings.
+     - not built yet
+
+3. Review of the Plan Changes
+-----------------------------
+
+The rules R1 to R5 were read once more against the specification and the plan
+before design work on the blocks they govern. The cases found are listed below.
+None has been simulated, because none of those blocks exists yet. Each fix was
+taken into the rules of ``doc/plan_changes.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 40 10 36
+
+   * - ID
+     - Rule
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - PR1
+     - R4
+     - With a 250 uA comparator, 1.5 pJ for the array and logic and 10 ns of
+       wake-up and recovery taken at ss_cold, a 9 ns conversion at 1.8 V draws
+       10.05 pJ against the 10 pJ row. Wake-up has no settling criterion.
+     - serious
+     - Budget the energy with the slowest-corner leads in the sizing step, and
+       define wake-up as delay within 0.1 tap and offset within 0.1 LSB of
+       settled. Convert bench energy with the R4 timing, wake-up bench at five
+       corners.
+   * - PR2
+     - R2
+     - With 2.20 and 2.45 taps of delay for the two signs, one shared half-tap
+       choice leaves one sign outside 0.25 to 0.75 of a tap.
+     - moderate
+     - Select the half tap per sign, measured at 0.5 LSB overdrive. The convert
+       bench reports the fraction and its margin for each sign.
+   * - PR3
+     - R3
+     - The 0.5 LSB test points sit 1.7 sigma from a code edge at the 440 uV
+       noise limit, so one conversion lands in the next code 8.5 % of the time.
+     - moderate
+     - Take the majority of 15 conversions and hold the offset residue at
+       0.2 LSB or less. Behavioural run of the correction with noise.
+   * - PR4
+     - R1
+     - Two conversions in every ramp transient roughly double the ramp and
+       convert CPU time, about 54 minutes on two cores.
+     - serious
+     - Run the pair in the convert bench only, top code followed by an
+       opposite-sign first code. CI time per bench against the budget.
+   * - PR5
+     - R5
+     - A crossing that raises the delay to 4.1 taps makes L = 22, and 23 taps of
+       0.667 ns give 15.3 ns at ss_cold.
+     - moderate
+     - Shorten the unit delay whenever L grows and rerun the five-corner convert
+       bench. ss_cold convert bench in CI with the L from the crossings.

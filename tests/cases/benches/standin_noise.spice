@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* standin_noise.spice   Linear stage of known gain and kT/C noise
+* ----------------------------------------------------------------------------
+
+.subckt ct_comparator INP INN OUT EN VDD VSS
+e1   amp VSS INP INN 100
+r1   amp o3  1k
+c1   o3  VSS 1p
+rout OUT VSS 1meg
+.ends ct_comparator

@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_benches.py   Bench measurements against hand calculations
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "benches"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+def run_bench(tmp_path: Path, bench: str, standin: str, params: dict) -> str:
+    """Run a bench deck on a stand-in cell, as sign-off would: parameters, cell, deck."""
+    head = "".join(f".param {name}={value}\n" for name, value in params.items())
+    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1]
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* {bench} on a stand-in\n{head}.include {CASES / standin}\n{body}")
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    return done.stdout + done.stderr
+
+
+def figure(text: str, name: str) -> float:
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+    assert found, f"{name} was not printed"
+    return float(found[-1])
+
+
+# ---- Offset ----------------------------------------------------------------
+
+@pytest.mark.parametrize("trip_mv", [3.0, -2.0, 0.4])
+def test_offset_finds_the_trip_point_with_its_sign(tmp_path, trip_mv):
+    text = run_bench(tmp_path, "offset.sp", "standin_offset.spice", {"vdd": 1.8, "trip": trip_mv / 1e3})
+    assert figure(text, "offset_mv") == pytest.approx(trip_mv, abs=0.03)
+
+
+def test_offset_beyond_the_search_fails(tmp_path):
+    text = run_bench(tmp_path, "offset.sp", "standin_offset.spice", {"vdd": 1.8, "trip": 0.2})
+    assert re.search(r"coarse_v.*failed|failed", text)
+    assert not re.search(r"^offset_mv\s*=\s*[-+0-9.]", text, re.M)
+
+
+# ---- Noise -----------------------------------------------------------------
+
+def test_noise_is_output_noise_over_low_frequency_gain(tmp_path):
+    # kT/C of 1 pF at 27 C is 64.3 uV at the output, and the gain is 100
+    kt = 1.380649e-23 * 300.15
+    expected = math.sqrt(kt / 1e-12) / 100 * 1e6
+    text = run_bench(tmp_path, "noise.sp", "standin_noise.spice", {"vdd": 1.8})
+    assert figure(text, "noise_uv") == pytest.approx(expected, rel=0.02)

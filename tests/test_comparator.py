@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# test_comparator.py   Comparator sizing against hand calculations
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from daeslope import spec
+from daeslope.fine import comparator
+
+ROOT_SPEC = "specs/fine_11b.toml"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    return comparator.size(spec.load(ROOT_SPEC))
+
+
+# ---- Equations at one point ------------------------------------------------
+
+def test_bias_resistor_matches_the_beta_multiplier():
+    # 2 (1 - 1/2)^2 / (270 uA/V^2 x 0.5 x 6 uA) gives R^2, so R = 24.85 kohm
+    assert comparator.bias_resistor(6.0) == pytest.approx(24845, rel=0.002)
+
+
+def test_pair_width_from_the_offset_limit():
+    # 7 mV / 1.5 / 2 = 2.33 mV, 2 (5.456 / 2.33)^2 = 10.9 um^2, 21.9 um at 0.5 um, 24 in whole ABBA fingers
+    assert comparator.pair_width(7.0) == 24.0
+
+
+def test_pair_width_steps_just_past_a_finger_boundary():
+    # 16 um needs 2 (5.456 / s)^2 = 8 um^2, s = 2.728 mV, limit = 2 x 1.5 x s = 8.184 mV
+    assert comparator.pair_width(8.184) == 16.0
+    assert comparator.pair_width(8.18) == 24.0
+
+
+def test_input_pair_offset_share(sized):
+    parts = comparator.offset_sigma_mv(sized)
+    assert parts["input pair"] == pytest.approx(math.sqrt(2) * 5.456 / math.sqrt(24 * 0.5), rel=1e-6)
+    assert parts["total"] == pytest.approx(math.sqrt(sum(v * v for k, v in parts.items() if k != "total")))
+
+
+def test_weak_inversion_gm():
+    # 10 uA / (1.35 x 25.87 mV) = 286 uS
+    assert comparator.weak_gm_us(10.0, "nfet_01v8_lvt") == pytest.approx(286.3, rel=0.005)
+
+
+# ---- Device table ----------------------------------------------------------
+
+def test_pair_is_split_into_two_devices_per_side(sized):
+    pair = [d for d in sized.devices if d.role == "pair"]
+    assert [d.g for d in pair] == ["INP", "INN", "INN", "INP"]
+    assert sum(d.w for d in pair if d.g == "INP") == sum(d.w for d in pair if d.g == "INN")
+
+
+def test_no_ideal_element_and_only_kit_models(sized):
+    models = {d.model for d in sized.devices} | {r.model for r in sized.resistors}
+    assert models <= {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "res_high_po_0p35"}
+
+
+def test_predictions_meet_the_limits_with_margin(sized):
+    p = sized.predictions
+    assert p["offset_sigma_mv"] * comparator.MARGIN_OFFSET <= p["limits"]["offset_sigma_mv"] * 1.01
+    assert max(p["noise_uv"].values()) * comparator.MARGIN_NOISE <= p["limits"]["noise_uv"]
+
+
+def test_limits_reader_rejects_a_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        comparator.limits(tmp_path / "none.toml")

@@ -1,0 +1,51 @@
+# daeslope
+
+daeslope turns a converter specification into sized SKY130 transistor netlists
+and Magic layout. Its first block is the fine quantizer of a SAR-assisted
+bidirectional digital-slope ADC, after "A Very Low Power 12 bit 64-MS/s 2 step
+SAR Assisted Bidirectional Digital Slope ADC" (sections II and III). The first
+cell built is the continuous-time comparator `ct_comparator`.
+
+## 1. Set-up
+
+Two commands are used. Both run from the repository root.
+
+| command     | what it does                                                                |
+|-------------|-----------------------------------------------------------------------------|
+| `make`      | sizes, renders and lays out `specs/fine_11b.toml`, then signs off           |
+| `make test` | builds the views, runs the unit tests and the whole sign-off, as CI does    |
+
+`make size` prints the sizing report alone, and `make views` builds the netlist
+and the layout without signing off.
+
+## 2. Tools
+
+The project needs the tools below on PATH and the SKY130 kit under `PDK_ROOT`.
+Python 3.11 with numpy, scipy, jinja2, spicelib and pytest runs the tool
+itself; `.ci/run` installs those packages.
+
+| tool      | use                                                    |
+|-----------|--------------------------------------------------------|
+| magic     | device generators, layout, GDS                         |
+| ngspice   | benches                                                |
+| klayout   | geometry read-back of the generated devices            |
+| netgen    | LVS, through the sign-off command                      |
+| `signoff` | the sign-off command: DRC, LVS, extraction and benches |
+
+`signoff run signoff/fine.toml` judges what the project has built. Its last
+line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, which CI
+prints at the end of every run.
+
+## 3. Layout
+
+| folder        | contents                                                   |
+|---------------|------------------------------------------------------------|
+| `daeslope/`   | specification reader, sizing, layout planner, templates   |
+| `specs/`      | converter specifications                                   |
+| `benches/`    | ngspice testbenches                                        |
+| `signoff/`    | sign-off configuration, the locked limits, `pending`       |
+| `tests/`      | unit tests, own cases, planted faults                      |
+| `doc/`        | design review table and plan changes                       |
+
+Everything under `build/` is generated and never committed.
