@@ -14,6 +14,11 @@ from daeslope.fine import comparator
 PORTS = ["INP", "INN", "OUT", "EN", "VDD", "VSS"]
 GROUP = ["xdm1", "xm1a", "xm2a", "xm2b", "xm1b", "xdm2"]
 
+# Left to right: bias and start-up, then the signal path stage by stage
+ROW = ["xen1", "xen2", "xd1", "xd2", "xs1", "xs2", "xs3", "xs4", "xs5", "xb3", "xb4", "xb1", "xb2", "xrb1", "xrb2",
+       "xt1", *GROUP, "xr1a", "xr1b", "xc1", "xt2", "xm3", "xm4", "xr2a", "xr2b", "xc2",
+       "xt3", "xm5", "xm6", "xr3a", "xr3b", "xc3", "xt4", "xm7", "xm8", "xl7", "xl8", "xpu", "xi3", "xi4"]
+
 
 def device_cell(device: comparator.Device, guard: bool) -> tuple[str, dict]:
     params = {"w": device.finger_w, "l": device.l, "nf": device.nf, "guard": int(guard), "full_metal": 1, "botc": 0}
@@ -54,18 +59,20 @@ def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
     for d in cmp.devices:
         slots[d.name] = layout.Slot(geometry[keys[d.name]], {"d": d.d, "g": d.g, "s": d.s, "b": d.b})
     for r in cmp.resistors:
-        slots[r.name] = layout.Slot(geometry[keys[r.name]], {"a": r.a, "b": r.b, "body": r.body}, resistor=True)
-    order = [d.name for d in cmp.devices if d.name not in GROUP]
-    order = order[:9] + [r.name for r in cmp.resistors] + order[9:10] + GROUP + order[10:]
-    row = [slots[name] for name in order]
+        slots[r.name] = layout.Slot(geometry[keys[r.name]].turned(), {"a": r.a, "b": r.b, "body": r.body},
+                                    resistor=True)
+    if sorted(ROW) != sorted(slots):
+        raise ValueError("the layout row does not hold exactly the comparator's devices")
+    row = [slots[name] for name in ROW]
     group = [slots[name] for name in GROUP]
-    drawn, frame = layout.build_row(row, [group], "VSS", PORTS)
+    drawn, frame = layout.build_row(row, [group], "VSS")
 
+    # port labels on each port's track, at its left end
     ports = []
     for name in PORTS:
-        y = frame["tracks"][name]
-        ports.append({"name": name, "x0": frame["left"], "y0": layout.snap(y - 0.2),
-                      "x1": layout.snap(frame["left"] + 0.4), "y1": layout.snap(y + 0.2)})
+        x, y = min(frame["spans"][name]), frame["tracks"][name]
+        ports.append({"name": name, "x0": layout.snap(x - 0.2), "y0": layout.snap(y - 0.2),
+                      "x1": layout.snap(x + 0.2), "y1": layout.snap(y + 0.2)})
     gds = (build / "gds" / "ct_comparator.gds").resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
     script = render.render("ct_comparator.tcl.j2", build / "tcl" / "ct_comparator.tcl", spec=spec_path,

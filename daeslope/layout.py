@@ -20,8 +20,9 @@ BAR_H       = 0.32          # source and drain bars on metal 2
 RISER_W     = 0.40          # metal 3
 TRACK_H     = 0.40          # metal 2
 TRACK_PITCH = 0.90
-SIDE        = 0.75          # riser beside the cell
-GAP         = 0.80          # between slots
+TRACK_GAP   = 1.00          # between two nets sharing a track row
+SIDE        = 0.55          # riser beside the cell
+GAP         = 0.75          # between slots
 STUB        = 0.45          # gate stub beyond the cell
 RING_W      = 0.43
 RING_INSET  = 0.13
@@ -54,8 +55,8 @@ class Layout:
         self.square("metal3", x, y, VIA2_M3)
         self.square("via2", x, y, VIA2)
 
-    def place(self, cell: str, x: float, y: float) -> None:
-        self.commands.append(("place", cell, snap(x), snap(y)))
+    def place(self, cell: str, x: float, y: float, turned: bool = False) -> None:
+        self.commands.append(("place", cell, snap(x), snap(y), "270" if turned else "0"))
 
     def riser(self, net: str, x: float, y: float) -> None:
         """A metal 3 point that the channel joins to its net's track."""
@@ -71,18 +72,18 @@ class Slot:
     geometry: Geometry
     nets:     dict                 # d, g, s, b for a transistor; a, b, body for a resistor
     resistor: bool = False
-    width:    float = 0.0
     x:        float = 0.0
+    y:        float = 0.0
 
 
-def shifted(box: Box, x: float) -> Box:
-    return Box(box.x0 + x, box.y0, box.x1 + x, box.y1)
+def shifted(box: Box, x: float, y: float = 0.0) -> Box:
+    return Box(box.x0 + x, box.y0 + y, box.x1 + x, box.y1 + y)
 
 
 def draw_transistor(layout: Layout, slot: Slot, top: float) -> None:
-    geo, x, nets = slot.geometry, slot.x, slot.nets
-    strips = [shifted(s, x) for s in geo.strips]
-    pads = [shifted(p, x) for p in geo.pads]
+    geo, x, y, nets = slot.geometry, slot.x, slot.y, slot.nets
+    strips = [shifted(s, x, y) for s in geo.strips]
+    pads = [shifted(p, x, y) for p in geo.pads]
     left = geo.bbox.x0 + x - SIDE
     right = geo.bbox.x1 + x + SIDE
 
@@ -100,40 +101,36 @@ def draw_transistor(layout: Layout, slot: Slot, top: float) -> None:
     rows = {"s": strips[0].cy - (0 if single else height / 4), "d": strips[0].cy + (0 if single else height / 4)}
     for terminal, first in (("s", 0), ("d", 1)):
         mine = strips[first::2]
-        y = rows[terminal]
+        level = rows[terminal]
         for strip in mine:
-            layout.via1(strip.cx, y)
+            layout.via1(strip.cx, level)
         if terminal == "s":
-            layout.paint("metal2", left, y - BAR_H / 2, mine[-1].cx + VIA1 / 2, y + BAR_H / 2)
-            layout.riser(nets["s"], left, y)
+            layout.paint("metal2", left, level - BAR_H / 2, mine[-1].cx + VIA1 / 2, level + BAR_H / 2)
+            layout.riser(nets["s"], left, level)
         else:
-            layout.paint("metal2", mine[0].cx - VIA1 / 2, y - BAR_H / 2, right, y + BAR_H / 2)
-            layout.riser(nets["d"], right, y)
+            layout.paint("metal2", mine[0].cx - VIA1 / 2, level - BAR_H / 2, right, level + BAR_H / 2)
+            layout.riser(nets["d"], right, level)
 
     # body from the ring
     if geo.ring is not None:
-        ring = shifted(geo.ring, x)
+        ring = shifted(geo.ring, x, y)
         layout.via1(ring.cx, ring.y1 - 0.3)
         layout.riser(nets["b"], ring.cx, ring.y1 - 0.3)
 
 
 def draw_resistor(layout: Layout, slot: Slot, top: float) -> None:
-    geo, x, nets = slot.geometry, slot.x, slot.nets
-    upper, lower = shifted(geo.pads[0], x), shifted(geo.bottom[0], x)
-    right = geo.bbox.x1 + x + SIDE
-
+    """A resistor on its side: a stub up from each end, the body from the ring below."""
+    geo, x, y, nets = slot.geometry, slot.x, slot.y, slot.nets
+    ends = {"a": shifted(geo.pads[0], x, y), "b": shifted(geo.bottom[0], x, y)}
     stub_y = top + STUB
-    layout.paint("metal1", upper.x0, upper.y0, upper.x1, stub_y + 0.16)
-    layout.via1(upper.cx, stub_y)
-    layout.riser(nets["a"], upper.cx, stub_y)
+    for terminal, end in ends.items():
+        layout.paint("metal1", end.cx - 0.125, end.y0, end.cx + 0.125, stub_y + 0.16)
+        layout.via1(end.cx, stub_y)
+        layout.riser(nets[terminal], end.cx, stub_y)
 
-    layout.via1(lower.cx, lower.cy)
-    layout.paint("metal2", lower.cx - VIA1 / 2, lower.cy - BAR_H / 2, right, lower.cy + BAR_H / 2)
-    layout.riser(nets["b"], right, lower.cy)
-
-    ring = shifted(geo.ring, x)
-    layout.via1(ring.cx, ring.y1 - 0.3)
-    layout.riser(nets["body"], ring.cx, ring.y1 - 0.3)
+    ring = shifted(geo.ring, x, y)
+    layout.via1(ring.cx, ring.cy)
+    layout.riser(nets["body"], ring.cx, ring.cy)
 
 
 # ---- Matched group ---------------------------------------------------------
@@ -142,7 +139,7 @@ def draw_group(layout: Layout, slots: list[Slot], top: float, body: str) -> None
     """Interleaved devices sharing source, drain rows by net, dummies at both ends and one tap ring."""
     inner = [s for s in slots if s.nets["d"] != body]
     height = inner[0].geometry.strips[0].height
-    cy = inner[0].geometry.strips[0].cy
+    cy = inner[0].geometry.strips[0].cy + inner[0].y
     drains = list(dict.fromkeys(s.nets["d"] for s in inner))
     levels = {"s": cy - height / 3, drains[0]: cy}
     if len(drains) > 1:
@@ -152,8 +149,8 @@ def draw_group(layout: Layout, slots: list[Slot], top: float, body: str) -> None
     stub_y = top + STUB
     for slot in slots:
         geo, x = slot.geometry, slot.x
-        strips = [shifted(s, x) for s in geo.strips]
-        pads = [shifted(p, x) for p in geo.pads]
+        strips = [shifted(s, x, slot.y) for s in geo.strips]
+        pads = [shifted(p, x, slot.y) for p in geo.pads]
         layout.paint("metal1", pads[0].x0, pads[0].y0, pads[-1].x1, pads[-1].y1)
         middle = pads[len(pads) // 2]
         layout.paint("metal1", middle.cx - 0.115, middle.y0, middle.cx + 0.115, stub_y + 0.16)
@@ -162,19 +159,19 @@ def draw_group(layout: Layout, slots: list[Slot], top: float, body: str) -> None
         if slot in inner:
             for terminal, first in (("s", 0), ("d", 1)):
                 net = slot.nets[terminal]
-                y = levels["s" if terminal == "s" else net]
+                level = levels["s" if terminal == "s" else net]
                 for strip in strips[first::2]:
-                    layout.via1(strip.cx, y)
+                    layout.via1(strip.cx, level)
                     spans.setdefault(net, []).append(strip.cx)
         else:
-            y = levels["s"]
+            level = levels["s"]
             for strip in strips:
-                layout.via1(strip.cx, y)
+                layout.via1(strip.cx, level)
             outward = slot is slots[0]
             edge = geo.bbox.x0 + x - SIDE if outward else geo.bbox.x1 + x + SIDE
-            layout.paint("metal2", edge, y - BAR_H / 2, strips[-1 if outward else 0].cx, y + BAR_H / 2)
-            layout.paint("metal2", strips[0].cx, y - BAR_H / 2, strips[-1].cx, y + BAR_H / 2)
-            layout.riser(body, edge, y)
+            layout.paint("metal2", edge, level - BAR_H / 2, strips[-1 if outward else 0].cx, level + BAR_H / 2)
+            layout.paint("metal2", strips[0].cx, level - BAR_H / 2, strips[-1].cx, level + BAR_H / 2)
+            layout.riser(body, edge, level)
 
     # rows across the interleaved devices, each joined at a gap between cells
     gaps = [(a.x + a.geometry.bbox.x1 + b.x + b.geometry.bbox.x0) / 2 for a, b in zip(inner, inner[1:])]
@@ -187,8 +184,8 @@ def draw_group(layout: Layout, slots: list[Slot], top: float, body: str) -> None
     # tap ring
     x0 = slots[0].x + slots[0].geometry.bbox.x0 - SIDE - 1.3
     x1 = slots[-1].x + slots[-1].geometry.bbox.x1 + SIDE + 1.3
-    y0 = min(s.geometry.bbox.y0 for s in slots) - RING_W - 0.6
-    y1 = top + 0.05
+    y0 = min(s.geometry.bbox.y0 + s.y for s in slots) - RING_W - 0.6
+    y1 = top + RING_W + 0.35
     tap_ring(layout, x0, y0, x1, y1)
     layout.via1(x0 + RING_W / 2, y1 - 0.5)
     layout.riser(body, x0 + RING_W / 2, y1 - 0.5)
@@ -212,16 +209,22 @@ def tap_ring(layout: Layout, x0: float, y0: float, x1: float, y1: float) -> None
 
 # ---- Channel ---------------------------------------------------------------
 
-def route_channel(layout: Layout, base: float, left: float, ports: list[str]) -> dict[str, float]:
-    """One metal 2 track a net above the row; metal 3 risers climb to their track."""
-    nets = list(dict.fromkeys(net for net, _, _ in layout.risers))
-    order = [n for n in ports if n in nets] + [n for n in nets if n not in ports]
-    tracks = {net: snap(base + TRACK_PITCH * (index + 0.5)) for index, net in enumerate(order)}
-    for net in order:
-        xs = [x for n, x, _ in layout.risers if n == net]
+def route_channel(layout: Layout, base: float) -> dict[str, float]:
+    """Metal 2 tracks above the row, packed left edge first; metal 3 risers climb to them."""
+    spans = {}
+    for net, x, _ in layout.risers:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    rows: list[float] = []
+    tracks: dict[str, float] = {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        row = next((i for i, end in enumerate(rows) if end + TRACK_GAP <= low), len(rows))
+        if row == len(rows):
+            rows.append(high)
+        rows[row] = high
+        tracks[net] = snap(base + TRACK_PITCH * (row + 0.5))
         y = tracks[net]
-        start = left if net in ports else min(xs) - RISER_W / 2
-        layout.paint("metal2", start, y - TRACK_H / 2, max(xs) + RISER_W / 2, y + TRACK_H / 2)
+        layout.paint("metal2", low - RISER_W / 2, y - TRACK_H / 2, high + RISER_W / 2, y + TRACK_H / 2)
     for net, x, y in layout.risers:
         layout.paint("metal3", x - RISER_W / 2, y - RISER_W / 2, x + RISER_W / 2, tracks[net] + RISER_W / 2)
         layout.via2(x, tracks[net])
@@ -231,7 +234,7 @@ def route_channel(layout: Layout, base: float, left: float, ports: list[str]) ->
 GROUP_MARGIN = SIDE + 1.3 + RING_W + 0.6
 
 
-def build_row(slots: list[Slot], groups: list[list[Slot]], body: str, ports: list[str]) -> tuple[Layout, dict]:
+def build_row(slots: list[Slot], groups: list[list[Slot]], body: str) -> tuple[Layout, dict]:
     layout = Layout()
     owner = {id(s): g for g in groups for s in g}
     x = 0.0
@@ -247,16 +250,15 @@ def build_row(slots: list[Slot], groups: list[list[Slot]], body: str, ports: lis
             x += geo.bbox.width + 0.4
             if slot is group[-1]:
                 x += GROUP_MARGIN
-        layout.place(geo.cell, slot.x, 0.0)
-    top = max(s.geometry.bbox.y1 for s in slots)
+        slot.y = -geo.bbox.y1
+        layout.place(geo.cell, slot.x, slot.y, slot.resistor)
+    top = 0.0
     for slot in slots:
         if id(slot) not in owner:
             (draw_resistor if slot.resistor else draw_transistor)(layout, slot, top)
     for group in groups:
         draw_group(layout, group, top, body)
-    base = top + STUB + 0.8
-    left = min(s.x + s.geometry.bbox.x0 for s in slots) - 3.0
-    tracks = route_channel(layout, base, left, ports)
-    return layout, {"tracks": tracks, "left": snap(left), "right": snap(x + 1.0),
-                    "bottom": snap(min(s.geometry.bbox.y0 for s in slots) - 1.0),
-                    "top": snap(base + TRACK_PITCH * len(tracks))}
+    base = top + RING_W + 1.2
+    tracks = route_channel(layout, base)
+    spans = {net: [x for n, x, _ in layout.risers if n == net] for net in tracks}
+    return layout, {"tracks": tracks, "spans": spans}

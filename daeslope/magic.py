@@ -58,8 +58,9 @@ class Box:
     def height(self) -> float:
         return self.y1 - self.y0
 
-    def flipped(self) -> "Box":
-        return Box(self.x0, -self.y1, self.x1, -self.y0)
+    def turned(self) -> "Box":
+        """Quarter turn anticlockwise about the origin."""
+        return Box(-self.y1, self.x0, -self.y0, self.x1)
 
 
 @dataclass
@@ -72,10 +73,10 @@ class Geometry:
     bottom:  list[Box] = field(default_factory=list)   # same, bottom side
     ring:    Box | None = None                         # left side of the guard ring
 
-    def flipped(self) -> "Geometry":
-        return Geometry(self.cell, self.bbox.flipped(), [s.flipped() for s in self.strips],
-                        [p.flipped() for p in self.bottom], [p.flipped() for p in self.pads],
-                        self.ring.flipped() if self.ring else None)
+    def turned(self) -> "Geometry":
+        """A resistor laid on its side: its top end on the left, its ring's metal at the bottom."""
+        return Geometry(self.cell, self.bbox.turned(), [], [p.turned() for p in self.pads],
+                        [p.turned() for p in self.bottom], self.ring.turned() if self.ring else None)
 
 
 def read_geometry(gds: Path, cell: str, guard: bool, resistor: bool) -> Geometry:

@@ -40,10 +40,17 @@ def test_offset_finds_the_trip_point_with_its_sign(tmp_path, trip_mv):
     assert figure(text, "offset_mv") == pytest.approx(trip_mv, abs=0.03)
 
 
-def test_offset_beyond_the_search_fails(tmp_path):
-    text = run_bench(tmp_path, "offset.sp", "standin_offset.spice", {"vdd": 1.8, "trip": 0.2})
-    assert re.search(r"coarse_v.*failed|failed", text)
+def test_offset_of_a_dead_comparator_gives_no_value(tmp_path):
+    text = run_bench(tmp_path, "offset.sp", "standin_dead.spice", {"vdd": 1.8})
+    assert re.search(r"coarse_v.*failed", text)
     assert not re.search(r"^offset_mv\s*=\s*[-+0-9.]", text, re.M)
+
+
+def test_offset_falls_back_to_the_sweep(tmp_path):
+    # a comparator with hysteresis has no loop solution at mid-supply
+    text = run_bench(tmp_path, "offset.sp", "standin_latch.spice", {"vdd": 1.8, "trip": 0.001})
+    assert "coarse_v" in text
+    assert figure(text, "offset_mv") == pytest.approx(1.0, abs=0.5)
 
 
 # ---- Noise -----------------------------------------------------------------

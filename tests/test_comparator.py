@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from daeslope import spec
+from daeslope import kit, spec
 from daeslope.fine import comparator
 
 ROOT_SPEC = "specs/fine_11b.toml"
@@ -20,8 +20,13 @@ def sized():
 # ---- Equations at one point ------------------------------------------------
 
 def test_bias_resistor_matches_the_beta_multiplier():
-    # 2 (1 - 1/2)^2 / (270 uA/V^2 x 0.5 x 6 uA) gives R^2, so R = 24.85 kohm
-    assert comparator.bias_resistor(6.0) == pytest.approx(24845, rel=0.002)
+    # 2 (1 - 1/2)^2 / (170 uA/V^2 x 2 x 6 uA) gives R^2, so R = 15.66 kohm
+    assert comparator.bias_resistor(6.0) == pytest.approx(15656, rel=0.002)
+
+
+def test_load_resistor_from_the_headroom_drop():
+    # 0.145 V over 18 uA
+    assert comparator.load_resistor(18.0) == pytest.approx(8055.6, rel=1e-4)
 
 
 def test_pair_width_from_the_offset_limit():
@@ -41,9 +46,15 @@ def test_input_pair_offset_share(sized):
     assert parts["total"] == pytest.approx(math.sqrt(sum(v * v for k, v in parts.items() if k != "total")))
 
 
-def test_weak_inversion_gm():
-    # 10 uA / (1.35 x 25.87 mV) = 286 uS
-    assert comparator.weak_gm_us(10.0, "nfet_01v8_lvt") == pytest.approx(286.3, rel=0.005)
+def test_gm_by_inversion_coefficient():
+    # Ispec = 2 x 1.35 x 2300 x 25.87 mV^2 x 48 = 199 uA, IC = 0.090, factor 0.864 of 515.5 uS
+    assert kit.gm_us("nfet_01v8_lvt", 18.0, 24.0, 0.5) == pytest.approx(445.4, rel=0.005)
+
+
+def test_gm_falls_towards_strong_inversion():
+    weak = kit.gm_us("nfet_01v8_lvt", 1.0, 24.0, 0.5) / 1.0
+    strong = kit.gm_us("nfet_01v8_lvt", 400.0, 24.0, 0.5) / 400.0
+    assert strong < 0.7 * weak
 
 
 # ---- Device table ----------------------------------------------------------

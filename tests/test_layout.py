@@ -73,14 +73,30 @@ def test_via1_enclosures():
     assert sizes["metal1"] == (0.26, 0.32) and sizes["metal2"] == (0.26, 0.32)
 
 
-def test_each_net_gets_one_track_and_ports_come_first():
+def test_overlapping_nets_get_their_own_tracks():
     drawn = layout.Layout()
     for net, x in (("b", 1.0), ("A", 3.0), ("b", 5.0), ("c", 7.0), ("A", 9.0)):
         drawn.riser(net, x, 0.0)
-    tracks = layout.route_channel(drawn, 10.0, -2.0, ["A"])
-    assert list(tracks) == ["A", "b", "c"]
-    assert len(set(tracks.values())) == 3
-    steps = sorted(tracks.values())
-    assert all(round(b - a, 3) == layout.TRACK_PITCH for a, b in zip(steps, steps[1:]))
+    tracks = layout.route_channel(drawn, 10.0)
+    assert tracks["A"] != tracks["b"] and tracks["A"] != tracks["c"]
     risers = [c for c in drawn.commands if c[1] == "metal3" and c[5] - c[3] > 1.0]
     assert len(risers) == 5
+
+
+def test_nets_apart_share_a_track_in_either_order():
+    for first, second in (((1.0, 2.0), (5.0, 6.0)), ((5.0, 6.0), (1.0, 2.0))):
+        drawn = layout.Layout()
+        for x in first:
+            drawn.riser("p", x, 0.0)
+        for x in second:
+            drawn.riser("q", x, 0.0)
+        tracks = layout.route_channel(drawn, 10.0)
+        assert tracks["p"] == tracks["q"]
+
+
+def test_nets_just_too_close_do_not_share():
+    drawn = layout.Layout()
+    for net, x in (("p", 1.0), ("p", 2.0), ("q", 2.0 + layout.TRACK_GAP - 0.005), ("q", 6.0)):
+        drawn.riser(net, x, 0.0)
+    tracks = layout.route_channel(drawn, 10.0)
+    assert tracks["p"] != tracks["q"]

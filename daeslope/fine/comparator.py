@@ -14,20 +14,22 @@ from daeslope.spec import Spec
 
 # ---- Design choices --------------------------------------------------------
 
-MARGIN_NOISE     = 1.4       # limit over predicted worst noise
-MARGIN_OFFSET    = 1.5       # limit over predicted offset sigma
-PAIR_L_UM        = 0.5
-PAIR_FINGER_UM   = 2.0
-BIAS_L_UM        = 2.0
-BIAS_W_UM        = 1.0
-BIAS_RATIO       = 4         # beta-multiplier area ratio
-BIAS_UA          = 6.0       # reference branch at tt
-TAIL_RATIO       = (6, 3, 3) # stage tails over the reference branch
-LOAD_VOV_V       = 0.25      # diode loads at tt
-STAGE_GAIN       = (2.8, 2.4)
-R_SEGMENTS       = 4
-FLICKER_SHARE    = 0.15      # flicker part of the integrated input noise
-CM_MIN_V         = 0.80      # top plates at ss_cold
+MARGIN_NOISE   = 1.4         # limit over predicted worst noise
+MARGIN_OFFSET  = 1.5         # limit over predicted offset sigma
+PAIR_L_UM      = 0.5
+PAIR_FINGER_UM = 2.0
+BIAS_UA        = 6.0         # reference branch at tt
+BIAS_W_UM      = 1.0
+BIAS_L_UM      = 0.5
+BIAS_RATIO     = 4           # beta-multiplier area ratio
+TAIL_RATIO     = (6, 4, 4, 4)  # stage tails over the reference branch
+LOAD_DROP_V    = 0.145       # resistor loads, set by headroom at ss_cold
+R_SEGMENTS     = 2           # bias resistor in series pieces
+CM_LOAD_VSG_V  = 0.70        # common-mode diode of each resistor-loaded stage
+CM_MIN_V       = 0.80        # top plates at ss_cold
+FLICKER_SHARE  = 0.15        # flicker part of the integrated input noise
+LAMBDA_PER_V   = 0.15        # output conductance over current, L = 0.5 um
+CAP_O4_FF      = 6.0         # inverter gates, drains and Miller at o4
 
 
 @dataclass
@@ -47,10 +49,6 @@ class Device:
     def finger_w(self) -> float:
         return round(self.w / self.nf, 3)
 
-    @property
-    def is_pfet(self) -> bool:
-        return self.model.startswith("pfet")
-
 
 @dataclass
 class Resistor:
@@ -61,6 +59,7 @@ class Resistor:
     body:  str
     w:     float
     l:     float
+    role:  str = ""
 
 
 @dataclass
@@ -69,12 +68,13 @@ class Comparator:
     resistors:   list[Resistor]
     bias_ua:     float
     r_bias_ohm:  float
+    r_load_ohm:  tuple
     predictions: dict = field(default_factory=dict)
 
     def as_dict(self) -> dict:
         return {"devices": [asdict(d) | {"finger_w": d.finger_w} for d in self.devices],
                 "resistors": [asdict(r) for r in self.resistors],
-                "bias_ua": self.bias_ua, "r_bias_ohm": self.r_bias_ohm,
+                "bias_ua": self.bias_ua, "r_bias_ohm": self.r_bias_ohm, "r_load_ohm": list(self.r_load_ohm),
                 "predictions": self.predictions}
 
 
@@ -86,13 +86,9 @@ def limits(path: str | Path = "signoff/fine.limits.toml") -> dict:
     return {row["name"]: row["max"] for row in data.get("spec", []) if "max" in row}
 
 
-def corners(path: str | Path = "signoff/fine.limits.toml") -> list[dict]:
-    return tomllib.loads(Path(path).read_text())["corner"]
-
-
 # ---- Sizing ----------------------------------------------------------------
 
-def round_to(value: float, step: float) -> float:
+def round_up(value: float, step: float) -> float:
     return round(math.ceil(value / step - 1e-9) * step, 3)
 
 
@@ -100,16 +96,7 @@ def pair_width(offset_mv: float) -> float:
     """Input pair width that takes half the offset budget, in whole ABBA fingers."""
     share = offset_mv / MARGIN_OFFSET / 2.0
     area = 2.0 * (kit.AVT_MV_UM["nfet_01v8_lvt"] / share) ** 2
-    return round_to(area / PAIR_L_UM, 2 * 2 * PAIR_FINGER_UM)
-
-
-def load_width(current_ua: float, gain: float, gm_pair_us: float, length: float) -> float:
-    """Diode load with gm equal to the pair's gm over the stage gain."""
-    hand = kit.HAND["pfet_01v8_lvt"]
-    gm_load = gm_pair_us / gain
-    vov = 2.0 * current_ua / gm_load
-    ratio = 2.0 * current_ua / (hand["kp"] * vov ** 2)
-    return round_to(max(ratio * length, 0.42), 0.5)
+    return round_up(area / PAIR_L_UM, 2 * 2 * PAIR_FINGER_UM)
 
 
 def bias_resistor(bias_ua: float) -> float:
@@ -118,68 +105,86 @@ def bias_resistor(bias_ua: float) -> float:
     return math.sqrt(2.0 / (beta * bias_ua * 1e-6)) * (1.0 - 1.0 / math.sqrt(BIAS_RATIO))
 
 
-def resistor_length(ohms: float, segments: int) -> float:
-    res = kit.RES_HIGH_PO
-    body = ohms / segments
-    return round_to(body / res["sheet_ohm"]["typ"] * res["width_um"] - res["dl_um"], 0.5)
-
-
-def weak_gm_us(current_ua: float, model: str, temp_c: float = 27.0) -> float:
-    return current_ua / (kit.HAND[model]["n"] * kit.thermal_voltage(temp_c))
+def load_resistor(current_ua: float) -> float:
+    """Resistor load from the drop that the next stage's headroom allows."""
+    return LOAD_DROP_V / (current_ua * 1e-6)
 
 
 def size(spec: Spec, limit: dict | None = None) -> Comparator:
     limit = limit or limits()
-    r_bias = bias_resistor(BIAS_UA)
-    seg_l = resistor_length(r_bias, R_SEGMENTS)
-    tails = [BIAS_UA * ratio for ratio in TAIL_RATIO]
-
+    ib = BIAS_UA
+    side = [ib * ratio / 2 for ratio in TAIL_RATIO]
     w1 = pair_width(limit["offset_sigma_mv"])
-    gm1 = weak_gm_us(tails[0] / 2, "nfet_01v8_lvt")
-    gm2 = weak_gm_us(tails[1] / 2, "nfet_01v8_lvt")
-    wl1 = load_width(tails[0] / 2, STAGE_GAIN[0], gm1, 1.0)
-    wl2 = load_width(tails[1] / 2, STAGE_GAIN[1], gm2, 1.0)
+    w2, l2 = 4.0, 0.5
+    w3, l3 = 4.0, 0.5
+    r_bias = bias_resistor(ib)
+    r1 = load_resistor(side[0])
+    r2 = load_resistor(side[1])
+    r3 = load_resistor(side[2])
+    seg = round_up(kit.res_length(r_bias / R_SEGMENTS), 0.1)
+    len1 = round_up(kit.res_length(r1), 0.1)
+    len2 = round_up(kit.res_length(r2), 0.1)
+    len3 = round_up(kit.res_length(r3), 0.1)
 
-    bn = BIAS_W_UM
+    wb, lb = BIAS_W_UM, BIAS_L_UM
+    half = w1 / 2
+    nf_half = int(half / PAIR_FINGER_UM)
     devices = [
+        # enable and bias
         Device("xen1", "nfet_01v8",     "enb", "EN",  "VSS", "VSS", 0.42, 0.15, role="enable"),
         Device("xen2", "pfet_01v8",     "enb", "EN",  "VDD", "VDD", 0.84, 0.15, role="enable"),
-        Device("xb1",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", bn, BIAS_L_UM, role="bias"),
-        Device("xb2",  "nfet_01v8",     "vbx", "vbn", "nr0", "VSS", bn * BIAS_RATIO, BIAS_L_UM, role="bias"),
-        Device("xb3",  "pfet_01v8",     "vbx", "vbx", "VDD", "VDD", 2.0, 1.0, role="bias"),
-        Device("xb4",  "pfet_01v8",     "vbn", "vbx", "VDD", "VDD", 2.0, 1.0, role="bias"),
-        Device("xs1",  "pfet_01v8",     "vbn", "enb", "VDD", "VDD", 0.42, 10.0, role="start-up"),
+        Device("xb1",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", wb, lb, role="bias"),
+        Device("xb2",  "nfet_01v8",     "vbx", "vbn", "nr0", "VSS", wb * BIAS_RATIO, lb, role="bias"),
+        Device("xb3",  "pfet_01v8",     "vbx", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
+        Device("xb4",  "pfet_01v8",     "vbn", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
+        Device("xs1",  "pfet_01v8",     "s1",  "enb", "VDD", "VDD", 0.42, 0.15, role="start-up"),
+        Device("xs2",  "pfet_01v8",     "st",  "vbn", "s1",  "VDD", 0.42, 1.0, role="start-up"),
+        Device("xs3",  "nfet_01v8",     "st",  "vbn", "VSS", "VSS", 0.84, 0.15, role="start-up"),
+        Device("xs4",  "nfet_01v8",     "st",  "enb", "VSS", "VSS", 0.42, 0.15, role="start-up"),
+        Device("xs5",  "nfet_01v8",     "vbx", "st",  "VSS", "VSS", 0.42, 0.15, role="start-up"),
         Device("xd1",  "nfet_01v8",     "vbn", "enb", "VSS", "VSS", 0.42, 0.15, role="power-down"),
         Device("xd2",  "pfet_01v8",     "vbx", "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
-        Device("xt1",  "nfet_01v8",     "t1",  "vbn", "VSS", "VSS", bn * TAIL_RATIO[0], BIAS_L_UM, role="tail"),
+        # stage 1
+        Device("xt1",  "nfet_01v8",     "t1",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[0], lb, 2, role="tail"),
         Device("xdm1", "nfet_01v8_lvt", "VSS", "VSS", "VSS", "VSS", PAIR_FINGER_UM, PAIR_L_UM, role="dummy"),
-        Device("xm1a", "nfet_01v8_lvt", "a1",  "INP", "t1",  "VSS", w1 / 2, PAIR_L_UM, int(w1 / 2 / PAIR_FINGER_UM), role="pair"),
-        Device("xm2a", "nfet_01v8_lvt", "b1",  "INN", "t1",  "VSS", w1 / 2, PAIR_L_UM, int(w1 / 2 / PAIR_FINGER_UM), role="pair"),
-        Device("xm2b", "nfet_01v8_lvt", "b1",  "INN", "t1",  "VSS", w1 / 2, PAIR_L_UM, int(w1 / 2 / PAIR_FINGER_UM), role="pair"),
-        Device("xm1b", "nfet_01v8_lvt", "a1",  "INP", "t1",  "VSS", w1 / 2, PAIR_L_UM, int(w1 / 2 / PAIR_FINGER_UM), role="pair"),
+        Device("xm1a", "nfet_01v8_lvt", "a1",  "INP", "t1",  "VSS", half, PAIR_L_UM, nf_half, role="pair"),
+        Device("xm2a", "nfet_01v8_lvt", "b1",  "INN", "t1",  "VSS", half, PAIR_L_UM, nf_half, role="pair"),
+        Device("xm2b", "nfet_01v8_lvt", "b1",  "INN", "t1",  "VSS", half, PAIR_L_UM, nf_half, role="pair"),
+        Device("xm1b", "nfet_01v8_lvt", "a1",  "INP", "t1",  "VSS", half, PAIR_L_UM, nf_half, role="pair"),
         Device("xdm2", "nfet_01v8_lvt", "VSS", "VSS", "VSS", "VSS", PAIR_FINGER_UM, PAIR_L_UM, role="dummy"),
-        Device("xl1",  "pfet_01v8_lvt", "a1",  "a1",  "VDD", "VDD", wl1, 1.0, role="load"),
-        Device("xl2",  "pfet_01v8_lvt", "b1",  "b1",  "VDD", "VDD", wl1, 1.0, role="load"),
-        Device("xt2",  "nfet_01v8",     "t2",  "vbn", "VSS", "VSS", bn * TAIL_RATIO[1], BIAS_L_UM, role="tail"),
-        Device("xm3",  "nfet_01v8_lvt", "a2",  "b1",  "t2",  "VSS", 6.0, 1.0, 1, role="stage 2"),
-        Device("xm4",  "nfet_01v8_lvt", "b2",  "a1",  "t2",  "VSS", 6.0, 1.0, 1, role="stage 2"),
-        Device("xl3",  "pfet_01v8_lvt", "a2",  "a2",  "VDD", "VDD", wl2, 1.0, role="load"),
-        Device("xl4",  "pfet_01v8_lvt", "b2",  "b2",  "VDD", "VDD", wl2, 1.0, role="load"),
-        Device("xt3",  "nfet_01v8",     "t3",  "vbn", "VSS", "VSS", bn * TAIL_RATIO[2], BIAS_L_UM, role="tail"),
-        Device("xm5",  "nfet_01v8_lvt", "a3",  "b2",  "t3",  "VSS", 4.0, 1.0, role="stage 3"),
-        Device("xm6",  "nfet_01v8_lvt", "o3",  "a2",  "t3",  "VSS", 4.0, 1.0, role="stage 3"),
-        Device("xl5",  "pfet_01v8_lvt", "a3",  "a3",  "VDD", "VDD", 4.0, 1.5, role="mirror"),
-        Device("xl6",  "pfet_01v8_lvt", "o3",  "a3",  "VDD", "VDD", 4.0, 1.5, role="mirror"),
-        Device("xpu",  "pfet_01v8",     "o3",  "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
-        Device("xi1",  "nfet_01v8",     "o4",  "o3",  "VSS", "VSS", 0.42, 0.15, role="output"),
-        Device("xi2",  "pfet_01v8",     "o4",  "o3",  "VDD", "VDD", 0.84, 0.15, role="output"),
-        Device("xi3",  "nfet_01v8",     "OUT", "o4",  "VSS", "VSS", 0.84, 0.15, role="output"),
-        Device("xi4",  "pfet_01v8",     "OUT", "o4",  "VDD", "VDD", 1.68, 0.15, role="output"),
+        Device("xc1",  "pfet_01v8_lvt", "c1",  "c1",  "VDD", "VDD", 20.0, 0.35, 4, role="load common mode"),
+        # stage 2
+        Device("xt2",  "nfet_01v8",     "t2",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[1], lb, role="tail"),
+        Device("xm3",  "nfet_01v8_lvt", "a2",  "b1",  "t2",  "VSS", w2, l2, role="stage 2"),
+        Device("xm4",  "nfet_01v8_lvt", "b2",  "a1",  "t2",  "VSS", w2, l2, role="stage 2"),
+        Device("xc2",  "pfet_01v8_lvt", "c2",  "c2",  "VDD", "VDD", 12.0, 0.35, 2, role="load common mode"),
+        # stage 3
+        Device("xt3",  "nfet_01v8",     "t3",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[2], lb, role="tail"),
+        Device("xm5",  "nfet_01v8_lvt", "a3",  "b2",  "t3",  "VSS", w3, l3, role="stage 3"),
+        Device("xm6",  "nfet_01v8_lvt", "b3",  "a2",  "t3",  "VSS", w3, l3, role="stage 3"),
+        Device("xc3",  "pfet_01v8_lvt", "c3",  "c3",  "VDD", "VDD", 12.0, 0.35, 2, role="load common mode"),
+        # output stage
+        Device("xt4",  "nfet_01v8",     "t4",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[3], lb, role="tail"),
+        Device("xm7",  "nfet_01v8_lvt", "q",   "a3",  "t4",  "VSS", 2.0, 0.5, role="output"),
+        Device("xm8",  "nfet_01v8_lvt", "o4",  "b3",  "t4",  "VSS", 2.0, 0.5, role="output"),
+        Device("xl7",  "pfet_01v8_lvt", "q",   "q",   "VDD", "VDD", 2.0, 1.0, role="mirror"),
+        Device("xl8",  "pfet_01v8_lvt", "o4",  "q",   "VDD", "VDD", 2.0, 1.0, role="mirror"),
+        Device("xpu",  "pfet_01v8",     "o4",  "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
+        Device("xi3",  "nfet_01v8",     "OUT", "o4",  "VSS", "VSS", 0.42, 0.15, role="output"),
+        Device("xi4",  "pfet_01v8",     "OUT", "o4",  "VDD", "VDD", 2.52, 0.15, role="output"),
     ]
     nodes = ["nr0"] + [f"nr{i}" for i in range(1, R_SEGMENTS)] + ["VSS"]
-    resistors = [Resistor(f"xr{i + 1}", "res_high_po_0p35", nodes[i], nodes[i + 1], "VSS",
-                          kit.RES_HIGH_PO["width_um"], seg_l) for i in range(R_SEGMENTS)]
-    cmp = Comparator(devices, resistors, BIAS_UA, r_bias)
+    resistors = [Resistor(f"xrb{i + 1}", "res_high_po_0p35", nodes[i], nodes[i + 1], "VSS",
+                          kit.RES_HIGH_PO["width_um"], seg, "bias") for i in range(R_SEGMENTS)]
+    resistors += [
+        Resistor("xr1a", "res_high_po_0p35", "c1", "a1", "VSS", kit.RES_HIGH_PO["width_um"], len1, "load"),
+        Resistor("xr1b", "res_high_po_0p35", "c1", "b1", "VSS", kit.RES_HIGH_PO["width_um"], len1, "load"),
+        Resistor("xr2a", "res_high_po_0p35", "c2", "a2", "VSS", kit.RES_HIGH_PO["width_um"], len2, "load"),
+        Resistor("xr2b", "res_high_po_0p35", "c2", "b2", "VSS", kit.RES_HIGH_PO["width_um"], len2, "load"),
+        Resistor("xr3a", "res_high_po_0p35", "c3", "a3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
+        Resistor("xr3b", "res_high_po_0p35", "c3", "b3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
+    ]
+    cmp = Comparator(devices, resistors, ib, r_bias, (r1, r2, r3))
     cmp.predictions = predict(cmp, limit)
     return cmp
 
@@ -190,74 +195,92 @@ def device(cmp: Comparator, name: str) -> Device:
     return next(d for d in cmp.devices if d.name == name)
 
 
-def offset_sigma_mv(cmp: Comparator) -> dict:
-    """Input-referred offset sigma, each pair's Vt mismatch divided by the gain before it."""
-    def pair(name: str) -> float:
-        d = device(cmp, name)
-        return math.sqrt(2.0) * kit.AVT_MV_UM[d.model] / math.sqrt(d.w * d.l)
+def pair_sigma(d: Device) -> float:
+    return math.sqrt(2.0) * kit.AVT_MV_UM[d.model] / math.sqrt(d.w * d.l)
 
-    a1, a2 = STAGE_GAIN
-    pair_w = sum(device(cmp, n).w for n in ("xm1a", "xm1b"))
+
+def stage_gains(cmp: Comparator) -> tuple:
+    """gm R of each resistor-loaded stage."""
+    side = [cmp.bias_ua * r / 2 for r in TAIL_RATIO]
+    pair_w = 2 * device(cmp, "xm1a").w
+    sizes = [(pair_w, PAIR_L_UM), (device(cmp, "xm3").w, device(cmp, "xm3").l),
+             (device(cmp, "xm5").w, device(cmp, "xm5").l)]
+    return tuple(kit.gm_us("nfet_01v8_lvt", side[k], *sizes[k]) * 1e-6 * cmp.r_load_ohm[k] for k in range(3))
+
+
+def offset_sigma_mv(cmp: Comparator) -> dict:
+    """Input-referred offset sigma, each pair's mismatch divided by the gain before it."""
+    a1, a2, a3 = stage_gains(cmp)
+    pair_w = 2 * device(cmp, "xm1a").w
+    res = kit.RES_HIGH_PO
+    load = next(r for r in cmp.resistors if r.name == "xr1a")
+    mismatch_r = 0.0206 / math.sqrt(load.w * load.l)
+    ut = kit.thermal_voltage(27.0)
     parts = {
-        "input pair": math.sqrt(2.0) * kit.AVT_MV_UM["nfet_01v8_lvt"] / math.sqrt(pair_w * PAIR_L_UM),
-        "stage 1 loads": pair("xl1") / a1,
-        "stage 2 pair": pair("xm3") / a1,
-        "stage 2 loads": pair("xl3") / (a1 * a2),
-        "stage 3": math.hypot(pair("xm5"), pair("xl5")) / (a1 * a2),
+        "input pair":    math.sqrt(2.0) * kit.AVT_MV_UM["nfet_01v8_lvt"] / math.sqrt(pair_w * PAIR_L_UM),
+        "stage 1 loads": math.sqrt(2.0) * mismatch_r * kit.HAND["nfet_01v8_lvt"]["n"] * ut * 1e3,
+        "stage 2 pair":  pair_sigma(device(cmp, "xm3")) / a1,
+        "stage 3 pair":  pair_sigma(device(cmp, "xm5")) / (a1 * a2),
+        "output":        math.hypot(pair_sigma(device(cmp, "xm7")), pair_sigma(device(cmp, "xl7"))) / (a1 * a2 * a3),
     }
     parts["total"] = math.sqrt(sum(v * v for v in parts.values()))
+    del res
     return parts
 
 
-def noise_uv(cmp: Comparator, temp_c: float, current_scale: float) -> float:
-    """Integrated input noise of the linear stages: thermal density times noise bandwidth."""
-    ut = kit.thermal_voltage(temp_c)
-    kt = kit.K_BOLTZMANN * (temp_c + 273.15)
-    i1 = cmp.bias_ua * TAIL_RATIO[0] / 2 * current_scale * 1e-6
-    gm1 = i1 / (kit.HAND["nfet_01v8_lvt"]["n"] * ut)
-    gm_load = gm1 / STAGE_GAIN[0]
-    density = 2.0 * (2.0 * kit.Q_ELECTRON * i1 + 4.0 * kt * (2.0 / 3.0) * gm_load) / gm1 ** 2
-    bandwidth = 1.0 / (4.0 * sum(stage_taus(cmp, current_scale)))
-    thermal = math.sqrt(density * bandwidth)
-    return thermal * 1e6 / math.sqrt(1.0 - FLICKER_SHARE)
-
-
-def stage_taus(cmp: Comparator, current_scale: float = 1.0) -> list[float]:
-    """Output time constant of each linear stage, node capacitance over load gm."""
+def stage_taus(cmp: Comparator) -> list[float]:
+    """Time constant of each resistor-loaded stage, load resistor times node capacitance."""
     taus = []
-    for load, nxt, tail in (("xl1", "xm3", 0), ("xl3", "xm5", 1), ("xl6", "xi1", 2)):
-        dl, dn = device(cmp, load), device(cmp, nxt)
-        current = cmp.bias_ua * TAIL_RATIO[tail] / 2 * current_scale * 1e-6
-        gm_pair = current / (kit.HAND["nfet_01v8_lvt"]["n"] * kit.thermal_voltage(27.0))
-        gm_load = gm_pair / (STAGE_GAIN[tail] if tail < 2 else 1.0)
-        cap = (2.0 / 3.0 * kit.COX_FF_UM2 * (dl.w * dl.l + dn.w * dn.l) + kit.CJ_FF_UM * (dl.w + dn.w)) * 1e-15
-        taus.append(cap / gm_load)
+    for r_load, nxt in zip(cmp.r_load_ohm, ("xm3", "xm5", "xm7")):
+        d = device(cmp, nxt)
+        cap = (2.0 / 3.0 * kit.COX_FF_UM2 * d.w * d.l + 2 * kit.CJ_FF_UM * d.w + 3.0) * 1e-15
+        taus.append(r_load * cap)
     return taus
 
 
-def tail_margin_v(cmp: Comparator, process: str = "ss", temp_c: float = -40.0, scale: float = 0.55) -> float:
-    """Tail drain voltage less its saturation voltage at the lowest input common mode."""
+def output_tau(cmp: Comparator) -> float:
+    """High-gain node o4: both output devices' resistance in parallel with its capacitance."""
+    current = cmp.bias_ua * TAIL_RATIO[3] / 2 * 1e-6
+    return 1.0 / (2.0 * LAMBDA_PER_V * current) * CAP_O4_FF * 1e-15
+
+
+def noise_uv(cmp: Comparator, temp_c: float, current_scale: float) -> float:
+    """Integrated input noise: pair and load resistor thermal density over the first pole's bandwidth."""
+    kt = kit.K_BOLTZMANN * (temp_c + 273.15)
+    i1 = cmp.bias_ua * TAIL_RATIO[0] / 2 * current_scale
+    pair_w = 2 * device(cmp, "xm1a").w
+    gm = kit.gm_us("nfet_01v8_lvt", i1, pair_w, PAIR_L_UM, temp_c) * 1e-6
+    r1 = cmp.r_load_ohm[0]
+    density = 2.0 * (2.0 * kit.Q_ELECTRON * i1 * 1e-6 / gm ** 2 + 4.0 * kt / (r1 * gm ** 2))
+    bandwidth = 1.0 / (4.0 * (sum(stage_taus(cmp)) + output_tau(cmp) / current_scale))
+    return math.sqrt(density * bandwidth) * 1e6 / math.sqrt(1.0 - FLICKER_SHARE)
+
+
+def tail_margin_v(cmp: Comparator, process: str = "ss", temp_c: float = -40.0, scale: float = 0.6) -> float:
+    """Stage 1 tail drain voltage less its saturation voltage at the lowest input common mode."""
     hand = kit.HAND["nfet_01v8_lvt"]
     ut = kit.thermal_voltage(temp_c)
     vt = hand["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
-    pair_w = sum(device(cmp, n).w for n in ("xm1a", "xm1b"))
-    i_side = cmp.bias_ua * TAIL_RATIO[0] / 2 * scale * 1e-6
-    i_spec = 2.0 * hand["n"] * hand["kp"] * 1e-6 * ut ** 2 * pair_w / PAIR_L_UM
+    pair_w = 2 * device(cmp, "xm1a").w
+    i_side = cmp.bias_ua * TAIL_RATIO[0] / 2 * scale
+    i_spec = 2.0 * hand["n"] * hand["kp"] * ut ** 2 * pair_w / PAIR_L_UM
     vgs = vt + 2.0 * hand["n"] * ut * math.log(math.exp(math.sqrt(i_side / i_spec)) - 1.0)
-    vdsat_tail = 4.0 * kit.thermal_voltage(temp_c) + 0.05
-    return CM_MIN_V - vgs - vdsat_tail
+    return CM_MIN_V - vgs - (4.0 * ut + 0.05)
 
 
 def predict(cmp: Comparator, limit: dict) -> dict:
     offsets = offset_sigma_mv(cmp)
     taus = stage_taus(cmp)
+    gains = stage_gains(cmp)
     return {
         "offset_sigma_mv": offsets["total"],
         "offset_parts_mv": {k: v for k, v in offsets.items() if k != "total"},
-        "noise_uv": {"tt": noise_uv(cmp, 27.0, 1.0), "ss_hot": noise_uv(cmp, 125.0, 0.8),
-                     "ff_hot": noise_uv(cmp, 125.0, 1.4)},
-        "lag_ns": sum(taus) * 1e9,
+        "noise_uv": {"tt": noise_uv(cmp, 27.0, 1.0), "ss_hot": noise_uv(cmp, 125.0, 1.1),
+                     "ff_hot": noise_uv(cmp, 125.0, 1.5)},
+        "stage_gain": list(gains),
         "stage_tau_ps": [t * 1e12 for t in taus],
+        "lag_ns": sum(taus) * 1e9,
+        "output_tau_ns": output_tau(cmp) * 1e9,
         "tail_margin_ss_cold_v": tail_margin_v(cmp),
         "limits": {"noise_uv": limit["noise_uv"], "offset_sigma_mv": limit["offset_sigma_mv"]},
     }

@@ -1,0 +1,7 @@
+* ----------------------------------------------------------------------------
+* standin_dead.spice   Comparator whose output never leaves ground
+* ----------------------------------------------------------------------------
+
+.subckt ct_comparator INP INN OUT EN VDD VSS
+rout OUT VSS 1k
+.ends ct_comparator
