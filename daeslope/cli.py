@@ -24,7 +24,7 @@ def show_size(path: str) -> int:
     for d in cmp.devices:
         print(f"  {d.name:6s} {d.model:16s} {d.w:7.2f} {d.l:6.2f} {d.nf:3d}  {d.role}")
     for r in cmp.resistors:
-        print(f"  {r.name:6s} {r.model:16s} {r.w:7.2f} {r.l:6.2f} {1:3d}  bias")
+        print(f"  {r.name:6s} {r.model:16s} {r.w:7.2f} {r.l:6.2f} {1:3d}  {r.role}")
     p = cmp.predictions
     print("\nHand predictions")
     print(f"  {'offset sigma':24s} {p['offset_sigma_mv']:8.2f} mV   limit {p['limits']['offset_sigma_mv']} mV")

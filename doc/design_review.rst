@@ -70,7 +70,7 @@ block's, and its row stands in ``signoff/pending`` until it runs.
        pair no headroom.
      - moderate
      - Wide nfet_01v8_lvt pair in weak inversion, tail margin checked in sizing.
-     - ``daeslope size`` tail margin at ss_cold (0.088 V), noise and offset rows
+     - ``daeslope size`` tail margin at ss_cold (0.16 V), noise and offset rows
        at ss_cold
    * - DR9
      - The phase detector's sampling delay is left out of the phase margin.
@@ -123,7 +123,7 @@ built yet, so no simulation could show them. Each rule taken is written in
        timings.
      - serious
      - R4: one timing for every bench, energy counted from EN.
-     - comparator wake-up measured, convert bench not built
+     - still open: comparator wake-up measured (7.7 ns at ss_cold), convert bench not built
    * - 5
      - Crossed corners run only the noise bench, which cannot see a conversion.
      - moderate

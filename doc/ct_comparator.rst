@@ -1,0 +1,194 @@
+.. ----------------------------------------------------------------------------
+.. ct_comparator.rst   Continuous-time comparator datasheet
+.. ----------------------------------------------------------------------------
+
+Continuous-Time Comparator
+==========================
+
+1. Design
+---------
+
+``ct_comparator`` decides the sign of the top-plate difference during the
+digital slope. It contains three resistor-loaded gain stages, a mirror stage
+that turns the difference into one node, and an inverter output. The input
+pair is a wide ``nfet_01v8_lvt`` pair in weak inversion, because at ss_cold the
+top plates sit at 0.80 V and an ordinary pair leaves its tail no headroom.
+
+Each resistor-loaded stage has its two ``res_high_po_0p35`` loads joined at a
+common node that a ``pfet_01v8_lvt`` diode holds one threshold below VDD. The
+diode sets the common mode, so the next pair sees a gate level that tracks the
+supply, and it carries no differential signal. The load drop is 0.145 V, chosen
+for headroom at ss_cold. A beta multiplier with a ``res_high_po_0p35`` resistor
+biases every tail, so gm times the load resistance, and with it the stage gain,
+stays nearly constant over process and temperature.
+
+EN low pulls the bias nodes to their rails, which cuts every tail, and holds
+the mirror output high so that OUT is low. When EN rises, a start-up gate
+drives the bias mirror until the reference node leaves ground. It then turns
+off and draws no current.
+
+2. Ports
+--------
+
+The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - top plates, 0.80 V to 0.98 V common mode
+   * - OUT
+     - output
+     - high when INP is above INN
+   * - EN
+     - input
+     - high powers the bias and every stage
+   * - VDD, VSS
+     - supply
+     - 1.6 V to 1.95 V
+
+3. Sizes
+--------
+
+``daeslope size specs/fine_11b.toml`` computes the sizes from the limits and
+prints them with the hand predictions. The main devices are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Size
+     - Current at tt
+   * - input pair
+     - ABBA, four ``nfet_01v8_lvt`` with a dummy at each end
+     - 24 um / 0.5 um per side
+     - 18 uA per side
+   * - stage 1 loads
+     - two ``res_high_po_0p35`` and a common-mode diode
+     - 8.5 um, 20 um / 0.35 um
+     - 36 uA
+   * - stages 2 and 3
+     - ``nfet_01v8_lvt`` pairs, resistor loads, common-mode diodes
+     - 4 um / 0.5 um, 12.8 um, 12 um / 0.35 um
+     - 24 uA each
+   * - mirror stage
+     - ``nfet_01v8_lvt`` pair, ``pfet_01v8_lvt`` mirror
+     - 2 um / 0.5 um, 2 um / 1 um
+     - 24 uA
+   * - bias
+     - beta multiplier, ratio 4, two 8.2 um resistors
+     - 1 um / 0.5 um
+     - 6 uA
+
+The input pair takes half of the offset budget with a margin of 1.5, which
+gives 24 um of width at 0.5 um. The load resistors follow from the 0.145 V
+drop and the tail currents.
+
+4. Performance
+--------------
+
+The figures below come from the sign-off run of commit a418055 on
+2026-12-20, on the netlist extracted from the layout, with the hand
+predictions beside them. The offset is the standard deviation of 40
+mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Hand
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - noise (uV rms)
+     - 440
+     - 102 to 134
+     - 82.8
+     - 74.6
+     - 115.8
+     - 82.3
+     - 129.4
+   * - offset sigma (mV)
+     - 7
+     - 2.83
+     - 3.27
+     - 3.25
+     - 3.16
+     - 4.01
+     - 3.32
+
+The hand offset adds the pair's threshold mismatch to that of each later stage
+divided by the gain before it. It leaves out the mismatch of the load resistors'
+heads and of the tails, which is why it reads low.
+
+4.1 Timing
+~~~~~~~~~~
+
+The step bench (``benches/step.sp``) raises EN at 1 ns and then steps the input
+from +1 LSB to -1 LSB and back. Wake-up is the time from EN to a supply current
+within 5 % of its final value. Decision delay is the time from the input step
+to OUT crossing mid-supply. The figures below come from
+``signoff sim signoff/fine.toml step`` on the extracted netlist at commit
+a418055.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (ns)
+     - Delay, falling (ns)
+     - Delay, rising (ns)
+     - Supply (uA)
+   * - tt
+     - 3.1
+     - 3.7
+     - 4.3
+     - 108
+   * - ss_cold
+     - 7.7
+     - 6.3
+     - 5.4
+     - 84
+   * - ss_hot
+     - 7.4
+     - 5.1
+     - 3.5
+     - 126
+   * - ff_cold
+     - 1.5
+     - 2.9
+     - 5.5
+     - 95
+   * - ff_hot
+     - 2.6
+     - 2.6
+     - 3.5
+     - 186
+
+Note that the extracted delays are about twice those of the schematic netlist
+(1.1 ns to 2.4 ns over the same corners), because the wiring adds 10 fF to
+20 fF to each high-impedance node. The plan asks for a lag below a third of a
+tap, about 0.23 ns at ss_cold, which neither netlist meets. This stands in
+``signoff/pending`` until the convert bench shows its effect on the codes.
+
+5. Layout
+---------
+
+The layout is drawn by a Magic script that ``daeslope build`` renders from
+the same sizes. Every device is a kit device generator placed in one row, top
+edges aligned, each in its own tap ring, with its terminals brought up on
+metal 3 to a channel of metal 2 tracks above the row. Nets that do not overlap
+share a track. The input pair is interleaved ABBA with a dummy at each end, all
+six devices in one tap ring. The resistors lie on their sides. Every port is
+labelled on its metal 2 track.
+
+The cell is 4803 um2 in the same run, in one row about 230 um long. A
+two-row floorplan would shorten the signal wiring and the cell.

@@ -16,7 +16,9 @@ Two commands are used. Both run from the repository root.
 | `make test` | builds the views, runs the unit tests and the whole sign-off, as CI does    |
 
 `make size` prints the sizing report alone, and `make views` builds the netlist
-and the layout without signing off.
+and the layout without signing off. The crossed corners are run outside CI with
+`signoff sim signoff/crossings.toml BENCH`, and the comparator's wake-up and
+decision delay with `signoff sim signoff/fine.toml step`.
 
 ## 2. Tools
 
@@ -46,6 +48,6 @@ prints at the end of every run.
 | `benches/`    | ngspice testbenches                                        |
 | `signoff/`    | sign-off configuration, the locked limits, `pending`       |
 | `tests/`      | unit tests, own cases, planted faults                      |
-| `doc/`        | design review table and plan changes                       |
+| `doc/`        | datasheets, design review, plan changes, crossings         |
 
 Everything under `build/` is generated and never committed.
