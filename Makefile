@@ -5,12 +5,15 @@
 PYTHON ?= python3
 SPEC   ?= specs/fine_11b.toml
 
-.PHONY: all size views signoff test clean
+.PHONY: all size compare views signoff test clean
 
 all: views signoff
 
 size:
 	$(PYTHON) -m daeslope size $(SPEC)
+
+compare:
+	$(PYTHON) -m daeslope compare $(SPEC)
 
 views:
 	$(PYTHON) -m daeslope build $(SPEC)

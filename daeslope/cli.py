@@ -12,13 +12,7 @@ from pathlib import Path
 from daeslope import spec as specs
 
 
-def show_size(path: str) -> int:
-    from daeslope.fine import comparator
-
-    cmp = comparator.size(specs.load(path))
-    out = Path("build/size") / f"{specs.load(path).name}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(cmp.as_dict(), indent=1) + "\n")
+def show_comparator(cmp) -> None:
     print("Comparator devices")
     print(f"  {'name':6s} {'model':16s} {'w um':>7s} {'l um':>6s} {'nf':>3s}  role")
     for d in cmp.devices:
@@ -26,13 +20,59 @@ def show_size(path: str) -> int:
     for r in cmp.resistors:
         print(f"  {r.name:6s} {r.model:16s} {r.w:7.2f} {r.l:6.2f} {1:3d}  {r.role}")
     p = cmp.predictions
-    print("\nHand predictions")
+    print("\nComparator hand predictions")
     print(f"  {'offset sigma':24s} {p['offset_sigma_mv']:8.2f} mV   limit {p['limits']['offset_sigma_mv']} mV")
     for corner, value in p["noise_uv"].items():
         print(f"  {'input noise ' + corner:24s} {value:8.1f} uV   limit {p['limits']['noise_uv']} uV")
     print(f"  {'lag, sum of stage taus':24s} {p['lag_ns']:8.3f} ns")
     print(f"  {'tail margin at ss_cold':24s} {p['tail_margin_ss_cold_v']:8.3f} V")
     print(f"  {'bias branch':24s} {cmp.bias_ua:8.2f} uA   R {cmp.r_bias_ohm / 1e3:.2f} kohm")
+
+
+def show_stage(stage) -> None:
+    print("Fine stage")
+    print(f"  {'first stage':24s} {stage.first_stage_bits:8d} bits and the sign")
+    print(f"  {'units per side':24s} {stage.units_per_side:8d}")
+    print(f"  {'unit cap_mim_m3_1':24s} {stage.unit_w_um:4.1f} x {stage.unit_l_um:.1f} um")
+    for res, value in stage.unit_ff.items():
+        print(f"  {'unit, ' + res:24s} {value:8.3f} fF")
+    print(f"  {'unit pairs per side':24s} {stage.pairs:8d}")
+    print(f"\n  {'corner':8s} {'LSB mV':>8s} {'tap ns':>8s} {'cmp ns':>8s} {'ratio':>7s}")
+    for name in stage.lsb_mv:
+        print(f"  {name:8s} {stage.lsb_mv[name]:8.3f} {stage.unit_delay_ns[name]:8.3f} "
+              f"{stage.comparator_ns[name]:8.3f} {stage.ratio[name]:7.2f}")
+    print(f"\n  {'buffers in a tap':24s} {stage.tap_stages:8d}   sky130_fd_sc_hd__buf_1")
+    print(f"  {'last tap L':24s} {stage.last_tap:8d}")
+    print(f"  {'L taps and capture':24s} {stage.slope_ns:8.2f} ns at the slowest corner")
+    print(f"  {'SHIFT to START':24s} {stage.shift_to_start_ns:8.2f} ns")
+    for note in stage.notes:
+        print(f"  note: {note}")
+    print("\n  role    SIGN 0   SIGN 1")
+    for role in stage.roles[0]:
+        print(f"  {role:6s} {stage.roles[0][role].name:>7s} {stage.roles[1][role].name:>8s}")
+    print()
+
+
+def show_size(path: str) -> int:
+    from daeslope import budget
+    from daeslope.fine import stage as fine_stage
+
+    spec = specs.load(path)
+    out = Path("build/size") / f"{spec.name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    data = {}
+    if spec.paper:
+        rows = budget.paper_budgets(spec)
+        print("Budgets beside the paper's figures")
+        print(budget.table(rows))
+        print()
+        data["budgets"] = [vars(b) | {"status": b.status} for b in rows]
+    if spec.has_kit:
+        stage = fine_stage.size(spec)
+        show_stage(stage)
+        show_comparator(stage.comparator)
+        data["fine"] = stage.as_dict()
+    out.write_text(json.dumps(data, indent=1, default=str) + "\n")
     print(f"\nwrote {out}")
     return 0
 
@@ -51,10 +91,31 @@ def build_views(path: str) -> int:
     return 0
 
 
+def compare(path: str) -> int:
+    import datetime
+    import subprocess
+    from daeslope.fine import agreement
+
+    from daeslope import budget
+    from daeslope.fine import stage as fine_stage
+
+    stage = fine_stage.size(specs.load(path))
+    budgets = budget.paper_budgets(specs.load("specs/paper_12b.toml"))
+    rows = agreement.compare(stage.comparator, Path("build/compare"))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    run = f"the run of `daeslope compare` on {datetime.date.today()} at commit {commit or 'unknown'}"
+    Path("doc/sizing.md").write_text(agreement.report(rows, run, budgets=budgets, stage=stage))
+    for row in rows:
+        print(f"{row.name:26s} hand {row.hand:9.4g}  ngspice {row.ngspice:9.4g} {row.unit:7s} "
+              f"ratio {row.ratio:6.3f}  {'agrees' if row.within else 'outside ' + str(agreement.RATIO_LIMIT)}")
+    print("wrote doc/sizing.md")
+    return 0 if all(row.within for row in rows) else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="daeslope")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("size", "build"):
+    for name in ("size", "build", "compare"):
         sub.add_parser(name).add_argument("spec")
     args = parser.parse_args(argv)
     try:
@@ -62,7 +123,7 @@ def main(argv: list[str] | None = None) -> int:
     except specs.SpecError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    return {"size": show_size, "build": build_views}[args.command](args.spec)
+    return {"size": show_size, "build": build_views, "compare": compare}[args.command](args.spec)
 
 
 if __name__ == "__main__":

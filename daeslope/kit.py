@@ -47,8 +47,18 @@ RES_HIGH_PO = {
     "width_um":   0.35,
     "dl_um":      0.247,
     "head_ohm":   345.8,
-    "tc1":        -1.47e-3,
+    "tc1":        0.514e-3,     # per K from 30 C, the generic poly body's
 }
+
+# cap_mim_m3_1: area capacitance (fF/um2) and width growth (um) by corner
+MIM = {
+    "ca_ff_um2": {"typ": 2.00, "high": 2.23, "low": 1.78},
+    "dw_um":     {"typ": 0.150, "high": 0.245, "low": 0.055},
+    "mismatch":  4.7e-3,        # relative, times um
+}
+
+# Process factor on the mobility product of both device types
+PROCESS_KP = {"tt": 1.0, "ss": 0.9, "ff": 1.1, "sf": 1.0, "fs": 1.0}
 
 COX_FF_UM2    = 8.3          # 4.1 nm gate oxide
 CJ_FF_UM      = 0.8          # drain junction, per um of finger width
@@ -56,10 +66,12 @@ K_BOLTZMANN   = 1.380649e-23
 Q_ELECTRON    = 1.602177e-19
 
 # Hand model of the kit devices: threshold at the corner, slope factor and
-# mobility product (uA/V^2), fitted to single operating points at tt
+# mobility product (uA/V^2). The nfet_01v8_lvt pair is fitted to the gains of
+# the comparator's first two stages at tt, and nfet_01v8 to its bias branch,
+# so n and kp here are effective values rather than the model's own.
 HAND = {
-    "nfet_01v8_lvt": {"vt": {"tt": 0.42, "ss": 0.50, "ff": 0.34}, "n": 1.35, "kp": 2300.0},
-    "nfet_01v8":     {"vt": {"tt": 0.55, "ss": 0.63, "ff": 0.47}, "n": 1.40, "kp": 170.0},
+    "nfet_01v8_lvt": {"vt": {"tt": 0.42, "ss": 0.50, "ff": 0.34}, "n": 1.92, "kp": 1084.0},
+    "nfet_01v8":     {"vt": {"tt": 0.55, "ss": 0.63, "ff": 0.47}, "n": 1.40, "kp": 129.0},
     "pfet_01v8_lvt": {"vt": {"tt": 0.55, "ss": 0.65, "ff": 0.45}, "n": 1.40, "kp": 100.0},
     "pfet_01v8":     {"vt": {"tt": 0.90, "ss": 1.00, "ff": 0.80}, "n": 1.40, "kp": 60.0},
 }
@@ -79,6 +91,39 @@ def gm_us(model: str, current_ua: float, w_um: float, l_um: float, temp_c: float
     return current_ua / (hand["n"] * ut) * (1.0 - math.exp(-math.sqrt(ic))) / math.sqrt(ic)
 
 
+def mim_cap_ff(w_um: float, l_um: float, corner: str = "typ") -> float:
+    dw = MIM["dw_um"][corner]
+    return MIM["ca_ff_um2"][corner] * (w_um + dw) * (l_um + dw)
+
+
+def res_scale(corner: str, temp_c: float) -> float:
+    """Resistance at a passive corner and temperature over its typical value at 30 C."""
+    sheet = RES_HIGH_PO["sheet_ohm"]
+    return sheet[corner] / sheet["typ"] * (1.0 + RES_HIGH_PO["tc1"] * (temp_c - 30.0))
+
+
+def kp_scale(process: str, temp_c: float) -> float:
+    """Mobility product over its tt value at 27 C, falling as T^-1.5."""
+    return PROCESS_KP[process] * ((temp_c + 273.15) / 300.15) ** -1.5
+
+
+def res_width_eff() -> float:
+    """Body width of a res_high_po_0p35 after the model's narrowing."""
+    w = RES_HIGH_PO["width_um"]
+    return w - 0.001 - 0.0672 * max(0.69 - w, 0.0)
+
+
+def res_head_ohm() -> float:
+    return RES_HIGH_PO["head_ohm"] / (res_width_eff() + 0.1558)
+
+
+def res_ohm(length_um: float, corner: str = "typ") -> float:
+    """Resistance of a res_high_po_0p35 of this drawn length, body and head."""
+    body = RES_HIGH_PO["sheet_ohm"][corner] * (length_um + RES_HIGH_PO["dl_um"]) / res_width_eff()
+    return body + res_head_ohm()
+
+
 def res_length(ohms: float, corner: str = "typ") -> float:
-    """Body length of a res_high_po_0p35 for a resistance, heads neglected."""
-    return ohms / RES_HIGH_PO["sheet_ohm"][corner] * RES_HIGH_PO["width_um"] - RES_HIGH_PO["dl_um"]
+    """Drawn length of a res_high_po_0p35 for a resistance."""
+    body = ohms - res_head_ohm()
+    return body / RES_HIGH_PO["sheet_ohm"][corner] * res_width_eff() - RES_HIGH_PO["dl_um"]

@@ -17,7 +17,7 @@ top plates sit at 0.80 V and an ordinary pair leaves its tail no headroom.
 Each resistor-loaded stage has its two ``res_high_po_0p35`` loads joined at a
 common node that a ``pfet_01v8_lvt`` diode holds one threshold below VDD. The
 diode sets the common mode, so the next pair sees a gate level that tracks the
-supply, and it carries no differential signal. The load drop is 0.145 V, chosen
+supply, and it carries no differential signal. The load drop is 0.17 V, chosen
 for headroom at ss_cold. A beta multiplier with a ``res_high_po_0p35`` resistor
 biases every tail, so gm times the load resistance, and with it the stage gain,
 stays nearly constant over process and temperature.
@@ -70,31 +70,31 @@ prints them with the hand predictions. The main devices are listed below.
      - 18 uA per side
    * - stage 1 loads
      - two ``res_high_po_0p35`` and a common-mode diode
-     - 8.5 um, 20 um / 0.35 um
+     - 8.6 um, 20 um / 0.35 um
      - 36 uA
    * - stages 2 and 3
      - ``nfet_01v8_lvt`` pairs, resistor loads, common-mode diodes
-     - 4 um / 0.5 um, 12.8 um, 12 um / 0.35 um
+     - 4 um / 0.5 um, 13.3 um, 12 um / 0.35 um
      - 24 uA each
    * - mirror stage
      - ``nfet_01v8_lvt`` pair, ``pfet_01v8_lvt`` mirror
      - 2 um / 0.5 um, 2 um / 1 um
      - 24 uA
    * - bias
-     - beta multiplier, ratio 4, two 8.2 um resistors
+     - beta multiplier, ratio 4, two 8.1 um resistors
      - 1 um / 0.5 um
      - 6 uA
 
 The input pair takes half of the offset budget with a margin of 1.5, which
-gives 24 um of width at 0.5 um. The load resistors follow from the 0.145 V
-drop and the tail currents.
+gives 24 um of width at 0.5 um. The load resistors follow from the 0.17 V
+drop and the tail currents, with the model's narrowing and head resistance.
 
 4. Performance
 --------------
 
-The figures below come from the sign-off run of commit a418055 on
-2026-12-20, on the netlist extracted from the layout, with the hand
-predictions beside them. The offset is the standard deviation of 40
+The figures below come from the sign-off run of 2026-12-20 on the sources of
+the commit that carries this page, on the netlist extracted from the layout,
+with the hand predictions beside them. The offset is the standard deviation of 40
 mismatch samples at each corner.
 
 .. list-table::
@@ -110,24 +110,26 @@ mismatch samples at each corner.
      - ff_hot
    * - noise (uV rms)
      - 440
-     - 102 to 134
-     - 82.8
-     - 74.6
-     - 115.8
-     - 82.3
-     - 129.4
+     - 185 to 235
+     - 81.5
+     - 73.3
+     - 113.7
+     - 80.6
+     - 126.8
    * - offset sigma (mV)
      - 7
-     - 2.83
-     - 3.27
-     - 3.25
-     - 3.16
-     - 4.01
-     - 3.32
+     - 3.24
+     - 3.68
+     - 3.64
+     - 3.47
+     - 4.67
+     - 3.71
 
 The hand offset adds the pair's threshold mismatch to that of each later stage
 divided by the gain before it. It leaves out the mismatch of the load resistors'
-heads and of the tails, which is why it reads low.
+heads and of the tails, which is why it reads low. Note that the hand noise
+integrates over the schematic's bandwidth, and the wiring of the layout narrows
+it, so the extracted noise lies below the hand figure.
 
 4.1 Timing
 ~~~~~~~~~~
@@ -136,8 +138,8 @@ The step bench (``benches/step.sp``) raises EN at 1 ns and then steps the input
 from +1 LSB to -1 LSB and back. Wake-up is the time from EN to a supply current
 within 5 % of its final value. Decision delay is the time from the input step
 to OUT crossing mid-supply. The figures below come from
-``signoff sim signoff/fine.toml step`` on the extracted netlist at commit
-a418055.
+``signoff sim signoff/fine.toml step`` on the extracted netlist of the same
+sources.
 
 .. list-table::
    :header-rows: 1
@@ -148,36 +150,47 @@ a418055.
      - Delay, rising (ns)
      - Supply (uA)
    * - tt
-     - 3.1
-     - 3.7
-     - 4.3
-     - 108
+     - 3.3
+     - 3.6
+     - 4.1
+     - 109
    * - ss_cold
      - 7.7
-     - 6.3
-     - 5.4
-     - 84
+     - 6.1
+     - 5.3
+     - 83
    * - ss_hot
-     - 7.4
-     - 5.1
+     - 7.5
+     - 4.9
      - 3.5
-     - 126
+     - 125
    * - ff_cold
      - 1.5
      - 2.9
-     - 5.5
-     - 95
+     - 5.2
+     - 96
    * - ff_hot
      - 2.6
      - 2.6
-     - 3.5
-     - 186
+     - 3.4
+     - 185
 
 Note that the extracted delays are about twice those of the schematic netlist
 (1.1 ns to 2.4 ns over the same corners), because the wiring adds 10 fF to
 20 fF to each high-impedance node. The plan asks for a lag below a third of a
 tap, about 0.23 ns at ss_cold, which neither netlist meets. This stands in
 ``signoff/pending`` until the convert bench shows its effect on the codes.
+
+4.2 Fit in the Slope
+~~~~~~~~~~~~~~~~~~~~
+
+The sizing step divides the comparator's delay by the delay-line tap at each
+corner (``doc/sizing.md``). Because a tap of the kit's buffers is three times
+faster at ff than at ss, while the comparator is not, the ratio is largest at
+ff and sets the last tap L. With the comparator as drawn, no tap of one to six
+buffers brings L taps within 14 ns at ss_cold, so the conversion_ns row cannot
+be met until the comparator's delay at ff falls to about 1.3 ns with about 2 ns
+at ss_cold. The wiring, which doubles the delay, is the first place to gain.
 
 5. Layout
 ---------
@@ -190,5 +203,5 @@ share a track. The input pair is interleaved ABBA with a dummy at each end, all
 six devices in one tap ring. The resistors lie on their sides. Every port is
 labelled on its metal 2 track.
 
-The cell is 4803 um2 in the same run, in one row about 230 um long. A
+The cell is 4834 um2 in the same run, in one row about 230 um long. A
 two-row floorplan would shorten the signal wiring and the cell.

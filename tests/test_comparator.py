@@ -20,13 +20,13 @@ def sized():
 # ---- Equations at one point ------------------------------------------------
 
 def test_bias_resistor_matches_the_beta_multiplier():
-    # 2 (1 - 1/2)^2 / (170 uA/V^2 x 2 x 6 uA) gives R^2, so R = 15.66 kohm
-    assert comparator.bias_resistor(6.0) == pytest.approx(15656, rel=0.002)
+    # 2 (1 - 1/2)^2 / (129 uA/V^2 x 2 x 6 uA) gives R^2, so R = 17.97 kohm
+    assert comparator.bias_resistor(6.0) == pytest.approx(17972, rel=0.002)
 
 
 def test_load_resistor_from_the_headroom_drop():
-    # 0.145 V over 18 uA
-    assert comparator.load_resistor(18.0) == pytest.approx(8055.6, rel=1e-4)
+    # 0.17 V over 18 uA
+    assert comparator.load_resistor(18.0) == pytest.approx(9444.4, rel=1e-4)
 
 
 def test_pair_width_from_the_offset_limit():
@@ -47,8 +47,8 @@ def test_input_pair_offset_share(sized):
 
 
 def test_gm_by_inversion_coefficient():
-    # Ispec = 2 x 1.35 x 2300 x 25.87 mV^2 x 48 = 199 uA, IC = 0.090, factor 0.864 of 515.5 uS
-    assert kit.gm_us("nfet_01v8_lvt", 18.0, 24.0, 0.5) == pytest.approx(445.4, rel=0.005)
+    # Ispec = 2 x 1.92 x 1084 x 25.87 mV^2 x 48 = 133.7 uA, IC = 0.1347, factor 0.837 of 362.5 uS
+    assert kit.gm_us("nfet_01v8_lvt", 18.0, 24.0, 0.5) == pytest.approx(303.4, rel=0.005)
 
 
 def test_gm_falls_towards_strong_inversion():
@@ -79,3 +79,9 @@ def test_predictions_meet_the_limits_with_margin(sized):
 def test_limits_reader_rejects_a_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         comparator.limits(tmp_path / "none.toml")
+
+
+def test_resistor_length_and_value_round_trip():
+    # 325 ohm/sq x (8.5 + 0.247) um / 0.3258 um + 345.8 / 0.4816 = 8726 + 718 ohm
+    assert kit.res_ohm(8.5) == pytest.approx(9443.6, rel=2e-3)
+    assert kit.res_length(kit.res_ohm(8.5)) == pytest.approx(8.5, abs=1e-9)

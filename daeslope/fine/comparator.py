@@ -23,13 +23,15 @@ BIAS_W_UM      = 1.0
 BIAS_L_UM      = 0.5
 BIAS_RATIO     = 4           # beta-multiplier area ratio
 TAIL_RATIO     = (6, 4, 4, 4)  # stage tails over the reference branch
-LOAD_DROP_V    = 0.145       # resistor loads, set by headroom at ss_cold
+LOAD_DROP_V    = 0.170       # resistor loads, set by headroom at ss_cold
 R_SEGMENTS     = 2           # bias resistor in series pieces
 CM_LOAD_VSG_V  = 0.70        # common-mode diode of each resistor-loaded stage
 CM_MIN_V       = 0.80        # top plates at ss_cold
-FLICKER_SHARE  = 0.15        # flicker part of the integrated input noise
-LAMBDA_PER_V   = 0.15        # output conductance over current, L = 0.5 um
-CAP_O4_FF      = 6.0         # inverter gates, drains and Miller at o4
+FLICKER_SHARE  = 0.01        # flicker part of the integrated input noise
+LAMBDA_PER_V   = 0.20        # output conductance over current, L = 0.5 um
+CAP_O4_FF      = 4.0         # inverter gates and drains at o4
+WIRING_FF      = 15.0        # wiring on each high-impedance node of the drawn cell
+SWING_O4_V     = 0.90        # o4 from the rail it rests on to the inverter threshold
 
 
 @dataclass
@@ -228,12 +230,12 @@ def offset_sigma_mv(cmp: Comparator) -> dict:
     return parts
 
 
-def stage_taus(cmp: Comparator) -> list[float]:
+def stage_taus(cmp: Comparator, wiring_ff: float = 0.0) -> list[float]:
     """Time constant of each resistor-loaded stage, load resistor times node capacitance."""
     taus = []
     for r_load, nxt in zip(cmp.r_load_ohm, ("xm3", "xm5", "xm7")):
         d = device(cmp, nxt)
-        cap = (2.0 / 3.0 * kit.COX_FF_UM2 * d.w * d.l + 2 * kit.CJ_FF_UM * d.w + 3.0) * 1e-15
+        cap = (2.0 / 3.0 * kit.COX_FF_UM2 * d.w * d.l + 2 * kit.CJ_FF_UM * d.w + 3.0 + wiring_ff) * 1e-15
         taus.append(r_load * cap)
     return taus
 
@@ -245,13 +247,19 @@ def output_tau(cmp: Comparator) -> float:
 
 
 def noise_uv(cmp: Comparator, temp_c: float, current_scale: float) -> float:
-    """Integrated input noise: pair and load resistor thermal density over the first pole's bandwidth."""
+    """Integrated input noise: shot noise of each pair and the first loads, over the chain's bandwidth."""
     kt = kit.K_BOLTZMANN * (temp_c + 273.15)
-    i1 = cmp.bias_ua * TAIL_RATIO[0] / 2 * current_scale
-    pair_w = 2 * device(cmp, "xm1a").w
-    gm = kit.gm_us("nfet_01v8_lvt", i1, pair_w, PAIR_L_UM, temp_c) * 1e-6
-    r1 = cmp.r_load_ohm[0]
-    density = 2.0 * (2.0 * kit.Q_ELECTRON * i1 * 1e-6 / gm ** 2 + 4.0 * kt / (r1 * gm ** 2))
+    sizes = [(2 * device(cmp, "xm1a").w, PAIR_L_UM), (device(cmp, "xm3").w, device(cmp, "xm3").l),
+             (device(cmp, "xm5").w, device(cmp, "xm5").l)]
+    gains = stage_gains(cmp)
+    density, ahead = 0.0, 1.0
+    for k, (w, l) in enumerate(sizes):
+        current = cmp.bias_ua * TAIL_RATIO[k] / 2 * current_scale
+        gm = kit.gm_us("nfet_01v8_lvt", current, w, l, temp_c) * 1e-6
+        density += 2.0 * 2.0 * kit.Q_ELECTRON * current * 1e-6 / gm ** 2 / ahead ** 2
+        if k == 0:
+            density += 2.0 * 4.0 * kt / (cmp.r_load_ohm[0] * gm ** 2)
+        ahead *= gains[k]
     bandwidth = 1.0 / (4.0 * (sum(stage_taus(cmp)) + output_tau(cmp) / current_scale))
     return math.sqrt(density * bandwidth) * 1e6 / math.sqrt(1.0 - FLICKER_SHARE)
 
@@ -266,6 +274,26 @@ def tail_margin_v(cmp: Comparator, process: str = "ss", temp_c: float = -40.0, s
     i_spec = 2.0 * hand["n"] * hand["kp"] * ut ** 2 * pair_w / PAIR_L_UM
     vgs = vt + 2.0 * hand["n"] * ut * math.log(math.exp(math.sqrt(i_side / i_spec)) - 1.0)
     return CM_MIN_V - vgs - (4.0 * ut + 0.05)
+
+
+def current_scale(process: str, res: str, temp_c: float) -> float:
+    """Beta-multiplier current at a corner over tt: I goes as 1 / (kp R^2)."""
+    return 1.0 / (kit.kp_scale(process, temp_c) * kit.res_scale(res, temp_c) ** 2 / kit.res_scale("typ", 27.0) ** 2)
+
+
+def decision_delay_ns(cmp: Comparator, process: str, res: str, temp_c: float, overdrive_v: float,
+                      wiring_ff: float = WIRING_FF) -> float:
+    """Resistor stages settling in turn, then the mirror stage slewing o4 to the inverter threshold."""
+    scale = current_scale(process, res, temp_c)
+    r_scale = kit.res_scale(res, temp_c) / kit.res_scale("typ", 27.0)
+    settle = sum(stage_taus(cmp, wiring_ff)) * r_scale
+    a1, a2, a3 = stage_gains(cmp)
+    out = device(cmp, "xm8")
+    half_tail = cmp.bias_ua * TAIL_RATIO[3] / 2 * scale
+    gm = kit.gm_us("nfet_01v8_lvt", half_tail, out.w, out.l, temp_c) * 1e-6
+    current = min(gm * overdrive_v * a1 * a2 * a3, 2 * half_tail * 1e-6)
+    slew = (CAP_O4_FF + wiring_ff) * 1e-15 * SWING_O4_V / current
+    return (settle + slew) * 1e9
 
 
 def predict(cmp: Comparator, limit: dict) -> dict:

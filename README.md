@@ -16,7 +16,8 @@ Two commands are used. Both run from the repository root.
 | `make test` | builds the views, runs the unit tests and the whole sign-off, as CI does    |
 
 `make size` prints the sizing report alone, and `make views` builds the netlist
-and the layout without signing off. The crossed corners are run outside CI with
+and the layout without signing off. `make compare` runs the hand predictions
+against ngspice at tt and writes `doc/sizing.md`. The crossed corners are run outside CI with
 `signoff sim signoff/crossings.toml BENCH`, and the comparator's wake-up and
 decision delay with `signoff sim signoff/fine.toml step`.
 
