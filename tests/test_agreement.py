@@ -52,3 +52,12 @@ def test_committed_report_matches_this_run(rows):
         found = re.search(rf"^\| {name} \| \S+ \| \S+ \| [^|]+ \| (\S+) \|", text, re.M)
         assert found, f"doc/sizing.md has no row for {name}"
         assert float(found[1]) == pytest.approx(row.ratio, rel=0.01), f"doc/sizing.md is stale for {name}"
+
+
+def test_committed_report_holds_this_sizing():
+    from daeslope.fine import stage as fine_stage
+
+    sized = fine_stage.size(spec.load(str(ROOT / "specs" / "fine_11b.toml")))
+    text = (ROOT / "doc" / "sizing.md").read_text()
+    assert f"last tap L = {sized.last_tap}," in text
+    assert f"tap is {sized.tap_stages} sky130_fd_sc_hd__buf_1" in text

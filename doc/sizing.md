@@ -4,7 +4,7 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit a8ce0e3.
+The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit c7904a8.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
@@ -32,16 +32,16 @@ The budgets of `specs/paper_12b.toml` are listed below beside the figures of "A 
 
 ## 3. Fine Stage of specs/fine_11b.toml
 
-The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 6 sky130_fd_sc_hd__buf_1 driving the next tap, a mux2_1 and a dfxtp_1. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
+The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 1 sky130_fd_sc_hd__buf_1 driving the next tap, a mux2_1 and a dfxtp_1. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
 
 | Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |
 |---|---|---|---|---|
-| tt | 1.698 | 0.584 | 5.19 | 8.89 |
-| ss_cold | 1.509 | 1.263 | 6.90 | 5.46 |
-| ss_hot | 1.509 | 1.100 | 6.07 | 5.52 |
-| ff_cold | 1.840 | 0.383 | 4.42 | 11.56 |
-| ff_hot | 1.840 | 0.394 | 3.89 | 9.87 |
+| tt | 1.698 | 0.122 | 5.19 | 42.69 |
+| ss_cold | 1.509 | 0.261 | 6.90 | 26.47 |
+| ss_hot | 1.509 | 0.227 | 6.07 | 26.80 |
+| ff_cold | 1.840 | 0.080 | 4.42 | 55.35 |
+| ff_hot | 1.840 | 0.082 | 3.89 | 47.24 |
 
-The largest ratio gives the last tap L = 29, and L taps with the capture take 37.90 ns at the slowest corner. START must follow SHIFT by 18.71 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
+The largest ratio gives the last tap L = 73, and L taps with the capture take 19.30 ns at the slowest corner. START must follow SHIFT by 18.71 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
 
-29 taps and the capture take 37.90 ns at ss_cold, over the 14.0 ns budget
+73 taps and the capture take 19.30 ns at ss_cold, over the 14.0 ns budget
