@@ -130,5 +130,5 @@ def report(rows: list[Agreement], run: str, samples: int = SAMPLES, budgets: lis
                   f"take {stage.slope_ns:.2f} ns at the slowest corner. START must follow SHIFT by "
                   f"{stage.shift_to_start_ns:.2f} ns, 1.5 times the comparator's recovery from the level shift "
                   "to half an LSB on the other side at the slowest corner.", ""]
-        lines += [note for note in stage.notes]
+        lines += [f"Note that {note}." for note in stage.notes] + [""] * bool(stage.notes)
     return "\n".join(lines)

@@ -4,7 +4,7 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit c7904a8.
+The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 2a70563.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
@@ -44,4 +44,4 @@ The first stage resolves 7 bits and the sign, and each side holds 1060 units of 
 
 The largest ratio gives the last tap L = 73, and L taps with the capture take 19.30 ns at the slowest corner. START must follow SHIFT by 18.71 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
 
-73 taps and the capture take 19.30 ns at ss_cold, over the 14.0 ns budget
+Note that 73 taps and the capture take 19.30 ns at ss_cold, over the 14.0 ns budget.
