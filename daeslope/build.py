@@ -59,8 +59,7 @@ def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
     for d in cmp.devices:
         slots[d.name] = layout.Slot(geometry[keys[d.name]], {"d": d.d, "g": d.g, "s": d.s, "b": d.b})
     for r in cmp.resistors:
-        slots[r.name] = layout.Slot(geometry[keys[r.name]].turned(), {"a": r.a, "b": r.b, "body": r.body},
-                                    resistor=True)
+        slots[r.name] = layout.Slot(geometry[keys[r.name]], {"a": r.a, "b": r.b, "body": r.body}, resistor=True)
     if sorted(ROW) != sorted(slots):
         raise ValueError("the layout row does not hold exactly the comparator's devices")
     row = [slots[name] for name in ROW]

@@ -55,8 +55,8 @@ class Layout:
         self.square("metal3", x, y, VIA2_M3)
         self.square("via2", x, y, VIA2)
 
-    def place(self, cell: str, x: float, y: float, turned: bool = False) -> None:
-        self.commands.append(("place", cell, snap(x), snap(y), "270" if turned else "0"))
+    def place(self, cell: str, x: float, y: float) -> None:
+        self.commands.append(("place", cell, snap(x), snap(y)))
 
     def riser(self, net: str, x: float, y: float) -> None:
         """A metal 3 point that the channel joins to its net's track."""
@@ -119,18 +119,23 @@ def draw_transistor(layout: Layout, slot: Slot, top: float) -> None:
 
 
 def draw_resistor(layout: Layout, slot: Slot, top: float) -> None:
-    """A resistor on its side: a stub up from each end, the body from the ring below."""
+    """A standing resistor: a stub up from its top end, a bar and riser beside it from its foot."""
     geo, x, y, nets = slot.geometry, slot.x, slot.y, slot.nets
-    ends = {"a": shifted(geo.pads[0], x, y), "b": shifted(geo.bottom[0], x, y)}
+    upper, lower = shifted(geo.pads[0], x, y), shifted(geo.bottom[0], x, y)
+    right = geo.bbox.x1 + x + SIDE
+
     stub_y = top + STUB
-    for terminal, end in ends.items():
-        layout.paint("metal1", end.cx - 0.125, end.y0, end.cx + 0.125, stub_y + 0.16)
-        layout.via1(end.cx, stub_y)
-        layout.riser(nets[terminal], end.cx, stub_y)
+    layout.paint("metal1", upper.x0, upper.y0, upper.x1, stub_y + 0.16)
+    layout.via1(upper.cx, stub_y)
+    layout.riser(nets["a"], upper.cx, stub_y)
+
+    layout.via1(lower.cx, lower.cy)
+    layout.paint("metal2", lower.cx - VIA1 / 2, lower.cy - BAR_H / 2, right, lower.cy + BAR_H / 2)
+    layout.riser(nets["b"], right, lower.cy)
 
     ring = shifted(geo.ring, x, y)
-    layout.via1(ring.cx, ring.cy)
-    layout.riser(nets["body"], ring.cx, ring.cy)
+    layout.via1(ring.cx, ring.y1 - 0.3)
+    layout.riser(nets["body"], ring.cx, ring.y1 - 0.3)
 
 
 # ---- Matched group ---------------------------------------------------------
@@ -251,7 +256,7 @@ def build_row(slots: list[Slot], groups: list[list[Slot]], body: str) -> tuple[L
             if slot is group[-1]:
                 x += GROUP_MARGIN
         slot.y = -geo.bbox.y1
-        layout.place(geo.cell, slot.x, slot.y, slot.resistor)
+        layout.place(geo.cell, slot.x, slot.y)
     top = 0.0
     for slot in slots:
         if id(slot) not in owner:

@@ -58,9 +58,6 @@ class Box:
     def height(self) -> float:
         return self.y1 - self.y0
 
-    def turned(self) -> "Box":
-        """Quarter turn anticlockwise about the origin."""
-        return Box(-self.y1, self.x0, -self.y0, self.x1)
 
 
 @dataclass
@@ -73,10 +70,6 @@ class Geometry:
     bottom:  list[Box] = field(default_factory=list)   # same, bottom side
     ring:    Box | None = None                         # left side of the guard ring
 
-    def turned(self) -> "Geometry":
-        """A resistor laid on its side: its top end on the left, its ring's metal at the bottom."""
-        return Geometry(self.cell, self.bbox.turned(), [], [p.turned() for p in self.pads],
-                        [p.turned() for p in self.bottom], self.ring.turned() if self.ring else None)
 
 
 def read_geometry(gds: Path, cell: str, guard: bool, resistor: bool) -> Geometry:

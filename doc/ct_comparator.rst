@@ -78,8 +78,8 @@ prints them with the hand predictions. The main devices are listed below.
      - 24 uA each
    * - mirror stage
      - ``nfet_01v8_lvt`` pair, ``pfet_01v8_lvt`` mirror
-     - 2 um / 0.5 um, 2 um / 1 um
-     - 24 uA
+     - 4 um / 0.5 um, 4 um / 1 um
+     - 48 uA
    * - bias
      - beta multiplier, ratio 4, two 8.1 um resistors
      - 1 um / 0.5 um
@@ -110,20 +110,20 @@ mismatch samples at each corner.
      - ff_hot
    * - noise (uV rms)
      - 440
-     - 185 to 235
-     - 81.5
-     - 73.3
-     - 113.7
-     - 80.6
-     - 126.8
+     - 207 to 259
+     - 105.2
+     - 91.8
+     - 137.8
+     - 100.0
+     - 152.6
    * - offset sigma (mV)
      - 7
-     - 3.24
-     - 3.68
-     - 3.64
-     - 3.47
-     - 4.67
-     - 3.71
+     - 3.20
+     - 3.49
+     - 3.63
+     - 3.35
+     - 4.01
+     - 3.42
 
 The hand offset adds the pair's threshold mismatch to that of each later stage
 divided by the gain before it. It leaves out the mismatch of the load resistors'
@@ -150,34 +150,36 @@ sources.
      - Delay, rising (ns)
      - Supply (uA)
    * - tt
-     - 3.3
-     - 3.6
-     - 4.1
-     - 109
-   * - ss_cold
-     - 7.7
-     - 6.1
-     - 5.3
-     - 83
-   * - ss_hot
-     - 7.5
-     - 4.9
-     - 3.5
-     - 125
-   * - ff_cold
-     - 1.5
+     - 3.7
      - 2.9
-     - 5.2
-     - 96
+     - 3.1
+     - 135
+   * - ss_cold
+     - 7.4
+     - 4.7
+     - 3.9
+     - 104
+   * - ss_hot
+     - 7.0
+     - 4.0
+     - 2.8
+     - 154
+   * - ff_cold
+     - 1.6
+     - 2.3
+     - 3.6
+     - 119
    * - ff_hot
      - 2.6
-     - 2.6
-     - 3.4
-     - 185
+     - 2.2
+     - 2.7
+     - 216
 
-Note that the extracted delays are about twice those of the schematic netlist
-(1.1 ns to 2.4 ns over the same corners), because the wiring adds 10 fF to
-20 fF to each high-impedance node. The plan asks for a lag below a third of a
+Note that the extracted delays are about twice those of the schematic netlist,
+because the wiring adds about 10 fF to each high-impedance node. Removing the
+wiring capacitance of the mirror stage's two nodes (o4 and its mirror node q)
+from the ss_cold netlist alone takes the delay from 5.9 ns to 3.5 ns, so
+those two nets are the first to shorten. The plan asks for a lag below a third of a
 tap, about 0.23 ns at ss_cold, which neither netlist meets. This stands in
 ``signoff/pending`` until the convert bench shows its effect on the codes.
 
@@ -187,10 +189,12 @@ tap, about 0.23 ns at ss_cold, which neither netlist meets. This stands in
 The sizing step divides the comparator's delay by the delay-line tap at each
 corner (``doc/sizing.md``). Because a tap of the kit's buffers is three times
 faster at ff than at ss, while the comparator is not, the ratio is largest at
-ff and sets the last tap L. With the comparator as drawn, no tap of one to six
-buffers brings L taps within 14 ns at ss_cold, so the conversion_ns row cannot
-be met until the comparator's delay at ff falls to about 1.3 ns with about 2 ns
-at ss_cold. The wiring, which doubles the delay, is the first place to gain.
+ff and sets the last tap L. With the hand delay of the comparator as drawn,
+the best tap (one buffer) needs L = 53, and 53 taps with the capture take
+14.09 ns at ss_cold, just over the 14 ns budget. The extracted delays are
+longer than the hand ones, so the conversion_ns row needs a faster comparator:
+about 1.3 ns at ff with about 2 ns at ss_cold. The wiring, which doubles the
+delay, is the first place to gain.
 
 5. Layout
 ---------
@@ -200,8 +204,8 @@ the same sizes. Every device is a kit device generator placed in one row, top
 edges aligned, each in its own tap ring, with its terminals brought up on
 metal 3 to a channel of metal 2 tracks above the row. Nets that do not overlap
 share a track. The input pair is interleaved ABBA with a dummy at each end, all
-six devices in one tap ring. The resistors lie on their sides. Every port is
+six devices in one tap ring. The resistors stand with their signal end at the top, next to the channel. Every port is
 labelled on its metal 2 track.
 
-The cell is 4834 um2 in the same run, in one row about 230 um long. A
+The cell is 5189 um2 in the same run, in one row about 170 um long. A
 two-row floorplan would shorten the signal wiring and the cell.

@@ -22,7 +22,7 @@ BIAS_UA        = 6.0         # reference branch at tt
 BIAS_W_UM      = 1.0
 BIAS_L_UM      = 0.5
 BIAS_RATIO     = 4           # beta-multiplier area ratio
-TAIL_RATIO     = (6, 4, 4, 4)  # stage tails over the reference branch
+TAIL_RATIO     = (6, 4, 4, 8)  # stage tails over the reference branch
 LOAD_DROP_V    = 0.170       # resistor loads, set by headroom at ss_cold
 R_SEGMENTS     = 2           # bias resistor in series pieces
 CM_LOAD_VSG_V  = 0.70        # common-mode diode of each resistor-loaded stage
@@ -167,10 +167,10 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
         Device("xc3",  "pfet_01v8_lvt", "c3",  "c3",  "VDD", "VDD", 12.0, 0.35, 2, role="load common mode"),
         # output stage
         Device("xt4",  "nfet_01v8",     "t4",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[3], lb, role="tail"),
-        Device("xm7",  "nfet_01v8_lvt", "q",   "a3",  "t4",  "VSS", 2.0, 0.5, role="output"),
-        Device("xm8",  "nfet_01v8_lvt", "o4",  "b3",  "t4",  "VSS", 2.0, 0.5, role="output"),
-        Device("xl7",  "pfet_01v8_lvt", "q",   "q",   "VDD", "VDD", 2.0, 1.0, role="mirror"),
-        Device("xl8",  "pfet_01v8_lvt", "o4",  "q",   "VDD", "VDD", 2.0, 1.0, role="mirror"),
+        Device("xm7",  "nfet_01v8_lvt", "q",   "a3",  "t4",  "VSS", 4.0, 0.5, role="output"),
+        Device("xm8",  "nfet_01v8_lvt", "o4",  "b3",  "t4",  "VSS", 4.0, 0.5, role="output"),
+        Device("xl7",  "pfet_01v8_lvt", "q",   "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
+        Device("xl8",  "pfet_01v8_lvt", "o4",  "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
         Device("xpu",  "pfet_01v8",     "o4",  "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
         Device("xi3",  "nfet_01v8",     "OUT", "o4",  "VSS", "VSS", 0.42, 0.15, role="output"),
         Device("xi4",  "pfet_01v8",     "OUT", "o4",  "VDD", "VDD", 2.52, 0.15, role="output"),
@@ -179,12 +179,12 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
     resistors = [Resistor(f"xrb{i + 1}", "res_high_po_0p35", nodes[i], nodes[i + 1], "VSS",
                           kit.RES_HIGH_PO["width_um"], seg, "bias") for i in range(R_SEGMENTS)]
     resistors += [
-        Resistor("xr1a", "res_high_po_0p35", "c1", "a1", "VSS", kit.RES_HIGH_PO["width_um"], len1, "load"),
-        Resistor("xr1b", "res_high_po_0p35", "c1", "b1", "VSS", kit.RES_HIGH_PO["width_um"], len1, "load"),
-        Resistor("xr2a", "res_high_po_0p35", "c2", "a2", "VSS", kit.RES_HIGH_PO["width_um"], len2, "load"),
-        Resistor("xr2b", "res_high_po_0p35", "c2", "b2", "VSS", kit.RES_HIGH_PO["width_um"], len2, "load"),
-        Resistor("xr3a", "res_high_po_0p35", "c3", "a3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
-        Resistor("xr3b", "res_high_po_0p35", "c3", "b3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
+        Resistor("xr1a", "res_high_po_0p35", "a1", "c1", "VSS", kit.RES_HIGH_PO["width_um"], len1, "load"),
+        Resistor("xr1b", "res_high_po_0p35", "b1", "c1", "VSS", kit.RES_HIGH_PO["width_um"], len1, "load"),
+        Resistor("xr2a", "res_high_po_0p35", "a2", "c2", "VSS", kit.RES_HIGH_PO["width_um"], len2, "load"),
+        Resistor("xr2b", "res_high_po_0p35", "b2", "c2", "VSS", kit.RES_HIGH_PO["width_um"], len2, "load"),
+        Resistor("xr3a", "res_high_po_0p35", "a3", "c3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
+        Resistor("xr3b", "res_high_po_0p35", "b3", "c3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
     ]
     cmp = Comparator(devices, resistors, ib, r_bias, (r1, r2, r3))
     cmp.predictions = predict(cmp, limit)

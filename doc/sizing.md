@@ -4,13 +4,13 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 8c2cd46.
+The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 6b21431.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
 | unit delay | 0.1216 | 0.09426 | ns | 1.290 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
-| comparator input noise | 184.9 | 147.6 | uV rms | 1.253 | yes | shot noise over the chain's bandwidth, against .noise |
-| comparator offset sigma | 3.244 | 3.705 | mV | 0.876 | yes | pair mismatch over the gain ahead, against 40 samples |
+| comparator input noise | 206.5 | 167.6 | uV rms | 1.232 | yes | shot noise over the chain's bandwidth, against .noise |
+| comparator offset sigma | 3.196 | 3.551 | mV | 0.900 | yes | pair mismatch over the gain ahead, against 40 samples |
 
 The offset uses seeds 1 to 40 of the kit's mismatch models, one thread for each ngspice run.
 
@@ -36,12 +36,12 @@ The first stage resolves 7 bits and the sign, and each side holds 1060 units of 
 
 | Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |
 |---|---|---|---|---|
-| tt | 1.698 | 0.122 | 5.19 | 42.69 |
-| ss_cold | 1.509 | 0.261 | 6.90 | 26.47 |
-| ss_hot | 1.509 | 0.227 | 6.07 | 26.80 |
-| ff_cold | 1.840 | 0.080 | 4.42 | 55.35 |
-| ff_hot | 1.840 | 0.082 | 3.89 | 47.24 |
+| tt | 1.698 | 0.122 | 3.33 | 27.37 |
+| ss_cold | 1.509 | 0.261 | 4.26 | 16.32 |
+| ss_hot | 1.509 | 0.227 | 3.91 | 17.26 |
+| ff_cold | 1.840 | 0.080 | 2.81 | 35.21 |
+| ff_hot | 1.840 | 0.082 | 2.60 | 31.58 |
 
-The largest ratio gives the last tap L = 73, and L taps with the capture take 19.30 ns at the slowest corner. START must follow SHIFT by 18.71 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
+The largest ratio gives the last tap L = 53, and L taps with the capture take 14.09 ns at the slowest corner. START must follow SHIFT by 10.56 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
 
-Note that 73 taps and the capture take 19.30 ns at ss_cold, over the 14.0 ns budget.
+Note that 53 taps and the capture take 14.09 ns at ss_cold, over the 14.0 ns budget.
