@@ -55,3 +55,64 @@ def role_map(sign: int, pairs: int = 6) -> dict[str, Unit]:
         for k, unit in enumerate(u for u in mine if u.rail == slope_side):
             mapped[f"C{offset + 7 + k}"] = unit          # C7 to C12
     return mapped
+
+
+# ---- Switching order -------------------------------------------------------
+
+def phases() -> list[tuple[str, tuple[str, ...]]]:
+    """Roles that switch together at each event: the shift, then one role a tap."""
+    return [("shift", SHIFT)] + [("slope", (role,)) for role in SLOPE] + [("restore", (role,)) for role in RESTORE]
+
+
+@dataclass
+class Step:
+    phase:        str
+    roles:        tuple
+    differential: float    # top-plate difference from sampling, in unit steps
+    common:       float    # top-plate common mode from sampling, in unit steps
+
+
+def walk(roles: dict[str, Unit]) -> tuple[list[Step], dict[str, str]]:
+    """Rails of every unit through a conversion and the top-plate voltages after each event.
+
+    A unit raised from VREFN to VREFP lifts its own side by one step; the
+    differential is the positive side less the negative side.
+    """
+    rails = {unit.name: unit.rail for unit in roles.values()}
+    start = dict(rails)
+    steps = []
+    for phase, switched in phases():
+        for role in switched:
+            unit = roles[role]
+            rails[unit.name] = "VREFN" if rails[unit.name] == "VREFP" else "VREFP"
+        lift = {"p": 0.0, "n": 0.0}
+        for unit in roles.values():
+            lift[unit.side] += (rails[unit.name] == "VREFP") - (start[unit.name] == "VREFP")
+        steps.append(Step(phase, switched, lift["p"] - lift["n"], (lift["p"] + lift["n"]) / 2))
+    return steps, rails
+
+
+def check(roles: dict[str, Unit], sign: int) -> list[str]:
+    """Faults of a role table against the plan's switching order; empty when it holds."""
+    faults = []
+    towards = 1.0 if sign == 0 else -1.0
+    steps, rails = walk(roles)
+    if len({u.name for u in roles.values()}) != len(roles):
+        faults.append("two roles share a unit")
+    if steps[0].differential != -4 * towards:
+        faults.append(f"the shift moves the difference by {steps[0].differential:+g}, not {-4 * towards:+g}")
+    previous = steps[0].differential
+    for number, step in enumerate(steps[1:], start=1):
+        if step.differential - previous != towards:
+            faults.append(f"step {number} ({', '.join(step.roles)}) moves the difference by "
+                          f"{step.differential - previous:+g}, not {towards:+g}")
+        previous = step.differential
+    for number, step in enumerate(steps):
+        if abs(step.common) > 0.5:
+            faults.append(f"event {number} leaves the common mode {step.common:+g} steps from sampling")
+    moved = set(SLOPE)
+    for role, unit in roles.items():
+        ends_moved = rails[unit.name] != unit.rail
+        if ends_moved != (role in moved):
+            faults.append(f"{role} ({unit.name}) ends on {rails[unit.name]}, which the table does not say")
+    return faults
