@@ -71,10 +71,10 @@ def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
     for name in PORTS:
         x, y = min(frame["spans"][name]), frame["tracks"][name]
         ports.append({"name": name, "x0": layout.snap(x - 0.2), "y0": layout.snap(y - 0.2),
-                      "x1": layout.snap(x + 0.2), "y1": layout.snap(y + 0.2)})
+                      "x1": layout.snap(x + 0.2), "y1": layout.snap(y + 0.2), "layer": "metal2"})
     gds = (build / "gds" / "ct_comparator.gds").resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
-    script = render.render("ct_comparator.tcl.j2", build / "tcl" / "ct_comparator.tcl", spec=spec_path,
+    script = render.render("cell.tcl.j2", build / "tcl" / "ct_comparator.tcl", spec=spec_path, cell="ct_comparator",
                            cells=[(g, words(p)) for g, p in wanted.values()],
                            places=[c for c in drawn.commands if c[0] == "place"],
                            paints=[c for c in drawn.commands if c[0] == "paint"],
@@ -86,3 +86,27 @@ def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
     size_json.write_text(json.dumps(cmp.as_dict(), indent=1) + "\n")
     return {"netlist": netlist, "gds": gds, "magic_drc": int(count[1]) if count else None,
             "drc_why": re.findall(r"^DRCWHY (.*)$", log, re.M), "frame": frame, "comparator": cmp}
+
+
+# ---- Slope array -----------------------------------------------------------
+
+def slope_array_views(spec_path: str, build: Path = Path("build")) -> dict:
+    from daeslope.fine import slope_array, stage
+
+    w, l = stage.UNIT_W_UM, stage.UNIT_L_UM
+    netlist = render.render("slope_array.spice.j2", build / "netlist" / "slope_array.spice", spec=spec_path,
+                            ports=slope_array.ports(), capacitors=slope_array.capacitors(w, l))
+    drawn, labels, info = slope_array.plan(w, l, build / "magic" / "slope_probe")
+    ports = [{"name": p["name"], "layer": p["layer"],
+              **dict(zip(("x0", "y0", "x1", "y1"), map(layout.snap, p["box"])))} for p in labels]
+    gds = (build / "gds" / "slope_array.gds").resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    script = render.render("cell.tcl.j2", build / "tcl" / "slope_array.tcl", spec=spec_path, cell="slope_array",
+                           cells=[("sky130_fd_pr__cap_mim_m3_1", f"w {w} l {l}")],
+                           places=[c for c in drawn.commands if c[0] == "place"],
+                           paints=[c for c in drawn.commands if c[0] == "paint"],
+                           ports=ports, gds=str(gds))
+    log = magic.run(script, build / "magic" / "slope_array")
+    count = re.search(r"^DRCCOUNT (\d+)", log, re.M)
+    return {"netlist": netlist, "gds": gds, "magic_drc": int(count[1]) if count else None,
+            "drc_why": re.findall(r"^DRCWHY (.*)$", log, re.M)}

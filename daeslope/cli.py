@@ -80,15 +80,17 @@ def show_size(path: str) -> int:
 def build_views(path: str) -> int:
     from daeslope import build
 
-    done = build.comparator_views(path)
-    print(f"netlist  {done['netlist']}")
-    print(f"layout   {done['gds']}")
-    print(f"magic drc {done['magic_drc']}")
-    if done["magic_drc"] != 0:
-        for line in done["drc_why"]:
-            print(f"  {line}")
-        return 1
-    return 0
+    status = 0
+    for views in (build.comparator_views, build.slope_array_views):
+        done = views(path)
+        print(f"netlist   {done['netlist']}")
+        print(f"layout    {done['gds']}")
+        print(f"magic drc {done['magic_drc']}")
+        if done["magic_drc"] != 0:
+            for line in done["drc_why"]:
+                print(f"  {line}")
+            status = 1
+    return status
 
 
 def compare(path: str) -> int:

@@ -72,7 +72,8 @@ class Geometry:
 
 
 
-def read_geometry(gds: Path, cell: str, guard: bool, resistor: bool) -> Geometry:
+def read_boxes(gds: Path, cell: str, layer: tuple[int, int]) -> tuple[Box, list[Box]]:
+    """A cell's bounding box and the boxes of one layer, in um."""
     import klayout.db as db
 
     layout = db.Layout()
@@ -80,7 +81,7 @@ def read_geometry(gds: Path, cell: str, guard: bool, resistor: bool) -> Geometry
     top = layout.cell(cell)
     if top is None:
         raise MagicError(f"{gds} holds no cell {cell}")
-    index = layout.find_layer(*MET1)
+    index = layout.find_layer(*layer)
     shapes = []
     if index is not None:
         found = top.begin_shapes_rec(index)
@@ -89,7 +90,12 @@ def read_geometry(gds: Path, cell: str, guard: bool, resistor: bool) -> Geometry
             shapes.append(Box(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
             found.next()
     whole = top.dbbox()
-    geo = Geometry(cell, Box(whole.left, whole.bottom, whole.right, whole.top))
+    return Box(whole.left, whole.bottom, whole.right, whole.top), shapes
+
+
+def read_geometry(gds: Path, cell: str, guard: bool, resistor: bool) -> Geometry:
+    bbox, shapes = read_boxes(gds, cell, MET1)
+    geo = Geometry(cell, bbox)
     if not shapes:
         raise MagicError(f"{cell} has no metal 1")
     tall = [s for s in shapes if s.height > s.width]
@@ -110,8 +116,8 @@ def read_geometry(gds: Path, cell: str, guard: bool, resistor: bool) -> Geometry
     return geo
 
 
-def probe(cells: dict[str, tuple[str, dict]], folder: Path) -> dict[str, Geometry]:
-    """Generate every device cell once and read back its metal 1."""
+def generate(cells: dict[str, tuple[str, dict]], folder: Path) -> dict[str, str]:
+    """Generate every device cell once into its own GDS; returns each key's cell name."""
     lines = ["# probe.tcl   Device cells for geometry, written by daeslope", ""]
     for key, (generator, params) in cells.items():
         words = " ".join(f"{k} {v}" for k, v in params.items())
@@ -122,7 +128,12 @@ def probe(cells: dict[str, tuple[str, dict]], folder: Path) -> dict[str, Geometr
     folder.mkdir(parents=True, exist_ok=True)
     script.write_text("\n".join(lines) + "\n")
     log = run(script, folder)
-    names = dict(re.findall(r"^CELL (\S+) (\S+)$", log, re.M))
+    return dict(re.findall(r"^CELL (\S+) (\S+)$", log, re.M))
+
+
+def probe(cells: dict[str, tuple[str, dict]], folder: Path) -> dict[str, Geometry]:
+    """Generate every device cell once and read back its metal 1."""
+    names = generate(cells, folder)
     return {key: read_geometry(folder / f"{key}.gds", names[key], bool(params.get("guard")),
                                generator.startswith("sky130_fd_pr__res"))
             for key, (generator, params) in cells.items()}

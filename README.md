@@ -4,7 +4,8 @@ daeslope turns a converter specification into sized SKY130 transistor netlists
 and Magic layout. Its first block is the fine quantizer of a SAR-assisted
 bidirectional digital-slope ADC, after "A Very Low Power 12 bit 64-MS/s 2 step
 SAR Assisted Bidirectional Digital Slope ADC" (sections II and III). The first
-cell built is the continuous-time comparator `ct_comparator`.
+cells built are the continuous-time comparator `ct_comparator` and the slope
+capacitor array `slope_array`.
 
 ## 1. Set-up
 
