@@ -80,6 +80,15 @@ def shifted(box: Box, x: float, y: float = 0.0) -> Box:
     return Box(box.x0 + x, box.y0 + y, box.x1 + x, box.y1 + y)
 
 
+def gate_stub(layout: Layout, pads: list[Box], stub_y: float, net: str) -> None:
+    """Join the gate pads and bring the middle one up to a riser above the cell."""
+    layout.paint("metal1", pads[0].x0, pads[0].y0, pads[-1].x1, pads[-1].y1)
+    middle = pads[len(pads) // 2]
+    layout.paint("metal1", middle.cx - 0.115, middle.y0, middle.cx + 0.115, stub_y + 0.16)
+    layout.via1(middle.cx, stub_y)
+    layout.riser(net, middle.cx, stub_y)
+
+
 def draw_transistor(layout: Layout, slot: Slot, top: float) -> None:
     geo, x, y, nets = slot.geometry, slot.x, slot.y, slot.nets
     strips = [shifted(s, x, y) for s in geo.strips]
@@ -87,13 +96,7 @@ def draw_transistor(layout: Layout, slot: Slot, top: float) -> None:
     left = geo.bbox.x0 + x - SIDE
     right = geo.bbox.x1 + x + SIDE
 
-    # gate pads and stub
-    layout.paint("metal1", pads[0].x0, pads[0].y0, pads[-1].x1, pads[-1].y1)
-    middle = pads[len(pads) // 2]
-    stub_y = top + STUB
-    layout.paint("metal1", middle.cx - 0.115, middle.y0, middle.cx + 0.115, stub_y + 0.16)
-    layout.via1(middle.cx, stub_y)
-    layout.riser(nets["g"], middle.cx, stub_y)
+    gate_stub(layout, pads, top + STUB, nets["g"])
 
     # source and drain bars
     height = strips[0].height
@@ -156,11 +159,7 @@ def draw_group(layout: Layout, slots: list[Slot], top: float, body: str) -> None
         geo, x = slot.geometry, slot.x
         strips = [shifted(s, x, slot.y) for s in geo.strips]
         pads = [shifted(p, x, slot.y) for p in geo.pads]
-        layout.paint("metal1", pads[0].x0, pads[0].y0, pads[-1].x1, pads[-1].y1)
-        middle = pads[len(pads) // 2]
-        layout.paint("metal1", middle.cx - 0.115, middle.y0, middle.cx + 0.115, stub_y + 0.16)
-        layout.via1(middle.cx, stub_y)
-        layout.riser(slot.nets["g"], middle.cx, stub_y)
+        gate_stub(layout, pads, stub_y, slot.nets["g"])
         if slot in inner:
             for terminal, first in (("s", 0), ("d", 1)):
                 net = slot.nets[terminal]
