@@ -10,9 +10,9 @@ xdut inp inn out en vdd 0 ct_comparator
 
 .control
 ac dec 10 1k 10k
-let gain = abs(v(xdut.o4))
+let gain = abs(v(xdut.o5))
 meas ac gain_1k find gain at=1e3
-noise v(xdut.o4) vd dec 40 1k 10G
+noise v(xdut.o5) vd dec 40 1k 10G
 setplot noise2
 let noise_uv = 1e6 * onoise_total / ac1.gain_1k
 print noise_uv

@@ -103,7 +103,7 @@ def compare(path: str) -> int:
 
     stage = fine_stage.size(specs.load(path))
     budgets = budget.paper_budgets(specs.load("specs/paper_12b.toml"))
-    rows = agreement.compare(stage.comparator, Path("build/compare"))
+    rows = agreement.compare(stage.comparator, Path("build/compare"), stages=stage.tap_stages)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     run = f"the run of `daeslope compare` on {datetime.date.today()} at commit {commit or 'unknown'}"
     Path("doc/sizing.md").write_text(agreement.report(rows, run, budgets=budgets, stage=stage))

@@ -50,6 +50,8 @@ RES_HIGH_PO = {
     "tc1":        0.514e-3,     # per K from 30 C, the generic poly body's
 }
 
+RES_XHIGH_PO_OHM_SQ = 2000.0   # res_xhigh_po, nominal
+
 # cap_mim_m3_1: area capacitance (fF/um2) and width growth (um) by corner
 MIM = {
     "ca_ff_um2": {"typ": 2.00, "high": 2.23, "low": 1.78},

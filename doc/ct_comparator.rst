@@ -10,7 +10,9 @@ Continuous-Time Comparator
 
 ``ct_comparator`` decides the sign of the top-plate difference during the
 digital slope. It contains three resistor-loaded gain stages, a mirror stage
-that turns the difference into one node, and an inverter output. The input
+that turns the difference into one current, an inverter with a resistor from
+its output back to its input that turns the current into a voltage, and an
+output inverter. The input
 pair is a wide ``nfet_01v8_lvt`` pair in weak inversion, because at ss_cold the
 top plates sit at 0.80 V and an ordinary pair leaves its tail no headroom.
 
@@ -22,8 +24,14 @@ for headroom at ss_cold. A beta multiplier with a ``res_high_po_0p35`` resistor
 biases every tail, so gm times the load resistance, and with it the stage gain,
 stays nearly constant over process and temperature.
 
+The feedback inverter holds the mirror output (o4) near its own threshold, so
+the mirror stage drives a low impedance and the wiring on o4 costs little
+time. Its output (o5) swings by the mirror current times the 8 um
+``res_xhigh_po_0p35``, and the output inverter, drawn like the feedback one so
+that both share a threshold, restores full logic levels.
+
 EN low pulls the bias nodes to their rails, which cuts every tail, and holds
-the mirror output high so that OUT is low. When EN rises, a start-up gate
+the mirror output low so that OUT is low. When EN rises, a start-up gate
 drives the bias mirror until the reference node leaves ground. It then turns
 off and draws no current.
 
@@ -80,6 +88,10 @@ prints them with the hand predictions. The main devices are listed below.
      - ``nfet_01v8_lvt`` pair, ``pfet_01v8_lvt`` mirror
      - 4 um / 0.5 um, 4 um / 1 um
      - 48 uA
+   * - output
+     - feedback inverter, 8 um ``res_xhigh_po_0p35``, output inverter
+     - 0.42 um and 0.84 um / 0.15 um
+     - about 15 uA
    * - bias
      - beta multiplier, ratio 4, two 8.1 um resistors
      - 1 um / 0.5 um
@@ -110,26 +122,29 @@ mismatch samples at each corner.
      - ff_hot
    * - noise (uV rms)
      - 440
-     - 207 to 259
-     - 105.2
-     - 91.8
-     - 137.8
-     - 100.0
-     - 152.6
+     - 250 to 309
+     - 218.1
+     - 273.9
+     - 240.0
+     - 213.8
+     - 265.0
    * - offset sigma (mV)
      - 7
      - 3.20
-     - 3.49
-     - 3.63
-     - 3.35
-     - 4.01
+     - 3.59
      - 3.42
+     - 3.38
+     - 4.49
+     - 4.25
 
 The hand offset adds the pair's threshold mismatch to that of each later stage
-divided by the gain before it. It leaves out the mismatch of the load resistors'
-heads and of the tails, which is why it reads low. Note that the hand noise
-integrates over the schematic's bandwidth, and the wiring of the layout narrows
-it, so the extracted noise lies below the hand figure.
+divided by the gain before it. Against 200 mismatch samples of the
+schematic at tt it reads 0.95 of the simulated sigma (``doc/sizing.md``). Note
+that a sigma from 40 samples moves by up to a quarter when the netlist changes
+the order in which the samples are drawn. The
+noise is taken at o5, the output of the last linear stage, and the hand figure
+integrates the pair's and the first loads' noise over the resistor stages'
+bandwidth.
 
 4.1 Timing
 ~~~~~~~~~~
@@ -150,36 +165,37 @@ sources.
      - Delay, rising (ns)
      - Supply (uA)
    * - tt
-     - 3.7
-     - 2.9
-     - 3.1
-     - 135
+     - 3.4
+     - 2.0
+     - 2.0
+     - 151
    * - ss_cold
-     - 7.4
-     - 4.7
-     - 3.9
-     - 104
+     - 7.1
+     - 4.2
+     - 4.6
+     - 110
    * - ss_hot
-     - 7.0
-     - 4.0
-     - 2.8
-     - 154
-   * - ff_cold
-     - 1.6
+     - 6.3
      - 2.3
-     - 3.6
-     - 119
-   * - ff_hot
-     - 2.6
-     - 2.2
      - 2.7
-     - 216
+     - 164
+   * - ff_cold
+     - 1.5
+     - 1.8
+     - 1.5
+     - 142
+   * - ff_hot
+     - 2.3
+     - 2.0
+     - 1.4
+     - 227
 
-Note that the extracted delays are about twice those of the schematic netlist,
-because the wiring adds about 10 fF to each high-impedance node. Removing the
-wiring capacitance of the mirror stage's two nodes (o4 and its mirror node q)
-from the ss_cold netlist alone takes the delay from 5.9 ns to 3.5 ns, so
-those two nets are the first to shorten. The plan asks for a lag below a third of a
+Before the feedback inverter was added, the mirror stage drove o4 straight
+into the output inverter, and o4's wiring of about 10 fF doubled the extracted
+delay. Removing the wiring capacitance of o4 and its mirror node q from the
+ss_cold netlist alone took that delay from 5.9 ns to 3.5 ns. With the feedback
+inverter the extracted delay falls at four corners, but ss_cold, at 4.6 ns,
+stays about twice the hand estimate of 2.2 ns. The plan asks for a lag below a third of a
 tap, about 0.23 ns at ss_cold, which neither netlist meets. This stands in
 ``signoff/pending`` until the convert bench shows its effect on the codes.
 
@@ -189,12 +205,10 @@ tap, about 0.23 ns at ss_cold, which neither netlist meets. This stands in
 The sizing step divides the comparator's delay by the delay-line tap at each
 corner (``doc/sizing.md``). Because a tap of the kit's buffers is three times
 faster at ff than at ss, while the comparator is not, the ratio is largest at
-ff and sets the last tap L. With the hand delay of the comparator as drawn,
-the best tap (one buffer) needs L = 53, and 53 taps with the capture take
-14.09 ns at ss_cold, just over the 14 ns budget. The extracted delays are
-longer than the hand ones, so the conversion_ns row needs a faster comparator:
-about 1.3 ns at ff with about 2 ns at ss_cold. The wiring, which doubles the
-delay, is the first place to gain.
+ff and sets the last tap L. With the hand delay of the comparator, a tap of two
+buffers gives L = 29, and 29 taps with the capture take 13.84 ns at ss_cold,
+within the 14 ns budget. The extracted delay at ss_cold is twice the hand one,
+so the convert bench must show whether the 15 ns row holds.
 
 5. Layout
 ---------
@@ -207,5 +221,5 @@ share a track. The input pair is interleaved ABBA with a dummy at each end, all
 six devices in one tap ring. The resistors stand with their signal end at the top, next to the channel. Every port is
 labelled on its metal 2 track.
 
-The cell is 5189 um2 in the same run, in one row about 170 um long. A
+The cell is 5494 um2 in the same run, in one row about 180 um long. A
 two-row floorplan would shorten the signal wiring and the cell.

@@ -123,7 +123,7 @@ built yet, so no simulation could show them. Each rule taken is written in
        timings.
      - serious
      - R4: one timing for every bench, energy counted from EN.
-     - still open: comparator wake-up measured (7.4 ns at ss_cold), convert bench not built
+     - still open: comparator wake-up measured (7.1 ns at ss_cold), convert bench not built
    * - 5
      - Crossed corners run only the noise bench, which cannot see a conversion.
      - moderate

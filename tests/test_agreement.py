@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from daeslope import spec
-from daeslope.fine import agreement, comparator
+from daeslope.fine import agreement
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,9 +35,11 @@ def test_report_names_its_run_and_says_it_is_generated():
 def rows(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.skip("ngspice is not on PATH")
-    cmp = comparator.size(spec.load(str(ROOT / "specs" / "fine_11b.toml")),
-                          comparator.limits(ROOT / "signoff" / "fine.limits.toml"))
-    return {row.name: row for row in agreement.compare(cmp, tmp_path_factory.mktemp("agreement"))}
+    from daeslope.fine import stage as fine_stage
+
+    sized = fine_stage.size(spec.load(str(ROOT / "specs" / "fine_11b.toml")))
+    rows = agreement.compare(sized.comparator, tmp_path_factory.mktemp("agreement"), stages=sized.tap_stages)
+    return {row.name: row for row in rows}
 
 
 @pytest.mark.parametrize("name", ["unit delay", "comparator input noise", "comparator offset sigma"])

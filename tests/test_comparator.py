@@ -67,7 +67,8 @@ def test_pair_is_split_into_two_devices_per_side(sized):
 
 def test_no_ideal_element_and_only_kit_models(sized):
     models = {d.model for d in sized.devices} | {r.model for r in sized.resistors}
-    assert models <= {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "res_high_po_0p35"}
+    assert models <= {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "res_high_po_0p35",
+                      "res_xhigh_po_0p35"}
 
 
 def test_predictions_meet_the_limits_with_margin(sized):

@@ -13,7 +13,7 @@ from daeslope import ngspice, render
 from daeslope.fine import comparator, delay
 
 RATIO_LIMIT = 1.3
-SAMPLES     = 40
+SAMPLES     = 200         # a sigma from 40 samples can be 25 % off
 WORKERS     = 2
 ROOT        = Path(__file__).resolve().parents[2]
 
@@ -63,9 +63,10 @@ def comparator_offsets(cmp: comparator.Comparator, folder: Path, samples: int = 
     return found
 
 
-def compare(cmp: comparator.Comparator, folder: Path, samples: int = SAMPLES) -> list[Agreement]:
-    hand_tap = delay.unit_delay_hand(delay.corner_libs()["tt"])["unit_ns"]
-    sim_tap = delay.unit_delay_ngspice("tt", folder=folder / "tap")["unit_ns"]
+def compare(cmp: comparator.Comparator, folder: Path, samples: int = SAMPLES, stages: int = 1) -> list[Agreement]:
+    """The three pairs at tt; the tap has as many buffers as the sizing chose."""
+    hand_tap = delay.unit_delay_hand(delay.corner_libs()["tt"], stages=stages)["unit_ns"]
+    sim_tap = delay.unit_delay_ngspice("tt", folder=folder / "tap", stages=stages)["unit_ns"]
     offsets = comparator_offsets(cmp, folder, samples)
     return [
         Agreement("unit delay", "ns", hand_tap, sim_tap,

@@ -28,10 +28,11 @@ R_SEGMENTS     = 2           # bias resistor in series pieces
 CM_LOAD_VSG_V  = 0.70        # common-mode diode of each resistor-loaded stage
 CM_MIN_V       = 0.80        # top plates at ss_cold
 FLICKER_SHARE  = 0.01        # flicker part of the integrated input noise
-LAMBDA_PER_V   = 0.20        # output conductance over current, L = 0.5 um
-CAP_O4_FF      = 4.0         # inverter gates and drains at o4
+INVERTER_GAIN  = 10.0        # first output inverter, biased at its threshold
+CAP_O4_FF      = 10.0        # mirror drains, inverter gate and wiring at o4
 WIRING_FF      = 15.0        # wiring on each high-impedance node of the drawn cell
-SWING_O4_V     = 0.90        # o4 from the rail it rests on to the inverter threshold
+SWING_O4_V     = 0.45        # o4 from where it rests, the feedback inverter saturated, to its threshold
+FEEDBACK_L_UM  = 8.0         # res_xhigh_po_0p35 around the first output inverter
 
 
 @dataclass
@@ -167,13 +168,16 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
         Device("xc3",  "pfet_01v8_lvt", "c3",  "c3",  "VDD", "VDD", 12.0, 0.35, 2, role="load common mode"),
         # output stage
         Device("xt4",  "nfet_01v8",     "t4",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[3], lb, role="tail"),
-        Device("xm7",  "nfet_01v8_lvt", "q",   "a3",  "t4",  "VSS", 4.0, 0.5, role="output"),
-        Device("xm8",  "nfet_01v8_lvt", "o4",  "b3",  "t4",  "VSS", 4.0, 0.5, role="output"),
+        Device("xm7",  "nfet_01v8_lvt", "q",   "b3",  "t4",  "VSS", 4.0, 0.5, role="output"),
+        Device("xm8",  "nfet_01v8_lvt", "o4",  "a3",  "t4",  "VSS", 4.0, 0.5, role="output"),
         Device("xl7",  "pfet_01v8_lvt", "q",   "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
         Device("xl8",  "pfet_01v8_lvt", "o4",  "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
-        Device("xpu",  "pfet_01v8",     "o4",  "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
-        Device("xi3",  "nfet_01v8",     "OUT", "o4",  "VSS", "VSS", 0.42, 0.15, role="output"),
-        Device("xi4",  "pfet_01v8",     "OUT", "o4",  "VDD", "VDD", 2.52, 0.15, role="output"),
+        Device("xpd",  "nfet_01v8",     "o4",  "enb", "VSS", "VSS", 0.42, 0.15, role="power-down"),
+        # the mirror current lands in a feedback inverter, so o4 hardly moves
+        Device("xi3",  "nfet_01v8",     "o5",  "o4",  "VSS", "VSS", 0.42, 0.15, role="output"),
+        Device("xi4",  "pfet_01v8",     "o5",  "o4",  "VDD", "VDD", 0.84, 0.15, role="output"),
+        Device("xi5",  "nfet_01v8",     "OUT", "o5",  "VSS", "VSS", 0.42, 0.15, role="output"),
+        Device("xi6",  "pfet_01v8",     "OUT", "o5",  "VDD", "VDD", 0.84, 0.15, role="output"),
     ]
     nodes = ["nr0"] + [f"nr{i}" for i in range(1, R_SEGMENTS)] + ["VSS"]
     resistors = [Resistor(f"xrb{i + 1}", "res_high_po_0p35", nodes[i], nodes[i + 1], "VSS",
@@ -185,6 +189,8 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
         Resistor("xr2b", "res_high_po_0p35", "b2", "c2", "VSS", kit.RES_HIGH_PO["width_um"], len2, "load"),
         Resistor("xr3a", "res_high_po_0p35", "a3", "c3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
         Resistor("xr3b", "res_high_po_0p35", "b3", "c3", "VSS", kit.RES_HIGH_PO["width_um"], len3, "load"),
+        Resistor("xrf",  "res_xhigh_po_0p35", "o5", "o4", "VSS", kit.RES_HIGH_PO["width_um"], FEEDBACK_L_UM,
+                 "feedback"),
     ]
     cmp = Comparator(devices, resistors, ib, r_bias, (r1, r2, r3))
     cmp.predictions = predict(cmp, limit)
@@ -241,9 +247,10 @@ def stage_taus(cmp: Comparator, wiring_ff: float = 0.0) -> list[float]:
 
 
 def output_tau(cmp: Comparator) -> float:
-    """High-gain node o4: both output devices' resistance in parallel with its capacitance."""
-    current = cmp.bias_ua * TAIL_RATIO[3] / 2 * 1e-6
-    return 1.0 / (2.0 * LAMBDA_PER_V * current) * CAP_O4_FF * 1e-15
+    """Feedback inverter at o4: the resistor over one plus the inverter's gain, times the node."""
+    r_feedback = next(r for r in cmp.resistors if r.name == "xrf")
+    ohms = kit.RES_XHIGH_PO_OHM_SQ * (r_feedback.l / r_feedback.w)
+    return ohms / (1.0 + INVERTER_GAIN) * CAP_O4_FF * 1e-15
 
 
 def noise_uv(cmp: Comparator, temp_c: float, current_scale: float) -> float:
@@ -260,7 +267,7 @@ def noise_uv(cmp: Comparator, temp_c: float, current_scale: float) -> float:
         if k == 0:
             density += 2.0 * 4.0 * kt / (cmp.r_load_ohm[0] * gm ** 2)
         ahead *= gains[k]
-    bandwidth = 1.0 / (4.0 * (sum(stage_taus(cmp)) + output_tau(cmp) / current_scale))
+    bandwidth = 1.0 / (4.0 * (sum(stage_taus(cmp)) + output_tau(cmp)))
     return math.sqrt(density * bandwidth) * 1e6 / math.sqrt(1.0 - FLICKER_SHARE)
 
 
@@ -292,7 +299,7 @@ def decision_delay_ns(cmp: Comparator, process: str, res: str, temp_c: float, ov
     half_tail = cmp.bias_ua * TAIL_RATIO[3] / 2 * scale
     gm = kit.gm_us("nfet_01v8_lvt", half_tail, out.w, out.l, temp_c) * 1e-6
     current = min(gm * overdrive_v * a1 * a2 * a3, 2 * half_tail * 1e-6)
-    slew = (CAP_O4_FF + wiring_ff) * 1e-15 * SWING_O4_V / current
+    slew = CAP_O4_FF * 1e-15 * SWING_O4_V / current
     return (settle + slew) * 1e9
 
 

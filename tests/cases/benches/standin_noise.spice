@@ -4,7 +4,7 @@
 
 .subckt ct_comparator INP INN OUT EN VDD VSS
 e1   amp VSS INP INN 100
-r1   amp o4  1k
-c1   o4  VSS 1p
+r1   amp o5  1k
+c1   o5  VSS 1p
 rout OUT VSS 1meg
 .ends ct_comparator

@@ -4,15 +4,15 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 6b21431.
+The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit d57270f.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
-| unit delay | 0.1216 | 0.09426 | ns | 1.290 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
-| comparator input noise | 206.5 | 167.6 | uV rms | 1.232 | yes | shot noise over the chain's bandwidth, against .noise |
-| comparator offset sigma | 3.196 | 3.551 | mV | 0.900 | yes | pair mismatch over the gain ahead, against 40 samples |
+| unit delay | 0.2141 | 0.1698 | ns | 1.261 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
+| comparator input noise | 249.5 | 282.8 | uV rms | 0.882 | yes | shot noise over the chain's bandwidth, against .noise |
+| comparator offset sigma | 3.196 | 3.358 | mV | 0.952 | yes | pair mismatch over the gain ahead, against 200 samples |
 
-The offset uses seeds 1 to 40 of the kit's mismatch models, one thread for each ngspice run.
+The offset uses seeds 1 to 200 of the kit's mismatch models, one thread for each ngspice run.
 
 ## 2. Paper Budgets
 
@@ -32,16 +32,14 @@ The budgets of `specs/paper_12b.toml` are listed below beside the figures of "A 
 
 ## 3. Fine Stage of specs/fine_11b.toml
 
-The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 1 sky130_fd_sc_hd__buf_1 driving the next tap, a mux2_1 and a dfxtp_1. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
+The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 2 sky130_fd_sc_hd__buf_1 driving the next tap, a mux2_1 and a dfxtp_1. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
 
 | Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |
 |---|---|---|---|---|
-| tt | 1.698 | 0.122 | 3.33 | 27.37 |
-| ss_cold | 1.509 | 0.261 | 4.26 | 16.32 |
-| ss_hot | 1.509 | 0.227 | 3.91 | 17.26 |
-| ff_cold | 1.840 | 0.080 | 2.81 | 35.21 |
-| ff_hot | 1.840 | 0.082 | 2.60 | 31.58 |
+| tt | 1.698 | 0.214 | 1.86 | 8.70 |
+| ss_cold | 1.509 | 0.461 | 2.21 | 4.78 |
+| ss_hot | 1.509 | 0.401 | 2.21 | 5.51 |
+| ff_cold | 1.840 | 0.140 | 1.55 | 11.06 |
+| ff_hot | 1.840 | 0.145 | 1.57 | 10.84 |
 
-The largest ratio gives the last tap L = 53, and L taps with the capture take 14.09 ns at the slowest corner. START must follow SHIFT by 10.56 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
-
-Note that 53 taps and the capture take 14.09 ns at ss_cold, over the 14.0 ns budget.
+The largest ratio gives the last tap L = 29, and L taps with the capture take 13.84 ns at the slowest corner. START must follow SHIFT by 4.41 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
