@@ -51,9 +51,10 @@ kept in ``signoff/crossings.toml`` and run outside CI with
 ---------------------
 
 Only the comparator exists, so its noise and step benches are run on the
-extracted netlist at commit a418055. The offset row names its own five corners,
-so ``signoff sim`` runs it at those only, and the crossings have no offset
-figure yet. The results are listed below.
+extracted netlist, from the sources of the commit that carries this page. The
+offset row names its own five corners, so ``signoff sim`` runs it at those
+only, and the crossings have no offset figure yet. The results are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -64,34 +65,35 @@ figure yet. The results are listed below.
      - Delay, falling (ns)
      - Delay, rising (ns)
    * - sf_hot_low
-     - 134.0
-     - 5.9
-     - 5.3
-     - 4.3
+     - 296.7
+     - 5.1
+     - 2.0
+     - 2.2
    * - fs_cold_high
-     - 62.9
-     - 1.8
-     - 2.9
-     - 3.4
+     - 160.6
+     - 2.0
+     - 1.9
+     - 1.9
    * - ff_hot_low
-     - 137.0
-     - 4.0
-     - 4.1
-     - 4.7
+     - 287.4
+     - 3.6
+     - 2.5
+     - 2.1
    * - ss_cold_high
-     - 66.9
+     - 159.2
      - 3.4
-     - 3.1
-     - 3.3
+     - 1.7
+     - 1.8
    * - tt_passives_high
-     - 72.0
-     - 6.0
-     - 6.1
-     - 6.3
+     - 175.3
+     - 5.6
+     - 3.2
+     - 3.4
 
-The worst noise, 137 uV at ff_hot_low, stays far below the 440 uV row. The
-decision delay at tt_passives_high, 6.3 ns, is as long as at ss_cold, because
-high resistors lower the beta multiplier's current while the cold transistors
-are not slow. The delay line's unit delay at that corner is not known until
-the delay line exists, so the ratio that sizes the last tap L cannot be taken
-yet. Rule R5 of ``doc/plan_changes.rst`` applies once it is.
+The worst noise, 297 uV at sf_hot_low, stays below the 440 uV row. The delay
+at every crossing lies between the specification corners' 1.4 ns and 4.6 ns,
+and tt_passives_high, with high resistors lowering the beta multiplier's
+current, comes closest to ss_cold. The delay line's unit delay at the
+crossings is not known until the delay line exists, so the ratio that sizes
+the last tap L cannot be taken there yet. Rule R5 of ``doc/plan_changes.rst``
+applies once it is.
