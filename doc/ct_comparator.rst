@@ -12,9 +12,9 @@ Continuous-Time Comparator
 digital slope. It contains three resistor-loaded gain stages, a mirror stage
 that turns the difference into one current, an inverter with a resistor from
 its output back to its input that turns the current into a voltage, and an
-output inverter. The input
-pair is a wide ``nfet_01v8_lvt`` pair in weak inversion, because at ss_cold the
-top plates sit at 0.80 V and an ordinary pair leaves its tail no headroom.
+output inverter. The input pair is a wide ``nfet_01v8_lvt`` pair in weak
+inversion, because at ss_cold the top plates sit at 0.80 V and an ordinary
+pair leaves its tail no headroom.
 
 Each resistor-loaded stage has its two ``res_high_po_0p35`` loads joined at a
 common node that a ``pfet_01v8_lvt`` diode holds one threshold below VDD. The
@@ -106,8 +106,8 @@ drop and the tail currents, with the model's narrowing and head resistance.
 
 The figures below come from the sign-off run of 2026-12-20 on the sources of
 the commit that carries this page, on the netlist extracted from the layout,
-with the hand predictions beside them. The offset is the standard deviation of 40
-mismatch samples at each corner.
+with the hand predictions beside them. The offset is the standard deviation
+of 40 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +138,12 @@ mismatch samples at each corner.
      - 4.25
 
 The hand offset adds the pair's threshold mismatch to that of each later stage
-divided by the gain before it. Against 200 mismatch samples of the
-schematic at tt it reads 0.95 of the simulated sigma (``doc/sizing.md``). Note
-that a sigma from 40 samples moves by up to a quarter when the netlist changes
-the order in which the samples are drawn. The
-noise is taken at o5, the output of the last linear stage, and the hand figure
-integrates the pair's and the first loads' noise over the resistor stages'
-bandwidth.
+divided by the gain before it. Against 200 mismatch samples of the schematic
+at tt it reads 0.95 of the simulated sigma (``doc/sizing.md``). Note that a
+sigma from 40 samples moves by up to a quarter when the netlist changes the
+order in which the samples are drawn. The noise is taken at o5, the output of
+the last linear stage, and the hand figure integrates the pair's and the first
+loads' noise over the resistor stages' bandwidth.
 
 4.1 Timing
 ~~~~~~~~~~
@@ -195,9 +194,10 @@ into the output inverter, and o4's wiring of about 10 fF doubled the extracted
 delay. Removing the wiring capacitance of o4 and its mirror node q from the
 ss_cold netlist alone took that delay from 5.9 ns to 3.5 ns. With the feedback
 inverter the extracted delay falls at four corners, but ss_cold, at 4.6 ns,
-stays about twice the hand estimate of 2.2 ns. The plan asks for a lag below a third of a
-tap, about 0.23 ns at ss_cold, which neither netlist meets. This stands in
-``signoff/pending`` until the convert bench shows its effect on the codes.
+stays about twice the hand estimate of 2.2 ns. The plan asks for a lag below
+a third of a tap, about 0.23 ns at ss_cold, which neither netlist meets. This
+stands in ``signoff/pending`` until the convert bench shows its effect on the
+codes.
 
 4.2 Fit in the Slope
 ~~~~~~~~~~~~~~~~~~~~

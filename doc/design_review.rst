@@ -70,7 +70,7 @@ block's, and its row stands in ``signoff/pending`` until it runs.
        pair no headroom.
      - moderate
      - Wide nfet_01v8_lvt pair in weak inversion, tail margin checked in sizing.
-     - ``daeslope size`` tail margin at ss_cold (0.16 V), noise and offset rows
+     - ``daeslope size`` tail margin at ss_cold (0.17 V), noise and offset rows
        at ss_cold
    * - DR9
      - The phase detector's sampling delay is left out of the phase margin.
