@@ -105,7 +105,10 @@ def compare(path: str) -> int:
     budgets = budget.paper_budgets(specs.load("specs/paper_12b.toml"))
     rows = agreement.compare(stage.comparator, Path("build/compare"), stages=stage.tap_stages)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-    run = f"the run of `daeslope compare` on {datetime.date.today()} at commit {commit or 'unknown'}"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                           text=True).stdout.strip()
+    where = f"commit {commit}" + (" with uncommitted changes" if dirty else "") if commit else "an unversioned tree"
+    run = f"the run of `daeslope compare` on {datetime.date.today()} at {where}"
     Path("doc/sizing.md").write_text(agreement.report(rows, run, budgets=budgets, stage=stage))
     for row in rows:
         print(f"{row.name:26s} hand {row.hand:9.4g}  ngspice {row.ngspice:9.4g} {row.unit:7s} "
