@@ -51,7 +51,7 @@ kept in ``signoff/crossings.toml`` and run outside CI with
 ---------------------
 
 Only the comparator exists, so its noise and step benches are run on the
-extracted netlist, from the sources of the commit that carries this page. The
+extracted netlist, from the sources of commit dbfb72c. The
 offset row names its own five corners, so ``signoff sim`` runs it at those
 only, and the crossings have no offset figure yet. The results are listed
 below.

@@ -105,8 +105,8 @@ drop and the tail currents, with the model's narrowing and head resistance.
 --------------
 
 The figures below come from the sign-off run of 2026-12-20 on the sources of
-the commit that carries this page, on the netlist extracted from the layout,
-with the hand predictions beside them. The offset is the standard deviation
+commit dbfb72c, on the netlist extracted from the layout, with the hand
+predictions beside them. The offset is the standard deviation
 of 40 mismatch samples at each corner.
 
 .. list-table::

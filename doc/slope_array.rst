@@ -51,6 +51,6 @@ pad, because the generator's own vias lie under the pad. The dummies are tied
 on metal 4, plate to plate and cell to cell, around the ring.
 
 The array is 1129 um2 and is clean in DRC, LVS and extraction in the sign-off
-run of 2026-12-20 on the sources of the commit that carries this page. The
+run of 2026-12-20 on the sources of commit dbfb72c. The
 planted fault ``tests/faults/dropped_unit.patch`` leaves one unit out of the
 layout script, and LVS catches it in the same run.
