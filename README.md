@@ -9,24 +9,25 @@ capacitor array `slope_array`.
 
 ## 1. Set-up
 
-Two commands are used. Both run from the repository root.
+Two commands are used, both from the repository root.
 
 | command     | what it does                                                                |
 |-------------|-----------------------------------------------------------------------------|
 | `make`      | sizes, renders and lays out `specs/fine_11b.toml`, then signs off           |
 | `make test` | builds the views, runs the unit tests and the whole sign-off, as CI does    |
 
-`make size` prints the sizing report alone, and `make views` builds the netlist
-and the layout without signing off. `make compare` runs the hand predictions
-against ngspice at tt and writes `doc/sizing.md`. The crossed corners are run outside CI with
-`signoff sim signoff/crossings.toml BENCH`, and the comparator's wake-up and
-decision delay with `signoff sim signoff/fine.toml step`.
+`make size` prints the sizing report alone, and `make views` builds the
+netlists and the layouts without signing off. `make compare` runs the hand
+predictions against ngspice at tt and writes `doc/sizing.md`. The crossed
+corners are run outside CI with `signoff sim signoff/crossings.toml BENCH`,
+and the comparator's wake-up and decision delay with
+`signoff sim signoff/fine.toml step`.
 
 ## 2. Tools
 
 The project needs the tools below on PATH and the SKY130 kit under `PDK_ROOT`.
-Python 3.11 with numpy, scipy, jinja2, spicelib and pytest runs the tool
-itself; `.ci/run` installs those packages.
+The tool itself runs on Python 3.11 with numpy, scipy, jinja2, spicelib and
+pytest, which `.ci/run` installs.
 
 | tool      | use                                                    |
 |-----------|--------------------------------------------------------|
@@ -41,7 +42,9 @@ line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, which CI
 prints at the end of every run.
 
-## 3. Layout
+## 3. Repository
+
+The repository is laid out as below.
 
 | folder        | contents                                                   |
 |---------------|------------------------------------------------------------|
