@@ -35,6 +35,21 @@ def words(params: dict) -> str:
     return " ".join(f"{k} {v}" for k, v in params.items())
 
 
+def draw(cell: str, spec_path: str, generators: list, drawn: layout.Layout, ports: list[dict], build: Path) -> dict:
+    """Render a cell's Magic script, run it, and read back Magic's DRC count."""
+    gds = (build / "gds" / f"{cell}.gds").resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    script = render.render("cell.tcl.j2", build / "tcl" / f"{cell}.tcl", spec=spec_path, cell=cell,
+                           cells=generators,
+                           places=[c for c in drawn.commands if c[0] == "place"],
+                           paints=[c for c in drawn.commands if c[0] == "paint"],
+                           ports=ports, gds=str(gds))
+    log = magic.run(script, build / "magic" / cell)
+    count = re.search(r"^DRCCOUNT (\d+)", log, re.M)
+    return {"gds": gds, "magic_drc": int(count[1]) if count else None,
+            "drc_why": re.findall(r"^DRCWHY (.*)$", log, re.M)}
+
+
 def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
     spec = specs.load(spec_path)
     cmp = comparator.size(spec)
@@ -72,20 +87,11 @@ def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
         x, y = min(frame["spans"][name]), frame["tracks"][name]
         ports.append({"name": name, "x0": layout.snap(x - 0.2), "y0": layout.snap(y - 0.2),
                       "x1": layout.snap(x + 0.2), "y1": layout.snap(y + 0.2), "layer": "metal2"})
-    gds = (build / "gds" / "ct_comparator.gds").resolve()
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    script = render.render("cell.tcl.j2", build / "tcl" / "ct_comparator.tcl", spec=spec_path, cell="ct_comparator",
-                           cells=[(g, words(p)) for g, p in wanted.values()],
-                           places=[c for c in drawn.commands if c[0] == "place"],
-                           paints=[c for c in drawn.commands if c[0] == "paint"],
-                           ports=ports, gds=str(gds))
-    log = magic.run(script, build / "magic" / "ct_comparator")
-    count = re.search(r"^DRCCOUNT (\d+)", log, re.M)
+    done = draw("ct_comparator", spec_path, [(g, words(p)) for g, p in wanted.values()], drawn, ports, build)
     size_json = build / "size" / "ct_comparator.json"
     size_json.parent.mkdir(parents=True, exist_ok=True)
     size_json.write_text(json.dumps(cmp.as_dict(), indent=1) + "\n")
-    return {"netlist": netlist, "gds": gds, "magic_drc": int(count[1]) if count else None,
-            "drc_why": re.findall(r"^DRCWHY (.*)$", log, re.M), "frame": frame, "comparator": cmp}
+    return done | {"netlist": netlist, "frame": frame, "comparator": cmp}
 
 
 # ---- Slope array -----------------------------------------------------------
@@ -99,14 +105,5 @@ def slope_array_views(spec_path: str, build: Path = Path("build")) -> dict:
     drawn, labels, info = slope_array.plan(w, l, build / "magic" / "slope_probe")
     ports = [{"name": p["name"], "layer": p["layer"],
               **dict(zip(("x0", "y0", "x1", "y1"), map(layout.snap, p["box"])))} for p in labels]
-    gds = (build / "gds" / "slope_array.gds").resolve()
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    script = render.render("cell.tcl.j2", build / "tcl" / "slope_array.tcl", spec=spec_path, cell="slope_array",
-                           cells=[("sky130_fd_pr__cap_mim_m3_1", f"w {w} l {l}")],
-                           places=[c for c in drawn.commands if c[0] == "place"],
-                           paints=[c for c in drawn.commands if c[0] == "paint"],
-                           ports=ports, gds=str(gds))
-    log = magic.run(script, build / "magic" / "slope_array")
-    count = re.search(r"^DRCCOUNT (\d+)", log, re.M)
-    return {"netlist": netlist, "gds": gds, "magic_drc": int(count[1]) if count else None,
-            "drc_why": re.findall(r"^DRCWHY (.*)$", log, re.M)}
+    done = draw("slope_array", spec_path, [("sky130_fd_pr__cap_mim_m3_1", f"w {w} l {l}")], drawn, ports, build)
+    return done | {"netlist": netlist}

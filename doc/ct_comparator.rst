@@ -122,7 +122,7 @@ of 40 mismatch samples at each corner.
      - ff_hot
    * - noise (uV rms)
      - 440
-     - 250 to 309
+     - 209 to 296
      - 218.1
      - 273.9
      - 240.0

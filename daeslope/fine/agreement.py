@@ -40,10 +40,14 @@ def netlist(cmp: comparator.Comparator, folder: Path) -> Path:
                          devices=cmp.devices, resistors=cmp.resistors)
 
 
+def bench_deck(bench: str, cell: Path, seed: int | None = None) -> str:
+    """A bench on the comparator's schematic netlist at tt."""
+    return (f"* {bench} at tt\n" + ngspice.header("tt", 27.0, 1.8, seed=seed) + f".include {cell}\n"
+            + ngspice.bench_body(ROOT / "benches" / f"{bench}.sp"))
+
+
 def comparator_noise(cmp: comparator.Comparator, folder: Path) -> float:
-    cell = netlist(cmp, folder)
-    deck = ("* noise at tt\n" + ngspice.header("tt", 27.0, 1.8) + f".include {cell}\n"
-            + ngspice.bench_body(ROOT / "benches" / "noise.sp"))
+    deck = bench_deck("noise", netlist(cmp, folder))
     return ngspice.value(ngspice.run(deck, folder / "noise"), "noise_uv")
 
 
@@ -52,9 +56,7 @@ def comparator_offsets(cmp: comparator.Comparator, folder: Path, samples: int = 
     cell = netlist(cmp, folder)
 
     def one(seed: int) -> float:
-        deck = ("* offset at tt\n" + ngspice.header("tt", 27.0, 1.8, seed=seed) + f".include {cell}\n"
-                + ngspice.bench_body(ROOT / "benches" / "offset.sp"))
-        return ngspice.value(ngspice.run(deck, folder / f"offset_{seed}"), "offset_mv")
+        return ngspice.value(ngspice.run(bench_deck("offset", cell, seed), folder / f"offset_{seed}"), "offset_mv")
 
     with ThreadPoolExecutor(WORKERS) as pool:
         found = list(pool.map(one, range(1, samples + 1)))

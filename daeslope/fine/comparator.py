@@ -89,6 +89,12 @@ def limits(path: str | Path = "signoff/fine.limits.toml") -> dict:
     return {row["name"]: row["max"] for row in data.get("spec", []) if "max" in row}
 
 
+def corners(path: str | Path = "signoff/fine.limits.toml") -> dict[str, tuple]:
+    """The specification's corners: process, passive corner, VDD and temperature."""
+    data = tomllib.loads(Path(path).read_text())
+    return {c["name"]: (c["process"], c.get("res", "typ"), c["vdd"], c["temp"]) for c in data["corner"]}
+
+
 # ---- Sizing ----------------------------------------------------------------
 
 def round_up(value: float, step: float) -> float:
@@ -303,15 +309,15 @@ def decision_delay_ns(cmp: Comparator, process: str, res: str, temp_c: float, ov
     return (settle + slew) * 1e9
 
 
-def predict(cmp: Comparator, limit: dict) -> dict:
+def predict(cmp: Comparator, limit: dict, table: dict | None = None) -> dict:
     offsets = offset_sigma_mv(cmp)
     taus = stage_taus(cmp)
     gains = stage_gains(cmp)
     return {
         "offset_sigma_mv": offsets["total"],
         "offset_parts_mv": {k: v for k, v in offsets.items() if k != "total"},
-        "noise_uv": {"tt": noise_uv(cmp, 27.0, 1.0), "ss_hot": noise_uv(cmp, 125.0, 1.1),
-                     "ff_hot": noise_uv(cmp, 125.0, 1.5)},
+        "noise_uv": {name: noise_uv(cmp, temp, current_scale(process, res, temp))
+                     for name, (process, res, _, temp) in (table or corners()).items()},
         "stage_gain": list(gains),
         "stage_tau_ps": [t * 1e12 for t in taus],
         "lag_ns": sum(taus) * 1e9,

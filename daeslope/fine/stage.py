@@ -18,14 +18,6 @@ RECOVERY_MARGIN  = 1.5      # SHIFT to START over the comparator's recovery
 WRONG_SIDE_LSB   = 0.5      # overdrive left after the shift for the last wrong-side residue
 MAX_STAGES       = 6        # buffers in one tap
 
-CORNERS = {
-    # name       process  res     vdd   temp
-    "tt":      ("tt", "typ",  1.80,  27.0),
-    "ss_cold": ("ss", "high", 1.60, -40.0),
-    "ss_hot":  ("ss", "high", 1.60, 125.0),
-    "ff_cold": ("ff", "low",  1.95, -40.0),
-    "ff_hot":  ("ff", "low",  1.95, 125.0),
-}
 
 
 @dataclass
@@ -77,9 +69,10 @@ def size(spec: Spec) -> FineStage:
     units = 2 ** (conv["resolution_bits"] - 1) + conv["slope_units"] + conv["calibration_units"]
     unit_ff = {res: kit.mim_cap_ff(UNIT_W_UM, UNIT_L_UM, res) for res in ("typ", "high", "low")}
     cmp = comparator.size(spec)
+    table = comparator.corners()
 
     lsb, cmp_ns = {}, {}
-    for name, (process, res, vdd, temp) in CORNERS.items():
+    for name, (process, res, vdd, temp) in table.items():
         vref = vdd if spec.supply["vref"] == "vdd" else spec.vref_v
         lsb[name] = vref / units * 1e3
         cmp_ns[name] = comparator.decision_delay_ns(cmp, process, res, temp, lsb[name] * 1e-3)
@@ -89,15 +82,15 @@ def size(spec: Spec) -> FineStage:
     libs = delay.corner_libs()
     choices = []
     for stages in range(1, MAX_STAGES + 1):
-        tap = {name: delay.unit_delay_hand(libs[name], stages=stages)["unit_ns"] for name in CORNERS}
-        ratio = {name: cmp_ns[name] / tap[name] for name in CORNERS}
+        tap = {name: delay.unit_delay_hand(libs[name], stages=stages)["unit_ns"] for name in table}
+        ratio = {name: cmp_ns[name] / tap[name] for name in table}
         taps = last_tap(ratio)
         total = (taps + 1) * max(tap.values())
         choices.append((total > budget, taps if total <= budget else total, stages, tap, ratio, taps))
     _, _, stages, tap, ratio, taps = min(choices, key=lambda c: c[:3])
 
-    slowest = max(CORNERS, key=lambda name: tap[name])
-    process, res, vdd, temp = CORNERS[slowest]
+    slowest = max(table, key=lambda name: tap[name])
+    process, res, vdd, temp = table[slowest]
     recovery = comparator.decision_delay_ns(cmp, process, res, temp, WRONG_SIDE_LSB * lsb[slowest] * 1e-3)
     stage = FineStage(
         first_stage_bits=conv["first_stage_bits"], units_per_side=units,
