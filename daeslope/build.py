@@ -107,3 +107,25 @@ def slope_array_views(spec_path: str, build: Path = Path("build")) -> dict:
               **dict(zip(("x0", "y0", "x1", "y1"), map(layout.snap, p["box"])))} for p in labels]
     done = draw("slope_array", spec_path, [("sky130_fd_pr__cap_mim_m3_1", f"w {w} l {l}")], drawn, ports, build)
     return done | {"netlist": netlist}
+
+
+# ---- Delay line ------------------------------------------------------------
+
+def delay_line_views(spec_path: str, build: Path = Path("build")) -> dict:
+    from daeslope import stdcell
+    from daeslope.fine import delay_line, stage
+
+    fine = stage.size(specs.load(spec_path))
+    schematic, drawn = delay_line.plan(fine.last_tap, fine.tap_stages)
+    return stdcell.views(schematic, drawn, spec_path, build, delay_line.ties(drawn)) | {"last_tap": fine.last_tap}
+
+
+# ---- Code capture ----------------------------------------------------------
+
+def code_capture_views(spec_path: str, build: Path = Path("build")) -> dict:
+    from daeslope import stdcell
+    from daeslope.fine import code_capture, stage
+
+    fine = stage.size(specs.load(spec_path))
+    schematic, drawn = code_capture.plan(fine.last_tap)
+    return stdcell.views(schematic, drawn, spec_path, build)

@@ -81,7 +81,8 @@ def build_views(path: str) -> int:
     from daeslope import build
 
     status = 0
-    for views in (build.comparator_views, build.slope_array_views):
+    for views in (build.comparator_views, build.slope_array_views, build.delay_line_views,
+                  build.code_capture_views):
         done = views(path)
         print(f"netlist   {done['netlist']}")
         print(f"layout    {done['gds']}")

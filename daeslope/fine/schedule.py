@@ -70,6 +70,7 @@ class Step:
     roles:        tuple
     differential: float    # top-plate difference from sampling, in unit steps
     common:       float    # top-plate common mode from sampling, in unit steps
+    rails:        dict = None   # rail of every unit after the event
 
 
 def walk(roles: dict[str, Unit]) -> tuple[list[Step], dict[str, str]]:
@@ -88,7 +89,7 @@ def walk(roles: dict[str, Unit]) -> tuple[list[Step], dict[str, str]]:
         lift = {"p": 0.0, "n": 0.0}
         for unit in roles.values():
             lift[unit.side] += (rails[unit.name] == "VREFP") - (start[unit.name] == "VREFP")
-        steps.append(Step(phase, switched, lift["p"] - lift["n"], (lift["p"] + lift["n"]) / 2))
+        steps.append(Step(phase, switched, lift["p"] - lift["n"], (lift["p"] + lift["n"]) / 2, dict(rails)))
     return steps, rails
 
 

@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# code_capture.py   Tap flip-flops armed at START, DONE held until RST
+# ----------------------------------------------------------------------------
+# The decision is the level of the comparator XOR SIGN. DONE is a flip-flop
+# with its input high, clocked by START AND (decision OR tap L): a level that
+# is already high at START gives count zero, and chatter after DONE cannot
+# clock the tap flip-flops again. TL is the delay line's copy of tap L.
+# Column c holds taps 3c+1 to 3c+3.
+
+from __future__ import annotations
+
+from daeslope import stdcell
+from daeslope.stdcell import Block, Instance, pack
+
+FLOP    = "dfrtp_1"
+COLUMN  = 9.66              # well tap and one flip-flop
+HEAD    = 9.66
+ROWS    = 3
+RAILS   = ("VDD", "VSS", "VDD", "VSS")
+
+
+def block(last: int) -> Block:
+    """Capture of L = last taps."""
+    if last < 1:
+        raise stdcell.BlockError("the capture needs at least one tap")
+    taps = [f"T{k}" for k in range(1, last + 1)]
+    outs = [f"Q{k}" for k in range(1, last + 1)]
+    b = Block("code_capture", ["CMP", "SIGN", "START", "RST", "TL", *taps, *outs, "DONE", "VDD", "VSS"],
+              ["VDD", "VSS"])
+    b.rows = {r: RAILS for r in range(ROWS)}
+    well = lambda row, x: Instance(f"well_{row}_{round(x / 0.46)}", "tapvpwrvgnd_1", {})
+
+    # head: decision level, trigger, DONE and the clock and reset drivers
+    pack(b, 0, [well(0, 0), Instance("dec", "xor2_1", {"A": "CMP", "B": "SIGN", "X": "dec"}),
+                Instance("any", "or2_1", {"A": "dec", "B": "TL", "X": "any"}),
+                Instance("ckb", "clkbuf_4", {"A": "DONE", "X": "ck"})], 0, HEAD)
+    pack(b, 1, [well(1, 0), Instance("trig", "and2_1", {"A": "START", "B": "any", "X": "trig"}),
+                Instance("tie", "conb_1", {"HI": "hi", "LO": "nc_lo"}),
+                Instance("rstb", "inv_4", {"A": "RST", "Y": "rstb"})], 0, HEAD)
+    pack(b, 2, [well(2, 0), Instance("done", FLOP, {"D": "hi", "CLK": "trig", "RESET_B": "rstb", "Q": "DONE"})],
+         0, HEAD)
+
+    # tap flip-flops, three to a column
+    columns = (last + ROWS - 1) // ROWS
+    for c in range(columns):
+        x = HEAD + c * COLUMN
+        for row in range(ROWS):
+            k = c * ROWS + row + 1
+            if k > last:
+                pack(b, row, [], x, x + COLUMN)
+                continue
+            pack(b, row, [well(row, x), Instance(f"ff{k}", FLOP, {"D": f"T{k}", "CLK": "ck", "RESET_B": "rstb",
+                                                                   "Q": f"Q{k}"})], x, x + COLUMN)
+    b.check()
+    return b
+
+
+def pins(b: Block) -> None:
+    """Inputs below the head, taps below and outputs above their flip-flops."""
+    for i, name in enumerate(("CMP", "SIGN", "START", "RST", "TL")):
+        b.pins[name] = ("bottom", 0.69 + 0.92 * i)
+    b.pins["DONE"] = ("top", 0.69)
+    for inst in b.instances:
+        if inst.name.startswith("ff"):
+            k = int(inst.name[2:])
+            offset = 0.92 * (inst.row + 1)
+            b.pins[inst.pins["D"]] = ("bottom", inst.x + offset)
+            b.pins[inst.pins["Q"]] = ("top", inst.x + offset + 3.68)
+
+
+def plan(last: int) -> tuple[Block, Block]:
+    schematic = block(last)
+    drawn = block(last)
+    pins(drawn)
+    return schematic, drawn

@@ -3,9 +3,10 @@
 daeslope turns a converter specification into sized SKY130 transistor netlists
 and Magic layout. Its first block is the fine quantizer of a SAR-assisted
 bidirectional digital-slope ADC, after "A Very Low Power 12 bit 64-MS/s 2 step
-SAR Assisted Bidirectional Digital Slope ADC" (sections II and III). The first
-cells built are the continuous-time comparator `ct_comparator` and the slope
-capacitor array `slope_array`.
+SAR Assisted Bidirectional Digital Slope ADC" (sections II and III). The cells
+built so far are the continuous-time comparator `ct_comparator`, the slope
+capacitor array `slope_array`, the delay line with its capacitor drivers
+`delay_line`, and the tap flip-flops `code_capture`.
 
 ## 1. Set-up
 
@@ -20,8 +21,9 @@ Two commands are used, both from the repository root.
 netlists and the layouts without signing off. `make compare` runs the hand
 predictions against ngspice at tt and writes `doc/sizing.md`. The crossed
 corners are run outside CI with `signoff sim signoff/crossings.toml BENCH`,
-and the comparator's wake-up and decision delay with
-`signoff sim signoff/fine.toml step`.
+the comparator's wake-up and decision delay with
+`signoff sim signoff/fine.toml step`, and the delay line's taps alone with
+`signoff sim signoff/fine.toml taps --corner CORNER`.
 
 ## 2. Tools
 
@@ -32,6 +34,7 @@ pytest, which `.ci/run` installs.
 | tool      | use                                                    |
 |-----------|--------------------------------------------------------|
 | magic     | device generators, layout, GDS                         |
+| openroad  | signal routing of the standard-cell rows               |
 | ngspice   | benches                                                |
 | klayout   | geometry read-back of the generated devices            |
 | netgen    | LVS, through the sign-off command                      |
