@@ -5,14 +5,14 @@
 PYTHON ?= python3
 SPEC   ?= specs/fine_11b.toml
 
-.PHONY: all size compare views signoff test clean
+.PHONY: all size compare views signoff test characterise clean
 
 all: views signoff
 
 size:
 	$(PYTHON) -m daeslope size $(SPEC)
 
-compare:
+compare: views
 	$(PYTHON) -m daeslope compare $(SPEC)
 
 views:
@@ -24,6 +24,12 @@ signoff: views
 test: views
 	$(PYTHON) -m pytest -q
 	signoff run signoff/fine.toml
+
+# Long forms outside CI: the dense staircase at every corner
+JOBS ?= 2
+
+characterise: views
+	signoff sim signoff/fine.toml staircase_dense -j $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import math
 import json
 import sys
 from pathlib import Path
@@ -53,6 +54,29 @@ def show_stage(stage) -> None:
     print()
 
 
+def show_slope(spec, stage) -> dict:
+    """Hand decision over the staircase, and the timing and energy budget of one conversion."""
+    from daeslope.fine import comparator, energy, staircase
+
+    table = comparator.corners()
+    print("\nDecision over the staircase (hand)")
+    print(f"  {'corner':8s} {'tap ns':>7s} {'+0.125 LSB ns':>13s} {'taps':>6s} {'+11.125 LSB, taps after step 16':>32s} "
+          f"{'L':>4s}")
+    found = {}
+    for name, (process, res, _, temp) in table.items():
+        tap, lsb = stage.unit_delay_ns[name], stage.lsb_mv[name] * 1e-3
+        zero = comparator.staircase_decision_ns(stage.comparator, process, res, temp, tap, lsb, staircase.ZERO_RES)
+        late = comparator.staircase_decision_ns(stage.comparator, process, res, temp, tap, lsb, staircase.LATE_RES)
+        d_late = late / tap - staircase.crossing_step(staircase.LATE_RES)
+        last = staircase.STEPS + math.ceil(d_late) + 1
+        found[name] = {"zero_ns": zero, "late_tap": d_late, "last_tap": last}
+        print(f"  {name:8s} {tap:7.3f} {zero:13.3f} {zero / tap:6.2f} {d_late:32.2f} {last:4d}")
+    rows = energy.budget(spec)
+    print("\nTiming and energy of one conversion at 1.8 V (hand; leads at the slowest corner)")
+    print("\n".join(energy.lines(rows)))
+    return {"decision": found, "budget": [vars(r) for r in rows]}
+
+
 def show_size(path: str) -> int:
     from daeslope import budget
     from daeslope.fine import stage as fine_stage
@@ -72,6 +96,7 @@ def show_size(path: str) -> int:
         show_stage(stage)
         show_comparator(stage.comparator)
         data["fine"] = stage.as_dict()
+        data["slope"] = show_slope(spec, stage)
     out.write_text(json.dumps(data, indent=1, default=str) + "\n")
     print(f"\nwrote {out}")
     return 0
@@ -104,7 +129,8 @@ def compare(path: str) -> int:
 
     stage = fine_stage.size(specs.load(path))
     budgets = budget.paper_budgets(specs.load("specs/paper_12b.toml"))
-    rows = agreement.compare(stage.comparator, Path("build/compare"), stages=stage.tap_stages)
+    rows = agreement.compare(stage.comparator, Path("build/compare"), stages=stage.tap_stages,
+                             tap_ns=stage.unit_delay_ns["tt"])
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()

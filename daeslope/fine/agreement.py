@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from daeslope import ngspice, render
-from daeslope.fine import comparator, delay
+from daeslope.fine import comparator, delay, staircase
 
 RATIO_LIMIT = 1.3
 SAMPLES     = 200         # a sigma from 40 samples can be 25 % off
@@ -65,11 +65,38 @@ def comparator_offsets(cmp: comparator.Comparator, folder: Path, samples: int = 
     return found
 
 
-def compare(cmp: comparator.Comparator, folder: Path, samples: int = SAMPLES, stages: int = 1) -> list[Agreement]:
-    """The three pairs at tt; the tap has as many buffers as the sizing chose."""
+EXTRACTED = ROOT / "build" / "extracted" / "ct_comparator.spice"
+
+
+def extracted_comparator() -> Path:
+    """The sign-off's extraction of the drawn comparator, as its benches see it."""
+    import shutil
+    import subprocess
+
+    if shutil.which("signoff") is None:
+        raise ngspice.SimulationError("signoff is not on PATH, so the comparator cannot be extracted")
+    done = subprocess.run(["signoff", "extract", "signoff/fine.toml", "ct_comparator"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    if done.returncode != 0 or not EXTRACTED.is_file():
+        raise ngspice.SimulationError(f"signoff extract failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    return EXTRACTED
+
+
+def staircase_zero(cell: Path, folder: Path, tap_ns: float) -> float:
+    """Decision of the zero residue (ns from START) under the staircase at tt, rising slope."""
+    taps = staircase.simulate(folder / "staircase", ngspice.header("tt", 27.0, 1.8), f".include {cell}",
+                              1.8, tap_ns, (staircase.ZERO_RES,), 1)
+    return taps[0] * tap_ns
+
+
+def compare(cmp: comparator.Comparator, folder: Path, samples: int = SAMPLES, stages: int = 1,
+            tap_ns: float | None = None) -> list[Agreement]:
+    """The four pairs at tt; the tap has as many buffers as the sizing chose."""
     hand_tap = delay.unit_delay_hand(delay.corner_libs()["tt"], stages=stages)["unit_ns"]
     sim_tap = delay.unit_delay_ngspice("tt", folder=folder / "tap", stages=stages)["unit_ns"]
     offsets = comparator_offsets(cmp, folder, samples)
+    tap = hand_tap if tap_ns is None else tap_ns
+    lsb = 1.8 / 1060
     return [
         Agreement("unit delay", "ns", hand_tap, sim_tap,
                   "Liberty tables of the tap cell at its load, against a chain of kit cells"),
@@ -77,6 +104,11 @@ def compare(cmp: comparator.Comparator, folder: Path, samples: int = SAMPLES, st
                   comparator_noise(cmp, folder), "shot noise over the chain's bandwidth, against .noise"),
         Agreement("comparator offset sigma", "mV", comparator.offset_sigma_mv(cmp)["total"],
                   statistics.stdev(offsets), f"pair mismatch over the gain ahead, against {samples} samples"),
+        Agreement(f"decision of {staircase.ZERO_RES:+g} LSB under the staircase", "ns",
+                  comparator.staircase_decision_ns(cmp, "tt", "typ", 27.0, tap, lsb, staircase.ZERO_RES),
+                  staircase_zero(extracted_comparator(), folder, tap),
+                  f"linear stages and the mirror's charge at o4, against the staircase deck on the extracted "
+                  f"comparator at a {tap:.3f} ns tap"),
     ]
 
 
@@ -92,9 +124,11 @@ def report(rows: list[Agreement], run: str, samples: int = SAMPLES, budgets: lis
         "",
         "## 1. Agreement at tt",
         "",
-        "The sizing step predicts the unit delay and the comparator's input noise and offset by "
-        "equations. Each prediction is compared below with ngspice on the schematic netlist at tt "
-        f"(1.8 V, 27 C). A pair agrees when the ratio lies within a factor of {RATIO_LIMIT}. "
+        "The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision "
+        "under the slope's staircase by equations. Each prediction is compared below with ngspice at tt "
+        "(1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off "
+        "extracts it, since the hand figure counts the drawn cell's wiring. "
+        f"A pair agrees when the ratio lies within a factor of {RATIO_LIMIT}. "
         f"The figures come from {run}.",
         "",
         "| Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |",

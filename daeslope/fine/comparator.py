@@ -309,6 +309,46 @@ def decision_delay_ns(cmp: Comparator, process: str, res: str, temp_c: float, ov
     return (settle + slew) * 1e9
 
 
+def staircase_decision_ns(cmp: Comparator, process: str, res: str, temp_c: float, tap_ns: float, lsb_v: float,
+                          residue: float, wiring_ff: float = WIRING_FF, shift_lsb: int = 4, steps: int = 16,
+                          dt_ns: float = 0.001) -> float:
+    """Time from START to the decision of one residue under the slope's staircase.
+
+    The three resistor stages are linear first-order sections, each settled at
+    START on the input left by the level shift, -(residue + shift) LSB. Once
+    their output crosses zero, the mirror stage drives o4 with gm v3, up to
+    its tail current, and the decision comes when o4 has moved SWING_O4_V.
+    """
+    scale = current_scale(process, res, temp_c)
+    r_scale = kit.res_scale(res, temp_c) / kit.res_scale("typ", 27.0)
+    taus = [t * r_scale * 1e9 for t in stage_taus(cmp, wiring_ff)]
+    gain = math.prod(stage_gains(cmp))
+    out = device(cmp, "xm8")
+    half_tail = cmp.bias_ua * TAIL_RATIO[3] / 2 * scale
+    gm = kit.gm_us("nfet_01v8_lvt", half_tail, out.w, out.l, temp_c) * 1e-6
+    charge = CAP_O4_FF * 1e-15 * SWING_O4_V
+
+    start = -(residue + shift_lsb) * lsb_v
+    nodes = [start] * len(taus)
+    moved, crossed = 0.0, False
+    limit = (steps + 60) * tap_ns
+    t = 0.0
+    while t < limit:
+        t += dt_ns
+        step = min(int(t / tap_ns), steps)
+        drive = start + step * lsb_v
+        for k, tau in enumerate(taus):
+            nodes[k] += (drive - nodes[k]) * dt_ns / tau
+            drive = nodes[k]
+        v3 = gain * nodes[-1]
+        crossed = crossed or v3 > 0
+        if crossed:
+            moved += max(min(gm * v3, 2 * half_tail * 1e-6), -2 * half_tail * 1e-6) * dt_ns * 1e-9
+            if moved >= charge:
+                return t
+    raise ValueError(f"a residue of {residue:+g} LSB does not decide within {limit:.1f} ns")
+
+
 def predict(cmp: Comparator, limit: dict, table: dict | None = None) -> dict:
     offsets = offset_sigma_mv(cmp)
     taus = stage_taus(cmp)

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# energy.py   Timing and energy budget of one fine conversion
+# ----------------------------------------------------------------------------
+# The leads are taken at the slowest corner and the currents at each
+# corner with VDD at 1.8 V. Switched nodes are counted as C V^2 for each
+# rise that the supply or a reference charges.
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from daeslope.fine import comparator, delay, stage as stages
+from daeslope.spec import Spec
+
+VDD_V       = 1.8
+WIRE_FF     = 4.0           # each routed node of the delay line, from its extraction
+INNER_FF    = 1.5           # each node inside a cell
+LIMITS_PJ   = {"comparator": 6.0, "logic": 2.5, "array": 0.5, "margin": 1.0}
+BUDGET_NS   = 14.0          # SHIFT to START and L + 1 taps
+
+
+@dataclass
+class Budget:
+    corner:        str
+    supply_ua:     float
+    on_ns:         float
+    comparator_pj: float
+    logic_pj:      float
+    array_pj:      float
+    shift_done_ns: float
+
+    @property
+    def total_pj(self) -> float:
+        return self.comparator_pj + self.logic_pj + self.array_pj
+
+
+def comparator_ua(cmp: comparator.Comparator, process: str, res: str, temp_c: float) -> float:
+    """Bias branches and stage tails of the comparator; the beta multiplier does not follow VDD."""
+    branches = 2 + sum(comparator.TAIL_RATIO)
+    return cmp.bias_ua * branches * comparator.current_scale(process, res, temp_c)
+
+
+def logic_ff(last: int, tap_stages: int) -> float:
+    """Capacitance charged once a conversion: taps, their gates, the moving units' logic and drives, capture."""
+    lib = delay.Liberty(delay.liberty_path(delay.corner_libs()["tt"]))
+    cap = lambda cell, pin: lib.capacitance(f"sky130_fd_sc_hd__{cell}", pin) * 1e3
+    tap_node = cap("buf_1", "A") + cap("and2b_1", "B") + cap("and2_1", "A") + cap("dfrtp_1", "D") + WIRE_FF
+    inner = (tap_stages - 1) * (cap("buf_1", "A") + WIRE_FF / 4) + tap_stages * INNER_FF
+    taps = last * (tap_node + inner)
+    # 16 gated taps of the active sign, their or2 and xnor2 and driver inputs
+    units = 16 * (cap("or2_1", "A") + WIRE_FF + 2 * INNER_FF + cap("xnor2_1", "A") + WIRE_FF
+                  + cap("inv_1", "A") + WIRE_FF + INNER_FF)
+    capture = (last + 1) * (cap("dfrtp_1", "CLK") + 4 * INNER_FF) + 2 * WIRE_FF * 4
+    return taps + units + capture
+
+
+def budget(spec: Spec) -> list[Budget]:
+    fine = stages.size(spec)
+    table = comparator.corners()
+    wake = spec.fine.get("wake_up_ns", 0.0)
+    slowest = max(fine.unit_delay_ns.values())
+    on_ns = wake + fine.shift_to_start_ns + fine.last_tap * slowest
+    logic = logic_ff(fine.last_tap, fine.tap_stages) * 1e-15 * VDD_V ** 2 * 1e12
+    rises = 6 + 2 + 2 + 6           # slope, shift, restore, and the return at RST: half of each rises
+    rows = []
+    for name, (process, res, _, temp) in table.items():
+        unit = fine.unit_ff["typ" if res in (None, "typ", "nominal") else res] * 1e-15
+        supply = comparator_ua(fine.comparator, process, res, temp)
+        rows.append(Budget(name, supply, on_ns, supply * 1e-6 * VDD_V * on_ns * 1e-9 * 1e12, logic,
+                           rises * unit * VDD_V ** 2 * 1e12,
+                           fine.shift_to_start_ns + (fine.last_tap + 1) * fine.unit_delay_ns[name]))
+    return rows
+
+
+def lines(rows: list[Budget]) -> list[str]:
+    out = [f"  {'corner':8s} {'cmp uA':>7s} {'on ns':>6s} {'cmp pJ':>7s} {'logic pJ':>8s} {'array pJ':>8s} "
+           f"{'total pJ':>8s} {'SHIFT-DONE ns':>13s}"]
+    for r in rows:
+        out.append(f"  {r.corner:8s} {r.supply_ua:7.1f} {r.on_ns:6.2f} {r.comparator_pj:7.2f} {r.logic_pj:8.2f} "
+                   f"{r.array_pj:8.2f} {r.total_pj:8.2f} {r.shift_done_ns:13.2f}")
+    out.append(f"  lines: comparator {LIMITS_PJ['comparator']} pJ, delay line and capture {LIMITS_PJ['logic']} pJ, "
+               f"array {LIMITS_PJ['array']} pJ, margin {LIMITS_PJ['margin']} pJ; SHIFT to DONE within {BUDGET_NS} ns")
+    return out

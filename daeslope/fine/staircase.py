@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------------
+# staircase.py   Comparator decision time under the slope's staircase
+# ----------------------------------------------------------------------------
+# A residue r (LSB) leaves the comparator input at -(r + 4) LSB after the
+# level shift; step k, at k taps after START, adds one LSB. The decision tap
+# n(r) is the time from START to the output's mid-supply crossing, in taps.
+# Code edges lie where n(r) crosses a whole number, so a linear comparator
+# gives codes of one LSB and n(r) = r + b.
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+SHIFT_LSB   = 4             # level shift, LSB
+STEPS       = 16            # slope and restore steps
+LINE_LOW    = -4.0          # fitted line, LSB
+LINE_HIGH   = 11.0
+LATE_RES    = 11.125        # top-bin residue whose delay sets L
+ZERO_RES    = 0.125         # residue of the hand prediction
+CODE_MIN    = 0.65          # rows of signoff/fine.toml, for the printed verdicts
+CODE_MAX    = 1.35
+LINE_MAX    = 0.25
+TAIL_TAPS   = 40            # taps simulated after the last step
+EDGE_NS     = 0.02          # staircase step edge
+START_NS    = 1.0
+SIM_TIMEOUT = 600
+
+# Short form for CI: the wrong side, where the codes bend near START, a few
+# points in the middle, and the top, where the input stops moving. The
+# residues sit 1/8 LSB off whole numbers, so that the input never rests at
+# zero for a whole tap.
+SHORT = (-3.875, -3.625, -3.375, -2.875, -1.875, 0.125, 3.125, 6.125, 9.125, 10.125, 10.625, 11.125, 11.625)
+
+
+def dense(step: float = 0.125) -> tuple:
+    """-3.875 to +11.875 LSB, one step apart."""
+    count = round(15.75 / step) + 1
+    return tuple(round(-3.875 + step * k, 4) for k in range(count))
+
+
+class StaircaseError(ValueError):
+    pass
+
+
+# ---- Decision taps to codes ------------------------------------------------
+
+def crossing_step(residue: float) -> int:
+    """First step after which the input has crossed zero."""
+    return math.floor(residue + SHIFT_LSB) + 1
+
+
+def checked(residues: list[float], taps: list[float]) -> tuple[list[float], list[float]]:
+    if len(residues) != len(taps) or len(residues) < 2:
+        raise StaircaseError(f"{len(residues)} residues against {len(taps)} decision taps")
+    for r, n in zip(residues, taps):
+        if not isinstance(n, (int, float)) or not math.isfinite(n) or not isinstance(r, (int, float)):
+            raise StaircaseError(f"residue {r!r} has no decision tap ({n!r})")
+    if any(b <= a for a, b in zip(residues, residues[1:])):
+        raise StaircaseError("residues must rise")
+    return [float(r) for r in residues], [float(n) for n in taps]
+
+
+def code_edges(residues: list[float], taps: list[float]) -> list[tuple[int, float]]:
+    """Residue at which the decision tap crosses each whole number, by linear interpolation."""
+    residues, taps = checked(residues, taps)
+    edges = []
+    for (r0, n0), (r1, n1) in zip(zip(residues, taps), zip(residues[1:], taps[1:])):
+        if n1 < n0:
+            raise StaircaseError(f"the decision moves back from {n0:.3f} to {n1:.3f} taps between "
+                                 f"{r0:+g} and {r1:+g} LSB, so a code is missing")
+        for whole in range(math.floor(n0) + 1, math.floor(n1) + 1):
+            if n1 == n0:
+                continue
+            edges.append((whole, r0 + (r1 - r0) * (whole - n0) / (n1 - n0)))
+    return edges
+
+
+def code_widths(residues: list[float], taps: list[float], top: int | None = None) -> list[tuple[int, float]]:
+    """Width in LSB of every code with both edges inside the residues run, below the clipped top code."""
+    edges = [(code, r) for code, r in code_edges(residues, taps) if top is None or code <= top]
+    return [(code, right - left) for (code, left), (_, right) in zip(edges, edges[1:])]
+
+
+def last_tap(late: float) -> int:
+    """L = 16 + ceil(D) + 1, the tap that raises DONE for a part whose late residue decides D taps late."""
+    return STEPS + math.ceil(late) + 1
+
+
+def line_distance(residues: list[float], taps: list[float], low: float = LINE_LOW,
+                  high: float = LINE_HIGH) -> tuple[float, float]:
+    """Largest distance in taps from n = r + b, with b fitted over low to high LSB; returns it and b."""
+    residues, taps = checked(residues, taps)
+    points = [(r, n) for r, n in zip(residues, taps) if low - 1e-9 <= r <= high + 1e-9]
+    if len(points) < 2:
+        raise StaircaseError(f"fewer than two residues between {low:+g} and {high:+g} LSB")
+    offset = sum(n - r for r, n in points) / len(points)
+    return max(abs(n - r - offset) for r, n in points), offset
+
+
+def late_delay(residues: list[float], taps: list[float], residue: float = LATE_RES) -> float:
+    """Decision of the late residue in taps after its crossing step."""
+    residues, taps = checked(residues, taps)
+    for r, n in zip(residues, taps):
+        if abs(r - residue) < 1e-9:
+            return n - crossing_step(r)
+    raise StaircaseError(f"no run at {residue:+g} LSB")
+
+
+@dataclass
+class Figures:
+    code_min_lsb: float
+    code_max_lsb: float
+    line_tap:     float
+    late_tap:     float | None
+    zero_tap:     float | None
+    below:        int = 0     # lowest residues decided at START
+
+
+def in_range(residues: list[float], taps: list[float]) -> tuple[list[float], list[float], int]:
+    """Residues that the comparator had not decided at START, and how many lowest ones it had."""
+    residues, taps = checked(residues, taps)
+    below = 0
+    while below < len(taps) and taps[below] <= 0:
+        below += 1
+    if any(n <= 0 for n in taps[below:]):
+        raise StaircaseError("a residue above an undecided one was decided at START, so the codes are out of order")
+    return residues[below:], taps[below:], below
+
+
+def figures(residues: list[float], taps: list[float]) -> Figures:
+    """Narrowest and widest code, line distance, and the late and zero-residue decisions.
+
+    Residues that were decided at START lie below the comparator's range and are left out.
+    With the late residue in the run, codes from L = 16 + ceil(D) + 1 up are the clipped top code."""
+    residues, taps, below = in_range(residues, taps)
+    late = late_delay(residues, taps) if any(abs(r - LATE_RES) < 1e-9 for r in residues) else None
+    top = None if late is None else last_tap(late)
+    widths = [w for _, w in code_widths(residues, taps, top)]
+    if not widths:
+        raise StaircaseError("no code lies wholly inside the residues run")
+    distance, _ = line_distance(residues, taps)
+    zero = next((n for r, n in zip(residues, taps) if abs(r - ZERO_RES) < 1e-9), None)
+    return Figures(min(widths), max(widths), distance, late, zero, below)
+
+
+# ---- Deck ------------------------------------------------------------------
+
+def deck(header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple, direction: int) -> str:
+    """One ngspice deck that runs every residue in turn by alterparam and reset."""
+    if direction not in (1, -1):
+        raise StaircaseError(f"direction must be +1 or -1, not {direction}")
+    lsb = vdd / 1060.0
+    end = START_NS + (STEPS + TAIL_TAPS) * tap_ns
+    # input after the shift, then one LSB a step, each step at k taps after START
+    points = ["0", "{-dir*(res+4)*lsb}", f"{START_NS}n", "{-dir*(res+4)*lsb}"]
+    for k in range(1, STEPS + 1):
+        t = START_NS + k * tap_ns
+        points += [f"{t:.4f}n", f"{{dir*({k - 1}-res-4)*lsb}}", f"{t + EDGE_NS:.4f}n", f"{{dir*({k}-res-4)*lsb}}"]
+    lines = [
+        "* staircase: comparator decision under the slope",
+        header.rstrip(),
+        netlist.rstrip(),
+        f".param lsb = {lsb:.6e}",
+        f".param res = {residues[0]}",
+        f".param dir = {direction}",
+        f"vdd  vdd 0 {vdd}",
+        f"ven  en  0 {vdd}",
+        f"vcm  cm  0 {vdd / 2}",
+        "ep   inp cm d 0 0.5",
+        "en   inn cm d 0 -0.5",
+        "rd   d   0 1meg",
+        "vd   d   0 pwl(" + " ".join(points) + ")",
+        "xdut inp inn out en vdd 0 ct_comparator",
+        ".control",
+    ]
+    edge = "rise" if direction == 1 else "fall"
+    # an output already on the decided side at START (offset) counts zero taps
+    decided = f"v_start > {vdd / 2}" if direction == 1 else f"v_start < {vdd / 2}"
+    for k, res in enumerate(residues):
+        lines += [f"alterparam res = {res}", "reset"] if k else []
+        lines += [f"tran {tap_ns / 20:.4f}n {end:.4f}n",
+                  f"meas tran v_start find v(out) at={START_NS}n",
+                  f"if {decided}",
+                  f"  echo \"decision {res} 0\"",
+                  "else",
+                  f"  meas tran t_dec when v(out)={vdd / 2} {edge}=1 from={START_NS}n",
+                  f"  let n_tap = (t_dec - {START_NS}e-9) / {tap_ns}e-9",
+                  f"  echo \"decision {res} $&n_tap\"",
+                  "end"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_decisions(log: str, residues: tuple) -> list[float]:
+    """The decision tap of each residue, in order; a missing or garbled one raises."""
+    found = {}
+    for match in re.finditer(r"^decision (\S+) (\S+)\s*$", log, re.M):
+        try:
+            found[float(match[1])] = float(match[2])
+        except ValueError:
+            raise StaircaseError(f"garbled decision line: {match[0]!r}") from None
+    taps = []
+    for res in residues:
+        if res not in found or not math.isfinite(found[res]):
+            raise StaircaseError(f"no decision at {res:+g} LSB")
+        taps.append(found[res])
+    if re.search(r"t_dec\s*=\s*failed|Error", log):
+        raise StaircaseError("a measure failed or ngspice reported an error")
+    return taps
+
+
+def simulate(folder: Path, header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple,
+             direction: int) -> list[float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    name = "up" if direction == 1 else "down"
+    path = folder / f"staircase_{name}.sp"
+    path.write_text(deck(header, netlist, vdd, tap_ns, residues, direction))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          timeout=SIM_TIMEOUT)
+    log = done.stdout + done.stderr
+    (folder / f"staircase_{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise StaircaseError(f"ngspice failed on {path}")
+    return read_decisions(log, residues)
+
+
+# ---- Command bench ---------------------------------------------------------
+
+def tap_delay_ns(corner: str, spec_path: str = "specs/fine_11b.toml") -> float:
+    from daeslope import spec as specs
+    from daeslope.fine import stage
+
+    fine = stage.size(specs.load(spec_path))
+    if corner not in fine.unit_delay_ns:
+        raise StaircaseError(f"the sizing has no tap delay at corner {corner!r}")
+    return fine.unit_delay_ns[corner]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="staircase")
+    parser.add_argument("--form", choices=("short", "dense"), default="short")
+    args = parser.parse_args(argv)
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER",
+                                          "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        print(f"staircase: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    residues = SHORT if args.form == "short" else dense()
+    header = f".include {env['SIGNOFF_HEADER']}"
+    netlist = f".include {env['SIGNOFF_NETLIST']}"
+    vdd = float(env["SIGNOFF_VDD"])
+    tap = tap_delay_ns(env["SIGNOFF_CORNER"])
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        result = {}
+        for direction, name in ((1, "up"), (-1, "down")):
+            taps = simulate(folder, header, netlist, vdd, tap, residues, direction)
+            result[name] = figures(list(residues), taps)
+            if result[name].late_tap is None or result[name].zero_tap is None:
+                raise StaircaseError(f"the run lacks {LATE_RES:+g} or {ZERO_RES:+g} LSB")
+            for r, n in zip(residues, taps):
+                print(f"# {name} {r:+.3f} LSB decides at tap {n:.3f}")
+    except (StaircaseError, subprocess.TimeoutExpired) as error:
+        print(f"staircase: {error}", file=sys.stderr)
+        return 1
+    print(f"tap_ns = {tap:.4f}")
+    for name, fig in result.items():
+        print(f"code_min_lsb_{name} = {fig.code_min_lsb:.4f}")
+        print(f"code_max_lsb_{name} = {fig.code_max_lsb:.4f}")
+        print(f"line_tap_{name} = {fig.line_tap:.4f}")
+        print(f"late_tap_{name} = {fig.late_tap:.3f}")
+        print(f"last_tap_{name} = {last_tap(fig.late_tap)}")
+        if fig.zero_tap is not None:
+            print(f"zero_ns_{name} = {fig.zero_tap * tap:.4f}")
+        print(f"below_range_{name} = {fig.below}")
+    print(f"code_min_lsb = {min(f.code_min_lsb for f in result.values()):.4f}")
+    print(f"code_max_lsb = {max(f.code_max_lsb for f in result.values()):.4f}")
+    print(f"line_tap = {max(f.line_tap for f in result.values()):.4f}")
+    print(f"late_tap = {max(f.late_tap for f in result.values()):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,7 +23,9 @@ predictions against ngspice at tt and writes `doc/sizing.md`. The crossed
 corners are run outside CI with `signoff sim signoff/crossings.toml BENCH`,
 the comparator's wake-up and decision delay with
 `signoff sim signoff/fine.toml step`, and the delay line's taps alone with
-`signoff sim signoff/fine.toml taps --corner CORNER`.
+`signoff sim signoff/fine.toml taps --corner CORNER`. `make characterise`
+runs the comparator under the dense staircase (1/8 LSB) at every corner; CI
+runs the short form as part of the sign-off.
 
 ## 2. Tools
 
