@@ -185,3 +185,25 @@ def test_codes_from_l_up_are_the_clipped_top_code():
     assert max(widths) == top - 1
     assert widths[top - 1] == pytest.approx(1 / 8)
     assert sc.figures(residues, taps).code_min_lsb == pytest.approx(1 / 8)
+
+
+def test_residues_beyond_the_run_are_the_clipped_top_code():
+    # linear to +11.375, then the last bin slows: 11.5 at tap 30, the rest beyond the run
+    residues = [r for r in RES if r <= 11.375] + [11.5, 11.625, 11.75, 11.875]
+    taps = [r + 9.0 for r in residues[:-4]] + [30.0] + [float("inf")] * 3
+    fig = sc.figures(residues, taps)
+    assert fig.code_min_lsb == pytest.approx(0.125 / (30.0 - 20.375))
+    assert fig.code_max_lsb == pytest.approx(1.0)
+    assert sc.read_decisions("decision 0.0 9.5\ndecision 1.0 beyond\n", (0.0, 1.0)) == [9.5, float("inf")]
+
+
+def test_a_run_that_ends_before_the_top_code_fails():
+    residues = [float(r) for r in range(-4, 11)] + [11.125, 11.5]
+    taps = [r + 9.0 for r in residues[:-1]] + [float("inf")]
+    with pytest.raises(sc.StaircaseError, match="ends before"):
+        sc.figures(residues, taps)
+
+
+def test_an_undecided_residue_below_a_decided_one_fails():
+    with pytest.raises(sc.StaircaseError, match="below a decided"):
+        sc.figures([0.0, 1.0, 2.0], [9.0, float("inf"), 11.0])

@@ -60,8 +60,11 @@ def checked(residues: list[float], taps: list[float]) -> tuple[list[float], list
     if len(residues) != len(taps) or len(residues) < 2:
         raise StaircaseError(f"{len(residues)} residues against {len(taps)} decision taps")
     for r, n in zip(residues, taps):
-        if not isinstance(n, (int, float)) or not math.isfinite(n) or not isinstance(r, (int, float)):
+        if not isinstance(n, (int, float)) or math.isnan(n) or n == -math.inf or not isinstance(r, (int, float)):
             raise StaircaseError(f"residue {r!r} has no decision tap ({n!r})")
+    beyond = [k for k, n in enumerate(taps) if n == math.inf]
+    if beyond and beyond != list(range(beyond[0], len(taps))):
+        raise StaircaseError("a residue below a decided one did not decide within the run")
     if any(b <= a for a, b in zip(residues, residues[1:])):
         raise StaircaseError("residues must rise")
     return [float(r) for r in residues], [float(n) for n in taps]
@@ -72,6 +75,8 @@ def code_edges(residues: list[float], taps: list[float]) -> list[tuple[int, floa
     residues, taps = checked(residues, taps)
     edges = []
     for (r0, n0), (r1, n1) in zip(zip(residues, taps), zip(residues[1:], taps[1:])):
+        if n1 == math.inf:
+            break
         if n1 < n0:
             raise StaircaseError(f"the decision moves back from {n0:.3f} to {n1:.3f} taps between "
                                  f"{r0:+g} and {r1:+g} LSB, so a code is missing")
@@ -85,6 +90,8 @@ def code_edges(residues: list[float], taps: list[float]) -> list[tuple[int, floa
 def code_widths(residues: list[float], taps: list[float], top: int | None = None) -> list[tuple[int, float]]:
     """Width in LSB of every code with both edges inside the residues run, below the clipped top code."""
     edges = [(code, r) for code, r in code_edges(residues, taps) if top is None or code <= top]
+    if top is not None and math.inf in taps and (not edges or edges[-1][0] < top):
+        raise StaircaseError(f"the run ends before code {top}, the clipped top code, begins")
     return [(code, right - left) for (code, left), (_, right) in zip(edges, edges[1:])]
 
 
@@ -98,6 +105,8 @@ def line_distance(residues: list[float], taps: list[float], low: float = LINE_LO
     """Largest distance in taps from n = r + b, with b fitted over low to high LSB; returns it and b."""
     residues, taps = checked(residues, taps)
     points = [(r, n) for r, n in zip(residues, taps) if low - 1e-9 <= r <= high + 1e-9]
+    if any(n == math.inf for _, n in points):
+        raise StaircaseError(f"a residue between {low:+g} and {high:+g} LSB did not decide within the run")
     if len(points) < 2:
         raise StaircaseError(f"fewer than two residues between {low:+g} and {high:+g} LSB")
     offset = sum(n - r for r, n in points) / len(points)
@@ -109,6 +118,8 @@ def late_delay(residues: list[float], taps: list[float], residue: float = LATE_R
     residues, taps = checked(residues, taps)
     for r, n in zip(residues, taps):
         if abs(r - residue) < 1e-9:
+            if n == math.inf:
+                raise StaircaseError(f"{residue:+g} LSB did not decide within the run")
             return n - crossing_step(r)
     raise StaircaseError(f"no run at {residue:+g} LSB")
 
@@ -190,9 +201,14 @@ def deck(header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple, 
                   f"if {decided}",
                   f"  echo \"decision {res} 0\"",
                   "else",
-                  f"  meas tran t_dec when v(out)={vdd / 2} {edge}=1 from={START_NS}n",
-                  f"  let n_tap = (t_dec - {START_NS}e-9) / {tap_ns}e-9",
-                  f"  echo \"decision {res} $&n_tap\"",
+                  f"  meas tran v_end find v(out) at={end - tap_ns:.4f}n",
+                  f"  if {decided.replace('v_start', 'v_end')}",
+                  f"    meas tran t_dec when v(out)={vdd / 2} {edge}=1 from={START_NS}n",
+                  f"    let n_tap = (t_dec - {START_NS}e-9) / {tap_ns}e-9",
+                  f"    echo \"decision {res} $&n_tap\"",
+                  "  else",
+                  f"    echo \"decision {res} beyond\"",
+                  "  end",
                   "end"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -203,12 +219,12 @@ def read_decisions(log: str, residues: tuple) -> list[float]:
     found = {}
     for match in re.finditer(r"^decision (\S+) (\S+)\s*$", log, re.M):
         try:
-            found[float(match[1])] = float(match[2])
+            found[float(match[1])] = math.inf if match[2] == "beyond" else float(match[2])
         except ValueError:
             raise StaircaseError(f"garbled decision line: {match[0]!r}") from None
     taps = []
     for res in residues:
-        if res not in found or not math.isfinite(found[res]):
+        if res not in found or math.isnan(found[res]):
             raise StaircaseError(f"no decision at {res:+g} LSB")
         taps.append(found[res])
     if re.search(r"t_dec\s*=\s*failed|Error", log):

@@ -4,13 +4,14 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay and the comparator's input noise and offset by equations. Each prediction is compared below with ngspice on the schematic netlist at tt (1.8 V, 27 C). A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 504d591.
+The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit e8449d7.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
 | unit delay | 0.2141 | 0.1698 | ns | 1.261 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
 | comparator input noise | 249.5 | 282.8 | uV rms | 0.882 | yes | shot noise over the chain's bandwidth, against .noise |
 | comparator offset sigma | 3.196 | 3.358 | mV | 0.952 | yes | pair mismatch over the gain ahead, against 200 samples |
+| decision of +0.125 LSB under the staircase | 2.736 | 2.961 | ns | 0.924 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.214 ns tap |
 
 The offset uses seeds 1 to 200 of the kit's mismatch models, one thread for each ngspice run.
 
