@@ -51,7 +51,7 @@ def test_hand_agrees_with_ngspice(rows, name):
 def test_committed_report_matches_this_run(rows):
     text = (ROOT / "doc" / "sizing.md").read_text()
     for name, row in rows.items():
-        found = re.search(rf"^\| {name} \| \S+ \| \S+ \| [^|]+ \| (\S+) \|", text, re.M)
+        found = re.search(rf"^\| {re.escape(name)} \| \S+ \| \S+ \| [^|]+ \| (\S+) \|", text, re.M)
         assert found, f"doc/sizing.md has no row for {name}"
         assert float(found[1]) == pytest.approx(row.ratio, rel=0.01), f"doc/sizing.md is stale for {name}"
 
