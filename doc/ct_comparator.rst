@@ -202,13 +202,113 @@ codes.
 4.2 Fit in the Slope
 ~~~~~~~~~~~~~~~~~~~~
 
-The sizing step divides the comparator's delay by the delay-line tap at each
-corner (``doc/sizing.md``). Because a tap of the kit's buffers is three times
-faster at ff than at ss, while the comparator is not, the ratio is largest at
-ff and sets the last tap L. With the hand delay of the comparator, a tap of two
-buffers gives L = 29, and 29 taps with the capture take 13.84 ns at ss_cold,
-within the 14 ns budget. The extracted delay at ss_cold is twice the hand one,
-so the convert bench must show whether the 15 ns row holds.
+The sizing step divides the comparator's one-LSB delay by the delay-line tap
+at each corner (``doc/sizing.md``). Because a tap of the kit's buffers is
+three times faster at ff than at ss, while the comparator is not, the ratio is
+largest at ff and sets the last tap L. With the hand delay of the comparator,
+a tap of two buffers gives L = 29. The delay line as drawn has a tap of
+0.526 ns at ss_cold (``doc/delay_line.rst``), so its 29 taps alone take
+15.4 ns there. Section 4.3 measures the comparator's delay over the slope
+itself, which sets L.
+
+4.3 Decision Time over the Slope
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The staircase bench (``daeslope/fine/staircase.py``, the benches
+``staircase`` and ``staircase_dense`` of ``signoff/fine.toml``) drives the
+extracted comparator with an ideal staircase, the ideal source staying in the
+bench. A residue r leaves the input at -(r + 4) LSB after the level shift,
+where the comparator settles; step k, k taps after START, adds one LSB, up to
+16 steps. The tap is the one of ``daeslope size`` at each corner. Both slope
+directions are run. The decision tap n(r) is the time from START to OUT
+crossing mid-supply, in taps. Code edges lie where n(r) crosses a whole
+number. The late delay D is the decision of +11.125 LSB in taps after its
+crossing step, the sixteenth, and codes from L = 16 + ceil(D) + 1 up are the
+clipped top code. The residues sit 1/8 LSB off whole numbers, so that the
+input never rests at zero for a whole tap. A residue that the comparator has
+already decided at START, through its own offset, lies below its range and is
+left out.
+
+The short form runs 13 residues, placed where the codes bend, at every
+corner in CI, and its rows are of the project's own: codes between 0.65 and
+1.35 LSB, and the decision within 0.25 tap of a line of one tap per LSB,
+offset fitted, from -4 to +11 LSB. The dense form runs 127 residues 1/8 LSB
+apart with ``make characterise``. Its figures are listed below, from the
+run of 2026-12-20 on the sources of commit 404823a, with the worse of the
+two directions: L from the larger D of the two, and the decision of +0.125 LSB
+in the rising direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - narrowest code (LSB)
+     - 0.65 min
+     - 0.162
+     - 0.073
+     - 0.250
+     - 0.126
+     - 0.090
+   * - widest code (LSB)
+     - 1.35 max
+     - 0.985
+     - 1.003
+     - 1.000
+     - 0.962
+     - 0.957
+   * - line distance (tap)
+     - 0.25 max
+     - 3.70
+     - 3.59
+     - 1.95
+     - 5.04
+     - 6.09
+   * - D of +11.125 LSB (taps)
+     - -
+     - 12.31
+     - 11.19
+     - 7.90
+     - 17.71
+     - 19.40
+   * - L that the part needs
+     - -
+     - 30
+     - 29
+     - 25
+     - 35
+     - 37
+   * - decision of +0.125 LSB (ns)
+     - -
+     - 2.96
+     - 5.30
+     - 4.51
+     - 2.22
+     - 2.18
+
+The short form (``signoff sim signoff/fine.toml staircase``, same sources)
+gives the same picture: narrowest codes of 0.02 to 0.20 LSB, line distances of
+1.4 to 5.0 taps, and D up to 19.4 taps at ff_hot in the falling direction. Its
+sparse residues give each code between two of them the mean width of the
+span, so its figures differ from the dense ones. The codes bend at both ends. Near START the
+stages are still leaving the state that the level shift set, and after the
+sixteenth step the input stops while they still integrate. A tap of 0.14 ns
+at ff against stages whose time constants add to about 1.3 ns makes both
+effects many taps long. With D of 19.4 taps the part needs L = 37, and 38
+taps of ss_cold alone would take 17.5 ns.
+
+The sizing step predicts the decision of +0.125 LSB at tt from the linear
+stages' time constants and gains and the charge that the mirror stage must
+move at o4: 2.74 ns from START, against 2.96 ns on the extracted comparator
+(ratio 0.92, ``doc/sizing.md``). The same hand model, run over the residues
+with the stages' time constants scaled, shows the line within 0.25 tap only
+below about 1.3 tap of summed time constant, and the top codes wider than
+0.65 LSB only below about 0.4 tap.
 
 5. Layout
 ---------
