@@ -2,7 +2,8 @@
 * ----------------------------------------------------------------------------
 * SIGN low, CMP held low so that tap L raises DONE. The first-stage CDAC on
 * each top plate is a bench capacitor of 1048 units, held at its DC level by
-* 1 Gohm. L = 29 taps. Times are taken at mid-supply.
+* 1 Gohm. The line holds 32 taps; LAST = 12 selects L = 29. Times are taken
+* at mid-supply.
 
 .param tunit = 9.2f
 
@@ -14,31 +15,36 @@ vshf  shift 0 pwl(0 0 1.5n 0 1.55n {vdd})
 vsta  start 0 pwl(0 0 3n 0 3.05n {vdd})
 vsgn  sign  0 0
 vcmp  cmp   0 0
+vl0   last0 0 0
+vl1   last1 0 0
+vl2   last2 0 {vdd}
+vl3   last3 0 {vdd}
 cxp   vxp   0 {1048 * tunit}
 cxn   vxn   0 {1048 * tunit}
 rxp   vxp   0 1g
 rxn   vxn   0 1g
 
-xdl start rst shift sign t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
-+ t21 t22 t23 t24 t25 t26 t27 t28 t29 tl
+xdl start rst shift sign last0 last1 last2 last3
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
++ t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 tl
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12
 + vdd 0 vrefp vrefn delay_line
 xcc cmp sign start rst tl t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20
-+ t21 t22 t23 t24 t25 t26 t27 t28 t29
++ t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
-+ q21 q22 q23 q24 q25 q26 q27 q28 q29 done vdd 0 code_capture
++ q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 done vdd 0 code_capture
 xsa vxp vxn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12
 + dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 0 slope_array
 
 .control
-tran 20p 26n
+tran 20p 28n
 let half = v(vdd)[0] / 2
 meas tran t_start when v(start)=half rise=1
 let prev = t_start
 let k = 1
 let tap_min_ns = 1e3
 let tap_max_ns = 0
-while k <= 29
+while k <= 32
     meas tran t_now when v(t$&k)=half rise=1
     let tap_ns = (t_now - prev) * 1e9
     echo "tap_ns_$&k = $&tap_ns"
@@ -49,10 +55,11 @@ while k <= 29
     let prev = t_now
     let k = k + 1
 end
-* tap 1 holds the chain's input gate; the mean is over taps 2 to L
+* tap 1 holds the chain's input gate; the mean is over taps 2 to 32
 meas tran t_first when v(t1)=half rise=1
-let tap_mean_ns = (prev - t_first) * 1e9 / 28
-let tapl_ns = (prev - t_start) * 1e9
+let tap_mean_ns = (prev - t_first) * 1e9 / 31
+meas tran t_last when v(t29)=half rise=1
+let tapl_ns = (t_last - t_start) * 1e9
 meas tran t_done when v(done)=half rise=1
 let done_ns = (t_done - t_start) * 1e9
 * plates of SIGN 0 in switching order, from their tap to mid-swing

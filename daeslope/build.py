@@ -15,7 +15,8 @@ PORTS = ["INP", "INN", "OUT", "EN", "VDD", "VSS"]
 GROUP = ["xdm1", "xm1a", "xm2a", "xm2b", "xm1b", "xdm2"]
 
 # Left to right: bias and start-up, then the signal path stage by stage
-ROW = ["xen1", "xen2", "xd1", "xd2", "xs1", "xs2", "xs3", "xs4", "xs5", "xb3", "xb4", "xb1", "xb2", "xrb1", "xrb2",
+ROW = ["xen1", "xen2", "xd1", "xd2", "xd3", "xs1", "xs2", "xs3", "xs4", "xs5", "xb3", "xb4", "xb5", "xb6", "xb1",
+       "xb2", "xrb1", "xrb2",
        "xt1", *GROUP, "xr1a", "xr1b", "xc1", "xt2", "xm3", "xm4", "xr2a", "xr2b", "xc2",
        "xt3", "xm5", "xm6", "xr3a", "xr3b", "xc3", "xt4", "xm7", "xm8", "xl7", "xl8", "xpd", "xi3", "xi4", "xrf", "xi5", "xi6"]
 
@@ -116,16 +117,15 @@ def delay_line_views(spec_path: str, build: Path = Path("build")) -> dict:
     from daeslope.fine import delay_line, stage
 
     fine = stage.size(specs.load(spec_path))
-    schematic, drawn = delay_line.plan(fine.last_tap, fine.tap_stages)
-    return stdcell.views(schematic, drawn, spec_path, build, delay_line.ties(drawn)) | {"last_tap": fine.last_tap}
+    schematic, drawn = delay_line.plan(delay_line.taps(), fine.tap_stages)
+    return stdcell.views(schematic, drawn, spec_path, build, delay_line.ties(drawn)) | {"taps": delay_line.taps()}
 
 
 # ---- Code capture ----------------------------------------------------------
 
 def code_capture_views(spec_path: str, build: Path = Path("build")) -> dict:
     from daeslope import stdcell
-    from daeslope.fine import code_capture, stage
+    from daeslope.fine import code_capture, delay_line
 
-    fine = stage.size(specs.load(spec_path))
-    schematic, drawn = code_capture.plan(fine.last_tap)
+    schematic, drawn = code_capture.plan(delay_line.taps())
     return stdcell.views(schematic, drawn, spec_path, build)

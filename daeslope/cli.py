@@ -130,7 +130,7 @@ def compare(path: str) -> int:
     stage = fine_stage.size(specs.load(path))
     budgets = budget.paper_budgets(specs.load("specs/paper_12b.toml"))
     rows = agreement.compare(stage.comparator, Path("build/compare"), stages=stage.tap_stages,
-                             tap_ns=stage.unit_delay_ns["tt"])
+                             tap_ns=stage.unit_delay_ns["tt"], lead_ns=stage.shift_to_start_ns)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
                            text=True).stdout.strip()

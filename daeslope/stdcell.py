@@ -191,6 +191,9 @@ LOGIC = {
     "xnor2_1": lambda p: {"Y": p["A"] == p["B"]},
     "mux2_1":  lambda p: {"X": p["A1"] if p["S"] else p["A0"]},
     "conb_1":  lambda p: {"HI": True, "LO": False},
+    "nand2_1": lambda p: {"Y": not (p["A"] and p["B"])},
+    "and4_1":  lambda p: {"X": p["A"] and p["B"] and p["C"] and p["D"]},
+    "nand4_1": lambda p: {"Y": not (p["A"] and p["B"] and p["C"] and p["D"])},
 }
 
 

@@ -19,10 +19,13 @@ pair leaves its tail no headroom.
 Each resistor-loaded stage has its two ``res_high_po_0p35`` loads joined at a
 common node that a ``pfet_01v8_lvt`` diode holds one threshold below VDD. The
 diode sets the common mode, so the next pair sees a gate level that tracks the
-supply, and it carries no differential signal. The load drop is 0.17 V, chosen
-for headroom at ss_cold. A beta multiplier with a ``res_high_po_0p35`` resistor
-biases every tail, so gm times the load resistance, and with it the stage gain,
-stays nearly constant over process and temperature.
+supply, and it carries no differential signal. The load drop is 0.17 V at tt.
+A beta multiplier of ``nfet_01v8_lvt`` devices in weak inversion, ratio 4, with
+a ``res_high_po_0p35`` resistor, sets I R = n Ut ln 4. Its current is copied
+through a ``pfet_01v8`` mirror into an ``nfet_01v8`` diode that biases every
+tail, so the pairs, themselves in weak or moderate inversion, keep gm times
+the load resistance, and with it the stage gain, over process and temperature
+(section 6).
 
 The feedback inverter holds the mirror output (o4) near its own threshold, so
 the mirror stage drives a low impedance and the wiring on o4 costs little
@@ -93,8 +96,8 @@ prints them with the hand predictions. The main devices are listed below.
      - 0.42 um and 0.84 um / 0.15 um
      - about 15 uA
    * - bias
-     - beta multiplier, ratio 4, two 8.1 um resistors
-     - 1 um / 0.5 um
+     - ``nfet_01v8_lvt`` beta multiplier, ratio 4, two 4.8 um resistors; tail diode
+     - 10 um / 1 um and 40 um / 1 um; 1 um / 0.5 um
      - 6 uA
 
 The input pair takes half of the offset budget with a margin of 1.5, which
@@ -309,6 +312,193 @@ move at o4: 2.74 ns from START, against 2.96 ns on the extracted comparator
 with the stages' time constants scaled, shows the line within 0.25 tap only
 below about 1.3 tap of summed time constant, and the top codes wider than
 0.65 LSB only below about 0.4 tap.
+
+6. Redesign for the Slope and under Mismatch
+--------------------------------------------
+
+6.1 Failures under Mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A second draw of the offset bench at ff_cold on the comparator of commit
+bc4a9eb was reported with four failing samples, under seeds 9196, 9046, 9074
+and 9170. The same bench, run here with ``.option seed`` set to those values
+on the sign-off's extraction of that commit, gave -1.24, -4.84, -1.14 and
+-6.63 mV, so that draw was not reproduced. Seeds 9001 to 10200 at ff_cold,
+run the same way, showed the same kinds of failure: OUT never crossed
+mid-supply between -80 and +80 mV at seed 9790, and seeds 9386, 9323 and 9765
+gave -29.5, -22.9 and -19.4 mV.
+
+The operating points of those samples show the cause. The strong-inversion
+beta multiplier of ``nfet_01v8`` devices (1 um / 0.5 um and 4 um / 0.5 um)
+delivered about 3 uA at ff_cold instead of 6 uA, and a mismatched sample
+about a third of 6 uA. The first stage's load drop fell from 64 mV (seed 9001)
+to 31 to 33 mV (seeds 9386 and 9790), and the gain ahead of the mirror stage
+with it, so the mirror's and the output inverters' own offsets reached the
+input. At seed 9790 o5 moved only from 0.63 V to 0.90 V over the whole input
+range, short of the output inverter's threshold. With an ideal 6 uA or even
+3 uA forced into the tail diode, the same samples crossed within 10 mV of
+zero, so the bias, not the signal path, failed.
+
+The mend is the weak-inversion core of section 1: ``nfet_01v8_lvt`` devices
+of 10 um / 1 um and 40 um / 1 um, whose ratio sets I R = n Ut ln 4 with a
+threshold mismatch of about 2 mV against 69 mV, copied to the old tail diode.
+The old netlist was patched with that core appended after its last device,
+so that every earlier device keeps its draw, and the old core cut off from
+the tail diode. The offsets of the failing samples at ff_cold became:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - bc4a9eb (mV)
+     - bc4a9eb with the new core (mV)
+   * - 9790
+     - no crossing
+     - -0.64
+   * - 9386
+     - -29.5
+     - -9.21
+   * - 9323
+     - -22.9
+     - -6.31
+   * - 9765
+     - -19.4
+     - -6.20
+   * - 9196, 9046, 9074, 9170
+     - -1.24, -4.84, -1.14, -6.63
+     - +1.01, -3.54, -2.16, -3.63
+
+On the redesigned comparator (sources of commit REDESIGN), 200 samples of a
+new range (``signoff sim signoff/fine.toml offset --samples 200 --seed 7``,
+seeds 70001 to 70200) at every corner gave the sigmas and extremes below. No
+sample failed to cross.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma (mV)
+     - Least (mV)
+     - Greatest (mV)
+   * - tt
+     - 3.31
+     - -9.58
+     - 8.57
+   * - ss_cold
+     - 3.75
+     - -13.91
+     - 11.02
+   * - ss_hot
+     - 3.28
+     - -7.93
+     - 9.02
+   * - ff_cold
+     - 3.45
+     - -11.97
+     - 8.42
+   * - ff_hot
+     - 3.37
+     - -10.34
+     - 8.33
+
+The margin that ran out is guarded by a row of the project's own,
+``bias_margin``: the first stage's load drop at the operating point
+(``benches/margin.sp``), at least 60 mV for each of 40 mismatch samples at
+every corner, about twice the drop at which the samples above failed. On
+bc4a9eb the row fails: two of its 200 values (40 samples at five corners) lie
+below 60 mV, the least 44.6 mV at ff_cold. On the redesign its least value is
+67.2 mV, at ss_cold.
+
+6.2 Attempts on the Decision Time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was run with the short staircase at every corner on the
+extracted comparator, at the sizing's tap delay. The comparator's energy line
+of section 3.6 of the plan is its supply current at 1.8 V times the wake-up
+at the slowest corner, the SHIFT to START lead and L taps, with L = 16 +
+ceil(D) + 1 from each corner's own D.
+
+The attempts are listed below, with the worst figure over the five corners
+(the rows need at least 0.65 LSB, at most 0.25 tap, 6 pJ and 14 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Narrowest code (LSB)
+     - Line (tap)
+     - Largest D (taps)
+     - Comparator line (pJ)
+     - SHIFT to DONE (ns)
+   * - 0, bc4a9eb
+     - none (section 4.3)
+     - 0.02
+     - 4.96
+     - 19.4
+     - 6.8 at ff_hot, 7.7 at ss_hot (plan 3.6)
+     - 18.2 at ss_cold
+   * - 1, product
+     - weak-inversion lvt bias core (section 6.1)
+     - 0.05
+     - 4.71
+     - 18.3
+     - 7.1 at ss_hot, 6.8 at ff_hot; 4.2 to 5.6 elsewhere
+     - 18.7 at ss_cold, 14.8 at ss_hot
+   * - 2, variant
+     - attempt 1 with every current doubled and every load halved
+     - 0.12 (tt and ff)
+     - 2.82 (tt and ff)
+     - 10.0 (tt and ff)
+     - over 6 at every corner: 290 to 427 uA at 1.8 V
+     - not met
+   * - 3, variant
+     - attempt 1 with a tap of three buffers
+     - 0.07
+     - 2.54
+     - 11.9
+     - not run
+     - 22.1 at ss_cold
+
+Attempt 1 is the design of commit REDESIGN: noise 176 to 251 uV and offset
+sigma 3.58 to 4.15 mV (40 samples) after extraction at the five corners,
+within 440 uV and 7 mV. Its supply at 1.8 V is 157, 123, 183, 142 and 225 uA
+at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its wake-up 7.1 ns at ss_cold
+(1.6 V), so the comparator line is 5.1, 5.6, 7.1, 4.2 and 6.8 pJ with the L
+that each corner's D asks for (30, 30, 25, 35 and 36). Attempt 2 left the
+bench unable to place the top code at ss_cold and ss_hot, where the last
+bin's decisions were no longer in order (+11.125 LSB decided 35 taps after
+its step at ss_cold, +11.375 LSB not within 76 taps, +11.625 LSB after 52),
+and its wake-up at 1.8 V grew to 13.6 ns at tt. Attempts 2 and 3 are
+variants built from attempt 1 outside the product, with the same benches;
+the product keeps attempt 1. The figures come from ``signoff sim`` runs of
+2026-12-20: staircase, noise, offset and step (``--at vdd=1.8``).
+
+
+6.3 Why the Rows Stay Open
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decision follows the staircase with a lag set by the stages' summed time
+constant, about 1.3 ns at tt for the drawn cell, and the lag is not constant:
+it is shorter for residues that cross soon after START, while the stages are
+still leaving the state of the level shift, and it grows without bound in the
+last bin, where the input stops after the sixteenth step with an overdrive
+that falls to zero. Both bends scale with the ratio of the summed time
+constant to the tap. The tap of the kit's buffers is 2.5 times shorter at ff
+than at ss_cold (``doc/delay_line.rst``), while the comparator barely changes,
+so the ratio is worst at ff: 9 taps of lag at ff_hot today.
+
+Doubling every stage current (attempt 2) halves the time constants, and
+halves the line distance and D, but the rows need the ratio several times
+smaller, and the comparator line of the energy budget is already over its
+6 pJ at ss_hot and ff_hot at today's current. A longer tap (attempt 3) buys
+the ratio at the cost of the 14 ns conversion budget at ss_cold, where 31
+taps of the sizing's 0.46 ns already take 14.3 ns after a 4.41 ns lead. The
+levers left are a wake-up cut by a standing bias core, so that more current
+fits the energy line; a compact layout, which would cut the wiring that
+dominates each stage node (15 fF of about 35 fF); and a tap held across
+corners, which belongs to the next release with the PLL. The rows stay in
+``signoff/pending`` with the best figures, those of the product design.
 
 5. Layout
 ---------

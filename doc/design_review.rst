@@ -185,3 +185,47 @@ taken into the rules of ``doc/plan_changes.rst``.
      - moderate
      - Shorten the unit delay whenever L grows and rerun the five-corner convert
        bench. ss_cold convert bench in CI with the L from the crossings.
+
+4. Decision-Time Findings and the Runs that Cover Them
+------------------------------------------------------
+
+The plan's review of the decision-time change found DT1 to DT5 (the plan's
+design review, section 4). The table below names the project's runs that now
+cover each finding, and what is still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Covered by
+     - Open
+   * - DT1
+     - The staircase bench gives D at every corner in both directions, and L
+       comes from it (``daeslope/fine/staircase.py``). Runs of 2026-12-20: short
+       form in the sign-off and dense form by ``make characterise``, sources of
+       commit 404823a (``doc/ct_comparator.rst``, section 4.3).
+     - The convert bench's delay at 0.5 LSB of each sign and the model's use of
+       D: convert bench and model not built.
+   * - DT2
+     - Row ``stair_line`` of ``signoff/fine.toml``, within 0.25 tap of the
+       fitted line from -4 to +11 LSB, at five corners in every sign-off.
+       ``tests/test_staircase.py`` holds the review's case of 0.7 LSB codes.
+     - The row fails at every corner: 1.18 to 4.71 taps on the redesign.
+   * - DT3
+     - ``daeslope size`` prints the energy budget per corner with each corner's
+       currents at 1.8 V and the leads of the slowest corner. The comparator
+       line was measured from ``signoff sim signoff/fine.toml step --at
+       vdd=1.8`` on the redesign (``doc/ct_comparator.rst``, section 6.2).
+     - Over 6 pJ at ss_hot (7.1 pJ) and ff_hot (6.8 pJ). The convert bench's
+       energy_pj is not built.
+   * - DT4
+     - The DONE tap is selected through LAST (``delay_line``, L from 17 to
+       32), clean in DRC and LVS; ``tests/test_delay_line.py`` selects L =
+       17, 23, 29 and 32 through the gates.
+     - The part's own calibration of D (rule R3) and the convert bench with
+       each corner's L are not built.
+   * - DT5
+     - ``daeslope size`` prints SHIFT to DONE per corner with the SHIFT to
+       START lead; the redesign's figures are in ``doc/ct_comparator.rst``,
+       section 6.2.
+     - 18.7 ns at ss_cold and 14.8 ns at ss_hot, over the 14 ns budget.

@@ -66,7 +66,7 @@ def test_noise_is_output_noise_over_low_frequency_gain(tmp_path):
 # ---- Taps ------------------------------------------------------------------
 
 def test_taps_reads_each_tap_tap_l_and_the_drive_skew(tmp_path):
-    # stand-in: 0.3 ns a tap, tap 5 0.4 ns, TL one tap after tap 29, DONE 0.2 ns later;
+    # stand-in: 0.3 ns a tap, tap 5 0.4 ns, TL 0.3 ns after tap 29, DONE 0.2 ns later;
     # plates 0.5 ns after their tap, n11 (step 2) 0.6 ns
     text = run_bench(tmp_path, "taps.sp", "standin_taps.spice", {"vdd": 1.8})
     assert figure(text, "tap_ns_1") == pytest.approx(0.3, abs=0.005)
@@ -74,7 +74,7 @@ def test_taps_reads_each_tap_tap_l_and_the_drive_skew(tmp_path):
     assert figure(text, "tap_ns_6") == pytest.approx(0.3, abs=0.005)
     assert figure(text, "tap_min_ns") == pytest.approx(0.3, abs=0.005)
     assert figure(text, "tap_max_ns") == pytest.approx(0.4, abs=0.005)
-    assert figure(text, "tap_mean_ns") == pytest.approx((28 * 0.3 + 0.1) / 28, abs=0.003)
+    assert figure(text, "tap_mean_ns") == pytest.approx((31 * 0.3 + 0.1) / 31, abs=0.003)
     assert figure(text, "tapl_ns") == pytest.approx(29 * 0.3 + 0.1, abs=0.01)
     assert figure(text, "done_ns") == pytest.approx(30 * 0.3 + 0.1 + 0.2, abs=0.01)
     assert figure(text, "drive_ns_1") == pytest.approx(0.5, abs=0.005)
@@ -88,9 +88,19 @@ def test_taps_deck_matches_the_delay_line_ports():
     from daeslope import spec as specs
 
     fine = stage.size(specs.load(str(ROOT / "specs" / "fine_11b.toml")))
-    schematic, _ = delay_line.plan(fine.last_tap, fine.tap_stages)
+    schematic, _ = delay_line.plan(delay_line.taps(), fine.tap_stages)
     deck = (ROOT / "benches" / "taps.sp").read_text()
     line = re.search(r"^xdl (.*?)delay_line$", deck, re.M | re.S)[1]
     nets = line.replace("\n+", " ").split()
     assert [n.upper() for n in nets] == [p if p not in ("VSS",) else "0" for p in schematic.ports]
-    assert f"while k <= {fine.last_tap}" in deck
+    assert f"while k <= {delay_line.taps()}" in deck
+    # LAST = 12 selects L = 29, whose tap the bench times
+    assert delay_line.last_code(29) == 12 and "vl2   last2 0 {vdd}" in deck and "vl3   last3 0 {vdd}" in deck
+
+
+# ---- Margin ----------------------------------------------------------------
+
+def test_margin_reads_the_first_stage_drop(tmp_path):
+    # c1 1.50 V against drains at 1.40 V and 1.38 V: 110 mV
+    text = run_bench(tmp_path, "margin.sp", "standin_margin.spice", {"vdd": 1.8})
+    assert figure(text, "drop_mv") == pytest.approx(110.0, abs=0.01)

@@ -20,8 +20,16 @@ def sized():
 # ---- Equations at one point ------------------------------------------------
 
 def test_bias_resistor_matches_the_beta_multiplier():
-    # 2 (1 - 1/2)^2 / (129 uA/V^2 x 2 x 6 uA) gives R^2, so R = 17.97 kohm
-    assert comparator.bias_resistor(6.0) == pytest.approx(17972, rel=0.002)
+    # weak inversion: n Ut ln 4 / I = 1.92 x 25.87 mV x 1.386 / 6 uA = 11.47 kohm
+    assert comparator.bias_resistor(6.0) == pytest.approx(11474, rel=0.002)
+
+
+def test_bias_current_follows_t_over_r():
+    # 125 C, high passives: (398.15 / 300.15) over the resistor's rise
+    scale = comparator.current_scale("ss", "high", 125.0)
+    assert scale == pytest.approx((398.15 / 300.15) / (kit.res_scale("high", 125.0) / kit.res_scale("typ", 27.0)))
+    # the process corner does not enter: every corner at 27 C and typical passives is the tt current
+    assert comparator.current_scale("ff", "typ", 27.0) == pytest.approx(1.0)
 
 
 def test_load_resistor_from_the_headroom_drop():

@@ -8,13 +8,14 @@ from daeslope import stdcell
 from daeslope.fine import code_capture, delay_line, schedule
 from daeslope.stdcell import Block, Instance
 
-LAST = 29
+LAST = 32
 
 
 def rails_after(b: Block, sign: int, shift: bool, reached: int, last: int = LAST) -> dict:
     """Rail of every unit with SHIFT given and taps 1 to reached high."""
     held = tuple(f"T{k}" for k in range(1, last + 1))
     inputs = {"START": reached > 0, "RST": False, "SHIFT": shift, "SIGN": bool(sign)}
+    inputs |= {f"LAST{i}": False for i in range(4)}
     inputs |= {f"T{k}": k <= reached for k in range(1, last + 1)}
     values = stdcell.evaluate(b, inputs, held)
     return {u.name: "VREFP" if values[delay_line.port_name(u)] else "VREFN" for u in schedule.units()}
@@ -87,6 +88,31 @@ def test_a_swapped_chain_differs_from_the_schematic():
 def test_a_line_shorter_than_the_steps_is_refused():
     with pytest.raises(stdcell.BlockError, match="shorter"):
         delay_line.block(15)
+    with pytest.raises(stdcell.BlockError, match="power of two"):
+        delay_line.block(29)
+
+
+# ---- DONE tap ----------------------------------------------------------------
+
+def done_after(b: Block, last: int, reached: int) -> bool:
+    inputs = {"START": True, "RST": False, "SHIFT": True, "SIGN": False}
+    inputs |= {f"LAST{i}": bool(delay_line.last_code(last) >> i & 1) for i in range(4)}
+    inputs |= {f"T{k}": k <= reached for k in range(1, LAST + 1)}
+    values = stdcell.evaluate(b, inputs, tuple(f"T{k}" for k in range(1, LAST + 1)))
+    return values["TL"]
+
+
+@pytest.mark.parametrize("last", [17, 23, 29, 32])
+def test_last_selects_the_tap_that_raises_done(last):
+    b = delay_line.block(LAST)
+    assert done_after(b, last, last - 1) is False
+    assert done_after(b, last, last) is True
+
+
+@pytest.mark.parametrize("last", [16, 33])
+def test_a_done_tap_outside_the_selectable_range_is_refused(last):
+    with pytest.raises(stdcell.BlockError, match="outside"):
+        delay_line.last_code(last)
 
 
 def test_every_port_has_a_pin_place():
@@ -141,7 +167,7 @@ def test_rails_alternate_with_the_row_orientation():
     b = delay_line.block(LAST)
     rails = stdcell.rails(b)
     assert rails["VREFN"] == [0.0] and rails["VREFP"] == [2.72]
-    assert rails["VSS"] == [5.44, 10.88, 16.32, 21.76] and rails["VDD"] == [8.16, 13.6, 19.04, 24.48]
+    assert rails["VSS"] == [5.44, 10.88, 16.32, 21.76, 27.2] and rails["VDD"] == [8.16, 13.6, 19.04, 24.48, 29.92]
 
 
 # ---- Capture ---------------------------------------------------------------

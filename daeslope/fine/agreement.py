@@ -82,15 +82,15 @@ def extracted_comparator() -> Path:
     return EXTRACTED
 
 
-def staircase_zero(cell: Path, folder: Path, tap_ns: float) -> float:
+def staircase_zero(cell: Path, folder: Path, tap_ns: float, lead_ns: float = staircase.LEAD_NS) -> float:
     """Decision of the zero residue (ns from START) under the staircase at tt, rising slope."""
     taps = staircase.simulate(folder / "staircase", ngspice.header("tt", 27.0, 1.8), f".include {cell}",
-                              1.8, tap_ns, (staircase.ZERO_RES,), 1)
+                              1.8, tap_ns, (staircase.ZERO_RES,), 1, lead_ns)
     return taps[0] * tap_ns
 
 
 def compare(cmp: comparator.Comparator, folder: Path, samples: int = SAMPLES, stages: int = 1,
-            tap_ns: float | None = None) -> list[Agreement]:
+            tap_ns: float | None = None, lead_ns: float = staircase.LEAD_NS) -> list[Agreement]:
     """The four pairs at tt; the tap has as many buffers as the sizing chose."""
     hand_tap = delay.unit_delay_hand(delay.corner_libs()["tt"], stages=stages)["unit_ns"]
     sim_tap = delay.unit_delay_ngspice("tt", folder=folder / "tap", stages=stages)["unit_ns"]
@@ -106,7 +106,7 @@ def compare(cmp: comparator.Comparator, folder: Path, samples: int = SAMPLES, st
                   statistics.stdev(offsets), f"pair mismatch over the gain ahead, against {samples} samples"),
         Agreement(f"decision of {staircase.ZERO_RES:+g} LSB under the staircase", "ns",
                   comparator.staircase_decision_ns(cmp, "tt", "typ", 27.0, tap, lsb, staircase.ZERO_RES),
-                  staircase_zero(extracted_comparator(), folder, tap),
+                  staircase_zero(extracted_comparator(), folder, tap, lead_ns),
                   f"linear stages and the mirror's charge at o4, against the staircase deck on the extracted "
                   f"comparator at a {tap:.3f} ns tap"),
     ]

@@ -19,8 +19,10 @@ MARGIN_OFFSET  = 1.5         # limit over predicted offset sigma
 PAIR_L_UM      = 0.5
 PAIR_FINGER_UM = 2.0
 BIAS_UA        = 6.0         # reference branch at tt
-BIAS_W_UM      = 1.0
+BIAS_W_UM      = 1.0         # tail reference diode, nfet_01v8
 BIAS_L_UM      = 0.5
+CORE_W_UM      = 10.0        # beta-multiplier diode, nfet_01v8_lvt in weak inversion
+CORE_L_UM      = 1.0
 BIAS_RATIO     = 4           # beta-multiplier area ratio
 TAIL_RATIO     = (6, 4, 4, 8)  # stage tails over the reference branch
 LOAD_DROP_V    = 0.170       # resistor loads, set by headroom at ss_cold
@@ -109,9 +111,9 @@ def pair_width(offset_mv: float) -> float:
 
 
 def bias_resistor(bias_ua: float) -> float:
-    """Beta multiplier in strong inversion: I = 2 (1 - 1/sqrt K)^2 / (kp W/L R^2)."""
-    beta = kit.HAND["nfet_01v8"]["kp"] * 1e-6 * BIAS_W_UM / BIAS_L_UM
-    return math.sqrt(2.0 / (beta * bias_ua * 1e-6)) * (1.0 - 1.0 / math.sqrt(BIAS_RATIO))
+    """Beta multiplier in weak inversion: I R = n Ut ln K, so the pairs' gm R holds over corners."""
+    n = kit.HAND["nfet_01v8_lvt"]["n"]
+    return n * kit.thermal_voltage(27.0) * math.log(BIAS_RATIO) / (bias_ua * 1e-6)
 
 
 def load_resistor(current_ua: float) -> float:
@@ -142,16 +144,21 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
         # enable and bias
         Device("xen1", "nfet_01v8",     "enb", "EN",  "VSS", "VSS", 0.42, 0.15, role="enable"),
         Device("xen2", "pfet_01v8",     "enb", "EN",  "VDD", "VDD", 0.84, 0.15, role="enable"),
-        Device("xb1",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", wb, lb, role="bias"),
-        Device("xb2",  "nfet_01v8",     "vbx", "vbn", "nr0", "VSS", wb * BIAS_RATIO, lb, role="bias"),
+        # weak-inversion core: its current times R is n Ut ln K, which sets every stage's gm R
+        Device("xb1",  "nfet_01v8_lvt", "vbc", "vbc", "VSS", "VSS", CORE_W_UM, CORE_L_UM, role="bias"),
+        Device("xb2",  "nfet_01v8_lvt", "vbx", "vbc", "nr0", "VSS", CORE_W_UM * BIAS_RATIO, CORE_L_UM,
+               BIAS_RATIO, role="bias"),
         Device("xb3",  "pfet_01v8",     "vbx", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
-        Device("xb4",  "pfet_01v8",     "vbn", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
+        Device("xb4",  "pfet_01v8",     "vbc", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
+        Device("xb5",  "pfet_01v8",     "vbn", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
+        Device("xb6",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", wb, lb, role="bias"),
         Device("xs1",  "pfet_01v8",     "s1",  "enb", "VDD", "VDD", 0.42, 0.15, role="start-up"),
         Device("xs2",  "pfet_01v8",     "st",  "vbn", "s1",  "VDD", 0.42, 1.0, role="start-up"),
         Device("xs3",  "nfet_01v8",     "st",  "vbn", "VSS", "VSS", 0.84, 0.15, role="start-up"),
         Device("xs4",  "nfet_01v8",     "st",  "enb", "VSS", "VSS", 0.42, 0.15, role="start-up"),
         Device("xs5",  "nfet_01v8",     "vbx", "st",  "VSS", "VSS", 0.42, 0.15, role="start-up"),
         Device("xd1",  "nfet_01v8",     "vbn", "enb", "VSS", "VSS", 0.42, 0.15, role="power-down"),
+        Device("xd3",  "nfet_01v8",     "vbc", "enb", "VSS", "VSS", 0.42, 0.15, role="power-down"),
         Device("xd2",  "pfet_01v8",     "vbx", "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
         # stage 1
         Device("xt1",  "nfet_01v8",     "t1",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[0], lb, 2, role="tail"),
@@ -290,8 +297,9 @@ def tail_margin_v(cmp: Comparator, process: str = "ss", temp_c: float = -40.0, s
 
 
 def current_scale(process: str, res: str, temp_c: float) -> float:
-    """Beta-multiplier current at a corner over tt: I goes as 1 / (kp R^2)."""
-    return 1.0 / (kit.kp_scale(process, temp_c) * kit.res_scale(res, temp_c) ** 2 / kit.res_scale("typ", 27.0) ** 2)
+    """Beta-multiplier current at a corner over tt: in weak inversion I goes as T / R."""
+    del process
+    return ((temp_c + 273.15) / 300.15) / (kit.res_scale(res, temp_c) / kit.res_scale("typ", 27.0))
 
 
 def decision_delay_ns(cmp: Comparator, process: str, res: str, temp_c: float, overdrive_v: float,

@@ -26,6 +26,9 @@ ROW_XOR     = (3, 5)
 ROW_TAP     = 6
 ROW_SIGN0   = 7
 ROW_SIGN1   = 8
+ROW_GATE    = 9             # each tap's nand2 with its select, for the DONE tap
+ROW_SELECT  = 10            # LAST decoder, and the tree that joins the selected tap
+LAST_BITS   = 4             # L from 17 to 32
 
 LOGIC_RAILS  = ("VDD", "VSS", "VDD", "VSS")
 DRIVER_RAILS = ("VREFP", "VREFN", "VREFP", "VSS")
@@ -57,6 +60,19 @@ def sources(pairs: int = 6) -> dict[str, dict[int, Source]]:
     return found
 
 
+def taps(bits: int = LAST_BITS) -> int:
+    """Taps in the line: the 16 steps and one for each L that LAST can select."""
+    return 16 + 2 ** bits
+
+
+def last_code(last: int, bits: int = LAST_BITS) -> int:
+    """LAST for a DONE tap L."""
+    code = last - 17
+    if not 0 <= code < 2 ** bits:
+        raise stdcell.BlockError(f"L = {last} is outside 17 to {16 + 2 ** bits}, the taps that LAST selects")
+    return code
+
+
 def slices(last: int) -> list[int]:
     """Tap slices left to right, as the layout chains them."""
     return list(range(1, last + 1))
@@ -86,10 +102,15 @@ def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int
     order = list(range(1, last + 1)) if order is None else order
     if sorted(order) != list(range(1, last + 1)):
         raise stdcell.BlockError("the slice order does not hold each tap once")
-    taps = [f"T{k}" for k in range(1, last + 1)]
-    ports = ["START", "RST", "SHIFT", "SIGN", *taps, "TL", *[port_name(u) for u in schedule.units(pairs)]]
+    bits = (last - 16).bit_length() - 1
+    if last - 16 != 2 ** bits:
+        raise stdcell.BlockError(f"{last} taps: the line holds 16 and a power of two that LAST selects")
+    tap_ports = [f"T{k}" for k in range(1, last + 1)]
+    selects = [f"LAST{i}" for i in range(bits)]
+    ports = ["START", "RST", "SHIFT", "SIGN", *selects, *tap_ports, "TL",
+             *[port_name(u) for u in schedule.units(pairs)]]
     b = Block("delay_line", ports + ["VDD", "VSS", "VREFP", "VREFN"], ["VDD", "VSS", "VREFP", "VREFN"])
-    b.rows = {ROW_DRIVER: DRIVER_RAILS, **{r: LOGIC_RAILS for r in range(ROW_OR[0], ROW_SIGN1 + 1)}}
+    b.rows = {ROW_DRIVER: DRIVER_RAILS, **{r: LOGIC_RAILS for r in range(ROW_OR[0], ROW_SELECT + 1)}}
     well = lambda row, x: Instance(f"well_{row}_{round(x / 0.46)}", "tapvpwrvgnd_1", {})
     driver_well = lambda x: Instance(f"wellr_{round(x / 0.46)}", "tap_1", {}, ("VREFP", "VREFN"), ("VREFP", "VSS"))
 
@@ -107,6 +128,9 @@ def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int
     pack(b, ROW_XOR[0], [well(ROW_XOR[0], 0), Instance("tie", "conb_1", {"HI": "hi", "LO": "lo"})], 0, head)
     pack(b, ROW_OR[0],  [], 0, head)
     pack(b, ROW_DRIVER, [], 0, head)
+    complements = [Instance(f"lastb{i}", "inv_1", {"A": f"LAST{i}", "Y": f"lastb{i}"}) for i in range(bits)]
+    pack(b, ROW_GATE,   [well(ROW_GATE, 0), *complements[:2]], 0, head)
+    pack(b, ROW_SELECT, [well(ROW_SELECT, 0), *complements[2:]], 0, head)
 
     # tap slices: two buffers, the SIGN gates, and the units of a slope tap
     found = sources(pairs)
@@ -124,6 +148,19 @@ def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int
                                                                                  "X": f"{used}g{k}_0"})], x, x + SLICE)
         pack(b, ROW_SIGN1, [well(ROW_SIGN1, x), Instance(f"g{k}_1", "and2_1", {"A": out, "B": "sgn",
                                                                                 "X": f"{used}g{k}_1"})], x, x + SLICE)
+        # the DONE tap: a nand2 in every slice, so every tap sees its load
+        chosen = k > last - 2 ** bits
+        pack(b, ROW_GATE, [well(ROW_GATE, x), Instance(f"sel{k}", "nand2_1", {
+            "A": out, "B": f"sel_{k}" if chosen else "lo", "Y": f"nd_{k}" if chosen else f"nc_nd_{k}"})],
+             x, x + SLICE)
+        if chosen:
+            code = k - (last - 2 ** bits + 1)
+            pins = {pin: (f"LAST{i}" if code >> i & 1 else f"lastb{i}") for i, pin in enumerate("ABCD"[:bits])}
+            pack(b, ROW_SELECT, [well(ROW_SELECT, x), Instance(f"dec{k}", "and4_1", {**pins, "X": f"sel_{k}"})],
+                 x, x + SLICE)
+        else:
+            tree = tree_cell(k, last, bits)
+            pack(b, ROW_SELECT, [well(ROW_SELECT, x), *([tree] if tree else [])], x, x + SLICE)
         drivers = []
         for level, unit in enumerate(held.get(k, [])):
             or_gate, xor_gate, driver = unit_cells(unit, found[unit.name])
@@ -136,13 +173,28 @@ def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int
         pack(b, ROW_DRIVER, [driver_well(x), *drivers], x, x + SLICE)
         previous = out
         x += SLICE
-    # the last tap sees the load of a next tap, whose output TL raises DONE
-    pack(b, ROW_TAP, [well(ROW_TAP, x), Instance("tapend", TAP_CELL, {"A": previous, "X": "TL"})], x, x + SLICE)
+    # the last tap sees the load of a next tap
+    pack(b, ROW_TAP, [well(ROW_TAP, x), Instance("tapend", TAP_CELL, {"A": previous, "X": "nc_end"})], x, x + SLICE)
     for row in b.rows:
         if row != ROW_TAP:
             pack(b, row, [], x, x + SLICE)
     b.check()
     return b
+
+
+def tree_cell(k: int, last: int, bits: int) -> Instance | None:
+    """The tree that joins the selected tap's nand2 output, in the first slices: TL is high
+    once the selected tap is."""
+    first = last - 2 ** bits + 1
+    groups = 2 ** bits // 4
+    if bits != 4:
+        raise stdcell.BlockError("the DONE tree is drawn for four LAST bits")
+    if k <= groups:
+        members = [f"nd_{first + 4 * (k - 1) + i}" for i in range(4)]
+        return Instance(f"any{k}", "and4_1", {**dict(zip("ABCD", members)), "X": f"any_{k}"})
+    if k == groups + 1:
+        return Instance("done_tap", "nand4_1", {**{p: f"any_{i + 1}" for i, p in enumerate("ABCD")}, "Y": "TL"})
+    return None
 
 
 def unit_cells(unit: schedule.Unit, by_sign: dict[int, Source]) -> tuple[Instance, Instance, Instance]:
@@ -185,8 +237,10 @@ def pins(b: Block, last: int) -> None:
     for i, name in enumerate(("START", "RST", "SHIFT", "SIGN")):
         b.pins[name] = ("top", 0.23 + 0.92 * i)
     for inst in b.instances:
-        if inst.name == "tapend":
-            b.pins["TL"] = ("top", inst.x + 0.7)
+        if inst.name == "done_tap":
+            b.pins["TL"] = ("top", inst.x + 2.5)
+        elif inst.name.startswith("any"):
+            b.pins[f"LAST{int(inst.name[3:]) - 1}"] = ("top", inst.x + 2.5)
         elif inst.name.startswith("tap") and inst.name.endswith("_1") and inst.cell == TAP_CELL:
             k = int(inst.name[3:].split("_")[0])
             b.pins[f"T{k}"] = ("top", inst.x + 0.7)

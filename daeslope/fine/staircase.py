@@ -27,16 +27,18 @@ ZERO_RES    = 0.125         # residue of the hand prediction
 CODE_MIN    = 0.65          # rows of signoff/fine.toml, for the printed verdicts
 CODE_MAX    = 1.35
 LINE_MAX    = 0.25
-TAIL_TAPS   = 40            # taps simulated after the last step
+TAIL_TAPS   = 60            # taps simulated after the last step
 EDGE_NS     = 0.02          # staircase step edge
-START_NS    = 1.0
+SHIFT_NS    = 0.1           # the level shift, from the sampled residue
+LEAD_NS     = 4.41          # SHIFT to START when none is given
 SIM_TIMEOUT = 600
 
 # Short form for CI: the wrong side, where the codes bend near START, a few
 # points in the middle, and the top, where the input stops moving. The
 # residues sit 1/8 LSB off whole numbers, so that the input never rests at
 # zero for a whole tap.
-SHORT = (-3.875, -3.625, -3.375, -2.875, -1.875, 0.125, 3.125, 6.125, 9.125, 10.125, 10.625, 11.125, 11.625)
+SHORT = (-3.875, -3.625, -3.375, -2.875, -1.875, 0.125, 3.125, 6.125, 9.125, 10.125, 10.625, 11.125, 11.375,
+         11.625)
 
 
 def dense(step: float = 0.125) -> tuple:
@@ -163,16 +165,23 @@ def figures(residues: list[float], taps: list[float]) -> Figures:
 
 # ---- Deck ------------------------------------------------------------------
 
-def deck(header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple, direction: int) -> str:
-    """One ngspice deck that runs every residue in turn by alterparam and reset."""
+def deck(header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple, direction: int,
+         lead_ns: float = LEAD_NS) -> str:
+    """One ngspice deck that runs every residue in turn by alterparam and reset.
+
+    The input starts at the sampled residue, takes the level shift at SHIFT_NS,
+    and rests there for the SHIFT to START lead, so that the comparator starts
+    the slope from the state that the shift leaves."""
     if direction not in (1, -1):
         raise StaircaseError(f"direction must be +1 or -1, not {direction}")
     lsb = vdd / 1060.0
-    end = START_NS + (STEPS + TAIL_TAPS) * tap_ns
-    # input after the shift, then one LSB a step, each step at k taps after START
-    points = ["0", "{-dir*(res+4)*lsb}", f"{START_NS}n", "{-dir*(res+4)*lsb}"]
+    start = SHIFT_NS + lead_ns
+    end = start + (STEPS + TAIL_TAPS) * tap_ns
+    # residue, the shift, then one LSB a step, each step at k taps after START
+    points = ["0", "{-dir*res*lsb}", f"{SHIFT_NS}n", "{-dir*res*lsb}",
+              f"{SHIFT_NS + EDGE_NS:.4f}n", "{-dir*(res+4)*lsb}", f"{start:.4f}n", "{-dir*(res+4)*lsb}"]
     for k in range(1, STEPS + 1):
-        t = START_NS + k * tap_ns
+        t = start + k * tap_ns
         points += [f"{t:.4f}n", f"{{dir*({k - 1}-res-4)*lsb}}", f"{t + EDGE_NS:.4f}n", f"{{dir*({k}-res-4)*lsb}}"]
     lines = [
         "* staircase: comparator decision under the slope",
@@ -197,14 +206,14 @@ def deck(header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple, 
     for k, res in enumerate(residues):
         lines += [f"alterparam res = {res}", "reset"] if k else []
         lines += [f"tran {tap_ns / 20:.4f}n {end:.4f}n",
-                  f"meas tran v_start find v(out) at={START_NS}n",
+                  f"meas tran v_start find v(out) at={start:.4f}n",
                   f"if {decided}",
                   f"  echo \"decision {res} 0\"",
                   "else",
                   f"  meas tran v_end find v(out) at={end - tap_ns:.4f}n",
                   f"  if {decided.replace('v_start', 'v_end')}",
-                  f"    meas tran t_dec when v(out)={vdd / 2} {edge}=1 from={START_NS}n",
-                  f"    let n_tap = (t_dec - {START_NS}e-9) / {tap_ns}e-9",
+                  f"    meas tran t_dec when v(out)={vdd / 2} {edge}=1 from={start:.4f}n",
+                  f"    let n_tap = (t_dec - {start:.4f}e-9) / {tap_ns}e-9",
                   f"    echo \"decision {res} $&n_tap\"",
                   "  else",
                   f"    echo \"decision {res} beyond\"",
@@ -233,11 +242,11 @@ def read_decisions(log: str, residues: tuple) -> list[float]:
 
 
 def simulate(folder: Path, header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple,
-             direction: int) -> list[float]:
+             direction: int, lead_ns: float = LEAD_NS) -> list[float]:
     folder.mkdir(parents=True, exist_ok=True)
     name = "up" if direction == 1 else "down"
     path = folder / f"staircase_{name}.sp"
-    path.write_text(deck(header, netlist, vdd, tap_ns, residues, direction))
+    path.write_text(deck(header, netlist, vdd, tap_ns, residues, direction, lead_ns))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                           timeout=SIM_TIMEOUT)
@@ -250,14 +259,15 @@ def simulate(folder: Path, header: str, netlist: str, vdd: float, tap_ns: float,
 
 # ---- Command bench ---------------------------------------------------------
 
-def tap_delay_ns(corner: str, spec_path: str = "specs/fine_11b.toml") -> float:
+def timing(corner: str, spec_path: str = "specs/fine_11b.toml") -> tuple[float, float]:
+    """The sizing's tap delay at a corner, and its SHIFT to START lead."""
     from daeslope import spec as specs
     from daeslope.fine import stage
 
     fine = stage.size(specs.load(spec_path))
     if corner not in fine.unit_delay_ns:
         raise StaircaseError(f"the sizing has no tap delay at corner {corner!r}")
-    return fine.unit_delay_ns[corner]
+    return fine.unit_delay_ns[corner], fine.shift_to_start_ns
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -274,12 +284,12 @@ def main(argv: list[str] | None = None) -> int:
     header = f".include {env['SIGNOFF_HEADER']}"
     netlist = f".include {env['SIGNOFF_NETLIST']}"
     vdd = float(env["SIGNOFF_VDD"])
-    tap = tap_delay_ns(env["SIGNOFF_CORNER"])
+    tap, lead = timing(env["SIGNOFF_CORNER"])
     folder = Path(env["SIGNOFF_DIR"])
     try:
         result = {}
         for direction, name in ((1, "up"), (-1, "down")):
-            taps = simulate(folder, header, netlist, vdd, tap, residues, direction)
+            taps = simulate(folder, header, netlist, vdd, tap, residues, direction, lead)
             result[name] = figures(list(residues), taps)
             if result[name].late_tap is None or result[name].zero_tap is None:
                 raise StaircaseError(f"the run lacks {LATE_RES:+g} or {ZERO_RES:+g} LSB")

@@ -1,9 +1,10 @@
 * standin_taps.spice   Ideal stand-ins for the taps bench: delays by lines
 * ----------------------------------------------------------------------------
-* Tap k follows START by 0.3 ns a tap, tap 5 by 0.4 ns. Each plate of SIGN 0
-* follows its tap by 0.5 ns, n11 (step 2) by 0.6 ns. DONE follows TL by 0.2 ns.
+* Tap k follows START by 0.3 ns a tap, tap 5 by 0.4 ns; TL follows tap 29 by
+* 0.3 ns. Each plate of SIGN 0 follows its tap by 0.5 ns, n11 (step 2) by
+* 0.6 ns. DONE follows TL by 0.2 ns.
 
-.subckt delay_line START RST SHIFT SIGN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 TL
+.subckt delay_line START RST SHIFT SIGN LAST0 LAST1 LAST2 LAST3 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 TL
 + DP1 DP2 DP3 DP4 DP5 DP6 DP7 DP8 DP9 DP10 DP11 DP12 DN1 DN2 DN3 DN4 DN5 DN6 DN7 DN8 DN9 DN10 DN11 DN12 VDD VSS VREFP VREFN
 eb0 s0 0 START 0 1
 tlin1 s0 0 T1 0 z0=50 td=0.3n
@@ -64,8 +65,14 @@ tlin28 s0 0 T28 0 z0=50 td=8.5n
 rl28 T28 0 50
 tlin29 s0 0 T29 0 z0=50 td=8.8n
 rl29 T29 0 50
-tlin30 s0 0 TL 0 z0=50 td=9.1n
-rl30 TL 0 50
+tlin30 s0 0 T30 0 z0=50 td=9.1n
+rl30 T30 0 50
+tlin31 s0 0 T31 0 z0=50 td=9.4n
+rl31 T31 0 50
+tlin32 s0 0 T32 0 z0=50 td=9.7n
+rl32 T32 0 50
+tlin33 s0 0 TL 0 z0=50 td=9.1n
+rl33 TL 0 50
 eb1 b1 0 T1 0 1
 tdrv1 b1 0 d1 0 z0=50 td=0.5n
 rd1 d1 0 50
@@ -140,8 +147,8 @@ rDN10 DN10 VREFN 1k
 rDN12 DN12 VREFN 1k
 .ends delay_line
 
-.subckt code_capture CMP SIGN START RST TL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29
-+ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 DONE VDD VSS
+.subckt code_capture CMP SIGN START RST TL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
++ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16 Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31 Q32 DONE VDD VSS
 ec bc 0 TL 0 1
 tcap bc 0 DONE 0 z0=50 td=0.2n
 rc DONE 0 50
