@@ -43,7 +43,9 @@ def show_stage(stage) -> None:
         print(f"  {name:8s} {stage.lsb_mv[name]:8.3f} {stage.unit_delay_ns[name]:8.3f} "
               f"{stage.comparator_ns[name]:8.3f} {stage.ratio[name]:7.2f}")
     print(f"\n  {'buffers in a tap':24s} {stage.tap_stages:8d}   sky130_fd_sc_hd__buf_1")
-    print(f"  {'last tap L':24s} {stage.last_tap:8d}")
+    print(f"  {'last tap L':24s} {stage.last_tap:8d}   hand; each part sets its own through LAST")
+    from daeslope.fine import delay_line
+    print(f"  {'taps in the line':24s} {delay_line.taps():8d}   L from 17 to {delay_line.taps()}")
     print(f"  {'L taps and capture':24s} {stage.slope_ns:8.2f} ns at the slowest corner")
     print(f"  {'SHIFT to START':24s} {stage.shift_to_start_ns:8.2f} ns")
     for note in stage.notes:

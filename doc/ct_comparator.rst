@@ -368,7 +368,7 @@ the tail diode. The offsets of the failing samples at ff_cold became:
      - -1.24, -4.84, -1.14, -6.63
      - +1.01, -3.54, -2.16, -3.63
 
-On the redesigned comparator (sources of commit REDESIGN), 200 samples of a
+On the redesigned comparator (sources of commit 880c201), 200 samples of a
 new range (``signoff sim signoff/fine.toml offset --samples 200 --seed 7``,
 seeds 70001 to 70200) at every corner gave the sigmas and extremes below. No
 sample failed to cross.
@@ -460,7 +460,7 @@ The attempts are listed below, with the worst figure over the five corners
      - not run
      - 22.1 at ss_cold
 
-Attempt 1 is the design of commit REDESIGN: noise 176 to 251 uV and offset
+Attempt 1 is the design of commit 880c201: noise 176 to 251 uV and offset
 sigma 3.58 to 4.15 mV (40 samples) after extraction at the five corners,
 within 440 uV and 7 mV. Its supply at 1.8 V is 157, 123, 183, 142 and 225 uA
 at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its wake-up 7.1 ns at ss_cold

@@ -12,8 +12,10 @@ Delay Line and Code Capture
 logic of the 24 slope units and their capacitor drivers. ``code_capture``
 holds one flip-flop for each tap and the DONE flip-flop. Both are built from
 ``sky130_fd_sc_hd`` cells of the kit, placed in rows by ``daeslope build`` and
-routed by OpenROAD, and Magic writes the layout. The sizes follow
-``daeslope size``: L = 29 taps of two ``buf_1`` cells each.
+routed by OpenROAD, and Magic writes the layout. The line holds 32 taps of
+two ``buf_1`` cells each, and the four-bit input LAST selects the tap L, from
+17 to 32, that raises DONE, so that each part sets L from its own comparator
+delay (the plan, section 3.3).
 
 The delay line is cut into slices, one for each tap, 3.68 um wide. A slice
 holds, from the top row down:
@@ -21,14 +23,19 @@ holds, from the top row down:
 - the tap, two ``buf_1`` in series, whose output is the port T\ *k*;
 - its two SIGN gates, ``and2b_1`` (tap and not SIGN) and ``and2_1`` (tap
   and SIGN);
+- a ``nand2_1`` of the tap with its LAST select, and for taps 17 to 32 the
+  ``and4_1`` that decodes LAST; taps 1 to 16 take the nand2 with its select
+  tied low, so that every tap sees the same gates;
 - for a slope tap, the two units that it moves, one for each sign: an
   ``or2_1`` of the unit's gated taps of both signs, an ``xnor2_1`` with the
   unit's shift enable, and an ``inv_1`` driver on VREFP and VREFN.
 
-Every tap therefore drives the next tap, its two SIGN gates and its capture
-flip-flop, and nothing else. The last tap drives one more ``buf_1``, whose
-output TL raises DONE, so that tap L sees the load of every other tap.
-``daeslope.fine.delay_line.check_loads`` holds this in the tests.
+Every tap therefore drives the next tap, its two SIGN gates, its select gate
+and its capture flip-flop, and nothing else. The last tap drives one more
+``buf_1`` as the load of a next tap. Four ``and4_1`` and a ``nand4_1`` join
+the select gates into TL, which is high once the selected tap is.
+``daeslope.fine.delay_line.check_loads`` holds the equal loads in the tests,
+and the tests select L = 17, 23, 29 and 32 through the gates.
 
 A unit in a level-shift role takes SHIFT through its xnor2: it moves at SHIFT
 and returns at its restore tap. Every unit passes the same cells. A unit on
@@ -61,10 +68,12 @@ The ports of ``delay_line`` are listed below.
      - applies the 4 LSB level shift
    * - SIGN
      - selects the role table, settled before SHIFT
-   * - T1 to T29
+   * - LAST0 to LAST3
+     - L - 17, the tap that raises DONE, static
+   * - T1 to T32
      - tap outputs, to the capture flip-flops
    * - TL
-     - copy of tap 29, one buffer later, that raises DONE
+     - high once tap L is, through its select gate and the tree
    * - DP1 to DP12, DN1 to DN12
      - bottom-plate drives of the slope units
    * - VDD, VSS
@@ -72,8 +81,8 @@ The ports of ``delay_line`` are listed below.
    * - VREFP, VREFN
      - rails of the capacitor drivers
 
-The ports of ``code_capture`` are CMP, SIGN, START, RST, TL, T1 to T29, Q1 to
-Q29 (the captured thermometer code), DONE, VDD and VSS.
+The ports of ``code_capture`` are CMP, SIGN, START, RST, TL, T1 to T32, Q1 to
+Q32 (the captured thermometer code), DONE, VDD and VSS.
 
 3. Layout
 ---------
@@ -86,74 +95,101 @@ row has a well tap in each slice. Metal 2 straps left of the rows join the
 rails of each supply. OpenROAD routes the signals on metal 1 to metal 3, with
 every cell placed by ``daeslope build``.
 
-The two cells are clean in DRC, LVS and extraction in the sign-off run of
-2026-12-20 on the sources of commit 7d1b7d2 (delay_line 2965 um2,
-code_capture 952 um2). The planted fault ``tests/faults/swapped_taps.patch``
-exchanges the slices of taps 5 and 6 in the layout script, and LVS catches it
-in the same run.
+The two cells are clean in DRC, LVS and extraction, and the planted fault
+``tests/faults/swapped_taps.patch``, which exchanges the slices of taps 5 and
+6 in the layout script, is caught by LVS: sign-off run of 2026-12-20 on the
+sources of commit e6c67ad, with the 29-tap line of the first drawing
+(delay_line 2965 um2, code_capture 952 um2). The 32-tap line with LAST is
+clean in the same checks in the sign-off of the final commit (closing run).
 
 4. Transistor Run
 -----------------
 
 The taps bench drives the extracted delay line with its extracted capture and
-slope array, with SIGN low and CMP low, so that TL raises DONE. Its figures
-are listed below, from ``signoff sim signoff/fine.toml taps`` at tt, ss_cold
-and ff_hot on 2026-12-20, on the sources of commit 7d1b7d2. The first tap
-includes the chain's input gate.
+slope array, with SIGN low and CMP low, and LAST set to 12, so that tap 29
+raises DONE. Its figures are listed below, from ``signoff sim
+signoff/fine.toml taps`` on 2026-12-20: the 32-tap line with LAST on the
+sources of commit 880c201 at tt and ss_cold, and the 29-tap line of the first
+drawing on the sources of commit e6c67ad at tt, ss_cold and ff_hot. The first
+tap includes the chain's input gate.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
+     - tt, 32 taps
+     - ss_cold, 32 taps
+     - tt, 29 taps
+     - ss_cold, 29 taps
+     - ff_hot, 29 taps
    * - tap 1 from START (ns)
+     - 0.396
+     - 0.693
      - 0.361
      - 0.628
      - 0.291
-   * - taps 2 to 29, mean (ns)
+   * - taps 2 to the last, mean (ns)
+     - 0.322
+     - 0.618
      - 0.278
      - 0.526
      - 0.213
-   * - taps 2 to 29, least and greatest (ns)
+   * - taps 2 to the last, least and greatest (ns)
+     - 0.309, 0.330
+     - 0.593, 0.637
      - 0.272, 0.284
      - 0.517, 0.539
      - 0.209, 0.217
    * - tap 29 from START (ns)
+     - 9.42
+     - 18.06
      - 8.14
      - 15.37
      - 6.25
    * - DONE from START (ns)
+     - 10.57
+     - 20.11
      - 8.87
      - 16.70
      - 6.79
    * - tap to plate, slope steps 1 to 12 (ns)
+     - 0.511 to 0.530
+     - 0.940 to 1.006
      - 0.502 to 0.518
      - 0.909 to 0.969
      - 0.387 to 0.400
    * - tap to plate, restore steps 13 to 16 (ns)
+     - 0.541 to 0.561
+     - 0.999 to 1.047
      - 0.525 to 0.546
      - 0.957 to 1.028
      - 0.407 to 0.421
    * - spread of tap to plate (ns)
+     - 0.050
+     - 0.107
      - 0.044
      - 0.119
      - 0.034
 
 Each tap's own delay is in the run's log as ``tap_ns_K``, and each step's
-tap-to-plate time as ``drive_ns_K``.
+tap-to-plate time as ``drive_ns_K``. The ss_cold run of the 32-tap line
+ended with a time-step error at 28 ns, after DONE and after every measure;
+its figures are read from the log, and ``signoff sim`` counts the run as
+failed.
 
 5. Findings
 -----------
 
-- The taps are equal within 4 % at each corner, and tap 29 matches the rest,
-  since TL is a copy one buffer later. The mean tap at ss_cold is 0.526 ns,
-  14 % above the hand figure of the sizing step (0.461 ns), and tap 29 comes
-  15.37 ns after START there, so the taps alone exceed the 15 ns row. The
-  tap and L are redesigned under the decision-time work.
-- The tap-to-plate time spreads by 0.16 tap at tt, 0.23 tap at ss_cold and
-  0.16 tap at ff_hot. The restore steps come 20 to 60 ps late, because their
+- The taps are equal within 4 % at each corner, the last ones included. The
+  select gate that LAST needs on every tap made the tap 16 to 17 % slower:
+  0.618 ns at ss_cold, 34 % above the hand figure of the sizing step
+  (0.461 ns), whose tap load still counts a mux2_1 and a flip-flop only.
+  Tap 29 comes 18.06 ns after START at ss_cold, so the taps alone exceed the
+  15 ns row; this stands in signoff/pending. The staircase bench and the
+  energy budget still take the sizing's tap, so their ss figures are
+  optimistic by the same 34 %.
+- The tap-to-plate time spreads by 0.16 tap at tt, 0.17 to 0.23 tap at
+  ss_cold and 0.16 tap at ff_hot. The restore steps come 20 to 60 ps late, because their
   gated taps run from slices 13 to 16 back to the units in slices 9 to 12.
   At ss_cold the plates that rise lag those that fall by about 45 ps. Both
   shift code widths, and they stand in signoff/pending until the ramp bench

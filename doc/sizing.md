@@ -4,14 +4,14 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit e8449d7.
+The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 880c201.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
 | unit delay | 0.2141 | 0.1698 | ns | 1.261 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
-| comparator input noise | 249.5 | 282.8 | uV rms | 0.882 | yes | shot noise over the chain's bandwidth, against .noise |
-| comparator offset sigma | 3.196 | 3.358 | mV | 0.952 | yes | pair mismatch over the gain ahead, against 200 samples |
-| decision of +0.125 LSB under the staircase | 2.736 | 2.961 | ns | 0.924 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.214 ns tap |
+| comparator input noise | 249.5 | 278.8 | uV rms | 0.895 | yes | shot noise over the chain's bandwidth, against .noise |
+| comparator offset sigma | 3.196 | 3.145 | mV | 1.016 | yes | pair mismatch over the gain ahead, against 200 samples |
+| decision of +0.125 LSB under the staircase | 2.736 | 2.957 | ns | 0.925 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.214 ns tap |
 
 The offset uses seeds 1 to 200 of the kit's mismatch models, one thread for each ngspice run.
 
@@ -38,9 +38,9 @@ The first stage resolves 7 bits and the sign, and each side holds 1060 units of 
 | Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |
 |---|---|---|---|---|
 | tt | 1.698 | 0.214 | 1.86 | 8.70 |
-| ss_cold | 1.509 | 0.461 | 2.21 | 4.78 |
-| ss_hot | 1.509 | 0.401 | 2.21 | 5.51 |
-| ff_cold | 1.840 | 0.140 | 1.55 | 11.06 |
-| ff_hot | 1.840 | 0.145 | 1.57 | 10.84 |
+| ss_cold | 1.509 | 0.461 | 2.14 | 4.64 |
+| ss_hot | 1.509 | 0.401 | 2.24 | 5.59 |
+| ff_cold | 1.840 | 0.140 | 1.54 | 10.99 |
+| ff_hot | 1.840 | 0.145 | 1.62 | 11.18 |
 
-The largest ratio gives the last tap L = 29, and L taps with the capture take 13.84 ns at the slowest corner. START must follow SHIFT by 4.41 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
+The largest ratio gives the last tap L = 29, and L taps with the capture take 13.84 ns at the slowest corner. START must follow SHIFT by 4.22 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
