@@ -18,7 +18,8 @@ GROUP = ["xdm1", "xm1a", "xm2a", "xm2b", "xm1b", "xdm2"]
 ROW = ["xen1", "xen2", "xd1", "xd2", "xd3", "xs1", "xs2", "xs3", "xs4", "xs5", "xb3", "xb4", "xb5", "xb6", "xb1",
        "xb2", "xrb1", "xrb2",
        "xt1", *GROUP, "xr1a", "xr1b", "xc1", "xt2", "xm3", "xm4", "xr2a", "xr2b", "xc2",
-       "xt3", "xm5", "xm6", "xr3a", "xr3b", "xc3", "xt4", "xm7", "xm8", "xl7", "xl8", "xpd", "xi3", "xi4", "xrf", "xi5", "xi6"]
+       "xt3", "xm5", "xm6", "xr3a", "xr3b", "xc3", "xt4", "xm7", "xm8", "xl7", "xl8", "xpd", "xpq", "xns", "xi3", "xi4", "xrf",
+       "xi5", "xi6"]
 
 
 def device_cell(device: comparator.Device, guard: bool) -> tuple[str, dict]:

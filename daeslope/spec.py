@@ -59,6 +59,7 @@ SCHEMA = tuple(Field(*row) for row in (
     ("fine",        "slope_budget_ns",     "float",  False,    1.0,        1000.0, "ns"),
     ("fine",        "last_tap_guess",      "int",    False,    17,         64,     "tap"),
     ("fine",        "wake_up_ns",          "float",  False,    0.0,        100.0,  "ns"),
+    ("fine",        "tap_stages",          "int",    False,    1,          6,      "buffer"),
     ("kit",         "name",                "kit",    False,    None,       None,   "PDK"),
     ("kit",         "unit_cap",            "choice", False,    None,       None,   CAPS),
     ("paper",       "fine_lsb_uv",         "float",  False,    Above(0.0), 1.0e5,  "uV"),

@@ -33,10 +33,13 @@ time. Its output (o5) swings by the mirror current times the 8 um
 ``res_xhigh_po_0p35``, and the output inverter, drawn like the feedback one so
 that both share a threshold, restores full logic levels.
 
-EN low pulls the bias nodes to their rails, which cuts every tail, and holds
-the mirror output low so that OUT is low. When EN rises, a start-up gate
-drives the bias mirror until the reference node leaves ground. It then turns
-off and draws no current.
+EN low pulls the bias nodes to their rails, which cuts every tail. It also
+pulls the mirror node q and the mirror output o4 to VDD and opens the
+feedback inverter's pull-down, so that o4 and o5 rest high, OUT is low, and
+no current flows through the mirror stage or the feedback resistor (about
+0.2 uA at most, section 6.2). When EN rises, a start-up gate drives the bias
+mirror until the reference node leaves ground. It then turns off and draws no
+current.
 
 2. Ports
 --------
@@ -368,7 +371,7 @@ the tail diode. The offsets of the failing samples at ff_cold became:
      - -1.24, -4.84, -1.14, -6.63
      - +1.01, -3.54, -2.16, -3.63
 
-On the redesigned comparator (sources of commit 880c201), 200 samples of a
+On the comparator of attempt 1 (sources of commit 880c201), 200 samples of a
 new range (``signoff sim signoff/fine.toml offset --samples 200 --seed 7``,
 seeds 70001 to 70200) at every corner gave the sigmas and extremes below. No
 sample failed to cross.
@@ -406,8 +409,8 @@ The margin that ran out is guarded by a row of the project's own,
 (``benches/margin.sp``), at least 60 mV for each of 40 mismatch samples at
 every corner, about twice the drop at which the samples above failed. On
 bc4a9eb the row fails: two of its 200 values (40 samples at five corners) lie
-below 60 mV, the least 44.6 mV at ff_cold. On the redesign its least value is
-67.2 mV, at ss_cold.
+below 60 mV, the least 44.6 mV at ff_cold. With the new core its least value
+is 67.2 mV (attempt 1) and 75.9 mV (attempt 5, the product), both at ss_cold.
 
 6.2 Attempts on the Decision Time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -438,12 +441,12 @@ The attempts are listed below, with the worst figure over the five corners
      - 19.4
      - 6.8 at ff_hot, 7.7 at ss_hot (plan 3.6)
      - 18.2 at ss_cold
-   * - 1, product
+   * - 1
      - weak-inversion lvt bias core (section 6.1)
      - 0.05
      - 4.71
      - 18.3
-     - 7.1 at ss_hot, 6.8 at ff_hot; 4.2 to 5.6 elsewhere
+     - 7.1 at ss_hot, 6.8 at ff_hot
      - 18.7 at ss_cold, 14.8 at ss_hot
    * - 2, variant
      - attempt 1 with every current doubled and every load halved
@@ -459,21 +462,56 @@ The attempts are listed below, with the worst figure over the five corners
      - 11.9
      - not run
      - 22.1 at ss_cold
+   * - 4, variant
+     - bias core on between conversions at 2 uA, tails switched by EN
+     - 0.09
+     - 3.59
+     - not read
+     - wake-up not shortened: 8.3 ns at tt after a second EN
+     - not met
+   * - 5, product
+     - attempt 1, a power-down that draws no current, and the tap of the drawn
+       line in the sizing
+     - 0.05
+     - 3.60
+     - 15.0
+     - 6.1 at ss_cold, 7.8 at ss_hot, 7.0 at ff_hot; 5.4 at tt, 4.4 at ff_cold
+     - 20.2 at ss_cold, 16.3 at ss_hot
 
-Attempt 1 is the design of commit 880c201: noise 176 to 251 uV and offset
-sigma 3.58 to 4.15 mV (40 samples) after extraction at the five corners,
-within 440 uV and 7 mV. Its supply at 1.8 V is 157, 123, 183, 142 and 225 uA
-at tt, ss_cold, ss_hot, ff_cold and ff_hot, and its wake-up 7.1 ns at ss_cold
-(1.6 V), so the comparator line is 5.1, 5.6, 7.1, 4.2 and 6.8 pJ with the L
-that each corner's D asks for (30, 30, 25, 35 and 36). Attempt 2 left the
-bench unable to place the top code at ss_cold and ss_hot, where the last
-bin's decisions were no longer in order (+11.125 LSB decided 35 taps after
-its step at ss_cold, +11.375 LSB not within 76 taps, +11.625 LSB after 52),
-and its wake-up at 1.8 V grew to 13.6 ns at tt. Attempts 2 and 3 are
-variants built from attempt 1 outside the product, with the same benches;
-the product keeps attempt 1. The figures come from ``signoff sim`` runs of
-2026-12-20: staircase, noise, offset and step (``--at vdd=1.8``).
+Attempt 5 is the design of commit PRODUCT5: noise 171 to 247 uV and offset
+sigma 2.98 to 3.39 mV (40 samples) after extraction at the five corners,
+within 440 uV and 7 mV, and a least first-stage drop of 75.9 mV (row
+``bias_margin``, 60 mV). Its supply at 1.8 V is 158, 125, 185, 143 and 225 uA
+at tt, ss_cold, ss_hot, ff_cold and ff_hot, its wake-up 7.6 ns at ss_cold
+(1.6 V), and its supply with EN low at most 0.15 uA. Its staircase, at the
+sizing's tap of 0.257, 0.552, 0.483, 0.168 and 0.173 ns, needs L = 28, 28, 24,
+32 and 32, so the comparator line is 5.4, 6.1, 7.8, 4.4 and 7.0 pJ, with the
+slowest corner's 7.6 ns of wake-up and 4.22 ns of SHIFT to START lead.
 
+Attempt 4 found the fault that attempt 5 mends. With EN low the earlier
+designs drew 146 uA at tt: the stages, switched off, leave the mirror pair's
+gates at VDD, so that the mirror diode, the pair and the pull-down on o4
+formed a path from VDD to ground, and the feedback resistor carried the rest.
+The plan charges such a current to each conversion over 50 ns, 13 pJ at tt.
+The row ``standby_ua`` of ``signoff/fine.toml``, at most 1 uA at every corner
+(``benches/standby.sp``), now guards it. Attempt 4's own wake-up did not
+shorten, because after the tails switch on the stages and the power-down
+nodes still settle, and at ss_cold its bias core, kept on, started only
+after 27 ns in the step bench.
+
+The sizing's tap had counted a mux2_1 and a flip-flop as the tap's load,
+2 fF of wire and no LAST select gate, and read 25 to 34 % fast against the
+drawn line (``doc/delay_line.rst``). It now counts the drawn gates and 4 fF,
+which gives 0.552 ns at ss_cold against 0.618 ns extracted. With that load
+the plan's rule, the shortest tap that fits 14 ns, would pick one buffer a
+tap (L = 31 by the hand comparator delay); the specification keeps two
+(``tap_stages``), because the staircase needs the longer tap, and the budget
+is missed either way.
+
+Attempts 2 to 4 are variants built from attempt 1 outside the product, with
+the same benches; the product keeps attempt 5. The figures come from
+``signoff sim`` runs of 2026-12-20: staircase, noise, offset, margin,
+standby and step (also ``--at vdd=1.8``).
 
 6.3 Why the Rows Stay Open
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -486,19 +524,23 @@ last bin, where the input stops after the sixteenth step with an overdrive
 that falls to zero. Both bends scale with the ratio of the summed time
 constant to the tap. The tap of the kit's buffers is 2.5 times shorter at ff
 than at ss_cold (``doc/delay_line.rst``), while the comparator barely changes,
-so the ratio is worst at ff: 9 taps of lag at ff_hot today.
+so the ratio is worst at ff: 9 taps of lag at ff_hot with the sizing's tap.
 
 Doubling every stage current (attempt 2) halves the time constants, and
 halves the line distance and D, but the rows need the ratio several times
 smaller, and the comparator line of the energy budget is already over its
-6 pJ at ss_hot and ff_hot at today's current. A longer tap (attempt 3) buys
-the ratio at the cost of the 14 ns conversion budget at ss_cold, where 31
-taps of the sizing's 0.46 ns already take 14.3 ns after a 4.41 ns lead. The
-levers left are a wake-up cut by a standing bias core, so that more current
-fits the energy line; a compact layout, which would cut the wiring that
-dominates each stage node (15 fF of about 35 fF); and a tap held across
-corners, which belongs to the next release with the PLL. The rows stay in
-``signoff/pending`` with the best figures, those of the product design.
+6 pJ at ss_hot and ff_hot at today's current. A longer tap (attempts 3 and 5)
+buys the ratio at the cost of the 14 ns conversion budget at ss_cold, which
+the two-buffer tap of the drawn line already misses. A bias core kept on
+between conversions (attempt 4) did not shorten the wake-up, which is set by
+the stages and the power-down nodes as much as by the bias. The levers left
+are a wake-up that the stages themselves shorten, so that more current fits
+the energy line; a compact layout, which would cut the wiring that dominates
+each stage node (15 fF of about 35 fF); and a tap held across corners, which
+belongs to the next release with the PLL. The rows stay in
+``signoff/pending`` with the best figures, those of the product design. The
+analysis does not show them out of reach, so no ``out_of_reach`` record is
+given.
 
 5. Layout
 ---------

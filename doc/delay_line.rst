@@ -182,12 +182,12 @@ failed.
 
 - The taps are equal within 4 % at each corner, the last ones included. The
   select gate that LAST needs on every tap made the tap 16 to 17 % slower:
-  0.618 ns at ss_cold, 34 % above the hand figure of the sizing step
-  (0.461 ns), whose tap load still counts a mux2_1 and a flip-flop only.
-  Tap 29 comes 18.06 ns after START at ss_cold, so the taps alone exceed the
-  15 ns row; this stands in signoff/pending. The staircase bench and the
-  energy budget still take the sizing's tap, so their ss figures are
-  optimistic by the same 34 %.
+  0.618 ns at ss_cold, 34 % above the sizing's hand figure of that run
+  (0.461 ns), whose tap load counted a mux2_1 and a flip-flop only. The
+  sizing now counts the drawn gates and 4 fF of wire and gives 0.552 ns, 12 %
+  below the extracted tap; the staircase bench and the energy budget take
+  that figure. Tap 29 comes 18.06 ns after START at ss_cold, so the taps
+  alone exceed the 15 ns row; this stands in signoff/pending.
 - The tap-to-plate time spreads by 0.16 tap at tt, 0.17 to 0.23 tap at
   ss_cold and 0.16 tap at ff_hot. The restore steps come 20 to 60 ps late, because their
   gated taps run from slices 13 to 16 back to the units in slices 9 to 12.

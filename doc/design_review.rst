@@ -210,14 +210,17 @@ cover each finding, and what is still open.
      - Row ``stair_line`` of ``signoff/fine.toml``, within 0.25 tap of the
        fitted line from -4 to +11 LSB, at five corners in every sign-off.
        ``tests/test_staircase.py`` holds the review's case of 0.7 LSB codes.
-     - The row fails at every corner: 1.18 to 4.71 taps on the redesign.
+     - The row fails at every corner: 0.92 to 3.60 taps on the product design.
    * - DT3
      - ``daeslope size`` prints the energy budget per corner with each corner's
        currents at 1.8 V and the leads of the slowest corner. The comparator
        line was measured from ``signoff sim signoff/fine.toml step --at
-       vdd=1.8`` on the redesign (``doc/ct_comparator.rst``, section 6.2).
-     - Over 6 pJ at ss_hot (7.1 pJ) and ff_hot (6.8 pJ). The convert bench's
-       energy_pj is not built.
+       vdd=1.8`` on the product design (``doc/ct_comparator.rst``, section
+       6.2).
+     - Over 6 pJ at ss_cold (6.1 pJ), ss_hot (7.8 pJ) and ff_hot (7.0 pJ).
+       The convert bench's energy_pj is not built. The power-down current
+       that would have added 13 pJ at tt is mended and guarded by the row
+       ``standby_ua``.
    * - DT4
      - The DONE tap is selected through LAST (``delay_line``, L from 17 to
        32), clean in DRC and LVS; ``tests/test_delay_line.py`` selects L =
@@ -226,6 +229,6 @@ cover each finding, and what is still open.
        each corner's L are not built.
    * - DT5
      - ``daeslope size`` prints SHIFT to DONE per corner with the SHIFT to
-       START lead; the redesign's figures are in ``doc/ct_comparator.rst``,
-       section 6.2.
-     - 18.7 ns at ss_cold and 14.8 ns at ss_hot, over the 14 ns budget.
+       START lead and each corner's own L; the product design's figures are
+       in ``doc/ct_comparator.rst``, section 6.2.
+     - 20.2 ns at ss_cold and 16.3 ns at ss_hot, over the 14 ns budget.

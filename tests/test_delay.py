@@ -180,9 +180,11 @@ def test_missing_measure_raises():
 
 def test_deck_follows_the_kit_port_order():
     deck = delay.chain_deck("tt", 2.0, 10)
-    # buf_1 is A VGND VNB VPB VPWR X, mux2_1 is A0 A1 S VGND VNB VPB VPWR X
+    # buf_1 is A VGND VNB VPB VPWR X, and2b_1 is A_N B VGND VNB VPB VPWR X,
+    # dfrtp_1 is CLK D RESET_B VGND VNB VPB VPWR Q
     assert "xt1 t0 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1" in deck
-    assert "xm1 t1 0 0 0 0 vdd vdd m1 sky130_fd_sc_hd__mux2_1" in deck
+    assert "xl1_1 0 t1 0 0 vdd vdd nc1_1 sky130_fd_sc_hd__and2b_1" in deck
+    assert "xl1_4 0 t1 vdd 0 0 vdd vdd nc1_4 sky130_fd_sc_hd__dfrtp_1" in deck
     with pytest.raises(delay.DelayError):
         delay.instance("xt1", "sky130_fd_sc_hd__buf_1", ["A", "VGND", "VNB", "VPB", "VPWR", "X"], {"A": "t0"})
 

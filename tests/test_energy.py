@@ -27,7 +27,7 @@ def test_comparator_line_at_tt_by_hand(rows, fine):
     # 6 uA in two bias branches and tails of 6, 4, 4 and 8 times: 144 uA at tt
     r = rows["tt"]
     assert r.supply_ua == pytest.approx(144.0)
-    on = 7.1 + fine.shift_to_start_ns + fine.last_tap * max(fine.unit_delay_ns.values())
+    on = 7.1 + fine.shift_to_start_ns + r.last_tap * fine.unit_delay_ns["tt"]
     assert r.on_ns == pytest.approx(on)
     assert r.comparator_pj == pytest.approx(144e-6 * 1.8 * on * 1e-9 * 1e12)
 
@@ -40,8 +40,11 @@ def test_array_line_by_hand(rows, fine):
 
 def test_shift_to_done_uses_each_corners_tap(rows, fine):
     for name, r in rows.items():
-        assert r.shift_done_ns == pytest.approx(fine.shift_to_start_ns + (fine.last_tap + 1) * fine.unit_delay_ns[name])
+        assert r.shift_done_ns == pytest.approx(fine.shift_to_start_ns + (r.last_tap + 1) * fine.unit_delay_ns[name])
+        assert 17 <= r.last_tap <= 64
     assert rows["ss_cold"].shift_done_ns > rows["ff_hot"].shift_done_ns
+    # a part at ff, with the shortest tap, needs the largest L
+    assert rows["ff_hot"].last_tap > rows["ss_cold"].last_tap
 
 
 def test_hand_decision_grows_with_the_residue(fine):

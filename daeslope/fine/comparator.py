@@ -185,9 +185,14 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
         Device("xm8",  "nfet_01v8_lvt", "o4",  "a3",  "t4",  "VSS", 4.0, 0.5, role="output"),
         Device("xl7",  "pfet_01v8_lvt", "q",   "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
         Device("xl8",  "pfet_01v8_lvt", "o4",  "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
-        Device("xpd",  "nfet_01v8",     "o4",  "enb", "VSS", "VSS", 0.42, 0.15, role="power-down"),
+        # powered down, q and o4 are pulled to VDD and the feedback inverter's pull-down
+        # opened, so that o4 and o5 rest high, OUT low, and nothing flows through the
+        # mirror stage or Rf
+        Device("xpd",  "pfet_01v8",     "o4",  "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
+        Device("xpq",  "pfet_01v8",     "q",   "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
+        Device("xns",  "nfet_01v8",     "n5",  "EN",  "VSS", "VSS", 4.0, 0.15, role="power-down"),
         # the mirror current lands in a feedback inverter, so o4 hardly moves
-        Device("xi3",  "nfet_01v8",     "o5",  "o4",  "VSS", "VSS", 0.42, 0.15, role="output"),
+        Device("xi3",  "nfet_01v8",     "o5",  "o4",  "n5",  "VSS", 0.42, 0.15, role="output"),
         Device("xi4",  "pfet_01v8",     "o5",  "o4",  "VDD", "VDD", 0.84, 0.15, role="output"),
         Device("xi5",  "nfet_01v8",     "OUT", "o5",  "VSS", "VSS", 0.42, 0.15, role="output"),
         Device("xi6",  "pfet_01v8",     "OUT", "o5",  "VDD", "VDD", 0.84, 0.15, role="output"),

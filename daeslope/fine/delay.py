@@ -14,10 +14,19 @@ import numpy as np
 from daeslope import kit, ngspice
 
 TAP_CELL  = "sky130_fd_sc_hd__buf_1"
-MUX_CELL  = "sky130_fd_sc_hd__mux2_1"
-FLOP_CELL = "sky130_fd_sc_hd__dfxtp_1"
 
-TAP_LOADS = [(TAP_CELL, "A"), (MUX_CELL, "A0"), (FLOP_CELL, "D")]
+# The drawn tap's loads: the next tap, its two SIGN gates, its LAST select
+# gate and its capture flip-flop, each with its other inputs held as in a
+# conversion with SIGN low.
+TAP_LOADS = [
+    (TAP_CELL,                    "A",   {}),
+    ("sky130_fd_sc_hd__and2b_1",  "B",   {"A_N": "0", "X": "nc"}),
+    ("sky130_fd_sc_hd__and2_1",   "A",   {"B": "0", "X": "nc"}),
+    ("sky130_fd_sc_hd__nand2_1",  "A",   {"B": "0", "Y": "nc"}),
+    ("sky130_fd_sc_hd__dfrtp_1",  "D",   {"CLK": "0", "RESET_B": "vdd", "Q": "nc"}),
+]
+TAP_WIRE_FF   = 4.0     # each tap output, from the drawn line's extraction
+INNER_WIRE_FF = 1.0     # between the buffers of one tap
 
 START_TRANSITION_NS = 0.05
 SETTLED_NS          = 1e-4
@@ -322,14 +331,14 @@ def check_thresholds(lib: Liberty) -> None:
                 raise LibertyError(f"{lib.path.name}: {side}_threshold_pct_{edge} is {value}, not 50")
 
 
-def unit_delay_hand(lib_corner: str, wire_ff: float = 2.0, stages: int = 1) -> dict:
+def unit_delay_hand(lib_corner: str, wire_ff: float = TAP_WIRE_FF, stages: int = 1) -> dict:
     """One tap of `stages` buffers in series, the last one carrying the tap loads."""
     if stages < 1:
         raise DelayError(f"a tap needs at least one buffer, not {stages}")
     lib = Liberty(liberty_path(lib_corner))
     check_thresholds(lib)
-    tap_pf = sum(lib.capacitance(cell, pin) for cell, pin in TAP_LOADS) + wire_ff * 1e-3
-    inner_pf = lib.capacitance(TAP_CELL, "A") + wire_ff * 1e-3
+    tap_pf = sum(lib.capacitance(cell, pin) for cell, pin, _ in TAP_LOADS) + wire_ff * 1e-3
+    inner_pf = lib.capacitance(TAP_CELL, "A") + INNER_WIRE_FF * 1e-3
     loads = [inner_pf] * (stages - 1) + [tap_pf]
     arc = lib.arc(TAP_CELL, "X", "A")
 
@@ -387,7 +396,7 @@ def instance(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> st
 def chain_deck(corner: str, wire_ff: float, taps: int, stages: int = 1) -> str:
     process, vdd, temp, _ = CORNERS[corner]
     spice = cell_spice()
-    ports = {cell: subckt_ports(spice, cell) for cell in (TAP_CELL, MUX_CELL, FLOP_CELL)}
+    ports = {cell: subckt_ports(spice, cell) for cell, _, _ in TAP_LOADS}
     supply = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
     half = vdd / 2
     width_ns = 2.0 + 0.5 * taps * stages
@@ -409,15 +418,14 @@ def chain_deck(corner: str, wire_ff: float, taps: int, stages: int = 1) -> str:
         inner = f"t{k - 1}"
         for stage in range(1, stages):
             lines += [instance(f"xt{k}s{stage}", TAP_CELL, ports[TAP_CELL], {"A": inner, "X": f"t{k}s{stage}", **supply}),
-                      f"cw{k}s{stage} t{k}s{stage} 0 {wire_ff:g}f"]
+                      f"cw{k}s{stage} t{k}s{stage} 0 {INNER_WIRE_FF:g}f"]
             inner = f"t{k}s{stage}"
-        lines += [
-            instance(f"xt{k}", TAP_CELL, ports[TAP_CELL], {"A": inner, "X": f"t{k}", **supply}),
-            instance(f"xm{k}", MUX_CELL, ports[MUX_CELL],
-                     {"A0": f"t{k}", "A1": "0", "S": "0", "X": f"m{k}", **supply}),
-            instance(f"xf{k}", FLOP_CELL, ports[FLOP_CELL], {"CLK": "0", "D": f"t{k}", "Q": f"q{k}", **supply}),
-            f"cw{k} t{k} 0 {wire_ff:g}f",
-        ]
+        lines += [instance(f"xt{k}", TAP_CELL, ports[TAP_CELL], {"A": inner, "X": f"t{k}", **supply}),
+                  f"cw{k} t{k} 0 {wire_ff:g}f"]
+        # the next tap is the chain itself; the other loads hang on t{k}
+        for n, (cell, pin, others) in enumerate(TAP_LOADS[1:], start=1):
+            tied = {p: (f"nc{k}_{n}" if v == "nc" else v) for p, v in others.items()}
+            lines.append(instance(f"xl{k}_{n}", cell, ports[cell], {pin: f"t{k}", **tied, **supply}))
 
     # The measures interpolate between time points. A tight reltol with trtol=1
     # keeps them within 0.03 ps of a run limited to 1 ps steps, in a third of the time.
@@ -467,7 +475,7 @@ def read_measures(log: str, names: list[str]) -> dict[str, float]:
     return values
 
 
-def unit_delay_ngspice(corner: str = "tt", wire_ff: float = 2.0, taps: int = 10,
+def unit_delay_ngspice(corner: str = "tt", wire_ff: float = TAP_WIRE_FF, taps: int = 10,
                        folder: Path = Path("build/delay"), stages: int = 1) -> dict:
     if corner not in CORNERS:
         raise DelayError(f"unknown corner {corner}, expected one of {', '.join(CORNERS)}")

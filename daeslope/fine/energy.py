@@ -2,7 +2,7 @@
 # energy.py   Timing and energy budget of one fine conversion
 # ----------------------------------------------------------------------------
 # The leads are taken at the slowest corner and the currents at each
-# corner with VDD at 1.8 V. Switched nodes are counted as C V^2 for each
+# corner with VDD at 1.8 V; L is each corner's own, from the hand decision. Switched nodes are counted as C V^2 for each
 # rise that the supply or a reference charges.
 
 from __future__ import annotations
@@ -28,6 +28,7 @@ class Budget:
     logic_pj:      float
     array_pj:      float
     shift_done_ns: float
+    last_tap:      int = 0
 
     @property
     def total_pj(self) -> float:
@@ -54,30 +55,41 @@ def logic_ff(last: int, tap_stages: int) -> float:
     return taps + units + capture
 
 
+def part_last_tap(fine, corner: str, row: tuple) -> int:
+    """L that a part at this corner would choose from its own late delay (hand model)."""
+    from daeslope.fine import staircase
+
+    process, res, _, temp = row
+    tap, lsb = fine.unit_delay_ns[corner], fine.lsb_mv[corner] * 1e-3
+    late = comparator.staircase_decision_ns(fine.comparator, process, res, temp, tap, lsb, staircase.LATE_RES)
+    return staircase.last_tap(late / tap - staircase.crossing_step(staircase.LATE_RES))
+
+
 def budget(spec: Spec) -> list[Budget]:
+    """Each corner with its own L; the leads are the slowest corner's."""
     fine = stages.size(spec)
     table = comparator.corners()
     wake = spec.fine.get("wake_up_ns", 0.0)
-    slowest = max(fine.unit_delay_ns.values())
-    on_ns = wake + fine.shift_to_start_ns + fine.last_tap * slowest
     logic = logic_ff(fine.last_tap, fine.tap_stages) * 1e-15 * VDD_V ** 2 * 1e12
     rises = 6 + 2 + 2 + 6           # slope, shift, restore, and the return at RST: half of each rises
     rows = []
     for name, (process, res, _, temp) in table.items():
+        last = part_last_tap(fine, name, table[name])
+        on_ns = wake + fine.shift_to_start_ns + last * fine.unit_delay_ns[name]
         unit = fine.unit_ff["typ" if res in (None, "typ", "nominal") else res] * 1e-15
         supply = comparator_ua(fine.comparator, process, res, temp)
         rows.append(Budget(name, supply, on_ns, supply * 1e-6 * VDD_V * on_ns * 1e-9 * 1e12, logic,
                            rises * unit * VDD_V ** 2 * 1e12,
-                           fine.shift_to_start_ns + (fine.last_tap + 1) * fine.unit_delay_ns[name]))
+                           fine.shift_to_start_ns + (last + 1) * fine.unit_delay_ns[name], last))
     return rows
 
 
 def lines(rows: list[Budget]) -> list[str]:
-    out = [f"  {'corner':8s} {'cmp uA':>7s} {'on ns':>6s} {'cmp pJ':>7s} {'logic pJ':>8s} {'array pJ':>8s} "
+    out = [f"  {'corner':8s} {'L':>3s} {'cmp uA':>7s} {'on ns':>6s} {'cmp pJ':>7s} {'logic pJ':>8s} {'array pJ':>8s} "
            f"{'total pJ':>8s} {'SHIFT-DONE ns':>13s}"]
     for r in rows:
-        out.append(f"  {r.corner:8s} {r.supply_ua:7.1f} {r.on_ns:6.2f} {r.comparator_pj:7.2f} {r.logic_pj:8.2f} "
-                   f"{r.array_pj:8.2f} {r.total_pj:8.2f} {r.shift_done_ns:13.2f}")
+        out.append(f"  {r.corner:8s} {r.last_tap:3d} {r.supply_ua:7.1f} {r.on_ns:6.2f} {r.comparator_pj:7.2f} "
+                   f"{r.logic_pj:8.2f} {r.array_pj:8.2f} {r.total_pj:8.2f} {r.shift_done_ns:13.2f}")
     out.append(f"  lines: comparator {LIMITS_PJ['comparator']} pJ, delay line and capture {LIMITS_PJ['logic']} pJ, "
                f"array {LIMITS_PJ['array']} pJ, margin {LIMITS_PJ['margin']} pJ; SHIFT to DONE within {BUDGET_NS} ns")
     return out

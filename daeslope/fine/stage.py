@@ -87,6 +87,11 @@ def size(spec: Spec) -> FineStage:
         taps = last_tap(ratio)
         total = (taps + 1) * max(tap.values())
         choices.append((total > budget, taps if total <= budget else total, stages, tap, ratio, taps))
+    chosen = spec.fine.get("tap_stages")
+    if chosen is not None:
+        choices = [c for c in choices if c[2] == chosen]
+        if not choices:
+            raise ValueError(f"{spec.path}: tap_stages = {chosen} is outside 1 to {MAX_STAGES}")
     _, _, stages, tap, ratio, taps = min(choices, key=lambda c: c[:3])
 
     slowest = max(table, key=lambda name: tap[name])
