@@ -371,38 +371,45 @@ the tail diode. The offsets of the failing samples at ff_cold became:
      - -1.24, -4.84, -1.14, -6.63
      - +1.01, -3.54, -2.16, -3.63
 
-On the comparator of attempt 1 (sources of commit 880c201), 200 samples of a
-new range (``signoff sim signoff/fine.toml offset --samples 200 --seed 7``,
-seeds 70001 to 70200) at every corner gave the sigmas and extremes below. No
-sample failed to cross.
+On the redesigned comparator, 200 samples of a new range (``signoff sim
+signoff/fine.toml offset --samples 200 --seed 7``, seeds 70001 to 70200) at
+every corner gave the sigmas and extremes below, for attempt 1 (sources of
+commit 880c201) and for the product, attempt 5 of section 6.2 (sources of
+commit 51d1842). No sample failed to cross.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Sigma (mV)
-     - Least (mV)
-     - Greatest (mV)
+     - Attempt 1 sigma (mV)
+     - Attempt 1 least, greatest (mV)
+     - Product sigma (mV)
+     - Product least, greatest (mV)
    * - tt
      - 3.31
-     - -9.58
-     - 8.57
+     - -9.58, 8.57
+     - 3.04
+     - -9.54, 7.53
    * - ss_cold
      - 3.75
-     - -13.91
-     - 11.02
+     - -13.91, 11.02
+     - 3.27
+     - -8.90, 7.84
    * - ss_hot
      - 3.28
-     - -7.93
-     - 9.02
+     - -7.93, 9.02
+     - 3.03
+     - -9.22, 7.99
    * - ff_cold
      - 3.45
-     - -11.97
-     - 8.42
+     - -11.97, 8.42
+     - 3.14
+     - -10.46, 7.32
    * - ff_hot
      - 3.37
-     - -10.34
-     - 8.33
+     - -10.34, 8.33
+     - 3.06
+     - -9.90, 7.21
 
 The margin that ran out is guarded by a row of the project's own,
 ``bias_margin``: the first stage's load drop at the operating point
@@ -478,7 +485,7 @@ The attempts are listed below, with the worst figure over the five corners
      - 6.1 at ss_cold, 7.8 at ss_hot, 7.0 at ff_hot; 5.4 at tt, 4.4 at ff_cold
      - 20.2 at ss_cold, 16.3 at ss_hot
 
-Attempt 5 is the design of commit PRODUCT5: noise 171 to 247 uV and offset
+Attempt 5 is the design of commit 51d1842: noise 171 to 247 uV and offset
 sigma 2.98 to 3.39 mV (40 samples) after extraction at the five corners,
 within 440 uV and 7 mV, and a least first-stage drop of 75.9 mV (row
 ``bias_margin``, 60 mV). Its supply at 1.8 V is 158, 125, 185, 143 and 225 uA

@@ -29,7 +29,7 @@ def test_report_names_its_run_and_says_it_is_generated():
     assert "| unit delay | 0.12 | 0.1 | ns | 1.200 | yes | m |" in text
 
 
-# ---- The three pairs at tt -------------------------------------------------
+# ---- The four pairs at tt --------------------------------------------------
 
 @pytest.fixture(scope="module")
 def rows(tmp_path_factory):
@@ -38,11 +38,13 @@ def rows(tmp_path_factory):
     from daeslope.fine import stage as fine_stage
 
     sized = fine_stage.size(spec.load(str(ROOT / "specs" / "fine_11b.toml")))
-    rows = agreement.compare(sized.comparator, tmp_path_factory.mktemp("agreement"), stages=sized.tap_stages)
+    rows = agreement.compare(sized.comparator, tmp_path_factory.mktemp("agreement"), stages=sized.tap_stages,
+                             tap_ns=sized.unit_delay_ns["tt"], lead_ns=sized.shift_to_start_ns)
     return {row.name: row for row in rows}
 
 
-@pytest.mark.parametrize("name", ["unit delay", "comparator input noise", "comparator offset sigma"])
+@pytest.mark.parametrize("name", ["unit delay", "comparator input noise", "comparator offset sigma",
+                                  "decision of +0.125 LSB under the staircase"])
 def test_hand_agrees_with_ngspice(rows, name):
     row = rows[name]
     assert row.within, f"{name}: hand {row.hand:.4g} against ngspice {row.ngspice:.4g}, ratio {row.ratio:.3f}"

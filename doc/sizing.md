@@ -4,14 +4,14 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 880c201.
+The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 51d1842.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
-| unit delay | 0.2141 | 0.1698 | ns | 1.261 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
-| comparator input noise | 249.5 | 278.8 | uV rms | 0.895 | yes | shot noise over the chain's bandwidth, against .noise |
-| comparator offset sigma | 3.196 | 3.145 | mV | 1.016 | yes | pair mismatch over the gain ahead, against 200 samples |
-| decision of +0.125 LSB under the staircase | 2.736 | 2.957 | ns | 0.925 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.214 ns tap |
+| unit delay | 0.2566 | 0.2003 | ns | 1.282 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
+| comparator input noise | 249.5 | 278.6 | uV rms | 0.895 | yes | shot noise over the chain's bandwidth, against .noise |
+| comparator offset sigma | 3.196 | 3.443 | mV | 0.928 | yes | pair mismatch over the gain ahead, against 200 samples |
+| decision of +0.125 LSB under the staircase | 2.997 | 3.232 | ns | 0.927 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.257 ns tap |
 
 The offset uses seeds 1 to 200 of the kit's mismatch models, one thread for each ngspice run.
 
@@ -33,14 +33,16 @@ The budgets of `specs/paper_12b.toml` are listed below beside the figures of "A 
 
 ## 3. Fine Stage of specs/fine_11b.toml
 
-The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 2 sky130_fd_sc_hd__buf_1 driving the next tap, a mux2_1 and a dfxtp_1. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
+The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 2 sky130_fd_sc_hd__buf_1 driving the next tap, its and2b_1 and and2_1 SIGN gates, its nand2_1 LAST select and its dfrtp_1, with 4 fF of wire. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
 
 | Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |
 |---|---|---|---|---|
-| tt | 1.698 | 0.214 | 1.86 | 8.70 |
-| ss_cold | 1.509 | 0.461 | 2.14 | 4.64 |
-| ss_hot | 1.509 | 0.401 | 2.24 | 5.59 |
-| ff_cold | 1.840 | 0.140 | 1.54 | 10.99 |
-| ff_hot | 1.840 | 0.145 | 1.62 | 11.18 |
+| tt | 1.698 | 0.257 | 1.86 | 7.26 |
+| ss_cold | 1.509 | 0.552 | 2.14 | 3.88 |
+| ss_hot | 1.509 | 0.483 | 2.24 | 4.65 |
+| ff_cold | 1.840 | 0.168 | 1.54 | 9.18 |
+| ff_hot | 1.840 | 0.173 | 1.62 | 9.32 |
 
-The largest ratio gives the last tap L = 29, and L taps with the capture take 13.84 ns at the slowest corner. START must follow SHIFT by 4.22 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
+The largest ratio gives the last tap L = 27, and L taps with the capture take 15.46 ns at the slowest corner. START must follow SHIFT by 4.22 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
+
+Note that 27 taps and the capture take 15.46 ns at ss_cold, over the 14.0 ns budget.
