@@ -37,7 +37,8 @@ xsa vxp vxn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12
 + dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 0 slope_array
 
 .control
-tran 20p 28n
+* an end at 26 or 28 ns stopped ngspice with a time-step error at its last point at ss_cold
+tran 20p 25.37n
 let half = v(vdd)[0] / 2
 meas tran t_start when v(start)=half rise=1
 let prev = t_start

@@ -560,5 +560,8 @@ share a track. The input pair is interleaved ABBA with a dummy at each end, all
 six devices in one tap ring. The resistors stand with their signal end at the top, next to the channel. Every port is
 labelled on its metal 2 track.
 
-The cell is 5494 um2 in the same run, in one row about 180 um long. A
-two-row floorplan would shorten the signal wiring and the cell.
+The cell was 5494 um2 in the sign-off run of the sources of commit dbfb72c.
+With the weak-inversion core and the power-down devices of section 6 it is
+6374 um2, in one row about 230 um long, and clean in DRC, LVS and extraction
+in the CI run on a clean clone of commit b61b6fe. A two-row floorplan would
+shorten the signal wiring and the cell.

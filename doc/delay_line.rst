@@ -100,7 +100,8 @@ The two cells are clean in DRC, LVS and extraction, and the planted fault
 6 in the layout script, is caught by LVS: sign-off run of 2026-12-20 on the
 sources of commit e6c67ad, with the 29-tap line of the first drawing
 (delay_line 2965 um2, code_capture 952 um2). The 32-tap line with LAST is
-clean in the same checks in the sign-off of the final commit (closing run).
+clean in the same checks, and the fault still caught, in the CI run on a
+clean clone of commit b61b6fe (delay_line 3945 um2, code_capture 1036 um2).
 
 4. Transistor Run
 -----------------
@@ -172,10 +173,11 @@ tap includes the chain's input gate.
      - 0.034
 
 Each tap's own delay is in the run's log as ``tap_ns_K``, and each step's
-tap-to-plate time as ``drive_ns_K``. The ss_cold run of the 32-tap line
-ended with a time-step error at 28 ns, after DONE and after every measure;
-its figures are read from the log, and ``signoff sim`` counts the run as
-failed.
+tap-to-plate time as ``drive_ns_K``. The first ss_cold run of the 32-tap
+line ended with a time-step error at its last point, 28 ns, after DONE and
+after every measure, and again with an end of 26 ns. With the bench's end at
+25.37 ns the same run completes with the same figures (``signoff sim``, the
+delay line of commit 880c201, which the later commits leave unchanged).
 
 5. Findings
 -----------
