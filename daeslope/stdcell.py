@@ -298,6 +298,22 @@ def track(x: float) -> float:
     return round(0.23 + round((x - 0.23) / 0.46) * 0.46, 3)
 
 
+def pin_places(block: Block) -> list[dict]:
+    """Each port on a metal 2 track of its edge; two ports on one track of an edge raise."""
+    pins, taken = [], {}
+    for port, (edge, x) in block.pins.items():
+        if edge not in ("top", "bottom"):
+            raise BlockError(f"port {port} is on edge {edge!r}, not top or bottom")
+        at = track(x)
+        if not 0.0 < at < block.width():
+            raise BlockError(f"port {port} at {at} um lies off the block's edge")
+        if (edge, at) in taken:
+            raise BlockError(f"ports {taken[(edge, at)]} and {port} share the track at {at} um on the {edge} edge")
+        taken[(edge, at)] = port
+        pins.append({"name": port, "x": at, "y": 0.0 if edge == "bottom" else block.height()})
+    return pins
+
+
 def views(schematic: Block, block: Block, spec_path: str, build: Path, paints: list[tuple] = ()) -> dict:
     """Schematic, then the layout netlist, routing and Magic layout of the block as drawn."""
     from daeslope import render
@@ -318,8 +334,7 @@ def views(schematic: Block, block: Block, spec_path: str, build: Path, paints: l
     missing = [p for p in signals if p not in block.pins]
     if missing:
         raise BlockError(f"ports with no pin place: {missing}")
-    pins = [{"name": p, "x": track(x), "y": 0.0 if edge == "bottom" else block.height()}
-            for p, (edge, x) in block.pins.items()]
+    pins = pin_places(block)
     script = render.render("route.tcl.j2", folder / f"{cell}_route.tcl", **common, verilog=str(verilog),
                            width=block.width(), height=block.height(), places=places, pins=pins,
                            **{"def": str(folder / f"{cell}.def")})

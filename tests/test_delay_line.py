@@ -211,3 +211,30 @@ def test_a_clean_route_passes():
 def test_a_route_with_violations_or_no_count_fails(log, words):
     with pytest.raises(stdcell.BlockError, match=words):
         stdcell.route_violations(log)
+
+
+# ---- Pin places ----------------------------------------------------------------
+
+def test_the_drawn_blocks_put_every_port_on_its_own_track():
+    _, line = delay_line.plan(LAST)
+    _, capture = code_capture.plan(LAST)
+    assert len(stdcell.pin_places(line)) == len(line.ports) - len(line.supplies)
+    assert len(stdcell.pin_places(capture)) == len(capture.ports) - len(capture.supplies)
+
+
+@pytest.mark.parametrize("places, words", [
+    ({"A": ("top", 0.69), "Y": ("top", 0.70)}, "share the track"),
+    ({"A": ("top", 0.69), "Y": ("left", 0.70)}, "not top or bottom"),
+    ({"A": ("top", 0.69), "Y": ("bottom", 9.0)}, "off the block"),
+])
+def test_pins_on_one_track_on_a_side_edge_or_off_the_block_fail(places, words):
+    b = small([("inv_1", 0.0), ("fill_2", 1.38)])
+    b.pins = places
+    with pytest.raises(stdcell.BlockError, match=words):
+        stdcell.pin_places(b)
+
+
+def test_pins_on_both_edges_may_share_an_x():
+    b = small([("inv_1", 0.0), ("fill_2", 1.38)])
+    b.pins = {"A": ("top", 0.69), "Y": ("bottom", 0.69)}
+    assert [p["y"] for p in stdcell.pin_places(b)] == [b.height(), 0.0]
