@@ -108,69 +108,74 @@ clean clone of commit b61b6fe (delay_line 3945 um2, code_capture 1036 um2).
 
 The taps bench drives the extracted delay line with its extracted capture and
 slope array, with SIGN low and CMP low, and LAST set to 12, so that tap 29
-raises DONE. Its figures are listed below, from ``signoff sim
-signoff/fine.toml taps`` on 2026-12-20: the 32-tap line with LAST on the
-sources of commit 880c201 at tt and ss_cold, and the 29-tap line of the first
-drawing on the sources of commit e6c67ad at tt, ss_cold and ff_hot. The first
-tap includes the chain's input gate.
+raises DONE. Its figures for the 32-tap line with LAST are listed below, from
+``signoff sim signoff/fine.toml taps`` on 2026-12-20: tt and ss_cold on the
+sources of commit 880c201, ss_hot, ff_cold and ff_hot on the sources of
+commit 502a672, whose delay line is the same. The first tap includes the
+chain's input gate.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, 32 taps
-     - ss_cold, 32 taps
-     - tt, 29 taps
-     - ss_cold, 29 taps
-     - ff_hot, 29 taps
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
    * - tap 1 from START (ns)
      - 0.396
      - 0.693
-     - 0.361
-     - 0.628
-     - 0.291
-   * - taps 2 to the last, mean (ns)
+     - 0.595
+     - 0.303
+     - 0.319
+   * - taps 2 to 32, mean (ns)
      - 0.322
      - 0.618
-     - 0.278
-     - 0.526
-     - 0.213
-   * - taps 2 to the last, least and greatest (ns)
+     - 0.479
+     - 0.240
+     - 0.246
+   * - taps 2 to 32, least and greatest (ns)
      - 0.309, 0.330
      - 0.593, 0.637
-     - 0.272, 0.284
-     - 0.517, 0.539
-     - 0.209, 0.217
+     - 0.462, 0.491
+     - 0.229, 0.248
+     - 0.236, 0.253
    * - tap 29 from START (ns)
      - 9.42
      - 18.06
-     - 8.14
-     - 15.37
-     - 6.25
+     - 14.04
+     - 7.04
+     - 7.22
    * - DONE from START (ns)
      - 10.57
      - 20.11
-     - 8.87
-     - 16.70
-     - 6.79
+     - 15.94
+     - 7.85
+     - 8.09
    * - tap to plate, slope steps 1 to 12 (ns)
      - 0.511 to 0.530
      - 0.940 to 1.006
-     - 0.502 to 0.518
-     - 0.909 to 0.969
-     - 0.387 to 0.400
+     - 0.834 to 0.867
+     - 0.365 to 0.381
+     - 0.392 to 0.405
    * - tap to plate, restore steps 13 to 16 (ns)
      - 0.541 to 0.561
      - 0.999 to 1.047
-     - 0.525 to 0.546
-     - 0.957 to 1.028
-     - 0.407 to 0.421
+     - 0.878 to 0.909
+     - 0.390 to 0.404
+     - 0.415 to 0.430
    * - spread of tap to plate (ns)
      - 0.050
      - 0.107
-     - 0.044
-     - 0.119
-     - 0.034
+     - 0.075
+     - 0.039
+     - 0.038
+
+The 29-tap line of the first drawing, without the LAST select gate, gave a
+mean tap of 0.278, 0.526 and 0.213 ns at tt, ss_cold and ff_hot, tap 29 at
+8.14, 15.37 and 6.25 ns, and a tap-to-plate spread of 0.044, 0.119 and
+0.034 ns (sources of commit e6c67ad).
 
 Each tap's own delay is in the run's log as ``tap_ns_K``, and each step's
 tap-to-plate time as ``drive_ns_K``. The first ss_cold run of the 32-tap
@@ -190,8 +195,8 @@ delay line of commit 880c201, which the later commits leave unchanged).
   below the extracted tap; the staircase bench and the energy budget take
   that figure. Tap 29 comes 18.06 ns after START at ss_cold, so the taps
   alone exceed the 15 ns row; this stands in signoff/pending.
-- The tap-to-plate time spreads by 0.16 tap at tt, 0.17 to 0.23 tap at
-  ss_cold and 0.16 tap at ff_hot. The restore steps come 20 to 60 ps late, because their
+- The tap-to-plate time spreads by 0.15 to 0.17 tap at every corner of the
+  32-tap line (0.23 tap at ss_cold in the first drawing). The restore steps come 20 to 60 ps late, because their
   gated taps run from slices 13 to 16 back to the units in slices 9 to 12.
   At ss_cold the plates that rise lag those that fall by about 45 ps. Both
   shift code widths, and they stand in signoff/pending until the ramp bench
