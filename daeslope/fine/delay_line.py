@@ -2,9 +2,10 @@
 # delay_line.py   Delay taps, SIGN gates, unit logic and capacitor drivers
 # ----------------------------------------------------------------------------
 # Rows from the bottom: capacitor drivers on VREFP and VREFN, a gap that
-# keeps the two wells apart, the logic of two units (or2, xnor2) and the tap
-# with its two SIGN gates. Each slope tap's slice holds the units that it
-# moves in either sign, so every gated tap runs straight down to its unit.
+# keeps the two wells apart, the logic of two units (or2, xnor2), the tap
+# with its two SIGN gates, its LAST select gate, and the LAST decoder. Each
+# slope tap's slice holds the units that it moves in either sign, so every
+# gated tap runs straight down to its unit.
 
 from __future__ import annotations
 
