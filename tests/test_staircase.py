@@ -207,3 +207,32 @@ def test_a_run_that_ends_before_the_top_code_fails():
 def test_an_undecided_residue_below_a_decided_one_fails():
     with pytest.raises(sc.StaircaseError, match="below a decided"):
         sc.figures([0.0, 1.0, 2.0], [9.0, float("inf"), 11.0])
+
+
+# ---- Tap delay at a corner ---------------------------------------------------
+
+ROOT = __import__("pathlib").Path(__file__).resolve().parents[1]
+
+
+def test_a_specification_corner_takes_the_sizings_tap():
+    from daeslope import spec as specs
+    from daeslope.fine import stage
+
+    fine = stage.size(specs.load(str(ROOT / "specs" / "fine_11b.toml")))
+    tap, lead, source = sc.timing("ss_cold", str(ROOT / "specs" / "fine_11b.toml"))
+    assert (tap, lead, source) == (fine.unit_delay_ns["ss_cold"], fine.shift_to_start_ns, "sizing")
+
+
+def test_an_unknown_corner_without_a_crossing_fails():
+    with pytest.raises(sc.StaircaseError, match="no crossing"):
+        sc.timing("nokit_cold", str(ROOT / "specs" / "fine_11b.toml"))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_a_crossing_tap_is_the_chain_at_its_corner(tmp_path):
+    # the chain at tt, 1.8 V and 27 C, given as a crossing, equals the named tt chain
+    from daeslope.fine import delay
+
+    tap, _, source = sc.timing("tt_again", str(ROOT / "specs" / "fine_11b.toml"), ("tt", 1.8, 27.0), tmp_path / "a")
+    named = delay.unit_delay_ngspice("tt", folder=tmp_path / "b", stages=2)["unit_ns"]
+    assert source == "chain" and tap == pytest.approx(named, rel=1e-6)

@@ -395,6 +395,13 @@ def instance(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> st
 
 def chain_deck(corner: str, wire_ff: float, taps: int, stages: int = 1) -> str:
     process, vdd, temp, _ = CORNERS[corner]
+    return chain_deck_at(process, vdd, temp, wire_ff, taps, stages, corner)
+
+
+def chain_deck_at(process: str, vdd: float, temp: float, wire_ff: float, taps: int, stages: int = 1,
+                  name: str = "") -> str:
+    """The tap chain at any model section, supply and temperature."""
+    corner = name or f"{process} {vdd:g} V {temp:g} C"
     spice = cell_spice()
     ports = {cell: subckt_ports(spice, cell) for cell, _, _ in TAP_LOADS}
     supply = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -479,6 +486,14 @@ def unit_delay_ngspice(corner: str = "tt", wire_ff: float = TAP_WIRE_FF, taps: i
                        folder: Path = Path("build/delay"), stages: int = 1) -> dict:
     if corner not in CORNERS:
         raise DelayError(f"unknown corner {corner}, expected one of {', '.join(CORNERS)}")
+    process, vdd, temp, _ = CORNERS[corner]
+    return unit_delay_at(process, vdd, temp, wire_ff, taps, folder, stages, corner)
+
+
+def unit_delay_at(process: str, vdd: float, temp: float, wire_ff: float = TAP_WIRE_FF, taps: int = 10,
+                  folder: Path = Path("build/delay"), stages: int = 1, corner: str = "") -> dict:
+    """Tap delay of a chain of kit cells in ngspice at any model section, supply and temperature."""
+    corner = corner or f"{process}_{vdd:g}V_{temp:g}C"
     if taps < 4:
         raise DelayError(f"{taps} taps leave no middle tap to measure")
     if shutil.which("ngspice") is None:
@@ -487,7 +502,7 @@ def unit_delay_ngspice(corner: str = "tt", wire_ff: float = TAP_WIRE_FF, taps: i
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"tap_chain_{corner}.sp"
-    deck.write_text(chain_deck(corner, wire_ff, taps, stages))
+    deck.write_text(chain_deck_at(process, vdd, temp, wire_ff, taps, stages, corner))
     log = run_deck(deck)
 
     delays = {}

@@ -259,15 +259,27 @@ def simulate(folder: Path, header: str, netlist: str, vdd: float, tap_ns: float,
 
 # ---- Command bench ---------------------------------------------------------
 
-def timing(corner: str, spec_path: str = "specs/fine_11b.toml") -> tuple[float, float]:
-    """The sizing's tap delay at a corner, and its SHIFT to START lead."""
+def timing(corner: str, spec_path: str = "specs/fine_11b.toml", crossing: tuple | None = None,
+           folder: Path = Path("build/delay")) -> tuple[float, float, str]:
+    """The tap delay at a corner, the SHIFT to START lead, and where the tap came from.
+
+    The specification's corners take the sizing's tap. A crossing, which the
+    sizing does not cover, takes a chain of the drawn tap in ngspice at its
+    process, supply and temperature, given as crossing."""
     from daeslope import spec as specs
-    from daeslope.fine import stage
+    from daeslope.fine import delay, stage
 
     fine = stage.size(specs.load(spec_path))
-    if corner not in fine.unit_delay_ns:
-        raise StaircaseError(f"the sizing has no tap delay at corner {corner!r}")
-    return fine.unit_delay_ns[corner], fine.shift_to_start_ns
+    if corner in fine.unit_delay_ns:
+        return fine.unit_delay_ns[corner], fine.shift_to_start_ns, "sizing"
+    if crossing is None:
+        raise StaircaseError(f"the sizing has no tap delay at corner {corner!r}, and no crossing was given")
+    process, vdd, temp = crossing
+    try:
+        chain = delay.unit_delay_at(process, vdd, temp, folder=folder, stages=fine.tap_stages, corner=corner)
+    except delay.DelayError as error:
+        raise StaircaseError(f"the tap chain at {corner} failed: {error}") from None
+    return chain["unit_ns"], fine.shift_to_start_ns, "chain"
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -275,7 +287,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--form", choices=("short", "dense"), default="short")
     args = parser.parse_args(argv)
     env = {k: os.environ.get(k) for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER",
-                                          "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+                                          "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")}
     missing = [k for k, v in env.items() if not v]
     if missing:
         print(f"staircase: {', '.join(missing)} not set", file=sys.stderr)
@@ -284,9 +296,11 @@ def main(argv: list[str] | None = None) -> int:
     header = f".include {env['SIGNOFF_HEADER']}"
     netlist = f".include {env['SIGNOFF_NETLIST']}"
     vdd = float(env["SIGNOFF_VDD"])
-    tap, lead = timing(env["SIGNOFF_CORNER"])
     folder = Path(env["SIGNOFF_DIR"])
     try:
+        tap, lead, source = timing(env["SIGNOFF_CORNER"], crossing=(env["SIGNOFF_PROCESS"], vdd,
+                                   float(env["SIGNOFF_TEMP"])), folder=folder / "tap")
+        print(f"# tap of {tap:.4f} ns from the {source}")
         result = {}
         for direction, name in ((1, "up"), (-1, "down")):
             taps = simulate(folder, header, netlist, vdd, tap, residues, direction, lead)
