@@ -97,3 +97,68 @@ current, comes closest to ss_cold. The delay line's unit delay at the
 crossings is not known until the delay line exists, so the ratio that sizes
 the last tap L cannot be taken there yet. Rule R5 of ``doc/plan_changes.rst``
 applies once it is.
+
+3. Staircase at the Crossings
+-----------------------------
+
+The staircase bench's short form ran at the five crossings with
+``signoff sim signoff/crossings.toml staircase``, on the extracted comparator
+of commit f6f604a (the product design of ``doc/ct_comparator.rst``,
+section 6.2). The sizing gives no tap at a crossing, so there the bench takes
+the tap of a ten-tap chain of the drawn tap, two ``buf_1`` with their loads,
+in ngspice at the crossing's process, supply and temperature. Such a chain
+reads about 0.78 of the sizing's Liberty tap at tt, so the crossings' taps
+are on the short side of the corners'. The results are listed below, with
+the worse of the two slope directions and L as each part there would choose
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Tap (ns)
+     - Narrowest code (LSB)
+     - Widest code (LSB)
+     - Line (tap)
+     - D of +11.125 LSB (taps)
+     - L
+   * - sf_hot_low
+     - 0.243
+     - 0.136
+     - 0.984
+     - 2.55
+     - 12.05
+     - 30
+   * - fs_cold_high
+     - 0.168
+     - 0.152
+     - 0.961
+     - 3.99
+     - 16.18
+     - 34
+   * - ff_hot_low
+     - 0.206
+     - 0.150
+     - 0.950
+     - 3.86
+     - 16.44
+     - 34
+   * - ss_cold_high
+     - 0.216
+     - 0.176
+     - 0.993
+     - 2.89
+     - 10.90
+     - 28
+   * - tt_passives_high
+     - 0.272
+     - 0.134
+     - 0.979
+     - 2.68
+     - 15.24
+     - 33
+
+The staircase rows fail at every crossing, as at the corners. A part at
+fs_cold_high or ff_hot_low would need L = 34, beyond the 32 taps that LAST
+selects, and tt_passives_high needs 33; this stands in ``signoff/pending``.
+The convert bench and the short ramp at the crossings (rule R5) are not built.
