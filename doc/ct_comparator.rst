@@ -484,6 +484,13 @@ The attempts are listed below, with the worst figure over the five corners
      - 15.0
      - 6.1 at ss_cold, 7.8 at ss_hot, 7.0 at ff_hot; 5.4 at tt, 4.4 at ff_cold
      - 20.2 at ss_cold, 16.3 at ss_hot
+   * - 6, variant
+     - attempt 5 with ``nfet_01v8_lvt`` and ``pfet_01v8_lvt`` output inverters
+     - 0.14
+     - 3.93
+     - 15.4
+     - 8.1 at ss_hot, 7.5 at ff_hot; 5.8, 6.0 and 5.1 elsewhere
+     - 17.5 at ss_cold, 16.3 at ss_hot
 
 Attempt 5 is the design of commit 51d1842: noise 171 to 247 uV and offset
 sigma 2.98 to 3.39 mV (40 samples) after extraction at the five corners,
@@ -515,8 +522,17 @@ tap (L = 31 by the hand comparator delay); the specification keeps two
 (``tap_stages``), because the staircase needs the longer tap, and the budget
 is missed either way.
 
-Attempts 2 to 4 are variants built from attempt 1 outside the product, with
-the same benches; the product keeps attempt 5. The figures come from
+Attempt 6 mends the product's weak point at ss_cold, where the feedback
+inverter of thick-threshold devices gives the chain only 10 of gain to o5 at
+1.6 V and -40 C: with low-threshold inverters the gain there is 207 and the
+one-LSB delay falls from 5.4 to 2.6 ns. Its other figures are noise 195 to
+252 uV, offset sigma 3.46 to 3.65 mV, a least drop of 64.3 mV and a standby
+current of 0.98 uA at ff_hot, next to the 1 uA row. It was not taken: at
+ff_hot its falling direction needs L = 33, one tap beyond the 32 that LAST
+selects, and its comparator line grows at ss_hot and ff_hot.
+
+Attempts 2 to 4 and 6 are variants built outside the product, with the same
+benches; the product keeps attempt 5. The figures come from
 ``signoff sim`` runs of 2026-12-20: staircase, noise, offset, margin,
 standby and step (also ``--at vdd=1.8``).
 
