@@ -5,7 +5,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import json
 import sys
 from pathlib import Path
@@ -58,25 +57,19 @@ def show_stage(stage) -> None:
 
 def show_slope(spec, stage) -> dict:
     """Hand decision over the staircase, and the timing and energy budget of one conversion."""
-    from daeslope.fine import comparator, energy, staircase
+    from daeslope.fine import energy, staircase
 
-    table = comparator.corners()
-    print("\nDecision over the staircase (hand)")
-    print(f"  {'corner':8s} {'tap ns':>7s} {'+0.125 LSB ns':>13s} {'taps':>6s} {'+11.125 LSB, taps after step 16':>32s} "
-          f"{'L':>4s}")
-    found = {}
-    for name, (process, res, _, temp) in table.items():
-        tap, lsb = stage.unit_delay_ns[name], stage.lsb_mv[name] * 1e-3
-        zero = comparator.staircase_decision_ns(stage.comparator, process, res, temp, tap, lsb, staircase.ZERO_RES)
-        late = comparator.staircase_decision_ns(stage.comparator, process, res, temp, tap, lsb, staircase.LATE_RES)
-        d_late = late / tap - staircase.crossing_step(staircase.LATE_RES)
-        last = staircase.STEPS + math.ceil(d_late) + 1
-        found[name] = {"zero_ns": zero, "late_tap": d_late, "last_tap": last}
-        print(f"  {name:8s} {tap:7.3f} {zero:13.3f} {zero / tap:6.2f} {d_late:32.2f} {last:4d}")
     rows = energy.budget(spec)
+    print("\nDecision over the staircase (hand)")
+    print(f"  {'corner':8s} {'tap ns':>7s} {f'{staircase.ZERO_RES:+g} LSB ns':>13s} {'taps':>6s} "
+          f"{f'{staircase.LATE_RES:+g} LSB, taps after step 16':>32s} {'L':>4s}")
+    for r in rows:
+        tap = stage.unit_delay_ns[r.corner]
+        print(f"  {r.corner:8s} {tap:7.3f} {r.zero_ns:13.3f} {r.zero_ns / tap:6.2f} {r.late_tap:32.2f} "
+              f"{r.last_tap:4d}")
     print("\nTiming and energy of one conversion at 1.8 V (hand; leads at the slowest corner)")
     print("\n".join(energy.lines(rows)))
-    return {"decision": found, "budget": [vars(r) for r in rows]}
+    return {"budget": [vars(r) for r in rows]}
 
 
 def show_size(path: str) -> int:

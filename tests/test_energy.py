@@ -2,6 +2,7 @@
 # test_energy.py   Timing and energy budget against hand arithmetic
 # ----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import pytest
@@ -59,3 +60,18 @@ def test_hand_decision_of_a_residue_that_never_crosses_fails(fine):
     with pytest.raises(ValueError, match="does not decide"):
         comparator.staircase_decision_ns(fine.comparator, "tt", "typ", 27.0, fine.unit_delay_ns["tt"],
                                          fine.lsb_mv["tt"] * 1e-3, 12.5)
+
+
+def test_each_corners_l_follows_its_own_late_delay(rows):
+    for r in rows.values():
+        assert r.last_tap == staircase.last_tap(r.late_tap) == 16 + math.ceil(r.late_tap) + 1
+        assert r.zero_ns > 0
+
+
+def test_logic_counts_the_drawn_tap_loads():
+    # the sizing's tap loads with their wire, for each of L taps, are part of the charged capacitance
+    from daeslope.fine import delay
+
+    lib = delay.Liberty(delay.liberty_path(delay.corner_libs()["tt"]))
+    node = sum(lib.capacitance(c, p) * 1e3 for c, p, _ in delay.TAP_LOADS) + delay.TAP_WIRE_FF
+    assert energy.logic_ff(21, 2) - energy.logic_ff(20, 2) > node

@@ -2,8 +2,9 @@
 # energy.py   Timing and energy budget of one fine conversion
 # ----------------------------------------------------------------------------
 # The leads are taken at the slowest corner and the currents at each
-# corner with VDD at 1.8 V; L is each corner's own, from the hand decision. Switched nodes are counted as C V^2 for each
-# rise that the supply or a reference charges.
+# corner with VDD at 1.8 V; L is each corner's own, from the hand decision.
+# Switched nodes are counted as C V^2 for each rise that the supply or a
+# reference charges.
 
 from __future__ import annotations
 
@@ -29,6 +30,8 @@ class Budget:
     array_pj:      float
     shift_done_ns: float
     last_tap:      int = 0
+    zero_ns:       float = 0.0     # hand decision of the zero residue, from START
+    late_tap:      float = 0.0     # hand D of the late residue
 
     @property
     def total_pj(self) -> float:
@@ -45,24 +48,29 @@ def logic_ff(last: int, tap_stages: int) -> float:
     """Capacitance charged once a conversion: taps, their gates, the moving units' logic and drives, capture."""
     lib = delay.Liberty(delay.liberty_path(delay.corner_libs()["tt"]))
     cap = lambda cell, pin: lib.capacitance(f"sky130_fd_sc_hd__{cell}", pin) * 1e3
-    tap_node = cap("buf_1", "A") + cap("and2b_1", "B") + cap("and2_1", "A") + cap("dfrtp_1", "D") + WIRE_FF
+    # the tap's own loads, as the sizing's tap counts them
+    tap_node = sum(lib.capacitance(cell, pin) * 1e3 for cell, pin, _ in delay.TAP_LOADS) + delay.TAP_WIRE_FF
     inner = (tap_stages - 1) * (cap("buf_1", "A") + WIRE_FF / 4) + tap_stages * INNER_FF
     taps = last * (tap_node + inner)
     # 16 gated taps of the active sign, their or2 and xnor2 and driver inputs
     units = 16 * (cap("or2_1", "A") + WIRE_FF + 2 * INNER_FF + cap("xnor2_1", "A") + WIRE_FF
                   + cap("inv_1", "A") + WIRE_FF + INNER_FF)
-    capture = (last + 1) * (cap("dfrtp_1", "CLK") + 4 * INNER_FF) + 2 * WIRE_FF * 4
+    # every flip-flop of the capture is clocked once by DONE
+    from daeslope.fine import delay_line
+    capture = (delay_line.taps() + 1) * (cap("dfrtp_1", "CLK") + 4 * INNER_FF) + 2 * WIRE_FF * 4
     return taps + units + capture
 
 
-def part_last_tap(fine, corner: str, row: tuple) -> int:
-    """L that a part at this corner would choose from its own late delay (hand model)."""
+def part_decision(fine, corner: str, row: tuple) -> tuple[float, float, int]:
+    """Hand decision of the zero residue (ns), D of the late residue (taps), and the L that a
+    part at this corner would choose from that D."""
     from daeslope.fine import staircase
 
     process, res, _, temp = row
     tap, lsb = fine.unit_delay_ns[corner], fine.lsb_mv[corner] * 1e-3
-    late = comparator.staircase_decision_ns(fine.comparator, process, res, temp, tap, lsb, staircase.LATE_RES)
-    return staircase.last_tap(late / tap - staircase.crossing_step(staircase.LATE_RES))
+    decide = lambda r: comparator.staircase_decision_ns(fine.comparator, process, res, temp, tap, lsb, r)
+    late = decide(staircase.LATE_RES) / tap - staircase.crossing_step(staircase.LATE_RES)
+    return decide(staircase.ZERO_RES), late, staircase.last_tap(late)
 
 
 def budget(spec: Spec) -> list[Budget]:
@@ -74,13 +82,13 @@ def budget(spec: Spec) -> list[Budget]:
     rises = 6 + 2 + 2 + 6           # slope, shift, restore, and the return at RST: half of each rises
     rows = []
     for name, (process, res, _, temp) in table.items():
-        last = part_last_tap(fine, name, table[name])
+        zero, late, last = part_decision(fine, name, table[name])
         on_ns = wake + fine.shift_to_start_ns + last * fine.unit_delay_ns[name]
         unit = fine.unit_ff["typ" if res in (None, "typ", "nominal") else res] * 1e-15
         supply = comparator_ua(fine.comparator, process, res, temp)
         rows.append(Budget(name, supply, on_ns, supply * 1e-6 * VDD_V * on_ns * 1e-9 * 1e12, logic,
                            rises * unit * VDD_V ** 2 * 1e12,
-                           fine.shift_to_start_ns + (last + 1) * fine.unit_delay_ns[name], last))
+                           fine.shift_to_start_ns + (last + 1) * fine.unit_delay_ns[name], last, zero, late))
     return rows
 
 
