@@ -83,16 +83,18 @@ def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
     group = [slots[name] for name in GROUP]
     drawn, frame = layout.build_row(row, [group], "VSS")
 
-    # port labels on each port's track, at its left end
+    # port labels at the outer end of each port's line out of the channel
+    frame["pins"] = layout.port_drops(drawn, frame["tracks"], PORTS)
     ports = []
     for name in PORTS:
-        x, y = min(frame["spans"][name]), frame["tracks"][name]
-        ports.append({"name": name, "x0": layout.snap(x - 0.2), "y0": layout.snap(y - 0.2),
-                      "x1": layout.snap(x + 0.2), "y1": layout.snap(y + 0.2), "layer": "metal2"})
+        x, y = frame["pins"][name]
+        ports.append({"name": name, "x0": layout.snap(x - 0.2), "y0": layout.snap(y - 0.4),
+                      "x1": layout.snap(x + 0.2), "y1": y, "layer": "metal3"})
     done = draw("ct_comparator", spec_path, [(g, words(p)) for g, p in wanted.values()], drawn, ports, build)
     size_json = build / "size" / "ct_comparator.json"
     size_json.parent.mkdir(parents=True, exist_ok=True)
     size_json.write_text(json.dumps(cmp.as_dict(), indent=1) + "\n")
+    (build / "size" / "ct_comparator.pins.json").write_text(json.dumps(frame["pins"], indent=1) + "\n")
     return done | {"netlist": netlist, "frame": frame, "comparator": cmp}
 
 
@@ -113,20 +115,69 @@ def slope_array_views(spec_path: str, build: Path = Path("build")) -> dict:
 
 # ---- Delay line ------------------------------------------------------------
 
-def delay_line_views(spec_path: str, build: Path = Path("build")) -> dict:
-    from daeslope import stdcell
-    from daeslope.fine import delay_line, stage
+def delay_line_plan(spec_path: str):
+    """The delay line with its plate pins over the slope array's lanes."""
+    from daeslope.fine import delay_line, stage, top
 
     fine = stage.size(specs.load(spec_path))
-    schematic, drawn = delay_line.plan(delay_line.taps(), fine.tap_stages)
+    return delay_line.plan(delay_line.taps(), fine.tap_stages, top.plate_pins())
+
+
+def delay_line_views(spec_path: str, build: Path = Path("build")) -> dict:
+    from daeslope import stdcell
+    from daeslope.fine import delay_line
+
+    schematic, drawn = delay_line_plan(spec_path)
     return stdcell.views(schematic, drawn, spec_path, build, delay_line.ties(drawn)) | {"taps": delay_line.taps()}
 
 
 # ---- Code capture ----------------------------------------------------------
 
-def code_capture_views(spec_path: str, build: Path = Path("build")) -> dict:
-    from daeslope import stdcell
+def code_capture_plan(spec_path: str):
+    """The capture as wide as the delay line, its inputs over the line's pins."""
     from daeslope.fine import code_capture, delay_line
 
-    schematic, drawn = code_capture.plan(delay_line.taps())
+    _, line = delay_line_plan(spec_path)
+    return code_capture.plan(delay_line.taps(), line)
+
+
+def code_capture_views(spec_path: str, build: Path = Path("build")) -> dict:
+    from daeslope import stdcell
+
+    schematic, drawn = code_capture_plan(spec_path)
     return stdcell.views(schematic, drawn, spec_path, build)
+
+
+# ---- Top level -------------------------------------------------------------
+
+def fine_quantizer_views(spec_path: str, build: Path = Path("build")) -> dict:
+    """Schematic and layout of the whole fine quantizer from the four cells' built views."""
+    from daeslope.fine import delay_line, slope_array, stage, top
+
+    cell = "fine_quantizer"
+    netlist = render.render("fine_quantizer.spice.j2", build / "netlist" / f"{cell}.spice", spec=spec_path,
+                            ports=top.PORTS, instances=top.instances(delay_line.taps()))
+    _, line = delay_line_plan(spec_path)
+    _, capture = code_capture_plan(spec_path)
+    _, _, array = slope_array.plan(stage.UNIT_W_UM, stage.UNIT_L_UM, build / "magic" / "slope_probe")
+    gds = {name: (build / "gds" / f"{name}.gds").resolve()
+           for name in ("ct_comparator", "slope_array", "delay_line", "code_capture")}
+    for name, path in gds.items():
+        if not path.exists():
+            raise magic.MagicError(f"{path} is not built: build {name} first")
+    cmp_box, _ = magic.read_boxes(gds["ct_comparator"], "ct_comparator", magic.MET1)
+    frame = json.loads((build / "size" / "ct_comparator.pins.json").read_text())
+    drawn = top.plan(line, capture, array, {"pins": {k: tuple(v) for k, v in frame.items()}, "x1": cmp_box.x1})
+    index = {name: i for i, name in enumerate(top.PORTS, start=1)}
+    ports = [p | {"index": index[p["name"]]} for p in drawn.labels]
+    missing = sorted(set(top.PORTS) - {p["name"] for p in ports})
+    if missing:
+        raise magic.MagicError(f"fine_quantizer ports with no label: {missing}")
+    out = (build / "gds" / f"{cell}.gds").resolve()
+    script = render.render("top.tcl.j2", build / "tcl" / f"{cell}.tcl", spec=spec_path, cell=cell,
+                           cells=[str(p) for p in gds.values()], places=drawn.places,
+                           paints=[c for c in drawn.drawn.commands if c[0] == "paint"], ports=ports, gds=str(out))
+    log = magic.run(script, build / "magic" / cell)
+    count = re.search(r"^DRCCOUNT (\d+)", log, re.M)
+    return {"gds": out, "netlist": netlist, "magic_drc": int(count[1]) if count else None,
+            "drc_why": re.findall(r"^DRCWHY (.*)$", log, re.M), "top": drawn}

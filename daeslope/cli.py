@@ -102,7 +102,7 @@ def build_views(path: str) -> int:
 
     status = 0
     for views in (build.comparator_views, build.slope_array_views, build.delay_line_views,
-                  build.code_capture_views):
+                  build.code_capture_views, build.fine_quantizer_views):
         done = views(path)
         print(f"netlist   {done['netlist']}")
         print(f"layout    {done['gds']}")

@@ -235,6 +235,43 @@ def route_channel(layout: Layout, base: float) -> dict[str, float]:
     return tracks
 
 
+# ---- Edge pins -------------------------------------------------------------
+
+M3_SPACE  = 0.30
+DROP_STEP = 0.05
+DROP_OUT  = 0.90                # beyond the outermost track
+
+
+def port_drops(layout: Layout, tracks: dict[str, float], ports: list[str]) -> dict[str, tuple[float, float]]:
+    """A metal 3 line from each port's track out past the channel's far edge, where no riser of
+    another net nor another port's line lies within metal 3 spacing; returns each line's end."""
+    edge = snap(max(tracks.values()) + DROP_OUT)
+    blocked = [(net, x, y, tracks[net]) for net, x, y in layout.risers]
+    ends: dict[str, tuple[float, float]] = {}
+    reach = RISER_W + M3_SPACE
+    for net in ports:
+        if net not in tracks:
+            raise ValueError(f"port {net} has no track in the channel")
+        y = tracks[net]
+        xs = sorted(x for n, x, _ in layout.risers if n == net)
+        found = None
+        x = xs[0]
+        while x <= xs[-1] + 1e-9:
+            clash = any(other != net and abs(x - rx) < reach and top > y - RISER_W / 2
+                        for other, rx, _, top in blocked)
+            if not clash:
+                found = snap(x)
+                break
+            x += DROP_STEP
+        if found is None:
+            raise ValueError(f"port {net}: no free place on its track for a line to the edge")
+        layout.paint("metal3", found - RISER_W / 2, y - RISER_W / 2, found + RISER_W / 2, edge)
+        layout.via2(found, y)
+        blocked.append((net, found, y, edge))
+        ends[net] = (found, edge)
+    return ends
+
+
 GROUP_MARGIN = SIDE + 1.3 + RING_W + 0.6
 
 

@@ -19,8 +19,8 @@ ROWS    = 3
 RAILS   = ("VDD", "VSS", "VDD", "VSS")
 
 
-def block(last: int) -> Block:
-    """Capture of L = last taps."""
+def block(last: int, width: float | None = None) -> Block:
+    """Capture of L = last taps, filled out to width."""
     if last < 1:
         raise stdcell.BlockError("the capture needs at least one tap")
     taps = [f"T{k}" for k in range(1, last + 1)]
@@ -51,25 +51,44 @@ def block(last: int) -> Block:
                 continue
             pack(b, row, [well(row, x), Instance(f"ff{k}", FLOP, {"D": f"T{k}", "CLK": "ck", "RESET_B": "rstb",
                                                                    "Q": f"Q{k}"})], x, x + COLUMN)
+    end = HEAD + columns * COLUMN
+    if width is not None:
+        if width < end:
+            raise stdcell.BlockError(f"the capture needs {end} um, more than the {width} um given")
+        for row in range(ROWS):
+            if width > end:
+                stdcell.fill(b, row, end, width)
     b.check()
     return b
 
 
-def pins(b: Block) -> None:
-    """Inputs below the head, taps below and outputs above their flip-flops."""
-    for i, name in enumerate(("CMP", "SIGN", "START", "RST", "TL")):
-        b.pins[name] = ("bottom", 0.69 + 0.92 * i)
+CMP_X   = 3.45              # comparator output, over the head
+
+
+def pins(b: Block, below: dict[str, tuple[str, float]] | None = None) -> None:
+    """Outputs above their flip-flops, DONE and CMP above the head. Taps and controls below,
+    each over its pin on the delay line's top edge when that is given."""
     b.pins["DONE"] = ("top", 0.69)
+    b.pins["CMP"] = ("top", CMP_X)
+    for i, name in enumerate(("SIGN", "START", "RST", "TL")):
+        b.pins[name] = ("bottom", 0.69 + 0.92 * i)
     for inst in b.instances:
         if inst.name.startswith("ff"):
-            k = int(inst.name[2:])
             offset = 0.92 * (inst.row + 1)
             b.pins[inst.pins["D"]] = ("bottom", inst.x + offset)
             b.pins[inst.pins["Q"]] = ("top", inst.x + offset + 3.68)
+    if below is not None:
+        for name, (edge, x) in b.pins.items():
+            if edge == "bottom":
+                if below.get(name, ("", 0))[0] != "top":
+                    raise stdcell.BlockError(f"capture input {name} has no pin on the delay line's top edge")
+                b.pins[name] = ("bottom", below[name][1])
 
 
-def plan(last: int) -> tuple[Block, Block]:
+def plan(last: int, line: Block | None = None) -> tuple[Block, Block]:
+    """The schematic, and the block as drawn: as wide as the delay line and with its inputs over
+    the line's pins, when the line is given."""
     schematic = block(last)
-    drawn = block(last)
-    pins(drawn)
+    drawn = block(last, None if line is None else line.width())
+    pins(drawn, None if line is None else line.pins)
     return schematic, drawn

@@ -233,8 +233,9 @@ def driver_taps(b: Block) -> list[float]:
 
 # ---- Layout ----------------------------------------------------------------
 
-def pins(b: Block, last: int) -> None:
-    """Controls over the head, taps above their slices, plate drivers below theirs."""
+def pins(b: Block, last: int, plates: dict[str, float] | None = None) -> None:
+    """Controls over the head, taps above their slices; plate drivers below theirs, or at the
+    given places, where the slope array's lines leave it."""
     for i, name in enumerate(("START", "RST", "SHIFT", "SIGN")):
         b.pins[name] = ("top", 0.23 + 0.92 * i)
     for inst in b.instances:
@@ -246,7 +247,8 @@ def pins(b: Block, last: int) -> None:
             k = int(inst.name[3:].split("_")[0])
             b.pins[f"T{k}"] = ("top", inst.x + 0.7)
         if inst.name.startswith("drv_"):
-            b.pins[inst.pins["Y"]] = ("bottom", inst.x + 0.7)
+            net = inst.pins["Y"]
+            b.pins[net] = ("bottom", inst.x + 0.7 if plates is None else plates[net])
     if len(b.pins) != len(b.ports) - len(b.supplies):
         raise stdcell.BlockError("a port of the delay line has no pin place")
 
@@ -256,11 +258,11 @@ def ties(b: Block) -> list[tuple]:
     return [("paint", "locali", round(x + 0.085, 3), 2.40, round(x + 0.375, 3), 2.66) for x in driver_taps(b)]
 
 
-def plan(last: int, stages: int = 2) -> tuple[Block, Block]:
+def plan(last: int, stages: int = 2, plates: dict[str, float] | None = None) -> tuple[Block, Block]:
     """The schematic, and the block as the layout draws it, in slice order."""
     schematic = block(last, stages)
     drawn = block(last, stages, order=slices(last))
-    pins(drawn, last)
+    pins(drawn, last, plates)
     return schematic, drawn
 
 

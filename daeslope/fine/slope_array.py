@@ -11,7 +11,8 @@ from daeslope import layout, magic
 from daeslope.fine import schedule
 
 MET4        = (71, 20)
-GAP_X       = 1.2           # between units in a row
+CAPM        = (89, 44)
+PITCH_X     = 8.74          # column pitch, 19 metal 2 tracks: a unit and its lane
 GAP_Y       = 2.0           # between rows, for the metal 5 lines
 BUS_OFFSET  = 2.6           # metal 5 bus beyond the dummy columns
 M5_W        = 1.8
@@ -19,6 +20,18 @@ VIA4        = 1.18
 VIA4_M4     = 1.56
 TIE_W       = 0.6           # metal 4 ties of the dummy ring
 GENERATOR   = "sky130_fd_pr__cap_mim_m3_1"
+
+# ---- Bottom-plate lanes ------------------------------------------------------
+# Right of each active column, one metal 3 line per unit of the column runs
+# from the unit's plate up through the top dummy row; the top unit's line
+# lies nearest the plates, so that no stub crosses another unit's line.
+LANE_X0     = 2.53          # first line from the column centre
+LANE_PITCH  = 0.92          # two metal 2 tracks
+LANE_W      = 0.30
+LANE_SPACE  = 0.30          # metal 3 spacing to a plate
+CAPM_SPACE  = 1.34          # metal 3 to an unrelated MiM top plate (capm.11)
+EXIT_UP     = 0.60          # lines end this far above the top dummy row
+BUS_DOWN    = 1.20          # metal 5 buses end this far below the bottom row
 
 # Rows of active units, top to bottom, so that each side's centroid is the array's
 ROWS = [("p", range(1, 7)), ("n", range(1, 7)), ("n", range(7, 13)), ("p", range(7, 13))]
@@ -77,7 +90,11 @@ def plan(w: float, l: float, folder: Path) -> tuple[layout.Layout, list[dict], d
     if len(boxes) != 2:
         raise magic.MagicError(f"{cell}: expected a top-plate pad and a bottom-plate strip on metal 4")
     pad, strip = sorted(boxes, key=lambda b: b.x0)
-    pitch_x, pitch_y = bbox.width + GAP_X, bbox.height + GAP_Y
+    pitch_x, pitch_y = PITCH_X, bbox.height + GAP_Y
+    last = LANE_X0 + (len(ROWS) - 1) * LANE_PITCH + LANE_W / 2
+    capm = min(b.x0 for b in magic.read_boxes(folder / f"{key}.gds", cell, CAPM)[1]) + pitch_x
+    if LANE_X0 - LANE_W / 2 - bbox.x1 < LANE_SPACE or capm - last < CAPM_SPACE:
+        raise magic.MagicError(f"{cell}: the bottom-plate lanes do not fit between columns {pitch_x} um apart")
 
     drawn = layout.Layout()
     rows = grid(w, l)
@@ -104,9 +121,21 @@ def plan(w: float, l: float, folder: Path) -> tuple[layout.Layout, list[dict], d
             cy = where[cap.name][1]
             drawn.paint("metal4", x - VIA4_M4 / 2, cy + pad.y0, x + VIA4_M4 / 2, y + VIA4_M4 / 2)
             drawn.square("via4", x, y, VIA4)
+    foot = -(len(rows) - 1) * pitch_y + bbox.y0 - BUS_DOWN
     for side, bus in (("p", left_bus), ("n", right_bus)):
         ys = [line_y[r] for r, (s, _) in enumerate(ROWS, start=1) if s == side]
-        drawn.paint("metal5", bus - M5_W / 2, min(ys) - M5_W / 2, bus + M5_W / 2, max(ys) + M5_W / 2)
+        drawn.paint("metal5", bus - M5_W / 2, foot, bus + M5_W / 2, max(ys) + M5_W / 2)
+
+    # Bottom-plate lines: a stub from each plate to its lane, then up and out
+    top = bbox.y1 + EXIT_UP
+    for r, row in enumerate(rows[1:-1], start=1):
+        for c, cap in enumerate(row):
+            if cap.dummy:
+                continue
+            x, y = where[cap.name]
+            lane = x + LANE_X0 + (r - 1) * LANE_PITCH
+            drawn.paint("metal3", x + bbox.x1 - 0.1, y - LANE_W / 2, lane + LANE_W / 2, y + LANE_W / 2)
+            drawn.paint("metal3", lane - LANE_W / 2, y - LANE_W / 2, lane + LANE_W / 2, top)
 
     # Dummy ring: each dummy's plates tied on metal 4, and each to the next
     ring = [cap for row in rows for cap in row if cap.dummy]
@@ -123,17 +152,21 @@ def plan(w: float, l: float, folder: Path) -> tuple[layout.Layout, list[dict], d
             x, y = where[upper[c].name]
             drawn.paint("metal4", x + strip.x0, y + strip.y0, x + strip.x1, where[lower[c].name][1] + strip.y1)
 
-    # Ports
-    labels = [{"name": "VXP", "box": (left_bus - 0.5, line_y[1] - 0.5, left_bus + 0.5, line_y[1] + 0.5),
-               "layer": "metal5"},
-              {"name": "VXN", "box": (right_bus - 0.5, line_y[2] - 0.5, right_bus + 0.5, line_y[2] + 0.5),
-               "layer": "metal5"}]
-    for row in rows[1:-1]:
-        for cap in row:
-            if not cap.dummy:
-                x, y = where[cap.name]
-                labels.append({"name": cap.bottom, "box": (x + strip.x0, y - 0.2, x + strip.x1, y + 0.2),
-                               "layer": "metal4"})
+    # Ports: plates at the top of their lines, top plates at the foot of their buses
+    labels = [{"name": "VXP", "box": (left_bus - 0.5, foot, left_bus + 0.5, foot + 1.0), "layer": "metal5"},
+              {"name": "VXN", "box": (right_bus - 0.5, foot, right_bus + 0.5, foot + 1.0), "layer": "metal5"}]
+    for net, x in exits().items():
+        labels.append({"name": net, "box": (x - LANE_W / 2, top - 0.4, x + LANE_W / 2, top), "layer": "metal3"})
     x, y = where[rows[0][0].name]
     labels.append({"name": "VSS", "box": (x + strip.x0, y - 0.2, x + strip.x1, y + 0.2), "layer": "metal4"})
-    return drawn, labels, {"cell": cell, "pitch": (pitch_x, pitch_y), "key": key}
+    return drawn, labels, {"cell": cell, "pitch": (pitch_x, pitch_y), "key": key, "top": top, "foot": foot,
+                           "buses": (left_bus, right_bus)}
+
+
+def exits() -> dict[str, float]:
+    """x of each bottom-plate line where it leaves the top of the array, in the array's frame."""
+    found = {}
+    for r, (side, indices) in enumerate(ROWS, start=1):
+        for c, k in enumerate(indices, start=1):
+            found[bottom_net(f"{side}{k}")] = round(c * PITCH_X + LANE_X0 + (r - 1) * LANE_PITCH, 3)
+    return found

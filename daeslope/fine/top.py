@@ -1,0 +1,241 @@
+# ----------------------------------------------------------------------------
+# top.py   Fine quantizer top level: cells, channels, supplies and ports
+# ----------------------------------------------------------------------------
+# From the bottom: the top-plate lines, the slope array, channel C, the delay
+# line, channel B, the capture, channel A and the comparator turned by 180
+# degrees, so that its port lines face down. Each pin of the delay line lies
+# on a lane of the array below it and under a pin of the capture above it,
+# so channels B and C hold straight metal 2 lines. The top plates leave the
+# array at its foot on metal 5 and climb right of the logic to the
+# comparator's inputs, away from the switching rows.
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from daeslope import stdcell
+from daeslope.fine import slope_array
+from daeslope.layout import Layout, snap
+from daeslope.stdcell import Block
+
+# ---- Places (um) -----------------------------------------------------------
+ARRAY_X     = 4.6           # array origin: its lanes then lie on metal 2 tracks
+LINE_Y      = 3.0           # delay line origin, above the array's lane ends
+LEFT        = -6.0          # left end of the input lines, where the ports are
+
+# ---- Wires -----------------------------------------------------------------
+M2_W        = 0.28          # as the blocks' pins
+M3_W        = 0.40
+M3_PITCH    = 0.80
+SUPPLY_W    = 1.00          # metal 4 supply lines in channel A
+M5_W        = 1.80
+M5_GAP      = 1.80
+VIA3_M3     = 0.50          # alone, it must hold the metal 3 minimum area
+VIA3_M4     = 0.60
+VIA4        = 1.18
+VIA4_M4     = 1.56
+
+# ---- Channels --------------------------------------------------------------
+B_MARGIN    = 1.00          # from an edge to the first metal 3 line
+B_INPUTS    = ("SIGN", "START", "RST", "SHIFT", "LAST0", "LAST1", "LAST2", "LAST3")
+C_VIA_Y     = 1.60          # via 2 on each lane, in the array's frame
+A_VSS       = 1.50          # channel A, from the capture's top edge
+A_VDD       = 3.10
+A_OUT       = 4.40
+A_VIA4      = 5.60
+A_VIA3      = 6.90
+A_HEIGHT    = 7.80
+
+PORTS = ["VDD", "VSS", "VREFP", "VREFN", "VXP", "VXN", "RST", "EN", "SIGN", "SHIFT", "START",
+         "LAST0", "LAST1", "LAST2", "LAST3", *[f"T{k}" for k in range(1, 33)], "DONE"]
+
+
+class TopError(ValueError):
+    pass
+
+
+def plate_pins() -> dict[str, float]:
+    """Where each plate driver's pin must lie on the delay line's bottom edge."""
+    return {net: round(ARRAY_X + x, 3) for net, x in slope_array.exits().items()}
+
+
+# ---- Schematic -------------------------------------------------------------
+
+def instances(taps: int) -> list[tuple[str, list[str], str]]:
+    """The four cells with their nets, in each cell's port order."""
+    plates = [f"D{side}{k}" for side in ("P", "N") for k in range(1, 13)]
+    inner = [f"tap{k}" for k in range(1, taps + 1)]
+    outer = [f"T{k}" for k in range(1, taps + 1)]
+    return [
+        ("xcmp", ["VXP", "VXN", "cmp", "EN", "VDD", "VSS"], "ct_comparator"),
+        ("xsa", ["VXP", "VXN", *[slope_array.bottom_net(u) for u in array_units()], "VSS"], "slope_array"),
+        ("xdl", ["START", "RST", "SHIFT", "SIGN", "LAST0", "LAST1", "LAST2", "LAST3", *inner, "tl", *plates,
+                 "VDD", "VSS", "VREFP", "VREFN"], "delay_line"),
+        ("xcc", ["cmp", "SIGN", "START", "RST", "tl", *inner, *outer, "DONE", "VDD", "VSS"], "code_capture"),
+    ]
+
+
+def array_units() -> list[str]:
+    return [p[1:].lower() for p in slope_array.ports() if p.startswith("D")]
+
+
+# ---- Layout ----------------------------------------------------------------
+
+@dataclass
+class Top:
+    drawn:  Layout = field(default_factory=Layout)
+    places: list[tuple] = field(default_factory=list)     # cell, turn, x, y
+    labels: list[dict] = field(default_factory=list)
+    height: dict = field(default_factory=dict)
+
+    def label(self, name: str, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        self.drawn.paint(layer, x0, y0, x1, y1)
+        self.labels.append({"name": name, "layer": layer, "x0": snap(min(x0, x1)), "y0": snap(min(y0, y1)),
+                            "x1": snap(max(x0, x1)), "y1": snap(max(y0, y1))})
+
+
+def strap_x(block: Block, net: str) -> float:
+    i = block.supplies.index(net)
+    return -(stdcell.STRAP_GAP + stdcell.STRAP_W / 2 + i * (stdcell.STRAP_W + stdcell.STRAP_GAP))
+
+
+def strap_span(block: Block, net: str) -> tuple[float, float]:
+    """Lowest and highest point of a supply's strap, in the block's frame."""
+    ys = sorted(stdcell.rails(block)[net])
+    return ys[0] - 0.3, ys[-1] + 0.3
+
+
+def edge_pins(block: Block, edge: str) -> dict[str, float]:
+    return {p["name"]: p["x"] for p in stdcell.pin_places(block) if (p["y"] == 0.0) == (edge == "bottom")}
+
+
+def via3(drawn: Layout, x: float, y: float) -> None:
+    drawn.square("metal3", x, y, VIA3_M3)
+    drawn.square("metal4", x, y, VIA3_M4)
+    drawn.square("via3", x, y, 0.32)
+
+
+def via4(drawn: Layout, x: float, y: float) -> None:
+    drawn.square("metal4", x, y, VIA4_M4)
+    drawn.square("via4", x, y, VIA4)
+
+
+def plan(line: Block, capture: Block, array: dict, comparator: dict) -> Top:
+    """Places, wires and port labels of the top level.
+
+    array: the slope array's plan info (top, foot, buses); comparator: its port line ends
+    ("pins", in its own frame) and its bounding box x1 ("x1")."""
+    top = Top()
+    d = top.drawn
+    lane_top = array["top"]
+    foot = array["foot"]
+    line_h, capture_h = line.height(), capture.height()
+    if abs(line.width() - capture.width()) > 1e-6:
+        raise TopError(f"the capture is {capture.width()} um wide and the delay line {line.width()} um")
+
+    # ---- rows of cells
+    y_line = LINE_Y
+    d1 = y_line + line_h
+    y_cap = snap(d1 + 2 * B_MARGIN + (len(B_INPUTS) - 1) * M3_PITCH)
+    c0 = y_cap + capture_h
+    turn_x = snap(comparator["x1"] + 0.2)
+    turn_y = snap(c0 + A_HEIGHT + comparator["pins"]["OUT"][1])
+    top.places = [("slope_array", "", ARRAY_X, 0.0), ("delay_line", "", 0.0, y_line),
+                  ("code_capture", "", 0.0, y_cap), ("ct_comparator", "180", turn_x, turn_y)]
+    top.height = {"line": y_line, "capture": y_cap, "comparator": turn_y, "foot": foot}
+    cmp_pin = {net: (snap(turn_x - x), snap(turn_y - y)) for net, (x, y) in comparator["pins"].items()}
+
+    # ---- channel C: plate drivers down to the array's lanes
+    below = edge_pins(line, "bottom")
+    for net, x in plate_pins().items():
+        if below.get(net) != x:
+            raise TopError(f"delay line pin {net} is at {below.get(net)} um, its lane at {x} um")
+        d.paint("metal2", x - M2_W / 2, C_VIA_Y - 0.2, x + M2_W / 2, y_line + 0.2)
+        d.square("metal3", x, C_VIA_Y, M3_W)
+        d.square("via2", x, C_VIA_Y, 0.28)
+    if C_VIA_Y + 0.2 > lane_top + 1e-6:
+        raise TopError("the lane vias lie above the lanes' ends")
+
+    # ---- channel B: taps and controls straight up, inputs out to the left
+    above = edge_pins(line, "top")
+    under = edge_pins(capture, "bottom")
+    for net, x in under.items():
+        if above.get(net) != x:
+            raise TopError(f"capture pin {net} at {x} um is not over the delay line's ({above.get(net)} um)")
+        d.paint("metal2", x - M2_W / 2, d1 - 0.2, x + M2_W / 2, y_cap + 0.2)
+    for i, net in enumerate(B_INPUTS):
+        x, y = above[net], d1 + B_MARGIN + i * M3_PITCH
+        d.paint("metal2", x - M2_W / 2, d1 - 0.2, x + M2_W / 2, max(y + 0.2, d1 + 0.2))
+        d.paint("metal3", LEFT, y - M3_W / 2, x + M3_W / 2, y + M3_W / 2)
+        d.square("via2", x, y, 0.28)
+        top.label(net, "metal3", LEFT, y - M3_W / 2, LEFT + 0.4, y + M3_W / 2)
+    for net in ("VDD", "VSS"):
+        x = strap_x(line, net)
+        if abs(x - strap_x(capture, net)) > 1e-6:
+            raise TopError(f"the {net} straps of the delay line and the capture are not in line")
+        low, high = y_line + strap_span(line, net)[1], y_cap + strap_span(capture, net)[0]
+        d.paint("metal2", x - stdcell.STRAP_W / 2, low - 0.1, x + stdcell.STRAP_W / 2, high + 0.1)
+
+    # ---- supplies and references: labels at the foot of the delay line's straps
+    for net in line.supplies:
+        x, y = strap_x(line, net), y_line + strap_span(line, net)[0]
+        top.label(net, "metal2", x - 0.2, y, x + 0.2, y + 0.4)
+
+    # ---- array ground: the VSS strap down to the top dummy row, then metal 4
+    x = strap_x(line, "VSS")
+    d.paint("metal2", x - stdcell.STRAP_W / 2, 0.0 - 0.2, x + stdcell.STRAP_W / 2,
+            y_line + strap_span(line, "VSS")[0] + 0.1)
+    d.square("metal2", x, 0.0, 0.28, 0.37)
+    d.square("via2", x, 0.0, 0.28)
+    via3(d, x, 0.0)
+    d.paint("metal4", x - VIA3_M4 / 2, -0.3, ARRAY_X - 1.2, 0.3)
+
+    # ---- channel A: outputs labelled over the capture; comparator out, supplies
+    for net, x in edge_pins(capture, "top").items():
+        if net == "CMP":
+            continue
+        name = net if net == "DONE" else f"T{net[1:]}"
+        top.label(name, "metal2", x - M2_W / 2, c0 - 0.2, x + M2_W / 2, c0 + 0.6)
+    x_cmp = edge_pins(capture, "top")["CMP"]
+    x_out, edge = cmp_pin["OUT"]
+    y_out = c0 + A_OUT
+    d.paint("metal2", x_cmp - M2_W / 2, c0 - 0.2, x_cmp + M2_W / 2, c0 + 0.6)
+    d.square("via2", x_cmp, c0 + 0.4, 0.28)
+    d.paint("metal3", x_cmp - M3_W / 2, c0 + 0.2, x_cmp + M3_W / 2, y_out + M3_W / 2)
+    d.paint("metal3", min(x_cmp, x_out) - M3_W / 2, y_out - M3_W / 2, max(x_cmp, x_out) + M3_W / 2,
+            y_out + M3_W / 2)
+    d.paint("metal3", x_out - M3_W / 2, y_out - M3_W / 2, x_out + M3_W / 2, edge + 0.1)
+    for net, level in (("VSS", A_VSS), ("VDD", A_VDD)):
+        y = c0 + level
+        xs = strap_x(capture, net)
+        xp, _ = cmp_pin[net]
+        d.paint("metal2", xs - stdcell.STRAP_W / 2, y_cap + strap_span(capture, net)[1] - 0.1,
+                xs + stdcell.STRAP_W / 2, y + 0.2)
+        d.square("via2", xs, y, 0.28)
+        via3(d, xs, y)
+        d.paint("metal4", xs - SUPPLY_W / 2, y - SUPPLY_W / 2, xp + SUPPLY_W / 2, y + SUPPLY_W / 2)
+        via3(d, xp, y)
+        d.paint("metal3", xp - M3_W / 2, y - M3_W / 2, xp + M3_W / 2, edge + 0.1)
+    x_en, _ = cmp_pin["EN"]
+    top.label("EN", "metal3", x_en - M3_W / 2, edge - 0.3, x_en + M3_W / 2, edge + 0.1)
+
+    # ---- top plates: metal 5 from the buses' feet, round the logic, up to the inputs
+    left_bus, right_bus = (ARRAY_X + b for b in array["buses"])
+    y_n = foot - M5_W / 2
+    y_p = y_n - M5_W - M5_GAP
+    for net, bus, y, pin in (("VXN", right_bus, y_n, "INN"), ("VXP", left_bus, y_p, "INP")):
+        x, _ = cmp_pin[pin]
+        if x < line.width() + M5_W:
+            raise TopError(f"comparator input {pin} at {x} um lies over the logic")
+        d.paint("metal5", bus - M5_W / 2, y - M5_W / 2, bus + M5_W / 2, foot + 0.5)
+        d.paint("metal5", bus - M5_W / 2, y - M5_W / 2, x + M5_W / 2, y + M5_W / 2)
+        d.paint("metal5", x - M5_W / 2, y - M5_W / 2, x + M5_W / 2, c0 + A_VIA4 + M5_W / 2)
+        via4(d, x, c0 + A_VIA4)
+        d.paint("metal4", x - VIA3_M4 / 2, c0 + A_VIA4, x + VIA3_M4 / 2, c0 + A_VIA3)
+        via3(d, x, c0 + A_VIA3)
+        d.paint("metal3", x - M3_W / 2, c0 + A_VIA3, x + M3_W / 2, edge + 0.1)
+        top.label(net, "metal5", bus - 0.5, y - 0.5, bus + 0.5, y + 0.5)
+    if right_bus + M5_W + M5_GAP > cmp_pin["INN"][0] or cmp_pin["INP"][0] - cmp_pin["INN"][0] < M5_W + M5_GAP:
+        raise TopError(f"the top-plate lines cross: buses at {left_bus} and {right_bus} um, "
+                       f"INN at {cmp_pin['INN'][0]} um, INP at {cmp_pin['INP'][0]} um")
+    return top

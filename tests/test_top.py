@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# test_top.py   Fine quantizer top level: pins in line, nets and port lines
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from daeslope import layout, stdcell
+from daeslope.build import PORTS as COMPARATOR_PORTS
+from daeslope.fine import code_capture, delay_line, slope_array, top
+
+LAST = delay_line.taps()
+
+
+def blocks():
+    _, line = delay_line.plan(LAST, 2, top.plate_pins())
+    _, capture = code_capture.plan(LAST, line)
+    return line, capture
+
+
+# ---- Pins in line ----------------------------------------------------------
+
+def test_every_lane_lands_on_its_own_metal_2_track():
+    pins = top.plate_pins()
+    assert len(pins) == 24 and len(set(pins.values())) == 24
+    for x in pins.values():
+        assert stdcell.track(x) == pytest.approx(x)
+    xs = sorted(slope_array.exits().values())
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= slope_array.LANE_PITCH - 1e-9
+
+
+def test_the_capture_lies_over_the_delay_line_pin_for_pin():
+    line, capture = blocks()
+    assert capture.width() == line.width()
+    above = top.edge_pins(line, "top")
+    for net, x in top.edge_pins(capture, "bottom").items():
+        assert above[net] == x
+    below = top.edge_pins(line, "bottom")
+    assert all(below[net] == x for net, x in top.plate_pins().items())
+
+
+def test_a_capture_input_with_no_pin_on_the_line_is_refused():
+    line, _ = blocks()
+    del line.pins["TL"]
+    with pytest.raises(stdcell.BlockError, match="TL"):
+        code_capture.plan(LAST, line)
+
+
+def test_a_capture_narrower_than_its_flip_flops_is_refused():
+    with pytest.raises(stdcell.BlockError, match="needs"):
+        code_capture.block(LAST, 50.0)
+
+
+def test_a_moved_capture_pin_stops_the_top_level():
+    line, capture = blocks()
+    edge, x = capture.pins["T7"]
+    capture.pins["T7"] = (edge, x + 0.46)
+    array = {"top": 1.8, "foot": -24.4, "buses": (-4.53, 65.71)}
+    comparator = {"pins": {n: (0.0, 9.28) for n in COMPARATOR_PORTS}, "x1": 230.81}
+    with pytest.raises(top.TopError, match="T7"):
+        top.plan(line, capture, array, comparator)
+
+
+# ---- Nets ------------------------------------------------------------------
+
+def test_each_instance_has_one_net_for_each_port_of_its_cell():
+    line, capture = blocks()
+    ports = {"ct_comparator": COMPARATOR_PORTS, "slope_array": slope_array.ports(),
+             "delay_line": line.ports, "code_capture": capture.ports}
+    for name, nets, cell in top.instances(LAST):
+        assert len(nets) == len(ports[cell]), name
+        for net, port in zip(nets, ports[cell]):
+            if port in ("VDD", "VSS", "VREFP", "VREFN", "SIGN", "START", "RST", "EN"):
+                assert net == port, f"{name}.{port} is on {net}"
+
+
+def test_the_capture_outputs_are_the_top_level_taps_and_its_inputs_the_line_taps():
+    nets = {name: dict(zip(ports, n)) for name, n, ports in
+            [(i[0], i[1], blocks()[1].ports) for i in top.instances(LAST) if i[2] == "code_capture"]}
+    capture = nets["xcc"]
+    assert capture["T5"] == "tap5" and capture["Q5"] == "T5" and capture["DONE"] == "DONE"
+    assert capture["CMP"] == "cmp" and capture["TL"] == "tl"
+
+
+# ---- Comparator port lines -------------------------------------------------
+
+def test_a_port_line_steps_past_a_riser_that_climbs_through_it():
+    drawn = layout.Layout()
+    drawn.risers = [("A", 0.0, 0.0), ("A", 5.0, 0.0), ("B", 0.2, 0.0)]
+    ends = layout.port_drops(drawn, {"A": 1.0, "B": 2.0}, ["A"])
+    assert ends["A"][0] >= 0.2 + layout.RISER_W + layout.M3_SPACE - 1e-9
+    assert ends["A"][1] == pytest.approx(2.0 + layout.DROP_OUT)
+
+
+def test_a_riser_that_ends_below_the_track_does_not_block_it():
+    drawn = layout.Layout()
+    drawn.risers = [("A", 0.0, 0.0), ("A", 5.0, 0.0), ("B", 0.2, 0.0)]
+    ends = layout.port_drops(drawn, {"A": 2.0, "B": 1.0}, ["A"])
+    assert ends["A"][0] == 0.0
+
+
+def test_a_track_with_no_free_place_fails():
+    drawn = layout.Layout()
+    drawn.risers = [("A", 0.0, 0.0), ("A", 0.5, 0.0), ("B", 0.25, 0.0)]
+    with pytest.raises(ValueError, match="no free place"):
+        layout.port_drops(drawn, {"A": 1.0, "B": 2.0}, ["A"])
