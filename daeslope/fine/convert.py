@@ -1,0 +1,480 @@
+# ----------------------------------------------------------------------------
+# convert.py   Conversions of the extracted fine quantizer, one timing for all
+# ----------------------------------------------------------------------------
+# Each conversion takes one 50 ns period: the residue is sampled onto the
+# top plates through an ideal switch that opens before SHIFT, EN rises the
+# wake-up time before SHIFT, START follows SHIFT by the overload recovery
+# lead (plan 3.6), and a bench controller latches DONE: it drops EN at once,
+# reads the code, and raises RST and drops SHIFT and START a little later.
+# The first-stage CDAC is 1048 kit MIM units on each top plate.
+#
+# A calibration run converts 11.125 LSB of each sign with the last tap at
+# 32, and the part's L = 16 + ceil(D) + 1 follows from the code (plan 3.3).
+# Each sign's run then converts 0.5 LSB, a residue beyond the range, one in
+# the top 1/32 LSB of the last bin, and 0.5 LSB of the other sign 50 ns
+# after that top code (rule R1); the last must give the code that 0.5 LSB
+# of that sign gave in its own run.
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# ---- Timing (ns) -----------------------------------------------------------
+PERIOD_NS   = 50.0
+EN_NS       = 1.0           # EN after the period starts
+RST_LEAD_NS = 1.0           # RST falls this long before SHIFT
+OPEN_NS     = 0.5           # the residue switch opens this long before SHIFT
+READ_NS     = 1.0           # the code is read this long after DONE
+LATCH_NS    = 1.5           # the controller raises RST this long after DONE
+CLEAR_NS    = 2.5           # the controller forgets DONE; longer than its latch delay
+EDGE_NS     = 0.02
+STEP_NS     = 0.1           # largest time step
+SIM_TIMEOUT = 3600
+
+# ---- Residues (LSB) --------------------------------------------------------
+CAL_RES     = 11.125
+HALF_RES    = 0.5
+TOP_RES     = 12.0 - 1.0 / 64
+BEYOND_RES  = 13.0
+SHIFT_LSB   = 4
+STEPS       = 16
+MAX_LAST    = 32
+LAST_BITS   = 4
+CDAC_UNITS  = 1048
+
+TAPS        = 32
+
+
+class ConvertError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Conversion:
+    sign:    int            # 0: negative residue, decided as the plates rise
+    residue: float          # LSB on the expected side; negative is the wrong side
+
+
+@dataclass
+class Result:
+    conversion: Conversion
+    shift_ns:   float
+    done_ns:    float
+    code:       int
+    residue:    float       # sampled, in the level shift's LSB
+    energy_pj:  float       # EN to EN one period later
+    phases_pj:  tuple       # EN to SHIFT, to START, to DONE, to the period's end
+    delay_tap:  float | None   # comparator delay after the crossing step, 0.5 LSB only
+
+    @property
+    def conversion_ns(self) -> float:
+        return self.done_ns - self.shift_ns
+
+
+# ---- Timing ----------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Timing:
+    wake_ns:  float         # EN to SHIFT
+    lead_ns:  float         # SHIFT to START
+
+    def shift(self, k: int) -> float:
+        return k * PERIOD_NS + EN_NS + self.wake_ns
+
+    def start(self, k: int) -> float:
+        return self.shift(k) + self.lead_ns
+
+    def en(self, k: int) -> float:
+        return k * PERIOD_NS + EN_NS
+
+
+def windows(timing: Timing, count: int) -> dict[str, list[tuple[float, float]]]:
+    """On intervals of each control window, one per period; the controller ends them at DONE."""
+    w: dict[str, list[tuple[float, float]]] = {n: [] for n in ("clr", "rst", "en", "shift", "start", "sample")}
+    for k in range(count):
+        t0, end = k * PERIOD_NS, (k + 1) * PERIOD_NS
+        w["clr"].append((t0, t0 + CLEAR_NS))
+        w["rst"].append((t0, timing.shift(k) - RST_LEAD_NS))
+        w["sample"].append((t0 + 0.2, timing.shift(k) - OPEN_NS))
+        w["en"].append((timing.en(k), end))
+        w["shift"].append((timing.shift(k), end))
+        w["start"].append((timing.start(k), end))
+    if timing.shift(0) - RST_LEAD_NS <= CLEAR_NS or timing.shift(0) - OPEN_NS <= 0.2 + EDGE_NS:
+        raise ConvertError("the wake-up is too short for the reset and the sampling ahead of SHIFT")
+    return w
+
+
+def pwl(intervals: list[tuple[float, float]], high: str = "1") -> str:
+    """A window source, low outside the intervals; one that opens at zero starts high."""
+    points = []
+    for on, off in intervals:
+        if on <= 0:
+            points += ["0", high]
+        else:
+            points += (["0", "0"] if not points else []) + [f"{on:.4f}n", "0", f"{on + EDGE_NS:.4f}n", high]
+        points += [f"{off:.4f}n", high, f"{off + EDGE_NS:.4f}n", "0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def steps(values: list[tuple[float, str]]) -> str:
+    """A source that takes each value from its time on, with short edges."""
+    points = ["0", values[0][1]]
+    for (t, v), (_, before) in zip(values[1:], values):
+        points += [f"{t:.4f}n", before, f"{t + EDGE_NS:.4f}n", v]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def last_bits(last: int) -> list[int]:
+    code = last - 17
+    if not 0 <= code < 2 ** LAST_BITS:
+        raise ConvertError(f"L = {last} is outside 17 to {16 + 2 ** LAST_BITS}")
+    return [code >> i & 1 for i in range(LAST_BITS)]
+
+
+# ---- Level shift ---------------------------------------------------------
+
+def lsb_deck(header: str, netlist: str, vdd: float) -> str:
+    """The level shift of each sign with the comparator off: 4 LSB, and the LSB from it."""
+    lines = [
+        "* convert: level shift of each sign, 4 LSB",
+        header.rstrip(), netlist.rstrip(),
+        f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
+        *cdac(),
+        f"vcm   cm    0 {vdd / 2}",
+        "ssp   vxp cm w_sample 0 swm", "ssn   vxn cm w_sample 0 swm", SWITCH,
+        f"vw    w_sample 0 {pwl([(0.0, 0.5)])}",
+        f"vshf  shift 0 {pwl([(1.0, 3.0), (5.0, 7.0)], str(vdd))}",
+        f"vsgn  sign  0 {pwl([(4.0, 8.0)], str(vdd))}",
+        "vrst  rst   0 0", "ven   en    0 0", "vsta  start 0 0",
+        *[f"vl{i}   last{i} 0 {vdd}" for i in range(LAST_BITS)],
+        dut(),
+        ".control", f"tran {STEP_NS}n 8n", "let vd = v(vxp) - v(vxn)",
+    ]
+    for sign, (t_on, t_off) in enumerate(((1.0, 3.0), (5.0, 7.0))):
+        lines += [f"meas tran pre_{sign} find vd at={t_on - 0.1}n", f"meas tran post_{sign} find vd at={t_off - 0.1}n",
+                  f"echo \"LEVEL_SHIFT {sign} pre $&pre_{sign} post $&post_{sign}\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_lsb(log: str) -> dict[int, float]:
+    """The LSB in volts of each sign, a quarter of its level shift; a wrong sense raises."""
+    found = {}
+    for m in re.finditer(r"^LEVEL_SHIFT .*$", log, re.M):
+        parsed = re.match(rf"^LEVEL_SHIFT ([01]) pre {NUMBER} post {NUMBER}\s*$", m[0])
+        if parsed is None:
+            raise ConvertError(f"garbled level-shift line: {m[0]!r}")
+        sign, step = int(parsed[1]), float(parsed[3]) - float(parsed[2])
+        if step * (1 if sign == 0 else -1) >= 0:
+            raise ConvertError(f"the level shift of sign {sign} moved the plates {step * 1e3:+.3f} mV, "
+                               f"towards zero")
+        found[sign] = abs(step) / SHIFT_LSB
+    if sorted(found) != [0, 1]:
+        raise ConvertError("the level shift of a sign printed nothing")
+    return found
+
+
+# ---- Deck ------------------------------------------------------------------
+
+SWITCH = ".model swm sw(vt=0.5 vh=0.05 ron=10 roff=1e14)"
+
+
+def cdac() -> list[str]:
+    return ["* first-stage CDAC: kit MIM units of the array's size, bottom plates held",
+            f"xcdp  vxp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={CDAC_UNITS}",
+            f"xcdn  vxn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={CDAC_UNITS}"]
+
+
+def dut() -> str:
+    taps = " ".join(f"t{k}" for k in range(1, TAPS + 1))
+    return f"xq vdd 0 vrefp vrefn vxp vxn rst en sign shift start last0 last1 last2 last3 {taps} done fine_quantizer"
+
+
+def deck(header: str, netlist: str, vdd: float, timing: Timing, conversions: list[Conversion], last: int,
+         lsb: dict[int, float]) -> str:
+    """One transient that runs the conversions a period apart, and the measures of each."""
+    if not conversions:
+        raise ConvertError("no conversion to run")
+    count = len(conversions)
+    w = windows(timing, count)
+    half = vdd / 2
+    # sampled differential residue: negative for sign 0
+    vd = [(k * PERIOD_NS + 0.1, f"{(-1 if c.sign == 0 else 1) * c.residue * lsb[c.sign] / 2:.6e}")
+          for k, c in enumerate(conversions)]
+    sign = [(k * PERIOD_NS + 0.1, f"{vdd if c.sign else 0}") for k, c in enumerate(conversions)]
+    end = count * PERIOD_NS + EN_NS + 0.5
+    lines = [
+        "* convert: fine quantizer conversions, one period each",
+        header.rstrip(), netlist.rstrip(),
+        f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
+        *cdac(),
+        "* residue and its ideal switch",
+        f"vcm   cm    0 {half}",
+        f"vrp   sp    cm {steps([(0.0, '0')] + vd)}",
+        f"vrn   cm    sn {steps([(0.0, '0')] + vd)}",
+        "ssp   vxp sp w_sample 0 swm", "ssn   vxn sn w_sample 0 swm", SWITCH,
+        "* windows of the plan's timing, 0 to 1 V",
+    ]
+    for name, intervals in w.items():
+        lines.append(f"vw_{name} w_{name} 0 {pwl(intervals)}")
+    lines += [
+        f"* bench controller: q latches DONE until the next period; qd is q {LATCH_NS} ns later",
+        f"bq    qs 0 v = 2*((v(done) > {half}) || ((v(qd) > 0.5) && (v(w_clr) < 0.5)))",
+        "rq    qs q 100",
+        f"tq    q 0 qd 0 z0=100 td={LATCH_NS}n",
+        "rqd   qd 0 100",
+        f"ben   enx 0 v = {vdd}*((v(w_en) > 0.5) && (v(q) < 0.5))",
+        f"brst  rstx 0 v = {vdd}*((v(w_rst) > 0.5) || (v(qd) > 0.5))",
+        f"bshf  shiftx 0 v = {vdd}*((v(w_shift) > 0.5) && (v(qd) < 0.5))",
+        f"bsta  startx 0 v = {vdd}*((v(w_start) > 0.5) && (v(qd) < 0.5))",
+    ]
+    for net in ("en", "rst", "shift", "start"):
+        lines += [f"r{net} {net}x {net} 1k", f"c{net} {net} 0 10f"]
+    lines.append(f"vsgn  sign 0 {steps([(0.0, '0')] + sign)}")
+    for i, bit in enumerate(last_bits(last)):
+        lines.append(f"vl{i}   last{i} 0 {vdd if bit else 0}")
+    lines += [
+        dut(),
+        ".control",
+        f"tran {STEP_NS}n {end:.4f}n",
+        "let p_all = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))",
+        "let vd = v(vxp) - v(vxn)",
+    ]
+    for k, c in enumerate(conversions):
+        t0, ts, tst, ten = k * PERIOD_NS, timing.shift(k), timing.start(k), timing.en(k)
+        lines += [
+            f"meas tran td_{k} when v(done)={half} rise=1 from={t0:.4f}n to={t0 + PERIOD_NS:.4f}n",
+            f"meas tran vpre_{k} find vd at={ts - 0.05:.4f}n",
+            f"meas tran e_{k} integ p_all from={ten:.4f}n to={ten + PERIOD_NS:.4f}n",
+            f"meas tran ew_{k} integ p_all from={ten:.4f}n to={ts:.4f}n",
+            f"meas tran el_{k} integ p_all from={ts:.4f}n to={tst:.4f}n",
+            f"meas tran es_{k} integ p_all from={tst:.4f}n to=$&td_{k}",
+            f"meas tran er_{k} integ p_all from=$&td_{k} to={ten + PERIOD_NS:.4f}n",
+            f"let tr_{k} = td_{k} + {READ_NS}e-9",
+        ]
+        for j in range(1, TAPS + 1):
+            lines.append(f"meas tran q{j}_{k} find v(t{j}) at=tr_{k}")
+        lines.append(f"let code_{k} = " + " + ".join(f"(q{j}_{k} gt {half})" for j in range(1, TAPS + 1)))
+        lines.append(f"echo \"CONVERSION {k} shift {ts:.4f} done $&td_{k} code $&code_{k} vpre $&vpre_{k} "
+                     f"energy $&e_{k} phases $&ew_{k} $&el_{k} $&es_{k} $&er_{k}\"")
+        if abs(c.residue - HALF_RES) < 1e-9:
+            edge = "rise" if c.sign == 0 else "fall"
+            step = crossing_step(c.residue)
+            window = f"from={t0:.4f}n to={t0 + PERIOD_NS:.4f}n"
+            lines += [
+                f"meas tran tc_{k} when v(xq.cmp)={half} {edge}=1 from={tst:.4f}n to={t0 + PERIOD_NS:.4f}n",
+                f"meas tran tk_{k} when v(xq.tap{step})={half} rise=1 {window}",
+                f"meas tran t1_{k} when v(xq.tap1)={half} rise=1 {window}",
+                f"meas tran t16_{k} when v(xq.tap16)={half} rise=1 {window}",
+                f"echo \"DECISION {k} cmp $&tc_{k} step $&tk_{k} tap1 $&t1_{k} tap16 $&t16_{k}\"",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossing_step(residue: float) -> int:
+    """First step after which the input has crossed zero."""
+    return math.floor(residue + SHIFT_LSB) + 1
+
+
+# ---- Reading ---------------------------------------------------------------
+
+NUMBER = r"([-+0-9.eE]+)"
+
+
+def read(log: str, conversions: list[Conversion], lsb: dict[int, float]) -> list[Result]:
+    """The result of each conversion; a missing, failed or garbled measure raises."""
+    if re.search(r"^\s*Error|failed", log, re.M | re.I):
+        raise ConvertError("a measure failed or ngspice reported an error (see the log)")
+    found = {}
+    pattern = (rf"^CONVERSION (\d+) shift {NUMBER} done {NUMBER} code {NUMBER} vpre {NUMBER} energy {NUMBER} "
+               rf"phases {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$")
+    for m in re.finditer(r"^CONVERSION .*$", log, re.M):
+        parsed = re.match(pattern, m[0])
+        if parsed is None:
+            raise ConvertError(f"garbled conversion line: {m[0]!r}")
+        found[int(parsed[1])] = [float(v) for v in parsed.groups()[1:]]
+    delays = {}
+    for m in re.finditer(r"^DECISION .*$", log, re.M):
+        parsed = re.match(rf"^DECISION (\d+) cmp {NUMBER} step {NUMBER} tap1 {NUMBER} tap16 {NUMBER}\s*$", m[0])
+        if parsed is None:
+            raise ConvertError(f"garbled delay line: {m[0]!r}")
+        delays[int(parsed[1])] = [float(v) for v in parsed.groups()[1:]]
+    results = []
+    for k, c in enumerate(conversions):
+        if k not in found:
+            raise ConvertError(f"conversion {k} printed no result")
+        shift, done, code, vpre, energy, *phases = found[k]
+        shift *= 1e-9
+        if not shift < done < (k + 1) * PERIOD_NS * 1e-9:
+            raise ConvertError(f"conversion {k}: DONE at {done * 1e9:.3f} ns is not inside its period")
+        if code != round(code) or not 0 <= code <= TAPS:
+            raise ConvertError(f"conversion {k}: code {code} is no count of taps")
+        residue = (-1 if c.sign == 0 else 1) * vpre / lsb[c.sign]
+        delay = None
+        if abs(c.residue - HALF_RES) < 1e-9:
+            if k not in delays:
+                raise ConvertError(f"conversion {k} printed no comparator delay")
+            cmp, at_step, tap1, tap16 = delays[k]
+            tap = (tap16 - tap1) / 15
+            if tap <= 0:
+                raise ConvertError(f"conversion {k}: taps 1 and 16 out of order")
+            delay = (cmp - at_step) / tap
+        results.append(Result(c, shift * 1e9, done * 1e9, round(code), residue, energy * 1e12,
+                              tuple(p * 1e12 for p in phases), delay))
+    return results
+
+
+def last_from_code(code: int) -> int:
+    """L from the code of the calibration residue: the decision fell between taps code and code + 1,
+    so D is below code + 1 - 16 taps and L = 16 + ceil(D) + 1 is at most code + 2."""
+    if not 0 < code <= TAPS:
+        raise ConvertError(f"calibration code {code} is outside 1 to {TAPS}")
+    return min(code + 2, MAX_LAST)
+
+
+# ---- Forms -----------------------------------------------------------------
+# A form is its conversions, the pairs (second, reference) whose codes must
+# agree, and whether a calibration run sets L first. The short form, in CI,
+# runs at the last selectable tap, an upper bound on every part's L.
+
+@dataclass(frozen=True)
+class Form:
+    conversions: tuple
+    pairs:       tuple          # (second conversion, its reference)
+    calibrate:   bool
+
+
+def forms() -> dict[str, Form]:
+    half = lambda s: Conversion(s, HALF_RES)
+    top = lambda s: Conversion(s, TOP_RES)
+    beyond = lambda s: Conversion(s, BEYOND_RES)
+    return {
+        "short":  Form((half(1), top(0), half(1), beyond(1)), ((2, 0),), False),
+        "energy": Form((beyond(1),), (), False),
+        "full":   Form((half(0), half(1), beyond(0), top(0), half(1), beyond(1), top(1), half(0)),
+                       ((4, 1), (7, 0)), True),
+    }
+
+
+def own_vdd(corner: str, limits: Path = Path("signoff/fine.limits.toml")) -> float | None:
+    """The supply of a corner of the specification, or None for another corner."""
+    import tomllib
+
+    try:
+        table = tomllib.loads(limits.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConvertError(f"cannot read {limits}: {error}") from None
+    return next((float(c["vdd"]) for c in table.get("corner", []) if c.get("name") == corner), None)
+
+
+def summary(results: list[Result], form: Form, last: int) -> dict[str, str]:
+    """The bench's figures: the worst conversion time and energy, the delay at 0.5 LSB of each sign
+    that ran it first, and whether each second conversion gave its reference's code."""
+    if len(results) != len(form.conversions):
+        raise ConvertError(f"{len(results)} results for {len(form.conversions)} conversions")
+    long = [r for r in results if r.conversion.residue > 11]
+    if not long:
+        raise ConvertError("no conversion in the top bin or beyond the range")
+    out = {"last_tap": str(last)}
+    worst = max(results, key=lambda r: r.energy_pj)
+    out["conversion_ns"] = f"{max(r.conversion_ns for r in long):.4f}"
+    out["energy_pj"] = f"{worst.energy_pj:.4f}"
+    for name, value in zip(("wake", "lead", "slope", "after"), worst.phases_pj):
+        out[f"energy_pj_{name}"] = f"{value:.4f}"
+    for k, r in enumerate(results):
+        if r.delay_tap is not None and f"delay_tap_{r.conversion.sign}" not in out:
+            out[f"delay_tap_{r.conversion.sign}"] = f"{r.delay_tap:.4f}"
+    if form.pairs:
+        agree = [results[a].code == results[b].code for a, b in form.pairs]
+        for (a, b), ok in zip(form.pairs, agree):
+            out[f"second_code_{a}"] = str(results[a].code)
+            out[f"reference_code_{b}"] = str(results[b].code)
+        out["second_ok"] = "1" if all(agree) else "0"
+    return out
+
+
+# ---- Runs ------------------------------------------------------------------
+
+def simulate(folder: Path, name: str, text: str) -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          timeout=SIM_TIMEOUT)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise ConvertError(f"ngspice failed on {path}")
+    return log
+
+
+def timing_from_spec(spec_path: str = "specs/fine_11b.toml") -> Timing:
+    from daeslope import spec as specs
+    from daeslope.fine import stage
+
+    spec = specs.load(spec_path)
+    fine = stage.size(spec)
+    return Timing(spec.fine["wake_up_ns"], fine.shift_to_start_ns)
+
+
+def run(form: Form, header: str, netlist: str, vdd: float, folder: Path) -> tuple[list[Result], int, dict]:
+    timing = timing_from_spec()
+    lsb = read_lsb(simulate(folder, "shift", lsb_deck(header, netlist, vdd)))
+    last = MAX_LAST
+    if form.calibrate:
+        cal = [Conversion(0, CAL_RES), Conversion(1, CAL_RES)]
+        results = read(simulate(folder, "calibrate", deck(header, netlist, vdd, timing, cal, MAX_LAST, lsb)),
+                       cal, lsb)
+        last = last_from_code(max(r.code for r in results))
+        for r in results:
+            print(f"# calibration sign {r.conversion.sign}: code {r.code} at {r.residue:.3f} LSB")
+    conversions = list(form.conversions)
+    log = simulate(folder, "convert", deck(header, netlist, vdd, timing, conversions, last, lsb))
+    return read(log, conversions, lsb), last, lsb
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="convert")
+    parser.add_argument("--form", choices=("short", "full"), default="short")
+    args = parser.parse_args(argv)
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                          "SIGNOFF_DIR")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        print(f"convert: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    vdd = float(env["SIGNOFF_VDD"])
+    print("# " + " ".join(f"{k}={v}" for k, v in sorted(os.environ.items()) if k.startswith("SIGNOFF_")))
+    try:
+        own = own_vdd(env["SIGNOFF_CORNER"])
+        # away from the corner's own supply only the energy row is judged: one conversion
+        name = "energy" if args.form == "short" and own is not None and abs(own - vdd) > 1e-9 else args.form
+        form = forms()[name]
+        results, last, lsb = run(form, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                                 vdd, Path(env["SIGNOFF_DIR"]))
+        figures = summary(results, form, last)
+    except (ConvertError, subprocess.TimeoutExpired) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    print(f"# form {name}; LSB {lsb[0] * 1e3:.4f} mV (sign 0) and {lsb[1] * 1e3:.4f} mV (sign 1) from the level shift")
+    for k, r in enumerate(results):
+        print(f"# {k}: sign {r.conversion.sign} residue {r.residue:+.4f} LSB code {r.code} "
+              f"SHIFT to DONE {r.conversion_ns:.3f} ns energy {r.energy_pj:.3f} pJ")
+    print(f"lsb_mv_0 = {lsb[0] * 1e3:.5f}")
+    print(f"lsb_mv_1 = {lsb[1] * 1e3:.5f}")
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

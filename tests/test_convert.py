@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# test_convert.py   Convert bench: timing, deck, reading and figures
+# ----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from daeslope.fine import convert
+from daeslope.fine.convert import Conversion, ConvertError, Result
+
+TIMING = convert.Timing(7.1, 4.22)
+LSB    = {0: 1.8e-3, 1: 1.8e-3}
+
+
+# ---- Timing ----------------------------------------------------------------
+
+def test_reset_and_sampling_end_before_shift_and_start_follows_shift():
+    w = convert.windows(TIMING, 3)
+    for k in range(3):
+        shift = TIMING.shift(k)
+        assert w["rst"][k][1] < shift and w["sample"][k][1] < shift
+        assert w["start"][k][0] == pytest.approx(shift + 4.22)
+        assert w["en"][k][0] == pytest.approx(shift - 7.1)
+        assert w["clr"][k][1] - w["clr"][k][0] > convert.LATCH_NS
+
+
+def test_a_wake_up_too_short_for_reset_and_sampling_is_refused():
+    with pytest.raises(ConvertError, match="too short"):
+        convert.windows(convert.Timing(1.0, 4.22), 1)
+
+
+@pytest.mark.parametrize("name", ["clr", "rst", "en", "shift", "start", "sample"])
+def test_every_window_source_has_rising_time_points(name):
+    text = convert.pwl(convert.windows(TIMING, 4)[name])
+    times = [float(t.rstrip("n")) for t in text[4:-1].split()[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_a_window_that_opens_at_zero_starts_high():
+    assert convert.pwl([(0.0, 2.0)]).startswith("pwl(0 1 ")
+    assert convert.pwl([(1.0, 2.0)]).startswith("pwl(0 0 ")
+
+
+@pytest.mark.parametrize("last, bits", [(17, [0, 0, 0, 0]), (28, [1, 1, 0, 1]), (32, [1, 1, 1, 1])])
+def test_last_bits(last, bits):
+    assert convert.last_bits(last) == bits
+
+
+@pytest.mark.parametrize("last", [16, 33])
+def test_a_last_tap_outside_the_selectable_range_is_refused(last):
+    with pytest.raises(ConvertError, match="outside"):
+        convert.last_bits(last)
+
+
+@pytest.mark.parametrize("code, last", [(1, 3), (26, 28), (30, 32), (31, 32), (32, 32)])
+def test_the_calibration_code_sets_l_two_above_it_up_to_the_last_tap(code, last):
+    assert convert.last_from_code(code) == last
+
+
+@pytest.mark.parametrize("code", [0, 33])
+def test_a_calibration_code_outside_the_taps_is_refused(code):
+    with pytest.raises(ConvertError, match="outside"):
+        convert.last_from_code(code)
+
+
+# ---- Deck ------------------------------------------------------------------
+
+def test_the_deck_holds_the_cdac_and_samples_each_sign_on_its_own_side():
+    text = convert.deck("* h", "* n", 1.8, TIMING, [Conversion(0, 2.0), Conversion(1, 2.0)], 28, LSB)
+    assert "m=1048" in text and "sky130_fd_pr__cap_mim_m3_1" in text
+    source = next(line for line in text.splitlines() if line.startswith("vrp"))
+    values = re.findall(r"([-0-9.e]+e[-+]\d+)", source)
+    assert float(values[0]) < 0 < float(values[-1])
+    assert "vl0   last0 0 1.8" in text and "vl1   last1 0 1.8" in text and "vl2   last2 0 0" in text
+
+
+def test_a_deck_with_no_conversion_is_refused():
+    with pytest.raises(ConvertError, match="no conversion"):
+        convert.deck("* h", "* n", 1.8, TIMING, [], 28, LSB)
+
+
+# ---- Reading ---------------------------------------------------------------
+
+def conv_line(k, done_ns, code, vpre=-0.0216, energy=19.7e-12):
+    shift = TIMING.shift(k)
+    return (f"CONVERSION {k} shift {shift:.4f} done {done_ns * 1e-9:.6e} code {code} vpre {vpre} energy {energy} "
+            f"phases 2.3e-12 1.7e-12 6.4e-12 9.3e-12")
+
+
+def test_a_clean_log_reads_each_conversion():
+    log = "\n".join([conv_line(0, 22.57, 28), conv_line(1, 70.0, 14, vpre=0.0009),
+                     "DECISION 1 cmp 6.5e-08 step 6.3e-08 tap1 6.1e-08 tap16 6.55e-08"])
+    results = convert.read(log, [Conversion(0, convert.TOP_RES), Conversion(1, 0.5)], LSB)
+    assert results[0].code == 28 and results[0].conversion_ns == pytest.approx(22.57 - 8.1)
+    assert results[0].residue == pytest.approx(0.0216 / 1.8e-3)
+    assert results[1].residue == pytest.approx(0.5)
+    assert results[1].delay_tap == pytest.approx(2e-9 / (4.5e-9 / 15))
+    assert results[0].energy_pj == pytest.approx(19.7)
+
+
+@pytest.mark.parametrize("log, words", [
+    (conv_line(0, 22.57, 28).replace("code 28", "code x"), "garbled"),
+    (conv_line(0, 22.57, 28) + "\n meas tran td_1 when v(done)=0.9 rise=1 failed!", "failed"),
+    (conv_line(0, 22.57, 28) + "\nError: no such vector", "error"),
+    (conv_line(0, 52.0, 28), "not inside its period"),
+    (conv_line(0, 22.57, 27.5), "no count"),
+    ("", "printed no result"),
+])
+def test_a_garbled_failed_or_missing_result_fails(log, words):
+    with pytest.raises(ConvertError, match=words):
+        convert.read(log, [Conversion(0, convert.TOP_RES)], LSB)
+
+
+def test_a_half_lsb_conversion_without_its_delay_fails():
+    with pytest.raises(ConvertError, match="no comparator delay"):
+        convert.read(conv_line(0, 20.0, 14, vpre=-0.0009), [Conversion(0, 0.5)], LSB)
+
+
+def test_the_level_shift_gives_the_lsb_of_each_sign():
+    log = "LEVEL_SHIFT 0 pre 0 post -0.0072\nLEVEL_SHIFT 1 pre 0 post 0.0076\n"
+    assert convert.read_lsb(log) == {0: pytest.approx(1.8e-3), 1: pytest.approx(1.9e-3)}
+
+
+@pytest.mark.parametrize("log, words", [
+    ("LEVEL_SHIFT 0 pre 0 post 0.0072\nLEVEL_SHIFT 1 pre 0 post 0.0072\n", "towards zero"),
+    ("LEVEL_SHIFT 0 pre 0 post -0.0072\nLEVEL_SHIFT 1 pre 0 post -0.0072\n", "towards zero"),
+    ("LEVEL_SHIFT 0 pre 0 post -0.0072\n", "printed nothing"),
+    ("LEVEL_SHIFT 0 pre 0 post x\n", "garbled"),
+])
+def test_a_level_shift_the_wrong_way_or_missing_fails(log, words):
+    with pytest.raises(ConvertError, match=words):
+        convert.read_lsb(log)
+
+
+# ---- Figures ---------------------------------------------------------------
+
+def result(sign, residue, shift, done, code, energy, delay=None):
+    return Result(Conversion(sign, residue), shift, done, code, residue, energy, (1.0, 1.0, 1.0, energy - 3),
+                  delay)
+
+
+def short(energies=(5.0, 18.0, 6.0, 17.0), codes=(14, 14), dones=(20.0, 72.0, 120.0, 172.0)):
+    shifts = [TIMING.shift(k) for k in range(4)]
+    return [result(1, 0.5, shifts[0], dones[0], codes[0], energies[0], 2.5),
+            result(0, convert.TOP_RES, shifts[1], dones[1], 28, energies[1]),
+            result(1, 0.5, shifts[2], dones[2], codes[1], energies[2], 2.6),
+            result(1, convert.BEYOND_RES, shifts[3], dones[3], 32, energies[3])]
+
+
+@pytest.mark.parametrize("energies, worst", [((5.0, 18.0, 6.0, 17.0), "18.0000"), ((5.0, 17.0, 6.0, 18.0), "18.0000")])
+def test_the_worst_energy_is_taken_in_either_order(energies, worst):
+    assert convert.summary(short(energies), convert.forms()["short"], 32)["energy_pj"] == worst
+
+
+@pytest.mark.parametrize("dones, worst", [((20.0, 72.0, 120.0, 172.0), 172.0 - TIMING.shift(3)),
+                                          ((20.0, 74.0, 120.0, 170.0), 74.0 - TIMING.shift(1))])
+def test_the_longest_top_or_beyond_conversion_is_taken_in_either_order(dones, worst):
+    figures = convert.summary(short(dones=dones), convert.forms()["short"], 32)
+    assert float(figures["conversion_ns"]) == pytest.approx(worst, abs=1e-4)
+
+
+def test_a_second_conversion_with_another_code_fails_its_row():
+    assert convert.summary(short(codes=(14, 14)), convert.forms()["short"], 32)["second_ok"] == "1"
+    assert convert.summary(short(codes=(14, 15)), convert.forms()["short"], 32)["second_ok"] == "0"
+    assert convert.summary(short(codes=(15, 14)), convert.forms()["short"], 32)["second_ok"] == "0"
+
+
+def test_a_short_or_truncated_run_is_refused():
+    with pytest.raises(ConvertError, match="results for"):
+        convert.summary(short()[:3], convert.forms()["short"], 32)
+    halves = [r for r in short() if r.conversion.residue < 1]
+    with pytest.raises(ConvertError, match="top bin"):
+        convert.summary(halves, convert.Form(tuple(r.conversion for r in halves), (), False), 32)
+
+
+def test_each_form_pairs_a_second_conversion_after_a_top_code_with_a_reference_of_its_residue_and_sign():
+    for name, form in convert.forms().items():
+        for second, reference in form.pairs:
+            assert form.conversions[second] == form.conversions[reference], name
+            assert form.conversions[second - 1].residue == convert.TOP_RES, name
+            assert form.conversions[second - 1].sign != form.conversions[second].sign, name
+            assert reference < second - 1
+
+
+def test_the_supply_of_a_corner_is_read_from_the_specification():
+    assert convert.own_vdd("ss_cold") == 1.6
+    assert convert.own_vdd("nokit_corner") is None
+
+
+def test_a_missing_specification_fails(tmp_path):
+    with pytest.raises(ConvertError, match="cannot read"):
+        convert.own_vdd("tt", tmp_path / "none.toml")
+
+
+def test_the_bench_without_its_environment_fails(monkeypatch):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    assert convert.main([]) == 2
