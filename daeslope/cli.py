@@ -69,7 +69,10 @@ def show_slope(spec, stage) -> dict:
               f"{r.last_tap:4d}")
     print("\nTiming and energy of one conversion at 1.8 V (hand; leads at the slowest corner)")
     print("\n".join(energy.lines(rows)))
-    return {"budget": [vars(r) for r in rows]}
+    check = energy.hand_check(rows)
+    print(f"\nHand check against the convert bench: SHIFT to DONE {check['shift_done_ns']:.2f} ns at "
+          f"{energy.CHECK_TIME_CORNER}, energy {check['energy_pj']:.2f} pJ at {energy.CHECK_ENERGY_CORNER}")
+    return {"budget": [vars(r) for r in rows], "hand_check": check}
 
 
 def show_size(path: str) -> int:

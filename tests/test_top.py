@@ -103,3 +103,38 @@ def test_a_track_with_no_free_place_fails():
     drawn.risers = [("A", 0.0, 0.0), ("A", 0.5, 0.0), ("B", 0.25, 0.0)]
     with pytest.raises(ValueError, match="no free place"):
         layout.port_drops(drawn, {"A": 1.0, "B": 2.0}, ["A"])
+
+
+# ---- Top plates --------------------------------------------------------------
+
+ARRAY = {"top": 1.8, "foot": -24.4, "buses": (-4.53, 65.71)}
+
+
+def comparator(inp: float, inn: float) -> dict:
+    pins = {"OUT": 226.65, "EN": 1.55, "VDD": 3.85, "VSS": 0.0, "INP": inp, "INN": inn}
+    return {"pins": {n: (x, 9.28) for n, x in pins.items()}, "x1": 230.81}
+
+
+def climbs(drawn) -> list[float]:
+    """x of each metal 5 line that climbs to the comparator."""
+    return sorted(round((c[2] + c[4]) / 2, 3) for c in drawn.drawn.commands
+                  if c[0] == "paint" and c[1] == "metal5" and c[5] - c[3] > 50 and c[4] - c[2] < 2)
+
+
+def test_close_inputs_keep_the_positive_line_a_metal_5_pitch_right_of_the_negative_one():
+    line, capture = blocks()
+    drawn = top.plan(line, capture, ARRAY, comparator(98.0, 101.3))
+    inn = round(231.01 - 101.3, 3)
+    assert climbs(drawn) == [pytest.approx(inn), pytest.approx(inn + top.M5_W + top.M5_GAP)]
+
+
+def test_inputs_far_apart_climb_straight_to_their_lines():
+    line, capture = blocks()
+    drawn = top.plan(line, capture, ARRAY, comparator(90.325, 96.005))
+    assert climbs(drawn) == [pytest.approx(231.01 - 96.005), pytest.approx(231.01 - 90.325)]
+
+
+def test_inputs_in_the_other_order_are_refused():
+    line, capture = blocks()
+    with pytest.raises(top.TopError, match="not right of INN"):
+        top.plan(line, capture, ARRAY, comparator(101.3, 98.0))

@@ -101,3 +101,28 @@ def lines(rows: list[Budget]) -> list[str]:
     out.append(f"  lines: comparator {LIMITS_PJ['comparator']} pJ, delay line and capture {LIMITS_PJ['logic']} pJ, "
                f"array {LIMITS_PJ['array']} pJ, margin {LIMITS_PJ['margin']} pJ; SHIFT to DONE within {BUDGET_NS} ns")
     return out
+
+
+# ---- Hand check ------------------------------------------------------------
+# The two points that the convert bench is held to: SHIFT to DONE at the
+# slowest corner, and the energy at the typical one.
+
+CHECK_TIME_CORNER   = "ss_cold"
+CHECK_ENERGY_CORNER = "tt"
+AGREE               = 1.5           # a factor of 2 falls outside
+
+
+def hand_check(rows: list[Budget]) -> dict[str, float]:
+    by = {r.corner: r for r in rows}
+    missing = {CHECK_TIME_CORNER, CHECK_ENERGY_CORNER} - set(by)
+    if missing:
+        raise ValueError(f"the budget lacks corner {sorted(missing)}")
+    return {"shift_done_ns": by[CHECK_TIME_CORNER].shift_done_ns, "energy_pj": by[CHECK_ENERGY_CORNER].total_pj}
+
+
+def agrees(hand: float, bench: float, factor: float = AGREE) -> bool:
+    """Hand and bench within the factor either way; a missing or non-positive figure fails."""
+    if not (hand > 0 and bench > 0):
+        raise ValueError(f"hand {hand!r} and bench {bench!r} must both be positive")
+    return 1 / factor <= bench / hand <= factor
+

@@ -219,23 +219,28 @@ def plan(line: Block, capture: Block, array: dict, comparator: dict) -> Top:
     x_en, _ = cmp_pin["EN"]
     top.label("EN", "metal3", x_en - M3_W / 2, edge - 0.3, x_en + M3_W / 2, edge + 0.1)
 
-    # ---- top plates: metal 5 from the buses' feet, round the logic, up to the inputs
+    # ---- top plates: metal 5 from the buses' feet, round the logic, up to the inputs;
+    # the positive line climbs at least a metal 5 pitch right of the negative one
     left_bus, right_bus = (ARRAY_X + b for b in array["buses"])
+    x_inn, x_inp = cmp_pin["INN"][0], cmp_pin["INP"][0]
+    if x_inp <= x_inn:
+        raise TopError(f"comparator input INP at {x_inp} um is not right of INN at {x_inn} um")
+    if right_bus + M5_W + M5_GAP > x_inn:
+        raise TopError(f"the top-plate lines cross: bus at {right_bus} um, INN at {x_inn} um")
+    if x_inn < line.width() + M5_W:
+        raise TopError(f"comparator input INN at {x_inn} um lies over the logic")
     y_n = foot - M5_W / 2
     y_p = y_n - M5_W - M5_GAP
-    for net, bus, y, pin in (("VXN", right_bus, y_n, "INN"), ("VXP", left_bus, y_p, "INP")):
-        x, _ = cmp_pin[pin]
-        if x < line.width() + M5_W:
-            raise TopError(f"comparator input {pin} at {x} um lies over the logic")
+    for net, bus, y, pin, climb in (("VXN", right_bus, y_n, x_inn, x_inn),
+                                    ("VXP", left_bus, y_p, x_inp, max(x_inp, x_inn + M5_W + M5_GAP))):
         d.paint("metal5", bus - M5_W / 2, y - M5_W / 2, bus + M5_W / 2, foot + 0.5)
-        d.paint("metal5", bus - M5_W / 2, y - M5_W / 2, x + M5_W / 2, y + M5_W / 2)
-        d.paint("metal5", x - M5_W / 2, y - M5_W / 2, x + M5_W / 2, c0 + A_VIA4 + M5_W / 2)
-        via4(d, x, c0 + A_VIA4)
-        d.paint("metal4", x - VIA3_M4 / 2, c0 + A_VIA4, x + VIA3_M4 / 2, c0 + A_VIA3)
-        via3(d, x, c0 + A_VIA3)
-        d.paint("metal3", x - M3_W / 2, c0 + A_VIA3, x + M3_W / 2, edge + 0.1)
+        d.paint("metal5", bus - M5_W / 2, y - M5_W / 2, climb + M5_W / 2, y + M5_W / 2)
+        d.paint("metal5", climb - M5_W / 2, y - M5_W / 2, climb + M5_W / 2, c0 + A_VIA4 + M5_W / 2)
+        via4(d, climb, c0 + A_VIA4)
+        d.paint("metal4", min(pin, climb) - VIA4_M4 / 2, c0 + A_VIA4 - VIA4_M4 / 2, max(pin, climb) + VIA4_M4 / 2,
+                c0 + A_VIA4 + VIA4_M4 / 2)
+        d.paint("metal4", pin - VIA3_M4 / 2, c0 + A_VIA4, pin + VIA3_M4 / 2, c0 + A_VIA3)
+        via3(d, pin, c0 + A_VIA3)
+        d.paint("metal3", pin - M3_W / 2, c0 + A_VIA3, pin + M3_W / 2, edge + 0.1)
         top.label(net, "metal5", bus - 0.5, y - 0.5, bus + 0.5, y + 0.5)
-    if right_bus + M5_W + M5_GAP > cmp_pin["INN"][0] or cmp_pin["INP"][0] - cmp_pin["INN"][0] < M5_W + M5_GAP:
-        raise TopError(f"the top-plate lines cross: buses at {left_bus} and {right_bus} um, "
-                       f"INN at {cmp_pin['INN'][0]} um, INP at {cmp_pin['INP'][0]} um")
     return top
