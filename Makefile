@@ -25,11 +25,13 @@ test: views
 	$(PYTHON) -m pytest -q
 	signoff run signoff/fine.toml
 
-# Long forms outside CI: the dense staircase at every corner
+# Long forms outside CI: the dense staircase and the full convert bench at
+# every corner
 JOBS ?= 2
 
 characterise: views
 	signoff sim signoff/fine.toml staircase_dense -j $(JOBS)
+	signoff sim signoff/fine.toml convert_full -j $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -83,17 +83,18 @@ def test_a_deck_with_no_conversion_is_refused():
 
 # ---- Reading ---------------------------------------------------------------
 
-def conv_line(k, done_ns, code, vpre=-0.0216, energy=19.7e-12):
+def conv_line(k, done_ns, code, vpre=-0.0216, step=-0.0072, energy=19.7e-12):
     shift = TIMING.shift(k)
-    return (f"CONVERSION {k} shift {shift:.4f} done {done_ns * 1e-9:.6e} code {code} vpre {vpre} energy {energy} "
-            f"phases 2.3e-12 1.7e-12 6.4e-12 9.3e-12")
+    return (f"CONVERSION {k} shift {shift:.4f} done {done_ns * 1e-9:.6e} code {code} vpre {vpre} "
+            f"vpost {vpre + step} energy {energy} phases 2.3e-12 1.7e-12 6.4e-12 9.3e-12")
 
 
 def test_a_clean_log_reads_each_conversion():
-    log = "\n".join([conv_line(0, 22.57, 28), conv_line(1, 70.0, 14, vpre=0.0009),
+    log = "\n".join([conv_line(0, 22.57, 28), conv_line(1, 70.0, 14, vpre=0.0009, step=0.0072),
                      "DECISION 1 cmp 6.5e-08 step 6.3e-08 tap1 6.1e-08 tap16 6.55e-08"])
-    results = convert.read(log, [Conversion(0, convert.TOP_RES), Conversion(1, 0.5)], LSB)
+    results = convert.read(log, [Conversion(0, convert.TOP_RES), Conversion(1, 0.5)])
     assert results[0].code == 28 and results[0].conversion_ns == pytest.approx(22.57 - 8.1)
+    assert results[0].lsb_mv == pytest.approx(1.8)
     assert results[0].residue == pytest.approx(0.0216 / 1.8e-3)
     assert results[1].residue == pytest.approx(0.5)
     assert results[1].delay_tap == pytest.approx(2e-9 / (4.5e-9 / 15))
@@ -102,6 +103,7 @@ def test_a_clean_log_reads_each_conversion():
 
 @pytest.mark.parametrize("log, words", [
     (conv_line(0, 22.57, 28).replace("code 28", "code x"), "garbled"),
+    (conv_line(0, 22.57, 28, step=0.0072), "towards zero"),
     (conv_line(0, 22.57, 28) + "\n meas tran td_1 when v(done)=0.9 rise=1 failed!", "failed"),
     (conv_line(0, 22.57, 28) + "\nError: no such vector", "error"),
     (conv_line(0, 52.0, 28), "not inside its period"),
@@ -110,12 +112,12 @@ def test_a_clean_log_reads_each_conversion():
 ])
 def test_a_garbled_failed_or_missing_result_fails(log, words):
     with pytest.raises(ConvertError, match=words):
-        convert.read(log, [Conversion(0, convert.TOP_RES)], LSB)
+        convert.read(log, [Conversion(0, convert.TOP_RES)])
 
 
 def test_a_half_lsb_conversion_without_its_delay_fails():
     with pytest.raises(ConvertError, match="no comparator delay"):
-        convert.read(conv_line(0, 20.0, 14, vpre=-0.0009), [Conversion(0, 0.5)], LSB)
+        convert.read(conv_line(0, 20.0, 14, vpre=-0.0009), [Conversion(0, 0.5)])
 
 
 def test_the_level_shift_gives_the_lsb_of_each_sign():
@@ -137,49 +139,71 @@ def test_a_level_shift_the_wrong_way_or_missing_fails(log, words):
 # ---- Figures ---------------------------------------------------------------
 
 def result(sign, residue, shift, done, code, energy, delay=None):
-    return Result(Conversion(sign, residue), shift, done, code, residue, energy, (1.0, 1.0, 1.0, energy - 3),
-                  delay)
+    return Result(Conversion(sign, residue), shift, done, code, 1.8, residue, energy,
+                  (1.0, 1.0, 1.0, energy - 3), delay)
 
 
-def short(energies=(5.0, 18.0, 6.0, 17.0), codes=(14, 14), dones=(20.0, 72.0, 120.0, 172.0)):
-    shifts = [TIMING.shift(k) for k in range(4)]
-    return [result(1, 0.5, shifts[0], dones[0], codes[0], energies[0], 2.5),
-            result(0, convert.TOP_RES, shifts[1], dones[1], 28, energies[1]),
-            result(1, 0.5, shifts[2], dones[2], codes[1], energies[2], 2.6),
-            result(1, convert.BEYOND_RES, shifts[3], dones[3], 32, energies[3])]
+FULL = convert.forms()["full"]
 
 
-@pytest.mark.parametrize("energies, worst", [((5.0, 18.0, 6.0, 17.0), "18.0000"), ((5.0, 17.0, 6.0, 18.0), "18.0000")])
-def test_the_worst_energy_is_taken_in_either_order(energies, worst):
-    assert convert.summary(short(energies), convert.forms()["short"], 32)["energy_pj"] == worst
+def full(energies=(5.0, 5.0, 18.0, 17.0, 6.0, 17.5, 16.0, 6.0), codes=(14, 15, 15, 14),
+         dones=(20.0, 70.0, 122.0, 171.0, 220.0, 272.0, 321.0, 370.0)):
+    shifts = [TIMING.shift(k) for k in range(8)]
+    delays = {0: 2.5, 1: 2.7, 4: 2.7, 7: 2.5}
+    code = {0: codes[0], 1: codes[1], 4: codes[2], 7: codes[3]}
+    return [result(c.sign, c.residue, shifts[k], dones[k], code.get(k, 32), energies[k], delays.get(k))
+            for k, c in enumerate(FULL.conversions)]
 
 
-@pytest.mark.parametrize("dones, worst", [((20.0, 72.0, 120.0, 172.0), 172.0 - TIMING.shift(3)),
-                                          ((20.0, 74.0, 120.0, 170.0), 74.0 - TIMING.shift(1))])
+@pytest.mark.parametrize("energies", [(5.0, 5.0, 18.0, 17.0, 6.0, 17.5, 16.0, 6.0),
+                                      (5.0, 5.0, 17.0, 18.0, 6.0, 17.5, 16.0, 6.0)])
+def test_the_worst_energy_is_taken_in_either_order(energies):
+    assert convert.summary(full(energies), FULL, 30)["energy_pj"] == "18.0000"
+
+
+@pytest.mark.parametrize("dones, worst", [
+    ((20.0, 70.0, 122.0, 171.0, 220.0, 272.5, 321.0, 370.0), 272.5 - TIMING.shift(5)),
+    ((20.0, 70.0, 122.0, 171.0, 220.0, 271.0, 322.5, 370.0), 322.5 - TIMING.shift(6)),
+])
 def test_the_longest_top_or_beyond_conversion_is_taken_in_either_order(dones, worst):
-    figures = convert.summary(short(dones=dones), convert.forms()["short"], 32)
+    figures = convert.summary(full(dones=dones), FULL, 30)
     assert float(figures["conversion_ns"]) == pytest.approx(worst, abs=1e-4)
+
+
+def test_each_sign_reports_the_delay_of_its_first_half_lsb_conversion():
+    figures = convert.summary(full(), FULL, 30)
+    assert figures["delay_tap_0"] == "2.5000" and figures["delay_tap_1"] == "2.7000"
+
+
+def short(codes=(14, 14)):
+    shifts = [TIMING.shift(k) for k in range(3)]
+    return [result(1, 0.5, shifts[0], 20.0, codes[0], 5.0, 2.5),
+            result(0, convert.BEYOND_RES, shifts[1], 78.0, 32, 18.0),
+            result(1, 0.5, shifts[2], 120.0, codes[1], 6.0, 2.6)]
 
 
 def test_a_second_conversion_with_another_code_fails_its_row():
     assert convert.summary(short(codes=(14, 14)), convert.forms()["short"], 32)["second_ok"] == "1"
     assert convert.summary(short(codes=(14, 15)), convert.forms()["short"], 32)["second_ok"] == "0"
     assert convert.summary(short(codes=(15, 14)), convert.forms()["short"], 32)["second_ok"] == "0"
+    assert convert.summary(full(codes=(14, 15, 15, 15)), FULL, 30)["second_ok"] == "0"
+    assert convert.summary(full(codes=(14, 15, 16, 14)), FULL, 30)["second_ok"] == "0"
+    assert convert.summary(full(), FULL, 30)["second_ok"] == "1"
 
 
 def test_a_short_or_truncated_run_is_refused():
     with pytest.raises(ConvertError, match="results for"):
-        convert.summary(short()[:3], convert.forms()["short"], 32)
+        convert.summary(short()[:2], convert.forms()["short"], 32)
     halves = [r for r in short() if r.conversion.residue < 1]
     with pytest.raises(ConvertError, match="top bin"):
-        convert.summary(halves, convert.Form(tuple(r.conversion for r in halves), (), False), 32)
+        convert.summary(halves, convert.Form(tuple(r.conversion for r in halves), (), False, False), 32)
 
 
 def test_each_form_pairs_a_second_conversion_after_a_top_code_with_a_reference_of_its_residue_and_sign():
     for name, form in convert.forms().items():
         for second, reference in form.pairs:
             assert form.conversions[second] == form.conversions[reference], name
-            assert form.conversions[second - 1].residue == convert.TOP_RES, name
+            assert form.conversions[second - 1].residue > 11.9, name      # a top code
             assert form.conversions[second - 1].sign != form.conversions[second].sign, name
             assert reference < second - 1
 

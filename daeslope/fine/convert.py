@@ -46,6 +46,7 @@ BEYOND_RES  = 13.0
 SHIFT_LSB   = 4
 STEPS       = 16
 MAX_LAST    = 32
+SIDE_UNITS  = 1060          # CDAC and the array's 12 on each side
 LAST_BITS   = 4
 CDAC_UNITS  = 1048
 
@@ -68,7 +69,8 @@ class Result:
     shift_ns:   float
     done_ns:    float
     code:       int
-    residue:    float       # sampled, in the level shift's LSB
+    lsb_mv:     float       # a quarter of this conversion's level shift
+    residue:    float       # sampled, in that LSB
     energy_pj:  float       # EN to EN one period later
     phases_pj:  tuple       # EN to SHIFT, to START, to DONE, to the period's end
     delay_tap:  float | None   # comparator delay after the crossing step, 0.5 LSB only
@@ -252,6 +254,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, conversions: lis
         lines += [
             f"meas tran td_{k} when v(done)={half} rise=1 from={t0:.4f}n to={t0 + PERIOD_NS:.4f}n",
             f"meas tran vpre_{k} find vd at={ts - 0.05:.4f}n",
+            f"meas tran vpost_{k} find vd at={tst - 0.05:.4f}n",
             f"meas tran e_{k} integ p_all from={ten:.4f}n to={ten + PERIOD_NS:.4f}n",
             f"meas tran ew_{k} integ p_all from={ten:.4f}n to={ts:.4f}n",
             f"meas tran el_{k} integ p_all from={ts:.4f}n to={tst:.4f}n",
@@ -262,7 +265,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, conversions: lis
         for j in range(1, TAPS + 1):
             lines.append(f"meas tran q{j}_{k} find v(t{j}) at=tr_{k}")
         lines.append(f"let code_{k} = " + " + ".join(f"(q{j}_{k} gt {half})" for j in range(1, TAPS + 1)))
-        lines.append(f"echo \"CONVERSION {k} shift {ts:.4f} done $&td_{k} code $&code_{k} vpre $&vpre_{k} "
+        lines.append(f"echo \"CONVERSION {k} shift {ts:.4f} done $&td_{k} code $&code_{k} vpre $&vpre_{k} vpost $&vpost_{k} "
                      f"energy $&e_{k} phases $&ew_{k} $&el_{k} $&es_{k} $&er_{k}\"")
         if abs(c.residue - HALF_RES) < 1e-9:
             edge = "rise" if c.sign == 0 else "fall"
@@ -289,12 +292,12 @@ def crossing_step(residue: float) -> int:
 NUMBER = r"([-+0-9.eE]+)"
 
 
-def read(log: str, conversions: list[Conversion], lsb: dict[int, float]) -> list[Result]:
+def read(log: str, conversions: list[Conversion]) -> list[Result]:
     """The result of each conversion; a missing, failed or garbled measure raises."""
     if re.search(r"^\s*Error|failed", log, re.M | re.I):
         raise ConvertError("a measure failed or ngspice reported an error (see the log)")
     found = {}
-    pattern = (rf"^CONVERSION (\d+) shift {NUMBER} done {NUMBER} code {NUMBER} vpre {NUMBER} energy {NUMBER} "
+    pattern = (rf"^CONVERSION (\d+) shift {NUMBER} done {NUMBER} code {NUMBER} vpre {NUMBER} vpost {NUMBER} energy {NUMBER} "
                rf"phases {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$")
     for m in re.finditer(r"^CONVERSION .*$", log, re.M):
         parsed = re.match(pattern, m[0])
@@ -311,13 +314,18 @@ def read(log: str, conversions: list[Conversion], lsb: dict[int, float]) -> list
     for k, c in enumerate(conversions):
         if k not in found:
             raise ConvertError(f"conversion {k} printed no result")
-        shift, done, code, vpre, energy, *phases = found[k]
+        shift, done, code, vpre, vpost, energy, *phases = found[k]
         shift *= 1e-9
         if not shift < done < (k + 1) * PERIOD_NS * 1e-9:
             raise ConvertError(f"conversion {k}: DONE at {done * 1e9:.3f} ns is not inside its period")
         if code != round(code) or not 0 <= code <= TAPS:
             raise ConvertError(f"conversion {k}: code {code} is no count of taps")
-        residue = (-1 if c.sign == 0 else 1) * vpre / lsb[c.sign]
+        step = vpost - vpre
+        if step * (1 if c.sign == 0 else -1) >= 0:
+            raise ConvertError(f"conversion {k}: the level shift moved the plates {step * 1e3:+.3f} mV, "
+                               f"towards zero for sign {c.sign}")
+        lsb = abs(step) / SHIFT_LSB
+        residue = (-1 if c.sign == 0 else 1) * vpre / lsb
         delay = None
         if abs(c.residue - HALF_RES) < 1e-9:
             if k not in delays:
@@ -327,7 +335,7 @@ def read(log: str, conversions: list[Conversion], lsb: dict[int, float]) -> list
             if tap <= 0:
                 raise ConvertError(f"conversion {k}: taps 1 and 16 out of order")
             delay = (cmp - at_step) / tap
-        results.append(Result(c, shift * 1e9, done * 1e9, round(code), residue, energy * 1e12,
+        results.append(Result(c, shift * 1e9, done * 1e9, round(code), lsb * 1e3, residue, energy * 1e12,
                               tuple(p * 1e12 for p in phases), delay))
     return results
 
@@ -342,14 +350,18 @@ def last_from_code(code: int) -> int:
 
 # ---- Forms -----------------------------------------------------------------
 # A form is its conversions, the pairs (second, reference) whose codes must
-# agree, and whether a calibration run sets L first. The short form, in CI,
-# runs at the last selectable tap, an upper bound on every part's L.
+# agree, whether a calibration run sets L first, and whether a level-shift
+# run sets the LSB of the residues first (else VDD / 1060, the units of a
+# side). The short form, in CI, runs at the last selectable tap, an upper
+# bound on every part's L; there a residue beyond the range raises DONE at
+# tap 32, the latest of any residue, and gives the top code.
 
 @dataclass(frozen=True)
 class Form:
     conversions: tuple
     pairs:       tuple          # (second conversion, its reference)
     calibrate:   bool
+    exact:       bool
 
 
 def forms() -> dict[str, Form]:
@@ -357,10 +369,10 @@ def forms() -> dict[str, Form]:
     top = lambda s: Conversion(s, TOP_RES)
     beyond = lambda s: Conversion(s, BEYOND_RES)
     return {
-        "short":  Form((half(1), top(0), half(1), beyond(1)), ((2, 0),), False),
-        "energy": Form((beyond(1),), (), False),
+        "short":  Form((half(1), beyond(0), half(1)), ((2, 0),), False, False),
+        "energy": Form((beyond(0),), (), False, False),
         "full":   Form((half(0), half(1), beyond(0), top(0), half(1), beyond(1), top(1), half(0)),
-                       ((4, 1), (7, 0)), True),
+                       ((4, 1), (7, 0)), True, True),
     }
 
 
@@ -428,18 +440,20 @@ def timing_from_spec(spec_path: str = "specs/fine_11b.toml") -> Timing:
 
 def run(form: Form, header: str, netlist: str, vdd: float, folder: Path) -> tuple[list[Result], int, dict]:
     timing = timing_from_spec()
-    lsb = read_lsb(simulate(folder, "shift", lsb_deck(header, netlist, vdd)))
+    if form.exact:
+        lsb = read_lsb(simulate(folder, "shift", lsb_deck(header, netlist, vdd)))
+    else:
+        lsb = {0: vdd / SIDE_UNITS, 1: vdd / SIDE_UNITS}
     last = MAX_LAST
     if form.calibrate:
         cal = [Conversion(0, CAL_RES), Conversion(1, CAL_RES)]
-        results = read(simulate(folder, "calibrate", deck(header, netlist, vdd, timing, cal, MAX_LAST, lsb)),
-                       cal, lsb)
+        results = read(simulate(folder, "calibrate", deck(header, netlist, vdd, timing, cal, MAX_LAST, lsb)), cal)
         last = last_from_code(max(r.code for r in results))
         for r in results:
             print(f"# calibration sign {r.conversion.sign}: code {r.code} at {r.residue:.3f} LSB")
     conversions = list(form.conversions)
     log = simulate(folder, "convert", deck(header, netlist, vdd, timing, conversions, last, lsb))
-    return read(log, conversions, lsb), last, lsb
+    return read(log, conversions), last, lsb
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -465,12 +479,11 @@ def main(argv: list[str] | None = None) -> int:
     except (ConvertError, subprocess.TimeoutExpired) as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
-    print(f"# form {name}; LSB {lsb[0] * 1e3:.4f} mV (sign 0) and {lsb[1] * 1e3:.4f} mV (sign 1) from the level shift")
+    print(f"# form {name}; residues set in LSB of {lsb[0] * 1e3:.4f} mV (sign 0) and {lsb[1] * 1e3:.4f} mV (sign 1)")
     for k, r in enumerate(results):
-        print(f"# {k}: sign {r.conversion.sign} residue {r.residue:+.4f} LSB code {r.code} "
+        print(f"# {k}: sign {r.conversion.sign} residue {r.residue:+.4f} LSB of {r.lsb_mv:.4f} mV code {r.code} "
               f"SHIFT to DONE {r.conversion_ns:.3f} ns energy {r.energy_pj:.3f} pJ")
-    print(f"lsb_mv_0 = {lsb[0] * 1e3:.5f}")
-    print(f"lsb_mv_1 = {lsb[1] * 1e3:.5f}")
+    print(f"lsb_mv = {results[0].lsb_mv:.5f}")
     for key, value in figures.items():
         print(f"{key} = {value}")
     return 0

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_hand_check.py   Hand budget of plan 3.6 against the convert bench
+# ----------------------------------------------------------------------------
+# The bench figures are the record of a full-form run, with each corner's
+# calibrated L, in tests/cases/benches/convert_full.txt.
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from daeslope import spec as specs
+from daeslope.fine import energy
+
+RECORD = Path(__file__).parent / "cases" / "benches" / "convert_full.txt"
+
+
+def record(path: Path = RECORD) -> dict[str, dict[str, float]]:
+    """Figures by corner from the lines 'convert_full CORNER: name=value, ...'; a garbled line fails."""
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        m = re.match(r"^convert_full (\S+): (.*)$", line)
+        if m is None:
+            raise ValueError(f"garbled record line: {line!r}")
+        found[m[1]] = {k: float(v) for k, v in (item.split("=") for item in m[2].split(", "))}
+    return found
+
+
+def bench(corner: str, figure: str) -> float:
+    table = record()
+    if corner not in table or figure not in table[corner]:
+        raise KeyError(f"the record has no {figure} at {corner}")
+    return table[corner][figure]
+
+
+def hand() -> dict[str, float]:
+    return energy.hand_check(energy.budget(specs.load("specs/fine_11b.toml")))
+
+
+# ---- The two points ----------------------------------------------------------
+
+def test_shift_to_done_at_ss_cold_agrees_with_the_bench():
+    assert energy.agrees(hand()["shift_done_ns"], bench("ss_cold", "conversion_ns"))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_energy): the hand "
+                                       "counts pin capacitance and the comparator's sized current only")
+def test_energy_at_tt_agrees_with_the_bench():
+    assert energy.agrees(hand()["energy_pj"], bench("tt", "energy_pj"))
+
+
+# ---- The agreement rule ------------------------------------------------------
+
+@pytest.mark.parametrize("hand_value, bench_value, ok", [
+    (10.0, 14.9, True), (10.0, 15.1, False), (14.9, 10.0, True), (15.1, 10.0, False),
+    (10.0, 20.0, False), (20.0, 10.0, False),
+])
+def test_agreement_within_one_and_a_half_either_way(hand_value, bench_value, ok):
+    assert energy.agrees(hand_value, bench_value) is ok
+
+
+@pytest.mark.parametrize("hand_value, bench_value", [(0.0, 10.0), (10.0, -1.0), (math.nan, 10.0)])
+def test_a_missing_or_non_positive_figure_fails(hand_value, bench_value):
+    with pytest.raises(ValueError, match="positive"):
+        energy.agrees(hand_value, bench_value)
+
+
+def test_a_budget_without_the_checked_corners_fails():
+    rows = [r for r in energy.budget(specs.load("specs/fine_11b.toml")) if r.corner != "ss_cold"]
+    with pytest.raises(ValueError, match="ss_cold"):
+        energy.hand_check(rows)
+
+
+def test_a_garbled_record_fails(tmp_path):
+    bad = tmp_path / "record.txt"
+    bad.write_text("convert_full tt conversion_ns 17\n")
+    with pytest.raises(ValueError, match="garbled"):
+        record(bad)
+
+
+def test_a_figure_missing_from_the_record_fails():
+    with pytest.raises(KeyError, match="no_such_figure"):
+        bench("tt", "no_such_figure")

@@ -6,7 +6,8 @@ bidirectional digital-slope ADC, after "A Very Low Power 12 bit 64-MS/s 2 step
 SAR Assisted Bidirectional Digital Slope ADC" (sections II and III). The cells
 built so far are the continuous-time comparator `ct_comparator`, the slope
 capacitor array `slope_array`, the delay line with its capacitor drivers
-`delay_line`, and the tap flip-flops `code_capture`.
+`delay_line`, the tap flip-flops `code_capture`, and the whole fine quantizer
+`fine_quantizer`, laid out from the four (`doc/fine_quantizer.rst`).
 
 ## 1. Set-up
 
@@ -24,8 +25,9 @@ corners are run outside CI with `signoff sim signoff/crossings.toml BENCH`,
 the comparator's wake-up and decision delay with
 `signoff sim signoff/fine.toml step`, and the delay line's taps alone with
 `signoff sim signoff/fine.toml taps --corner CORNER`. `make characterise`
-runs the comparator under the dense staircase (1/8 LSB) at every corner; CI
-runs the short form as part of the sign-off.
+runs the comparator under the dense staircase (1/8 LSB) and the full convert
+bench, with the part's calibrated last tap, at every corner; CI runs the
+short forms of both as part of the sign-off.
 
 ## 2. Tools
 
