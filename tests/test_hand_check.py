@@ -42,8 +42,20 @@ def hand() -> dict[str, float]:
 
 # ---- The two points ----------------------------------------------------------
 
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_time): the hand's own "
+                                       "L of 23 at ss_cold against the calibration's clipped code 32")
 def test_shift_to_done_at_ss_cold_agrees_with_the_bench():
     assert energy.agrees(hand()["shift_done_ns"], bench("ss_cold", "conversion_ns"))
+
+
+def test_shift_to_done_at_ss_cold_agrees_with_the_formula_at_the_benchs_own_l():
+    """Plan 3.6's lead plus L + 1 taps, with the sizing's tap and the L that the bench's calibration chose."""
+    from daeslope.fine import stage
+
+    fine = stage.size(specs.load("specs/fine_11b.toml"))
+    last = bench("ss_cold", "last_tap")
+    formula = fine.shift_to_start_ns + (last + 1) * fine.unit_delay_ns["ss_cold"]
+    assert energy.agrees(formula, bench("ss_cold", "conversion_ns"))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_energy): the hand "
