@@ -95,6 +95,15 @@ row has a well tap in each slice. Metal 2 straps left of the rows join the
 rails of each supply. OpenROAD routes the signals on metal 1 to metal 3, with
 every cell placed by ``daeslope build``.
 
+The pins lie on metal 2 tracks of the top and bottom edges, placed for the
+top level (``doc/fine_quantizer.rst``). Each plate driver's pin lies over the
+slope array's lane of its unit, and the controls, LAST and the taps lie on
+the top edge. The capture is filled out to the delay line's width, and each
+of its inputs lies over the delay line's pin of the same net; its outputs,
+DONE and CMP are on its top edge. In the sign-off run on the sources of
+commit d50d93f (``signoff run signoff/fine.toml --only drc,lvs``) the two
+cells are clean in DRC and LVS with these pins (code_capture 1113 um2).
+
 The two cells are clean in DRC, LVS and extraction, and the planted fault
 ``tests/faults/swapped_taps.patch``, which exchanges the slices of taps 5 and
 6 in the layout script, is caught by LVS: sign-off run of 2026-12-20 on the

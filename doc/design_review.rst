@@ -204,8 +204,10 @@ cover each finding, and what is still open.
        comes from it (``daeslope/fine/staircase.py``). Runs of 2026-12-20: short
        form in the sign-off and dense form by ``make characterise``, sources of
        commit 404823a (``doc/ct_comparator.rst``, section 4.3).
-     - The convert bench's delay at 0.5 LSB of each sign and the model's use of
-       D: convert bench and model not built.
+     - The convert bench's full form gives the delay at 0.5 LSB of each sign,
+       7.2 to 8.9 taps at the five corners (commit 01184cc,
+       ``doc/fine_quantizer.rst``, section 6.1); the model's use of D is not
+       built.
    * - DT2
      - Row ``stair_line`` of ``signoff/fine.toml``, within 0.25 tap of the
        fitted line from -4 to +11 LSB, at five corners in every sign-off.
@@ -218,17 +220,22 @@ cover each finding, and what is still open.
        vdd=1.8`` on the product design (``doc/ct_comparator.rst``, section
        6.2).
      - Over 6 pJ at ss_cold (6.1 pJ), ss_hot (7.8 pJ) and ff_hot (7.0 pJ).
-       The convert bench's energy_pj is not built. The power-down current
-       that would have added 13 pJ at tt is mended and guarded by the row
-       ``standby_ua``.
+       The convert bench measures the whole: 22.0 pJ at tt in the full form
+       (``doc/fine_quantizer.rst``, section 6.1), against 9.2 pJ by hand. The
+       power-down current that would have added 13 pJ at tt is mended and
+       guarded by the row ``standby_ua``.
    * - DT4
      - The DONE tap is selected through LAST (``delay_line``, L from 17 to
        32), clean in DRC and LVS; ``tests/test_delay_line.py`` selects L =
        17, 23, 29 and 32 through the gates.
-     - The part's own calibration of D (rule R3) and the convert bench with
-       each corner's L are not built.
+     - The convert bench's full form calibrates L from a conversion of
+       11.125 LSB of each sign: 30 at tt and ss_hot, 32 at ff_cold and ff_hot,
+       and at ss_cold both signs clip at code 32, so the part's L lies beyond
+       the range. The majority of 15 conversions of rule R3 is not built.
    * - DT5
      - ``daeslope size`` prints SHIFT to DONE per corner with the SHIFT to
        START lead and each corner's own L; the product design's figures are
        in ``doc/ct_comparator.rst``, section 6.2.
-     - 20.2 ns at ss_cold and 16.3 ns at ss_hot, over the 14 ns budget.
+     - 20.2 ns at ss_cold and 16.3 ns at ss_hot, over the 14 ns budget, by
+       hand. The convert bench's full form gives 28.6 ns at ss_cold, 22.4 ns
+       at ss_hot and 16.6 ns at tt.

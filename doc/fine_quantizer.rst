@@ -138,18 +138,19 @@ timing of the plan's section 3.6, listed below from the period's start.
      - DONE + 3.0 ns
 
 A bench controller latches DONE: it drops EN at once, and raises RST and
-drops SHIFT and START 3 ns later, after the capture's outputs have settled
-at every corner. The residue reaches the top plates through an ideal
-switch from a source at VDD/2; the first-stage CDAC is one kit
-``cap_mim_m3_1`` of the array's unit size with m = 1048 on each top plate,
-bottom plates held. Before the conversions, a run with the comparator off
-applies the level shift of each sign, and a quarter of the step is the LSB
-in which the residues are set. Energy is the integral of the power of
-VDD, VREFP and VREFN from EN to EN one period later, so the return at RST
-and any standing current over the rest of the period are counted; the row
-is judged at 1.8 V. The comparator delay at 0.5 LSB is the time from the
-rise of the crossing step's tap (tap 5) to the comparator's output edge, in
-the mean tap of taps 1 to 16 of the same conversion.
+drops SHIFT and START 3 ns later, after the capture's outputs have settled;
+with the code read 1 ns after DONE the ss corners read zero. The residue
+reaches the top plates through an ideal switch from a source at VDD/2; the
+first-stage CDAC is one kit ``cap_mim_m3_1`` of the array's unit size with
+m = 1048 on each top plate, bottom plates held. Each conversion's LSB is a
+quarter of its own level shift, read from the top plates before SHIFT and
+before START, and its residue is printed in that LSB. Energy is the
+integral of the power of VDD, VREFP and VREFN from EN to EN one period
+later, so the return at RST and any standing current over the rest of the
+period are counted; the row is judged at 1.8 V. The comparator delay at
+0.5 LSB is the time from the rise of the crossing step's tap (tap 5) to the
+comparator's output edge, in the mean tap of taps 1 to 16 of the same
+conversion.
 
 The bench has the forms listed below.
 
@@ -163,12 +164,12 @@ The bench has the forms listed below.
    * - short
      - CI, at each corner's own supply
      - 32
-     - 0.5 LSB of sign 1, top bin of sign 0, 0.5 LSB of sign 1 (the second
-       conversion), beyond the range of sign 1
+     - 0.5 LSB of sign 1, beyond the range of sign 0 (the top code), 0.5 LSB
+       of sign 1 (the second conversion)
    * - energy
      - CI, at 1.8 V away from a corner's own supply
      - 32
-     - beyond the range of sign 1
+     - beyond the range of sign 0
    * - full
      - ``convert_full``, outside CI
      - calibrated
@@ -176,15 +177,166 @@ The bench has the forms listed below.
        of sign 1, beyond the range and top bin of sign 1, 0.5 LSB of sign 0
 
 The top-bin residue is 12 - 1/64 LSB, in the top 1/32 LSB of the last bin;
-the residue beyond the range is 13 LSB. In the full form, a calibration run
-first converts 11.125 LSB of each sign with L = 32, and the part's L is
+the residue beyond the range is 13 LSB. The full form first applies the
+level shift of each sign with the comparator off and sets its residues in
+a quarter of that step, so that the top-bin residue lands in its 1/32 LSB.
+The short forms set them in VDD / 1060, which is up to 9 % under the
+extracted LSB, so their residue beyond the range is 14 of those, at least
+12.8 LSB; at 13 it came to 11.90 LSB at ff_cold, inside the last bin, in
+the sign-off run on the sources of commit 1554433. The full form's calibration run
+then converts 11.125 LSB of each sign with L = 32, and the part's L is
 16 + ceil(D) + 1 from the larger code c, which comes to c + 2
 (``daeslope.fine.convert.last_from_code``).
 
-The short form runs at L = 32 because of its cost: one period of the
-extracted top level takes about 2.5 minutes of one core at tt (670 time
-points of 0.26 s each, 2600 transistors and 11850 capacitors), so the full
-form takes over half an hour a corner and cannot run at five corners and
-their 1.8 V points within CI's hour on two cores. L = 32 is the largest L
-that LAST selects, so the short form's conversion time and energy are upper
-bounds on every part's.
+The short forms run at L = 32 because of their cost: a single top-bin
+conversion at tt on commit ae1d591 took 171 s of one core for 670 time
+points (2618 transistors and 11850 capacitors), so the full form takes
+about half an hour a corner and cannot run at five corners and their 1.8 V
+points within CI's hour on two cores. L = 32 is the largest L that LAST
+selects, where a residue beyond the range raises DONE at the last tap, the
+latest of any residue, so the short forms' conversion time and energy are
+upper bounds on every part's, at the cost of the top-bin residue and of
+the second sign, which only the full form converts.
+
+6. Results
+----------
+
+6.1 Full form
+~~~~~~~~~~~~~
+
+The full form ran at the five corners, each at its own supply, with
+``signoff sim signoff/fine.toml convert_full -j 5`` on the sources of
+commit 01184cc (record in ``tests/cases/benches/convert_full.txt``). The
+results are listed below; conversion time is the worst of the top-bin and
+beyond-range conversions of both signs, and energy the worst conversion at
+the corner's supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibration codes, sign 0 / 1
+     - L
+     - SHIFT to DONE (ns)
+     - Energy (pJ)
+     - Delay at 0.5 LSB, sign 0 / 1 (taps)
+     - Second conversions
+   * - tt, 1.8 V
+     - 28 / 28
+     - 30
+     - 16.60
+     - 22.01
+     - 7.92 / 7.97
+     - 16 as 16, 16 as 16
+   * - ss_cold, 1.6 V
+     - 32 / 32
+     - 32
+     - 28.59
+     - 16.78
+     - 7.34 / 7.38
+     - 15 as 15, 15 as 15
+   * - ss_hot, 1.6 V
+     - 28 / 27
+     - 30
+     - 22.38
+     - 18.50
+     - 7.54 / 7.20
+     - 15 as 15, 15 as 15
+   * - ff_cold, 1.95 V
+     - 29 / 30
+     - 32
+     - 13.97
+     - 24.96
+     - 8.35 / 8.63
+     - 17 as 17, 16 as 16
+   * - ff_hot, 1.95 V
+     - 29 / 30
+     - 32
+     - 14.21
+     - 30.03
+     - 8.18 / 8.90
+     - 17 as 17, 16 as 16
+
+Only the ff corners meet the row of 15 ns. At ss_cold the calibration
+residue of 11.125 LSB did not decide before tap 32 for either sign, so the
+part's L lies beyond the 32 that LAST selects, as the staircase bench found
+at three crossings (``doc/crossings.rst``). Every second conversion, 50 ns
+after a top code of the other sign, gave the code of the same residue
+converted first, so RST clears the taps, the capture and DONE within the
+period at every corner (rule R1).
+
+The worst conversion's energy at each corner's own supply is 1.7 (ss_cold,
+1.6 V) to 3.0 (ff_hot, 1.95 V) times the row of 10 pJ, which CI judges at
+1.8 V. At tt the worst conversion takes 2.81 pJ from EN to SHIFT, 2.03 pJ
+from SHIFT to START, 7.65 pJ from START to DONE and 9.50 pJ from DONE to the
+end of the period. The last part holds the capture's clocking at DONE and
+the reset of the taps, plates and capture; in the run read back below, the
+period after the reset, 32 ns to 51 ns, added only 0.58 pJ. In a single top-
+bin conversion at tt on commit ae1d591, whose supply current was read back,
+the supply drew 180 to 240 uA from EN to START, most of it the comparator,
+against the sizing's 144 uA.
+
+The LSB from the level shift is 1.83 mV at tt, 7.9 % above VDD / 1060, so
+each moving unit couples more charge to its top plate than one kit unit of
+the CDAC holds; the extracted wiring of the array is the likely cause, and
+it has not been separated yet.
+
+6.2 Short form
+~~~~~~~~~~~~~~
+
+A run of the short form's first version at tt (``signoff sim
+signoff/fine.toml convert --corner tt`` on commit ae1d591, with a top-bin
+conversion of sign 0 and a beyond-range conversion of sign 1 at L = 32)
+gave 17.37 ns and 21.70 pJ, and a second conversion of 16 as 16. The CI
+figures of the present short form are in the sign-off report of each CI run.
+
+7. Hand Check
+-------------
+
+``daeslope size`` prints the hand budget of the plan's section 3.6. The two
+points that the bench is held to are compared below with the full form;
+``tests/test_hand_check.py`` requires agreement within a factor of 1.5, so
+that a factor of 2 fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Hand
+     - Bench
+     - Ratio
+     - Verdict
+   * - SHIFT to DONE, ss_cold
+     - 17.47 ns (L = 23, tap 0.552 ns)
+     - 28.59 ns (L = 32)
+     - 1.64
+     - miss
+   * - same, at the bench's L = 32
+     - 22.44 ns
+     - 28.59 ns
+     - 1.27
+     - agrees
+   * - energy, tt
+     - 9.21 pJ
+     - 22.01 pJ
+     - 2.39
+     - miss
+
+The time misses because the hand takes its own L from the hand decision
+model, which is short of the calibration at ss_cold, and the sizing's tap,
+which is 12 % shorter than the drawn tap; with the bench's L the formula
+agrees within 1.27, the rest being the drawn tap and the DONE logic. The
+energy misses because the hand counts the comparator at its sized current
+and the logic as pin capacitance charged once, and leaves out the cells'
+internal energy, the capture's clocking and the reset. Both misses are
+listed cases (strict expected failures) and rows of ``signoff/pending``.
+
+8. Open Items
+-------------
+
+- conversion_ns is over 15 ns at tt, ss_cold and ss_hot, energy_pj over
+  10 pJ at every corner (``signoff/pending``).
+- The part's L at ss_cold lies beyond 32.
+- The hand budget misses both checked points.
+- The ramp bench, the behavioural model and the linearity rows are not
+  built.

@@ -42,7 +42,8 @@ SIM_TIMEOUT = 3600
 CAL_RES     = 11.125
 HALF_RES    = 0.5
 TOP_RES     = 12.0 - 1.0 / 64
-BEYOND_RES  = 13.0
+BEYOND_RES  = 13.0          # in the LSB of the level shift (full form)
+BEYOND_VDD  = 14.0          # in VDD / 1060: at least 12.8 of the largest LSB extracted, 9 % over it
 SHIFT_LSB   = 4
 STEPS       = 16
 MAX_LAST    = 32
@@ -368,9 +369,10 @@ def forms() -> dict[str, Form]:
     half = lambda s: Conversion(s, HALF_RES)
     top = lambda s: Conversion(s, TOP_RES)
     beyond = lambda s: Conversion(s, BEYOND_RES)
+    far = lambda s: Conversion(s, BEYOND_VDD)
     return {
-        "short":  Form((half(1), beyond(0), half(1)), ((2, 0),), False, False),
-        "energy": Form((beyond(0),), (), False, False),
+        "short":  Form((half(1), far(0), half(1)), ((2, 0),), False, False),
+        "energy": Form((far(0),), (), False, False),
         "full":   Form((half(0), half(1), beyond(0), top(0), half(1), beyond(1), top(1), half(0)),
                        ((4, 1), (7, 0)), True, True),
     }
