@@ -32,8 +32,9 @@ short forms of both as part of the sign-off.
 ## 2. Tools
 
 The project needs the tools below on PATH and the SKY130 kit under `PDK_ROOT`.
-The tool itself runs on Python 3.11 with numpy, scipy, jinja2, spicelib and
-pytest, which `.ci/run` installs.
+The tool itself runs on Python 3.11 with numpy and jinja2, and its tests
+with pytest, which `.ci/run` installs; it asks for no package that it does
+not import.
 
 | tool      | use                                                    |
 |-----------|--------------------------------------------------------|
