@@ -42,7 +42,7 @@ def header(process: str, temp_c: float, vdd: float, res: str = "typ", seed: int 
     return f"{body}\n.option seed={seed or 1}\n.temp {temp_c}\n.param vdd={vdd}\n"
 
 
-def run(deck: str, folder: Path, name: str = "run") -> str:
+def run(deck: str, folder: Path, name: str = "run", timeout: int = TIMEOUT) -> str:
     """Run one deck in its own folder with one thread; any error raises."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
@@ -54,7 +54,7 @@ def run(deck: str, folder: Path, name: str = "run") -> str:
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT, env=env, stdin=subprocess.DEVNULL)
+                              timeout=timeout, env=env, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice timed out on {path}") from None
     log = done.stdout + done.stderr

@@ -21,7 +21,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -418,17 +417,13 @@ def summary(results: list[Result], form: Form, last: int) -> dict[str, str]:
 # ---- Runs ------------------------------------------------------------------
 
 def simulate(folder: Path, name: str, text: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=SIM_TIMEOUT)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise ConvertError(f"ngspice failed on {path}")
-    return log
+    """One deck through the project's ngspice runner, one thread, its own folder."""
+    from daeslope import ngspice
+
+    try:
+        return ngspice.run(text, folder, name, timeout=SIM_TIMEOUT)
+    except ngspice.SimulationError as error:
+        raise ConvertError(str(error)) from None
 
 
 def timing_from_spec(spec_path: str = "specs/fine_11b.toml") -> Timing:
@@ -478,7 +473,7 @@ def main(argv: list[str] | None = None) -> int:
         results, last, lsb = run(form, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                                  vdd, Path(env["SIGNOFF_DIR"]))
         figures = summary(results, form, last)
-    except (ConvertError, subprocess.TimeoutExpired) as error:
+    except ConvertError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     print(f"# form {name}; residues set in LSB of {lsb[0] * 1e3:.4f} mV (sign 0) and {lsb[1] * 1e3:.4f} mV (sign 1)")
