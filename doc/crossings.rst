@@ -161,4 +161,74 @@ it.
 The staircase rows fail at every crossing, as at the corners. A part at
 fs_cold_high or ff_hot_low would need L = 34, beyond the 32 taps that LAST
 selects, and tt_passives_high needs 33; this stands in ``signoff/pending``.
-The convert bench and the short ramp at the crossings (rule R5) are not built.
+The run was repeated on the sources of commit 01184cc, whose comparator
+carries the port lines of the top level (``signoff sim signoff/crossings.toml
+staircase``): the narrowest code came to 0.125 to 0.160 LSB, the line to
+2.09 to 4.00 taps, D of +11.125 LSB to 11.09 to 16.60 taps, and L to 30,
+34, 34, 29 and 33 in the order of the table. The short ramp at the
+crossings (rule R5) is not built.
+
+4. Convert Bench at the Crossings
+---------------------------------
+
+The convert bench's full form ran at the five crossings with ``signoff sim
+signoff/crossings.toml convert_full --corner sf_hot_low,fs_cold_high,
+ff_hot_low,ss_cold_high,tt_passives_high -j 3`` on the sources of commit
+c00c1f4, each on the extracted fine quantizer and with L from the part's own
+calibration, as at the corners (``doc/fine_quantizer.rst``, section 5). The
+results are listed below, each at the crossing's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Calibration codes, sign 0 / 1
+     - L
+     - SHIFT to DONE (ns)
+     - Energy (pJ)
+     - Delay at 0.5 LSB, sign 0 / 1 (taps)
+     - Second conversions
+   * - sf_hot_low, 1.6 V
+     - 28 / 27
+     - 30
+     - 18.93
+     - 17.78
+     - 7.53 / 7.29
+     - 15 as 15, 15 as 15
+   * - fs_cold_high, 1.95 V
+     - 30 / 30
+     - 32
+     - 15.01
+     - 26.02
+     - 8.68 / 8.93
+     - 17 as 17, 16 as 16
+   * - ff_hot_low, 1.6 V
+     - 29 / 30
+     - 32
+     - 17.41
+     - 18.46
+     - 8.63 / 8.95
+     - 17 as 17, 16 as 16
+   * - ss_cold_high, 1.95 V
+     - 27 / 26
+     - 29
+     - 17.32
+     - 26.50
+     - 7.03 / 6.93
+     - 15 as 14, 15 as 15
+   * - tt_passives_high, 1.6 V
+     - 30 / 30
+     - 32
+     - 22.41
+     - 15.78
+     - 8.30 / 8.41
+     - 16 as 16, 16 as 16
+
+Every crossing misses conversion_ns, fs_cold_high by 7 ps, and energy_pj,
+as the corners do. At ss_cold_high the second conversion of sign 1 gave 15
+where the same residue had given 14 before the top code; both raised DONE
+9.99 ns after SHIFT, 2 ps apart, so the capture's clock met tap 15 on its
+edge, which is the capture phase of rule R2 rather than a reset left
+undone. Each crossing's misses stand in ``signoff/pending`` as a row of its
+own; none was made a corner of the sign-off, whose short form costs about
+ten minutes of one core a corner.

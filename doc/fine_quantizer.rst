@@ -178,8 +178,13 @@ The bench has the forms listed below.
 
 The top-bin residue is 12 - 1/64 LSB, in the top 1/32 LSB of the last bin;
 the residue beyond the range is 13 LSB. The full form first applies the
-level shift of each sign with the comparator off and sets its residues in
-a quarter of that step, so that the top-bin residue lands in its 1/32 LSB.
+level shift of each sign and sets its residues in a quarter of that step,
+so that the top-bin residue lands in its 1/32 LSB. In the runs of section
+6 that step was taken with the comparator off, and the conversions' own
+steps, with it on, came out up to 0.6 % smaller at the crossings, so
+the top-bin residue read 12.003 to 12.057 LSB there, just above the last
+bin; the step is now taken with the comparator on, and those runs have not
+been repeated.
 The short forms set them in VDD / 1060, which is up to 9 % under the
 extracted LSB, so their residue beyond the range is 14 of those, at least
 12.8 LSB; at 13 it came to 11.90 LSB at ff_cold, inside the last bin, in
@@ -284,11 +289,47 @@ it has not been separated yet.
 6.2 Short form
 ~~~~~~~~~~~~~~
 
-A run of the short form's first version at tt (``signoff sim
-signoff/fine.toml convert --corner tt`` on commit ae1d591, with a top-bin
-conversion of sign 0 and a beyond-range conversion of sign 1 at L = 32)
-gave 17.37 ns and 21.70 pJ, and a second conversion of 16 as 16. The CI
-figures of the present short form are in the sign-off report of each CI run.
+The short form ran in ``signoff run signoff/fine.toml`` on the sources of
+commit 1554433, with its residue beyond the range at 13 in VDD / 1060
+(since raised to 14). The results are listed below: conversion time at each
+corner's own supply, energy at 1.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SHIFT to DONE (ns)
+     - Energy at 1.8 V (pJ)
+     - Delay at 0.5 LSB, sign 1 (taps)
+     - Second conversion
+   * - tt
+     - 17.37
+     - 21.23
+     - 8.00
+     - 16 as 16
+   * - ss_cold
+     - 28.59
+     - 19.73
+     - 7.27
+     - 15 as 15
+   * - ss_hot
+     - 23.42
+     - 22.16
+     - 7.15
+     - 15 as 15
+   * - ff_cold
+     - 13.84
+     - 19.49
+     - 8.59
+     - 17 as 17
+   * - ff_hot
+     - 14.09
+     - 23.95
+     - 8.85
+     - 17 as 17
+
+The sign-off took 16.2 minutes on four cores of this machine (59 minutes
+of processor time), most of it in the ten convert runs.
 
 7. Hand Check
 -------------

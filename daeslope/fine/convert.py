@@ -143,7 +143,7 @@ def last_bits(last: int) -> list[int]:
 # ---- Level shift ---------------------------------------------------------
 
 def lsb_deck(header: str, netlist: str, vdd: float) -> str:
-    """The level shift of each sign with the comparator off: 4 LSB, and the LSB from it."""
+    """The level shift of each sign with the comparator on, as in a conversion, and a quarter of it."""
     lines = [
         "* convert: level shift of each sign, 4 LSB",
         header.rstrip(), netlist.rstrip(),
@@ -154,7 +154,7 @@ def lsb_deck(header: str, netlist: str, vdd: float) -> str:
         f"vw    w_sample 0 {pwl([(0.0, 0.5)])}",
         f"vshf  shift 0 {pwl([(1.0, 3.0), (5.0, 7.0)], str(vdd))}",
         f"vsgn  sign  0 {pwl([(4.0, 8.0)], str(vdd))}",
-        "vrst  rst   0 0", "ven   en    0 0", "vsta  start 0 0",
+        "vrst  rst   0 0", f"ven   en    0 {vdd}", "vsta  start 0 0",
         *[f"vl{i}   last{i} 0 {vdd}" for i in range(LAST_BITS)],
         dut(),
         ".control", f"tran {STEP_NS}n 8n", "let vd = v(vxp) - v(vxn)",
