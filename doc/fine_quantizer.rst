@@ -152,6 +152,22 @@ period are counted; the row is judged at 1.8 V. The comparator delay at
 comparator's output edge, in the mean tap of taps 1 to 16 of the same
 conversion.
 
+Rule R1 asks the datasheet for the RST width and the START-low time before
+a new SHIFT. Neither minimum has been searched; the widths below are those
+with which every second conversion of the full form gave its reference's
+code at the five corners. They are shortest at ss_cold, where the top code
+raised DONE 28.59 ns after SHIFT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Requirement
+     - Shown sufficient, ss_cold
+   * - RST high, from 3 ns after DONE to 1 ns before the next SHIFT
+     - 17.4 ns
+   * - START low, from 3 ns after DONE to the next SHIFT
+     - 18.4 ns
+
 The bench has the forms listed below.
 
 .. list-table::

@@ -9,9 +9,11 @@ Fine Quantizer Plan Changes
 --------
 
 The fine quantizer plan is extended by the rules below, which answer the cases
-of the second review of the plan. The blocks that they govern (delay line, code
-capture, convert and ramp benches) are not built yet, so each rule is written
-here and its case stands in ``signoff/pending`` until a bench shows it.
+of the second review of the plan. The delay line, the code capture and the
+convert bench are built, and the convert bench's row ``convert_second`` holds
+rule R1 (``doc/fine_quantizer.rst``); the ramp bench is not built, so the
+cases of rules R2 and R3 stand in ``signoff/pending`` until a bench shows
+them.
 
 2. Rules
 --------

@@ -8,12 +8,14 @@
 # reads the code, and raises RST and drops SHIFT and START a little later.
 # The first-stage CDAC is 1048 kit MIM units on each top plate.
 #
-# A calibration run converts 11.125 LSB of each sign with the last tap at
-# 32, and the part's L = 16 + ceil(D) + 1 follows from the code (plan 3.3).
-# Each sign's run then converts 0.5 LSB, a residue beyond the range, one in
-# the top 1/32 LSB of the last bin, and 0.5 LSB of the other sign 50 ns
-# after that top code (rule R1); the last must give the code that 0.5 LSB
-# of that sign gave in its own run.
+# The full form, outside CI, first sets the LSB from the level shift and
+# converts 11.125 LSB of each sign with the last tap at 32; the part's
+# L = 16 + ceil(D) + 1 follows from the code (plan 3.3). It then converts,
+# for each sign, 0.5 LSB, a residue beyond the range, one in the top 1/32
+# LSB of the last bin, and 0.5 LSB of the other sign 50 ns after that top
+# code (rule R1), which must give the code that 0.5 LSB of that sign gave
+# first. The short forms in CI run at L = 32, an upper bound on every
+# part's L, with fewer conversions (see forms).
 
 from __future__ import annotations
 
@@ -44,7 +46,6 @@ TOP_RES     = 12.0 - 1.0 / 64
 BEYOND_RES  = 13.0          # in the LSB of the level shift (full form)
 BEYOND_VDD  = 14.0          # in VDD / 1060: at least 12.8 of the largest LSB extracted, 9 % over it
 SHIFT_LSB   = 4
-STEPS       = 16
 MAX_LAST    = 32
 SIDE_UNITS  = 1060          # CDAC and the array's 12 on each side
 LAST_BITS   = 4
