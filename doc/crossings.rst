@@ -176,7 +176,11 @@ signoff/crossings.toml convert_full --corner sf_hot_low,fs_cold_high,
 ff_hot_low,ss_cold_high,tt_passives_high -j 3`` on the sources of commit
 c00c1f4, each on the extracted fine quantizer and with L from the part's own
 calibration, as at the corners (``doc/fine_quantizer.rst``, section 5). The
-results are listed below, each at the crossing's own supply.
+results are listed below, each at the crossing's own supply. That run's
+level-shift pass had the comparator off, and by the conversions' own LSB
+its top-bin residue read 12.003 to 12.057 LSB, just above the last bin
+(``doc/fine_quantizer.rst``, section 6.1, on how far that LSB may be
+trusted).
 
 .. list-table::
    :header-rows: 1

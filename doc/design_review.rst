@@ -205,7 +205,7 @@ cover each finding, and what is still open.
        form in the sign-off and dense form by ``make characterise``, sources of
        commit 404823a (``doc/ct_comparator.rst``, section 4.3).
      - The convert bench's full form gives the delay at 0.5 LSB of each sign,
-       7.2 to 8.9 taps at the five corners (commit 01184cc,
+       7.2 to 8.9 taps at the five corners (commit d4a4ba4,
        ``doc/fine_quantizer.rst``, section 6.1); the model's use of D is not
        built.
    * - DT2
@@ -229,13 +229,13 @@ cover each finding, and what is still open.
        32), clean in DRC and LVS; ``tests/test_delay_line.py`` selects L =
        17, 23, 29 and 32 through the gates.
      - The convert bench's full form calibrates L from a conversion of
-       11.125 LSB of each sign: 30 at tt and ss_hot, 32 at ff_cold and ff_hot,
-       and at ss_cold both signs clip at code 32, so the part's L lies beyond
-       the range. The majority of 15 conversions of rule R3 is not built.
+       11.125 LSB of each sign: 30 at tt, 29 at ss_hot, 31 at ff_cold, 32 at
+       ff_hot, and at ss_cold both signs clip at code 32, so the part's L lies
+       beyond the range. The majority of 15 conversions of rule R3 is not built.
    * - DT5
      - ``daeslope size`` prints SHIFT to DONE per corner with the SHIFT to
        START lead and each corner's own L; the product design's figures are
        in ``doc/ct_comparator.rst``, section 6.2.
      - 20.2 ns at ss_cold and 16.3 ns at ss_hot, over the 14 ns budget, by
-       hand. The convert bench's full form gives 28.6 ns at ss_cold, 22.4 ns
+       hand. The convert bench's full form gives 28.6 ns at ss_cold, 21.8 ns
        at ss_hot and 16.6 ns at tt.

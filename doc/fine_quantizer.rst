@@ -194,13 +194,9 @@ The bench has the forms listed below.
 
 The top-bin residue is 12 - 1/64 LSB, in the top 1/32 LSB of the last bin;
 the residue beyond the range is 13 LSB. The full form first applies the
-level shift of each sign and sets its residues in a quarter of that step,
-so that the top-bin residue lands in its 1/32 LSB. In the runs of section
-6 that step was taken with the comparator off, and the conversions' own
-steps, with it on, came out up to 0.6 % smaller at the crossings, so
-the top-bin residue read 12.003 to 12.057 LSB there, just above the last
-bin; the step is now taken with the comparator on, and those runs have not
-been repeated.
+level shift of each sign, with the comparator on, and sets its residues in
+a quarter of that step (section 6.1 says how near that comes to the 1/32
+LSB band).
 The short forms set them in VDD / 1060, which is up to 9 % under the
 extracted LSB, so their residue beyond the range is 14 of those, at least
 12.8 LSB; at 13 it came to 11.90 LSB at ff_cold, inside the last bin, in
@@ -227,7 +223,7 @@ the second sign, which only the full form converts.
 
 The full form ran at the five corners, each at its own supply, with
 ``signoff sim signoff/fine.toml convert_full -j 5`` on the sources of
-commit 01184cc (record in ``tests/cases/benches/convert_full.txt``). The
+commit d4a4ba4 (record in ``tests/cases/benches/convert_full.txt``). The
 results are listed below; conversion time is the worst of the top-bin and
 beyond-range conversions of both signs, and energy the worst conversion at
 the corner's supply.
@@ -253,38 +249,58 @@ the corner's supply.
      - 32 / 32
      - 32
      - 28.59
-     - 16.78
+     - 16.77
      - 7.34 / 7.38
      - 15 as 15, 15 as 15
    * - ss_hot, 1.6 V
-     - 28 / 27
-     - 30
-     - 22.38
-     - 18.50
+     - 27 / 26
+     - 29
+     - 21.77
+     - 18.22
      - 7.54 / 7.20
      - 15 as 15, 15 as 15
    * - ff_cold, 1.95 V
-     - 29 / 30
-     - 32
-     - 13.97
-     - 24.96
-     - 8.35 / 8.63
-     - 17 as 17, 16 as 16
+     - 29 / 29
+     - 31
+     - 13.68
+     - 24.87
+     - 8.41 / 8.62
+     - 17 as 16, 16 as 16
    * - ff_hot, 1.95 V
      - 29 / 30
      - 32
      - 14.21
-     - 30.03
-     - 8.18 / 8.90
+     - 30.05
+     - 8.17 / 8.90
      - 17 as 17, 16 as 16
+
+An earlier run of the same form on commit 01184cc, whose level-shift run
+had the comparator off, set the residues in an LSB 0.4 % to 0.7 % larger; it
+gave the same figures within 0.01 ns and 0.03 pJ at tt, ss_cold and ff_hot,
+L = 30 with 22.38 ns at ss_hot and L = 32 with 13.97 ns at ff_cold, and
+both second conversions right at every corner.
 
 Only the ff corners meet the row of 15 ns. At ss_cold the calibration
 residue of 11.125 LSB did not decide before tap 32 for either sign, so the
 part's L lies beyond the 32 that LAST selects, as the staircase bench found
-at three crossings (``doc/crossings.rst``). Every second conversion, 50 ns
-after a top code of the other sign, gave the code of the same residue
-converted first, so RST clears the taps, the capture and DONE within the
-period at every corner (rule R1).
+at three crossings (``doc/crossings.rst``). The calibration is sensitive to
+its residue: with the residues set 0.4 % to 0.7 % apart, L moved by one at
+ss_hot and ff_cold between the two runs.
+
+Nine of the ten second conversions, 50 ns after a top code of the other
+sign, gave the code of the same residue converted first. At ff_cold the
+second conversion of sign 1 gave 17 where the first had given 16, with
+DONE 9 ps later: the capture's clock met tap 17 on its edge. This is the
+capture phase of rule R2, which is not built, and not a reset left undone;
+the same happened at the crossing ss_cold_high (``doc/crossings.rst``).
+The short form's row ``convert_second`` holds at the five corners in CI.
+
+The top-bin residue is set in the LSB of the level-shift run, but each
+conversion's own level shift gives another LSB, by up to 1.7 % between the
+0.5 LSB and the top-bin conversions at ss_cold: the input pair's gate
+capacitance follows the input. By the conversions' own LSB the top-bin
+residue read 11.94 to 12.33 LSB, so the 1/32 LSB band of the plan is not
+held; all those conversions ended by tap L, as DT1 expects of them.
 
 The worst conversion's energy at each corner's own supply is 1.7 (ss_cold,
 1.6 V) to 3.0 (ff_hot, 1.95 V) times the row of 10 pJ, which CI judges at
