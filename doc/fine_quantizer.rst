@@ -321,10 +321,10 @@ it has not been separated yet.
 6.2 Short form
 ~~~~~~~~~~~~~~
 
-The short form ran in ``signoff run signoff/fine.toml`` on the sources of
-commit 1554433, with its residue beyond the range at 13 in VDD / 1060
-(since raised to 14). The results are listed below: conversion time at each
-corner's own supply, energy at 1.8 V.
+The short form ran in CI on a clean clone of commit c5483b7, pinned to two
+cores. The results are listed below: conversion time at each corner's own
+supply, energy at 1.8 V. The residue beyond the range read 12.81 to 13.46
+LSB by the conversions' own LSB.
 
 .. list-table::
    :header-rows: 1
@@ -336,32 +336,32 @@ corner's own supply, energy at 1.8 V.
      - Second conversion
    * - tt
      - 17.37
-     - 21.23
+     - 21.12
      - 8.00
      - 16 as 16
    * - ss_cold
      - 28.59
-     - 19.73
+     - 19.86
      - 7.27
      - 15 as 15
    * - ss_hot
      - 23.42
-     - 22.16
+     - 22.07
      - 7.15
      - 15 as 15
    * - ff_cold
-     - 13.84
-     - 19.49
+     - 13.83
+     - 19.36
      - 8.59
      - 17 as 17
    * - ff_hot
-     - 14.09
-     - 23.95
+     - 14.20
+     - 23.68
      - 8.85
      - 17 as 17
 
-The sign-off took 16.2 minutes on four cores of this machine (59 minutes
-of processor time), most of it in the ten convert runs.
+The whole CI run took 1908 s on the two cores, of which the sign-off's
+spec group took 1607 s, most of it in the ten convert runs.
 
 7. Hand Check
 -------------
