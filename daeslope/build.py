@@ -152,13 +152,13 @@ def code_capture_views(spec_path: str, build: Path = Path("build")) -> dict:
 
 def fine_quantizer_views(spec_path: str, build: Path = Path("build")) -> dict:
     """Schematic and layout of the whole fine quantizer from the four cells' built views."""
-    from daeslope.fine import delay_line, slope_array, stage, top
+    from daeslope.fine import code_capture, delay_line, slope_array, stage, top
 
     cell = "fine_quantizer"
-    netlist = render.render("fine_quantizer.spice.j2", build / "netlist" / f"{cell}.spice", spec=spec_path,
-                            ports=top.PORTS, instances=top.instances(delay_line.taps()))
     _, line = delay_line_plan(spec_path)
-    _, capture = code_capture_plan(spec_path)
+    _, capture = code_capture.plan(delay_line.taps(), line)
+    netlist = render.render("fine_quantizer.spice.j2", build / "netlist" / f"{cell}.spice", spec=spec_path,
+                            ports=top.PORTS, instances=top.instances(line, capture, PORTS))
     _, _, array = slope_array.plan(stage.UNIT_W_UM, stage.UNIT_L_UM, build / "magic" / "slope_probe")
     gds = {name: (build / "gds" / f"{name}.gds").resolve()
            for name in ("ct_comparator", "slope_array", "delay_line", "code_capture")}

@@ -11,6 +11,7 @@ from daeslope.fine import convert
 from daeslope.fine.convert import Conversion, ConvertError, Result
 
 TIMING = convert.Timing(7.1, 4.22)
+CDAC   = convert.Cdac(1048, 1060, 2.0, 2.0)
 LSB    = {0: 1.8e-3, 1: 1.8e-3}
 
 
@@ -54,6 +55,14 @@ def test_a_last_tap_outside_the_selectable_range_is_refused(last):
         convert.last_bits(last)
 
 
+def test_the_sizing_gives_the_cdac_and_the_dut_follows_the_top_level_ports():
+    _, cdac = convert.from_spec()
+    assert (cdac.units, cdac.side, cdac.w_um, cdac.l_um) == (1048, 1060, 2.0, 2.0)
+    words = convert.dut().split()
+    assert words[0] == "xq" and words[-1] == "fine_quantizer" and len(words) == 2 + 48
+    assert words[1:3] == ["vdd", "0"] and words[16:18] == ["t1", "t2"] and words[-2] == "done"
+
+
 @pytest.mark.parametrize("code, last", [(1, 3), (26, 28), (30, 32), (31, 32), (32, 32)])
 def test_the_calibration_code_sets_l_two_above_it_up_to_the_last_tap(code, last):
     assert convert.last_from_code(code) == last
@@ -68,8 +77,8 @@ def test_a_calibration_code_outside_the_taps_is_refused(code):
 # ---- Deck ------------------------------------------------------------------
 
 def test_the_deck_holds_the_cdac_and_samples_each_sign_on_its_own_side():
-    text = convert.deck("* h", "* n", 1.8, TIMING, [Conversion(0, 2.0), Conversion(1, 2.0)], 28, LSB)
-    assert "m=1048" in text and "sky130_fd_pr__cap_mim_m3_1" in text
+    text = convert.deck("* h", "* n", 1.8, TIMING, CDAC, [Conversion(0, 2.0), Conversion(1, 2.0)], 28, LSB)
+    assert "sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1048" in text
     source = next(line for line in text.splitlines() if line.startswith("vrp"))
     values = re.findall(r"([-0-9.e]+e[-+]\d+)", source)
     assert float(values[0]) < 0 < float(values[-1])
@@ -78,7 +87,7 @@ def test_the_deck_holds_the_cdac_and_samples_each_sign_on_its_own_side():
 
 def test_a_deck_with_no_conversion_is_refused():
     with pytest.raises(ConvertError, match="no conversion"):
-        convert.deck("* h", "* n", 1.8, TIMING, [], 28, LSB)
+        convert.deck("* h", "* n", 1.8, TIMING, CDAC, [], 28, LSB)
 
 
 # ---- Reading ---------------------------------------------------------------

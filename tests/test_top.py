@@ -66,7 +66,7 @@ def test_each_instance_has_one_net_for_each_port_of_its_cell():
     line, capture = blocks()
     ports = {"ct_comparator": COMPARATOR_PORTS, "slope_array": slope_array.ports(),
              "delay_line": line.ports, "code_capture": capture.ports}
-    for name, nets, cell in top.instances(LAST):
+    for name, nets, cell in top.instances(line, capture, COMPARATOR_PORTS):
         assert len(nets) == len(ports[cell]), name
         for net, port in zip(nets, ports[cell]):
             if port in ("VDD", "VSS", "VREFP", "VREFN", "SIGN", "START", "RST", "EN"):
@@ -74,11 +74,15 @@ def test_each_instance_has_one_net_for_each_port_of_its_cell():
 
 
 def test_the_capture_outputs_are_the_top_level_taps_and_its_inputs_the_line_taps():
-    nets = {name: dict(zip(ports, n)) for name, n, ports in
-            [(i[0], i[1], blocks()[1].ports) for i in top.instances(LAST) if i[2] == "code_capture"]}
-    capture = nets["xcc"]
-    assert capture["T5"] == "tap5" and capture["Q5"] == "T5" and capture["DONE"] == "DONE"
-    assert capture["CMP"] == "cmp" and capture["TL"] == "tl"
+    line, capture = blocks()
+    found = {name: dict(zip(ports, nets)) for (name, nets, _), ports in
+             zip(top.instances(line, capture, COMPARATOR_PORTS),
+                 (COMPARATOR_PORTS, slope_array.ports(), line.ports, capture.ports))}
+    assert found["xcc"]["T5"] == "tap5" and found["xcc"]["Q5"] == "T5" and found["xcc"]["DONE"] == "DONE"
+    assert found["xcc"]["CMP"] == "cmp" and found["xcc"]["TL"] == "tl"
+    assert found["xdl"]["T5"] == "tap5" and found["xdl"]["TL"] == "tl" and found["xdl"]["DP3"] == "DP3"
+    assert found["xcmp"]["OUT"] == "cmp" and found["xcmp"]["INP"] == "VXP" and found["xcmp"]["INN"] == "VXN"
+    assert set(top.PORTS) <= {net for _, nets, _ in top.instances(line, capture, COMPARATOR_PORTS) for net in nets}
 
 
 # ---- Comparator port lines -------------------------------------------------

@@ -6,7 +6,7 @@
 # wake-up time before SHIFT, START follows SHIFT by the overload recovery
 # lead (plan 3.6), and a bench controller latches DONE: it drops EN at once,
 # reads the code, and raises RST and drops SHIFT and START a little later.
-# The first-stage CDAC is 1048 kit MIM units on each top plate.
+# The first-stage CDAC is kit MIM units of the array's size on each top plate.
 #
 # The full form, outside CI, first sets the LSB from the level shift and
 # converts 11.125 LSB of each sign with the last tap at 32; the part's
@@ -20,12 +20,14 @@
 from __future__ import annotations
 
 import argparse
-import math
 import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from daeslope import stdcell
+from daeslope.fine import delay_line, staircase, top
 
 # ---- Timing (ns) -----------------------------------------------------------
 PERIOD_NS   = 50.0
@@ -45,13 +47,9 @@ HALF_RES    = 0.5
 TOP_RES     = 12.0 - 1.0 / 64
 BEYOND_RES  = 13.0          # in the LSB of the level shift (full form)
 BEYOND_VDD  = 14.0          # in VDD / 1060: at least 12.8 of the largest LSB extracted, 9 % over it
-SHIFT_LSB   = 4
-MAX_LAST    = 32
-SIDE_UNITS  = 1060          # CDAC and the array's 12 on each side
-LAST_BITS   = 4
-CDAC_UNITS  = 1048
-
-TAPS        = 32
+SHIFT_LSB   = staircase.SHIFT_LSB
+TAPS        = delay_line.taps()
+MAX_LAST    = TAPS          # the last tap that LAST selects
 
 
 class ConvertError(ValueError):
@@ -135,28 +133,30 @@ def steps(values: list[tuple[float, str]]) -> str:
 
 
 def last_bits(last: int) -> list[int]:
-    code = last - 17
-    if not 0 <= code < 2 ** LAST_BITS:
-        raise ConvertError(f"L = {last} is outside 17 to {16 + 2 ** LAST_BITS}")
-    return [code >> i & 1 for i in range(LAST_BITS)]
+    """LAST0 first, as the delay line decodes it."""
+    try:
+        code = delay_line.last_code(last)
+    except stdcell.BlockError as error:
+        raise ConvertError(str(error)) from None
+    return [code >> i & 1 for i in range(delay_line.LAST_BITS)]
 
 
 # ---- Level shift ---------------------------------------------------------
 
-def lsb_deck(header: str, netlist: str, vdd: float) -> str:
+def lsb_deck(header: str, netlist: str, vdd: float, cdac: Cdac) -> str:
     """The level shift of each sign with the comparator on, as in a conversion, and a quarter of it."""
     lines = [
         "* convert: level shift of each sign, 4 LSB",
         header.rstrip(), netlist.rstrip(),
         f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
-        *cdac(),
+        *cdac.lines(),
         f"vcm   cm    0 {vdd / 2}",
         "ssp   vxp cm w_sample 0 swm", "ssn   vxn cm w_sample 0 swm", SWITCH,
         f"vw    w_sample 0 {pwl([(0.0, 0.5)])}",
         f"vshf  shift 0 {pwl([(1.0, 3.0), (5.0, 7.0)], str(vdd))}",
         f"vsgn  sign  0 {pwl([(4.0, 8.0)], str(vdd))}",
         "vrst  rst   0 0", f"ven   en    0 {vdd}", "vsta  start 0 0",
-        *[f"vl{i}   last{i} 0 {vdd}" for i in range(LAST_BITS)],
+        *[f"vl{i}   last{i} 0 {vdd}" for i in range(delay_line.LAST_BITS)],
         dut(),
         ".control", f"tran {STEP_NS}n 8n", "let vd = v(vxp) - v(vxn)",
     ]
@@ -189,19 +189,28 @@ def read_lsb(log: str) -> dict[int, float]:
 SWITCH = ".model swm sw(vt=0.5 vh=0.05 ron=10 roff=1e14)"
 
 
-def cdac() -> list[str]:
-    return ["* first-stage CDAC: kit MIM units of the array's size, bottom plates held",
-            f"xcdp  vxp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={CDAC_UNITS}",
-            f"xcdn  vxn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={CDAC_UNITS}"]
+@dataclass(frozen=True)
+class Cdac:
+    """The first stage's share of each top plate, from the sizing."""
+    units:  int             # first-stage units on each top plate
+    side:   int             # every unit on a top plate, the array's too
+    w_um:   float
+    l_um:   float
+
+    def lines(self) -> list[str]:
+        size = f"w={self.w_um:g} l={self.l_um:g} m={self.units}"
+        return ["* first-stage CDAC: kit MIM units of the array's size, bottom plates held",
+                f"xcdp  vxp 0 sky130_fd_pr__cap_mim_m3_1 {size}",
+                f"xcdn  vxn 0 sky130_fd_pr__cap_mim_m3_1 {size}"]
 
 
 def dut() -> str:
-    taps = " ".join(f"t{k}" for k in range(1, TAPS + 1))
-    return f"xq vdd 0 vrefp vrefn vxp vxn rst en sign shift start last0 last1 last2 last3 {taps} done fine_quantizer"
+    """The fine quantizer in its port order, VSS on ground."""
+    return "xq " + " ".join("0" if p == "VSS" else p.lower() for p in top.PORTS) + " fine_quantizer"
 
 
-def deck(header: str, netlist: str, vdd: float, timing: Timing, conversions: list[Conversion], last: int,
-         lsb: dict[int, float]) -> str:
+def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conversions: list[Conversion],
+         last: int, lsb: dict[int, float]) -> str:
     """One transient that runs the conversions a period apart, and the measures of each."""
     if not conversions:
         raise ConvertError("no conversion to run")
@@ -217,7 +226,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, conversions: lis
         "* convert: fine quantizer conversions, one period each",
         header.rstrip(), netlist.rstrip(),
         f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
-        *cdac(),
+        *cdac.lines(),
         "* residue and its ideal switch",
         f"vcm   cm    0 {half}",
         f"vrp   sp    cm {steps([(0.0, '0')] + vd)}",
@@ -270,7 +279,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, conversions: lis
                      f"energy $&e_{k} phases $&ew_{k} $&el_{k} $&es_{k} $&er_{k}\"")
         if abs(c.residue - HALF_RES) < 1e-9:
             edge = "rise" if c.sign == 0 else "fall"
-            step = crossing_step(c.residue)
+            step = staircase.crossing_step(c.residue)
             window = f"from={t0:.4f}n to={t0 + PERIOD_NS:.4f}n"
             lines += [
                 f"meas tran tc_{k} when v(xq.cmp)={half} {edge}=1 from={tst:.4f}n to={t0 + PERIOD_NS:.4f}n",
@@ -281,11 +290,6 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, conversions: lis
             ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def crossing_step(residue: float) -> int:
-    """First step after which the input has crossed zero."""
-    return math.floor(residue + SHIFT_LSB) + 1
 
 
 # ---- Reading ---------------------------------------------------------------
@@ -427,30 +431,32 @@ def simulate(folder: Path, name: str, text: str) -> str:
         raise ConvertError(str(error)) from None
 
 
-def timing_from_spec(spec_path: str = "specs/fine_11b.toml") -> Timing:
+def from_spec(spec_path: str = "specs/fine_11b.toml") -> tuple[Timing, Cdac]:
+    """The plan's one timing and the first-stage CDAC, as the sizing has them."""
     from daeslope import spec as specs
     from daeslope.fine import stage
 
     spec = specs.load(spec_path)
     fine = stage.size(spec)
-    return Timing(spec.fine["wake_up_ns"], fine.shift_to_start_ns)
+    cdac = Cdac(fine.units_per_side - 2 * fine.pairs, fine.units_per_side, fine.unit_w_um, fine.unit_l_um)
+    return Timing(spec.fine["wake_up_ns"], fine.shift_to_start_ns), cdac
 
 
 def run(form: Form, header: str, netlist: str, vdd: float, folder: Path) -> tuple[list[Result], int, dict]:
-    timing = timing_from_spec()
+    timing, cdac = from_spec()
     if form.exact:
-        lsb = read_lsb(simulate(folder, "shift", lsb_deck(header, netlist, vdd)))
+        lsb = read_lsb(simulate(folder, "shift", lsb_deck(header, netlist, vdd, cdac)))
     else:
-        lsb = {0: vdd / SIDE_UNITS, 1: vdd / SIDE_UNITS}
+        lsb = {0: vdd / cdac.side, 1: vdd / cdac.side}
     last = MAX_LAST
     if form.calibrate:
         cal = [Conversion(0, CAL_RES), Conversion(1, CAL_RES)]
-        results = read(simulate(folder, "calibrate", deck(header, netlist, vdd, timing, cal, MAX_LAST, lsb)), cal)
+        results = read(simulate(folder, "calibrate", deck(header, netlist, vdd, timing, cdac, cal, MAX_LAST, lsb)), cal)
         last = last_from_code(max(r.code for r in results))
         for r in results:
             print(f"# calibration sign {r.conversion.sign}: code {r.code} at {r.residue:.3f} LSB")
     conversions = list(form.conversions)
-    log = simulate(folder, "convert", deck(header, netlist, vdd, timing, conversions, last, lsb))
+    log = simulate(folder, "convert", deck(header, netlist, vdd, timing, cdac, conversions, last, lsb))
     return read(log, conversions), last, lsb
 
 

@@ -128,12 +128,13 @@ def plan(w: float, l: float, folder: Path) -> tuple[layout.Layout, list[dict], d
 
     # Bottom-plate lines: a stub from each plate to its lane, then up and out
     top = bbox.y1 + EXIT_UP
-    for r, row in enumerate(rows[1:-1], start=1):
-        for c, cap in enumerate(row):
+    lanes = exits()
+    for row in rows[1:-1]:
+        for cap in row:
             if cap.dummy:
                 continue
             x, y = where[cap.name]
-            lane = x + LANE_X0 + (r - 1) * LANE_PITCH
+            lane = lanes[cap.bottom]
             drawn.paint("metal3", x + bbox.x1 - 0.1, y - LANE_W / 2, lane + LANE_W / 2, y + LANE_W / 2)
             drawn.paint("metal3", lane - LANE_W / 2, y - LANE_W / 2, lane + LANE_W / 2, top)
 

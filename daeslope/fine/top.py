@@ -61,22 +61,19 @@ def plate_pins() -> dict[str, float]:
 
 # ---- Schematic -------------------------------------------------------------
 
-def instances(taps: int) -> list[tuple[str, list[str], str]]:
-    """The four cells with their nets, in each cell's port order."""
-    plates = [f"D{side}{k}" for side in ("P", "N") for k in range(1, 13)]
-    inner = [f"tap{k}" for k in range(1, taps + 1)]
-    outer = [f"T{k}" for k in range(1, taps + 1)]
+def instances(line: Block, capture: Block, comparator_ports: list[str]) -> list[tuple[str, list[str], str]]:
+    """The four cells with their nets, in each cell's own port order. The line's taps are the
+    inner nets tap1 to tap32; the capture's outputs are the ports T1 to T32."""
+    taps = {p: f"tap{p[1:]}" for p in line.ports if p[:1] == "T" and p[1:].isdigit()}
+    outputs = {p: f"T{p[1:]}" for p in capture.ports if p[:1] == "Q" and p[1:].isdigit()}
+    joined = {"INP": "VXP", "INN": "VXN", "OUT": "cmp", "CMP": "cmp", "TL": "tl", **taps}
+    nets = lambda ports, own={}: [own.get(p, joined.get(p, p)) for p in ports]
     return [
-        ("xcmp", ["VXP", "VXN", "cmp", "EN", "VDD", "VSS"], "ct_comparator"),
-        ("xsa", ["VXP", "VXN", *[slope_array.bottom_net(u) for u in array_units()], "VSS"], "slope_array"),
-        ("xdl", ["START", "RST", "SHIFT", "SIGN", "LAST0", "LAST1", "LAST2", "LAST3", *inner, "tl", *plates,
-                 "VDD", "VSS", "VREFP", "VREFN"], "delay_line"),
-        ("xcc", ["cmp", "SIGN", "START", "RST", "tl", *inner, *outer, "DONE", "VDD", "VSS"], "code_capture"),
+        ("xcmp", nets(comparator_ports), "ct_comparator"),
+        ("xsa", nets(slope_array.ports()), "slope_array"),
+        ("xdl", nets(line.ports), "delay_line"),
+        ("xcc", nets(capture.ports, outputs), "code_capture"),
     ]
-
-
-def array_units() -> list[str]:
-    return [p[1:].lower() for p in slope_array.ports() if p.startswith("D")]
 
 
 # ---- Layout ----------------------------------------------------------------
@@ -86,7 +83,6 @@ class Top:
     drawn:  Layout = field(default_factory=Layout)
     places: list[tuple] = field(default_factory=list)     # cell, turn, x, y
     labels: list[dict] = field(default_factory=list)
-    height: dict = field(default_factory=dict)
 
     def label(self, name: str, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
         self.drawn.paint(layer, x0, y0, x1, y1)
@@ -142,7 +138,6 @@ def plan(line: Block, capture: Block, array: dict, comparator: dict) -> Top:
     turn_y = snap(c0 + A_HEIGHT + comparator["pins"]["OUT"][1])
     top.places = [("slope_array", "", ARRAY_X, 0.0), ("delay_line", "", 0.0, y_line),
                   ("code_capture", "", 0.0, y_cap), ("ct_comparator", "180", turn_x, turn_y)]
-    top.height = {"line": y_line, "capture": y_cap, "comparator": turn_y, "foot": foot}
     cmp_pin = {net: (snap(turn_x - x), snap(turn_y - y)) for net, (x, y) in comparator["pins"].items()}
 
     # ---- channel C: plate drivers down to the array's lanes
