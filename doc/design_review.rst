@@ -221,9 +221,9 @@ cover each finding, and what is still open.
        6.2).
      - Over 6 pJ at ss_cold (6.1 pJ), ss_hot (7.8 pJ) and ff_hot (7.0 pJ).
        The convert bench measures the whole: 22.0 pJ at tt in the full form
-       (``doc/fine_quantizer.rst``, section 6.1), against 9.2 pJ by hand. The
-       power-down current that would have added 13 pJ at tt is mended and
-       guarded by the row ``standby_ua``.
+       (``doc/fine_quantizer.rst``, section 6.1), against the hand budget's
+       9.2 pJ. The power-down current that would have added 13 pJ at tt is
+       mended and guarded by the row ``standby_ua``.
    * - DT4
      - The DONE tap is selected through LAST (``delay_line``, L from 17 to
        32), clean in DRC and LVS; ``tests/test_delay_line.py`` selects L =
@@ -236,6 +236,6 @@ cover each finding, and what is still open.
      - ``daeslope size`` prints SHIFT to DONE per corner with the SHIFT to
        START lead and each corner's own L; the product design's figures are
        in ``doc/ct_comparator.rst``, section 6.2.
-     - 20.2 ns at ss_cold and 16.3 ns at ss_hot, over the 14 ns budget, by
-       hand. The convert bench's full form gives 28.6 ns at ss_cold, 21.8 ns
-       at ss_hot and 16.6 ns at tt.
+     - The hand budget gives 20.2 ns at ss_cold and 16.3 ns at ss_hot, over
+       the 14 ns budget. The convert bench's full form gives 28.6 ns at
+       ss_cold, 21.8 ns at ss_hot and 16.6 ns at tt.
