@@ -25,13 +25,17 @@ test: views
 	$(PYTHON) -m pytest -q
 	signoff run signoff/fine.toml
 
-# Long forms outside CI: the dense staircase and the full convert bench at
-# every corner
-JOBS ?= 2
+# Long forms outside CI: the dense staircase, the full convert bench and the
+# dense ramp with the model's mismatch samples at every corner. The ramp reads
+# the comparator offset of the last sign-off run from build/signoff.
+JOBS      ?= 2
+RAMP_JOBS ?= 2
+OUT       ?= build/characterise
 
 characterise: views
-	signoff sim signoff/fine.toml staircase_dense -j $(JOBS)
-	signoff sim signoff/fine.toml convert_full -j $(JOBS)
+	signoff sim signoff/fine.toml staircase_dense -j $(JOBS) --out $(OUT)/staircase
+	signoff sim signoff/fine.toml convert_full -j $(JOBS) --out $(OUT)/convert
+	RAMP_JOBS=$(RAMP_JOBS) signoff sim signoff/fine.toml ramp_dense -j $(JOBS) --out $(OUT)/ramp
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,597 @@
+# ----------------------------------------------------------------------------
+# ramp.py   Residue ramp of the extracted fine quantizer
+# ----------------------------------------------------------------------------
+# Every conversion is a transient of its own from reset to DONE, on the
+# convert bench's timing, CDAC and residue switch, run through spicelib's
+# runner with one thread and read from its raw file. Residues are in the
+# level shift's LSB, a quarter of the shift that the sign's anchor
+# conversion (0.5 LSB) saw, and positive on the expected side.
+#
+# Code edges start from the behavioural model's prediction, bracketed 1/32
+# LSB wide, and every neighbouring pair of conversions whose codes differ
+# is then halved until it is 1/32 LSB wide or less.
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from daeslope.fine import convert, model, staircase
+from daeslope.fine.convert import Conversion
+
+# ---- Bench -----------------------------------------------------------------
+RESOLUTION  = 1.0 / 32      # edges located to this, LSB
+ROUNDS      = 12            # rounds after the seeds
+INTERPOLATED = 1            # of them, rounds that aim at the interpolated edge
+ANCHOR_RES  = 0.5
+WRONG_SIDE  = (0.1, 2.0, 3.5, 3.9, 4.5)
+LAST_FRACS  = (0.1, 0.5, 0.9)
+ZERO_UV     = 10.0
+READ_NS     = 1.5           # the capture's outputs have settled this long after DONE
+TAIL_TAPS   = 6             # taps simulated past the expected decision
+TAP_MARGIN  = 1.6           # drawn tap over the record's, at most
+TAP_SLACK   = 1.15          # over the drawn tap, once measured
+LOW_RES     = -4.5          # the ramp's ends, LSB
+HIGH_RES    = 13.0
+SIM_TIMEOUT = 1800
+
+SAVED = ["v(vxp)", "v(vxn)", "v(done)", "v(start)", "v(xq.cmp)", "v(xq.xcc_ck)",
+         *[f"v(t{k})" for k in range(1, convert.TAPS + 1)],
+         *[f"v(xq.tap{k})" for k in range(1, convert.TAPS + 1)]]
+
+
+class RampError(ValueError):
+    pass
+
+
+@dataclass
+class Point:
+    """One transistor conversion and what its waveforms show."""
+    sign:       int
+    residue:    float               # LSB of its sign
+    code:       int
+    done_ns:    float               # after START
+    decision_ns: float | None       # comparator output crossing after START; None when decided before
+    capture_ns: float | None        # capture clock after START
+    taps_ns:    list                # each tap's rise after START, as far as the run went
+    lsb_mv:     float               # a quarter of this conversion's own level shift
+    cm_lsb:     float | None        # top-plate common mode at the zero crossing, from sampling
+    name:       str = ""
+
+
+# ---- Waveforms -------------------------------------------------------------
+
+def crossing(t: np.ndarray, y: np.ndarray, level: float, rising: bool, after: float = -math.inf) -> float | None:
+    """First crossing of level in the given sense after a time, by linear interpolation."""
+    if len(t) != len(y) or len(t) < 2:
+        raise RampError("a waveform and its time axis differ in length or are empty")
+    above = y > level
+    mask = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    mask &= t[1:] > after
+    hits = np.nonzero(mask)[0]
+    if hits.size == 0:
+        return None
+    k = hits[0]
+    return float(t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
+
+
+def measure(waves: dict, sign: int, vdd: float, shift_ns: float, start_ns: float) -> dict:
+    """Code, DONE, decision, capture clock, taps, level shift and common mode of one conversion."""
+    for name in SAVED:
+        if name not in waves:
+            raise RampError(f"the run saved no {name}")
+    t = np.abs(np.asarray(waves["time"], dtype=float))
+    half = vdd / 2
+    at = lambda name, time: float(np.interp(time, t, waves[name]))
+    start = crossing(t, waves["v(start)"], half, True)
+    if start is None:
+        raise RampError("START never rose")
+    done = crossing(t, waves["v(done)"], half, True, after=start)
+    if done is None:
+        raise RampError("DONE did not rise within the run")
+    if done + READ_NS * 1e-9 > t[-1]:
+        raise RampError("the run ends before the code can be read")
+    code = sum(at(f"v(t{k})", done + READ_NS * 1e-9) > half for k in range(1, convert.TAPS + 1))
+    decided = crossing(t, waves["v(xq.cmp)"], half, sign == 0, after=start)
+    clock = crossing(t, waves["v(xq.xcc_ck)"], half, True, after=start)
+    taps = []
+    for k in range(1, convert.TAPS + 1):
+        edge = crossing(t, waves[f"v(xq.tap{k})"], half, True, after=start)
+        if edge is None:
+            break
+        taps.append((edge - start) * 1e9)
+    vd = np.asarray(waves["v(vxp)"]) - np.asarray(waves["v(vxn)"])
+    cm = (np.asarray(waves["v(vxp)"]) + np.asarray(waves["v(vxn)"])) / 2
+    pre = float(np.interp(shift_ns * 1e-9 - 50e-12, t, vd))
+    post = float(np.interp(start_ns * 1e-9 - 50e-12, t, vd))
+    towards = 1 if sign == 0 else -1
+    if (post - pre) * towards >= 0:
+        raise RampError(f"the level shift moved the plates {(post - pre) * 1e3:+.3f} mV, towards zero")
+    lsb = abs(post - pre) / staircase.SHIFT_LSB
+    zero = crossing(t, vd * towards, 0.0, True, after=start)
+    sampled = float(np.interp(shift_ns * 1e-9 - 50e-12, t, cm))
+    common = None if zero is None else (float(np.interp(zero, t, cm)) - sampled) / lsb
+    rel = lambda x: None if x is None else (x - start) * 1e9
+    return {"code": int(code), "done_ns": rel(done), "decision_ns": rel(decided), "capture_ns": rel(clock),
+            "taps_ns": taps, "lsb_mv": lsb * 1e3, "cm_lsb": common, "pre": pre}
+
+
+# ---- Deck ------------------------------------------------------------------
+
+def deck(header: str, netlist: str, vdd: float, timing: convert.Timing, cdac: convert.Cdac, sign: int,
+         volts: float, last: int, end_ns: float) -> str:
+    """One conversion from reset; volts is the sampled difference, negative for sign 0."""
+    shift, start = timing.shift(0), timing.start(0)
+    if end_ns <= start:
+        raise RampError("the run must end after START")
+    lines = [
+        f"* ramp: one conversion, sign {sign}, {volts * 1e3:+.6f} mV sampled",
+        header.rstrip(), netlist.rstrip(),
+        f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
+        *cdac.lines(),
+        f"vcm   cm    0 {vdd / 2}",
+        f"vrp   sp    cm {volts / 2:.9e}",
+        f"vrn   cm    sn {volts / 2:.9e}",
+        "ssp   vxp sp w_sample 0 swm", "ssn   vxn sn w_sample 0 swm", convert.SWITCH,
+        f"vw    w_sample 0 {convert.pwl([(0.2, shift - convert.OPEN_NS)])}",
+        f"venx  enx   0 {convert.pwl([(timing.en(0), end_ns + 1)], str(vdd))}",
+        f"vrstx rstx  0 {convert.pwl([(0.0, shift - convert.RST_LEAD_NS)], str(vdd))}",
+        f"vshfx shiftx 0 {convert.pwl([(shift, end_ns + 1)], str(vdd))}",
+        f"vstax startx 0 {convert.pwl([(start, end_ns + 1)], str(vdd))}",
+    ]
+    for net in ("en", "rst", "shift", "start"):
+        lines += [f"r{net} {net}x {net} 1k", f"c{net} {net} 0 10f"]
+    lines.append(f"vsgn  sign  0 {vdd if sign else 0}")
+    for i, bit in enumerate(convert.last_bits(last)):
+        lines.append(f"vl{i}   last{i} 0 {vdd if bit else 0}")
+    lines += [convert.dut(), ".option klu", ".save " + " ".join(SAVED),
+              f".tran {convert.STEP_NS}n {end_ns:.4f}n", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---- Runner ----------------------------------------------------------------
+
+def simulate(folder: Path, decks: dict[str, str], jobs: int) -> dict[str, dict]:
+    """Runs every deck through spicelib's runner, jobs at a time, and returns each one's waveforms."""
+    import logging
+
+    from spicelib import RawRead, SimRunner
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    logging.getLogger("spicelib").setLevel(logging.ERROR)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    NGspiceSimulator.set_compatibility_mode("hsa")
+    runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=max(1, jobs), timeout=SIM_TIMEOUT,
+                       output_folder=folder, cwd=folder)
+    tasks = {}
+    for name, text in decks.items():
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        tasks[name] = runner.run(path, switches=["-D", "num_threads=1"], exe_log=True, run_filename=f"{name}.net")
+    runner.wait_completion()
+    found = {}
+    for name, task in tasks.items():
+        raw, log = folder / f"{name}.raw", folder / f"{name}.log"
+        if task is None or task.retcode != 0 or not raw.exists() or not log.exists():
+            code = None if task is None else task.retcode
+            raise RampError(f"ngspice failed on {name} (exit {code}; see {folder})")
+        text = log.read_text(errors="replace")
+        bad = convert_errors(text)
+        if bad:
+            raise RampError(f"ngspice reported '{bad}' on {name}")
+        data = RawRead(raw, traces_to_read=["time", *SAVED], verbose=False)
+        found[name] = {n: data.get_trace(n).get_wave() for n in ["time", *SAVED]}
+    return found
+
+
+def convert_errors(log: str) -> str | None:
+    from daeslope import ngspice
+
+    bad = ngspice.ERRORS.search(log)
+    return bad[0].strip() if bad else None
+
+
+# ---- Ramp ------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    header:  str
+    netlist: str
+    vdd:     float
+    timing:  convert.Timing
+    cdac:    convert.Cdac
+    folder:  Path
+    jobs:    int
+    netlist_text: str
+    tap_ns:  float = 0.0            # the record's tap, then the drawn one
+    lsb:     dict = field(default_factory=dict)     # sign -> volts
+    runs:    int = 0
+
+
+def run_points(setup: Setup, wanted: list[tuple[int, float]], last: int, expect: dict | None = None,
+               margin: float = None) -> list[Point]:
+    """Converts every (sign, residue); each run ends a few taps past its expected decision,
+    or past tap L, and one that ends before DONE runs again to tap L."""
+    decks, names = {}, []
+    margin = TAP_SLACK if margin is None else margin
+    limit = setup.timing.start(0) + (last + TAIL_TAPS) * setup.tap_ns * TAP_MARGIN + READ_NS + 0.5
+    for sign, residue in wanted:
+        setup.runs += 1
+        name = f"c{setup.runs:04d}_s{sign}"
+        guess = None if expect is None else expect.get((sign, residue))
+        end = limit if guess is None else min(limit, setup.timing.start(0) + (guess + TAIL_TAPS) * setup.tap_ns
+                                              * margin + READ_NS + 0.5)
+        volts = (-1 if sign == 0 else 1) * residue * setup.lsb[sign]
+        decks[name] = deck(setup.header, setup.netlist, setup.vdd, setup.timing, setup.cdac, sign, volts, last, end)
+        names.append((name, sign, residue, end < limit))
+    waves = simulate(setup.folder, decks, setup.jobs)
+    points, again = [], []
+    for name, sign, residue, short in names:
+        try:
+            m = measure(waves[name], sign, setup.vdd, setup.timing.shift(0), setup.timing.start(0))
+        except RampError:
+            if not short:
+                raise
+            again.append(len(points))
+            points.append(None)
+            continue
+        points.append(Point(sign, residue, m["code"], m["done_ns"], m["decision_ns"], m["capture_ns"], m["taps_ns"],
+                            m["lsb_mv"], m["cm_lsb"], name))
+    if again:
+        for k, p in zip(again, run_points(setup, [wanted[k] for k in again], last)):
+            points[k] = p
+    return points
+
+
+def fitted(base: model.Model, anchors: dict[int, Point]) -> model.Model:
+    """The model's decision and capture shifts for each sign, from the anchor conversions."""
+    for sign, p in anchors.items():
+        if p.decision_ns is None or p.capture_ns is None:
+            raise RampError(f"the anchor of sign {sign} shows no decision or no capture clock")
+        base.shift_ns[sign] = 0.0
+        unshifted = base.decision_ns(p.residue, sign)
+        if unshifted is None or math.isinf(unshifted):
+            raise RampError(f"the anchor of sign {sign} lies outside the model's range")
+        base.shift_ns[sign] = p.decision_ns - unshifted
+        base.capture_ns[sign] = p.capture_ns - p.decision_ns
+    return base
+
+
+# ---- Edges -----------------------------------------------------------------
+# A code edge is located once two conversions no more than the resolution
+# apart give codes on either side of it. Targets are the codes whose lower
+# edges are wanted; None wants every edge of the range.
+
+def ordered(points: list[Point], sign: int) -> list[Point]:
+    return sorted((p for p in points if p.sign == sign and LOW_RES - 1e-9 <= p.residue <= HIGH_RES + 1e-9),
+                  key=lambda p: p.residue)
+
+
+def setup_ns(points: list[Point]) -> float:
+    """Time before the capture clock by which a tap must have risen to be counted, from every
+    conversion's code, its capture clock and its taps; the middle of what they all allow."""
+    low, high = -math.inf, math.inf
+    for p in points:
+        if p.capture_ns is None or not 0 < p.code < len(p.taps_ns):
+            continue
+        low = max(low, p.capture_ns - p.taps_ns[p.code])
+        high = min(high, p.capture_ns - p.taps_ns[p.code - 1])
+    if math.isinf(low) or math.isinf(high):
+        raise RampError("no conversion shows where the capture counts a tap")
+    return (low + high) / 2
+
+
+def fractional(p: Point, setup: float) -> float | None:
+    """The code as a real number: taps counted, and the way to the next one at the capture."""
+    if p.capture_ns is None:
+        return None
+    t, taps = p.capture_ns - setup, p.taps_ns
+    count = sum(1 for x in taps if x <= t)
+    if not 0 < count < len(taps):
+        return None
+    return count + (t - taps[count - 1]) / (taps[count] - taps[count - 1])
+
+
+def wanted_edge(a: Point, b: Point, targets: set | None) -> int | None:
+    """The lowest wanted edge between two neighbouring conversions, if any."""
+    low, high = sorted((a.code, b.code))
+    for code in range(low + 1, high + 1):
+        if targets is None or code in targets:
+            return code
+    return None
+
+
+def probes(points: list[Point], sign: int, targets: set | None = None, interpolate: bool = False) -> list[float]:
+    """Conversions that narrow every neighbouring pair across a wanted edge that lies more than the
+    resolution apart: a bracket around the edge interpolated from the pair's real codes, or else
+    the midpoint. A wanted code that no conversion reaches yet is looked for half an LSB further out."""
+    mine = ordered(points, sign)
+    if not mine:
+        return []
+    setup = setup_ns(points) if interpolate else 0.0
+    wanted = []
+    for a, b in zip(mine, mine[1:]):
+        gap = b.residue - a.residue
+        target = wanted_edge(a, b, targets)
+        if target is None or gap <= RESOLUTION + 1e-9:
+            continue
+        fa, fb = (fractional(a, setup), fractional(b, setup)) if interpolate else (None, None)
+        if fa is not None and fb is not None and fb > fa and gap > 2 * RESOLUTION:
+            at = a.residue + (target - fa) * gap / (fb - fa)
+            at = min(max(at, a.residue + RESOLUTION), b.residue - RESOLUTION)
+            wanted += [at - RESOLUTION / 2, at + RESOLUTION / 2]
+        else:
+            wanted.append((a.residue + b.residue) / 2)
+    for code in sorted(targets or ()):
+        if all(p.code < code for p in mine) and mine[-1].residue + 0.5 <= HIGH_RES:
+            wanted.append(mine[-1].residue + 0.5)
+        if all(p.code >= code for p in mine) and mine[0].residue - 0.5 >= LOW_RES:
+            wanted.append(mine[0].residue - 0.5)
+    return wanted
+
+
+def edges(points: list[Point], sign: int) -> tuple[dict[int, float], int]:
+    """Residue of every located lower code edge, and the number of codes that fell as the residue rose."""
+    mine = ordered(points, sign)
+    located, reversals = {}, 0
+    for a, b in zip(mine, mine[1:]):
+        if b.code < a.code:
+            reversals += 1
+        if b.residue - a.residue > RESOLUTION + 1e-9:
+            continue
+        for code in range(a.code + 1, b.code + 1):
+            located.setdefault(code, (a.residue + b.residue) / 2)
+    return located, reversals
+
+
+def widths(located: dict[int, float], top: int) -> dict[int, float]:
+    """Width of every code below the clipped top whose two edges were both located; code 0 excluded."""
+    return {k: located[k + 1] - located[k] for k in sorted(located) if 0 < k < top and k + 1 in located}
+
+
+def dnl(found: dict[int, float]) -> tuple[float, int]:
+    """Largest departure of a code width from one LSB, and the code that shows it."""
+    if not found:
+        raise RampError("no code has both edges located")
+    code = max(found, key=lambda k: (abs(found[k] - 1.0), -k))
+    return abs(found[code] - 1.0), code
+
+
+def missing(points: list[Point], sign: int, top: int) -> list[int]:
+    """Codes above the lowest non-zero code and up to the top that a located edge steps over."""
+    mine = ordered(points, sign)
+    if not any(0 < p.code <= top for p in mine):
+        raise RampError(f"no conversion of sign {sign} gave a code inside the range")
+    skipped = set()
+    for a, b in zip(mine, mine[1:]):
+        if a.code > 0 and b.residue - a.residue <= RESOLUTION + 1e-9:
+            skipped |= {k for k in range(a.code + 1, b.code) if k <= top}
+    return sorted(skipped)
+
+
+# ---- Forms -----------------------------------------------------------------
+# The dense form locates every edge of both signs with the plan's extra
+# residues; the short form, in CI, locates the two edges of the code that the
+# model gives the middle of the range.
+
+@dataclass(frozen=True)
+class Form:
+    codes:     tuple | None         # residues whose code is measured, or None for every code
+    extras:    tuple                # residues run for both signs
+    calibrate: bool                 # L from the part's own calibration, else the last selectable tap
+    zero:      bool                 # a zero residue 10 uV to either side
+
+
+def extras() -> tuple:
+    wrong = tuple(-r for r in WRONG_SIDE)
+    last = tuple(base + f for base in (10.0, 11.0) for f in LAST_FRACS)
+    return wrong + last
+
+
+FORMS = {
+    "dense": Form(None, extras(), True, True),
+    "short": Form((4.0,), (), False, False),
+}
+
+
+def zero_residues(lsb: dict) -> list[tuple[int, float]]:
+    return [(s, u * ZERO_UV * 1e-6 / lsb[s]) for s in (0, 1) for u in (1, -1)]
+
+
+# ---- Mismatch samples on the model -----------------------------------------
+
+SAMPLES = 200
+SEED    = 11
+
+
+def offset_sigma_mv(values: Path, corner: str) -> float:
+    """The comparator's offset sigma at a corner, from a sign-off run's values table."""
+    import csv
+
+    try:
+        rows = list(csv.DictReader(values.open()))
+    except OSError as error:
+        raise RampError(f"cannot read {values}: {error}") from None
+    for row in rows:
+        if row.get("row") == "offset_sigma_mv" and (row.get("where") or "").split(",")[0] == corner:
+            try:
+                return float(row["value"])
+            except (TypeError, ValueError):
+                raise RampError(f"{values}: garbled offset at {corner}: {row.get('value')!r}") from None
+    raise RampError(f"{values} holds no offset_sigma_mv at {corner}")
+
+
+def samples(m: model.Model, plates: model.Plates, vdd: float, offset_lsb: float, count: int = SAMPLES,
+            seed: int = SEED) -> dict:
+    """The model under mismatch: each draw moves every slope unit by the kit's MIM law and the
+    comparator by a Gaussian offset, with the decision curves, taps and shifts of the fitted model."""
+    rng = np.random.default_rng(seed)
+    worst, gaps, ranges = [], [], []
+    for _ in range(count):
+        drawn = model.mismatched(plates, rng)
+        weights = {s: model.weights(drawn, s, vdd) for s in (0, 1)}
+        one = model.Model(weights, m.curves, m.taps_ns, m.last, dict(m.shift_ns), dict(m.capture_ns),
+                          float(rng.normal(0.0, offset_lsb)))
+        value, missed = 0.0, 0
+        reach = abs(one.offset_lsb) + 1.0
+        for s in (0, 1):
+            widths, skipped = model.linearity(one, s, LOW_RES - reach, HIGH_RES + reach)
+            value = max(value, max(abs(w - 1.0) for w in widths.values()))
+            missed += len(skipped)
+        worst.append(value)
+        gaps.append(missed)
+    worst = np.asarray(worst)
+    return {"samples": str(count), "samples_dnl_max": f"{worst.max():.4f}", "samples_dnl_mean": f"{worst.mean():.4f}",
+            "samples_missing_max": str(max(gaps)), "samples_with_missing": str(sum(1 for g in gaps if g))}
+
+
+# ---- Run -------------------------------------------------------------------
+
+def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.SOURCE,
+         values: Path | None = None) -> dict:
+    curves = model.curves(corner, source)
+    plates = model.plates(setup.netlist_text, cap, setup.cdac.units, setup.cdac.w_um, setup.cdac.l_um)
+    weights = {s: model.weights(plates, s, setup.vdd) for s in (0, 1)}
+    setup.lsb = {s: weights[s].lsb_v for s in (0, 1)}
+    tap = curves[0].tap_ns
+    setup.tap_ns = tap
+
+    # anchors and calibration at the last selectable tap
+    first = [(s, ANCHOR_RES) for s in (0, 1)] + ([(s, convert.CAL_RES) for s in (0, 1)] if form.calibrate else [])
+    unfitted = model.Model(weights, curves, model.uniform_taps(tap), convert.MAX_LAST)
+    batch = run_points(setup, first, convert.MAX_LAST, {(s, r): unfitted.code(r, s) for s, r in first}, TAP_MARGIN)
+    anchors = {0: batch[0], 1: batch[1]}
+    setup.lsb = {s: anchors[s].lsb_mv * 1e-3 for s in (0, 1)}
+    for p in batch:
+        p.residue *= weights[p.sign].lsb_v / setup.lsb[p.sign]      # set in the model's LSB
+    last = convert.MAX_LAST
+    if form.calibrate:
+        last = convert.last_from_code(max(p.code for p in batch[2:]))
+        for p in batch[2:]:
+            print(f"# calibration sign {p.sign}: code {p.code} at {p.residue:.3f} LSB, L = {last}")
+
+    # model with the drawn taps and the anchors' decision and capture
+    longest = max(batch, key=lambda p: len(p.taps_ns)).taps_ns
+    if len(longest) < 2:
+        raise RampError("no conversion ran past its second tap")
+    step = (longest[-1] - longest[0]) / (len(longest) - 1)
+    taps = list(longest) + [longest[-1] + step * k for k in range(1, convert.TAPS - len(longest) + 1)]
+    setup.tap_ns = max(step, tap)
+    m = fitted(model.Model(weights, curves, taps, last), anchors)
+
+    # seeds: predicted edges, bracketed, and the extra residues
+    targets = {s: None if form.codes is None else {c + k for r in form.codes for c in [m.code(r, s)] for k in (0, 1)}
+               for s in (0, 1)}
+    seeds = []
+    for s in (0, 1):
+        for code in (range(1, last + 1) if targets[s] is None else sorted(targets[s])):
+            e = m.edge(code, s, LOW_RES, HIGH_RES)
+            if e is not None and LOW_RES < e < HIGH_RES:
+                seeds += [(s, e - RESOLUTION / 2), (s, e + RESOLUTION / 2)]
+        seeds += [(s, r) for r in form.extras]
+    if form.zero:
+        seeds += zero_residues(setup.lsb)
+    seeds = sorted(set((s, round(r, 6)) for s, r in seeds))
+    points = [anchors[0], anchors[1]]
+    expect = lambda wanted: {(s, r): m.code(r, s) for s, r in wanted}
+    points += run_points(setup, seeds, last, expect(seeds))
+
+    # narrow every bracket that is still too wide
+    for round_ in range(ROUNDS):
+        wanted = sorted({(s, round(r, 6)) for s in (0, 1)
+                         for r in probes(points, s, targets[s], interpolate=round_ < INTERPOLATED)})
+        if not wanted:
+            break
+        points += run_points(setup, wanted, last, expect(wanted))
+    else:
+        if any(probes(points, s, targets[s]) for s in (0, 1)):
+            raise RampError(f"edges not located to {RESOLUTION:g} LSB after {ROUNDS} rounds")
+
+    # code centres against the model
+    centres = []
+    for s in (0, 1):
+        located, _ = edges(points, s)
+        centres += [(s, round((located[k] + located[k + 1]) / 2, 6)) for k in widths(located, last)
+                    if located[k + 1] > located[k]]
+    centre_points = run_points(setup, centres, last, expect(centres))
+    points += centre_points
+    mismatches = [p for p in centre_points if m.code(p.residue, p.sign) != p.code]
+    out = {}
+    if values is not None:
+        sigma = offset_sigma_mv(values, corner) * 1e-3 / ((setup.lsb[0] + setup.lsb[1]) / 2)
+        nominal = {s: model.linearity(m, s) for s in (0, 1)}
+        out["model_dnl_lsb"] = f"{max(abs(w - 1) for s in (0, 1) for w in nominal[s][0].values()):.4f}"
+        out.update(samples(m, plates, setup.vdd, sigma))
+    for p in sorted(points, key=lambda p: (p.sign, p.residue)):
+        common = "none" if p.cm_lsb is None else f"{p.cm_lsb:+.3f}"
+        print(f"# sign {p.sign} residue {p.residue:+.5f} code {p.code} model {m.code(p.residue, p.sign)} "
+              f"done {p.done_ns:.3f} ns cm {common} {p.name}")
+    found = summary(points, last, mismatches, len(centre_points), setup)
+    found.update({f"model_shift_ns_{s}": f"{m.shift_ns[s]:.4f}" for s in (0, 1)})
+    found.update({f"model_capture_ns_{s}": f"{m.capture_ns[s]:.4f}" for s in (0, 1)})
+    found.update(out)
+    return found
+
+
+def summary(points: list[Point], last: int, mismatches: list[Point], centres: int, setup: Setup) -> dict:
+    out = {"last_tap": str(last), "conversions": str(setup.runs)}
+    worst, gaps, reversals = [], [], 0
+    for s in (0, 1):
+        located, back = edges(points, s)
+        reversals += back
+        found = widths(located, last)
+        if found:
+            value, code = dnl(found)
+            worst.append((value, s, code))
+        gaps += [(s, k) for k in missing(points, s, last)]
+    if not worst:
+        raise RampError("no code of either sign has both edges located")
+    value, sign, code = max(worst)
+    common = [abs(p.cm_lsb) for p in points if p.cm_lsb is not None]
+    if not common:
+        raise RampError("no conversion crossed zero during the slope")
+    out.update({"dnl_lsb": f"{value:.4f}", "dnl_sign": str(sign), "dnl_code": str(code),
+                "missing_codes": str(len(gaps)), "cm_shift_lsb": f"{max(common):.4f}",
+                "model_mismatches": str(len(mismatches)), "centres": str(centres),
+                "reversals": str(reversals),
+                "lsb_mv_0": f"{setup.lsb[0] * 1e3:.5f}", "lsb_mv_1": f"{setup.lsb[1] * 1e3:.5f}"})
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="ramp")
+    parser.add_argument("--form", choices=sorted(FORMS), default="short")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("RAMP_JOBS", "1")))
+    parser.add_argument("--values", type=Path, help="a sign-off values table, for the offset of the model's samples")
+    args = parser.parse_args(argv)
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                          "SIGNOFF_DIR", "SIGNOFF_CAP")}
+    missing_env = [k for k, v in env.items() if not v]
+    if missing_env:
+        print(f"ramp: {', '.join(missing_env)} not set", file=sys.stderr)
+        return 2
+    print("# " + " ".join(f"{k}={v}" for k, v in sorted(os.environ.items()) if k.startswith("SIGNOFF_")))
+    try:
+        timing, cdac = convert.from_spec()
+        netlist = Path(env["SIGNOFF_NETLIST"])
+        setup = Setup(f".include {env['SIGNOFF_HEADER']}", f".include {netlist}", float(env["SIGNOFF_VDD"]), timing,
+                      cdac, Path(env["SIGNOFF_DIR"]) / "runs", args.jobs, netlist.read_text())
+        figures = ramp(setup, FORMS[args.form], env["SIGNOFF_CORNER"], env["SIGNOFF_CAP"], values=args.values)
+    except (RampError, model.ModelError, convert.ConvertError, OSError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------------
+# test_ramp.py   Ramp bench: waveforms, edges, DNL and missing codes
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from daeslope.fine import convert, ramp
+from daeslope.fine.ramp import Point, RampError
+
+VDD    = 1.8
+SHIFT  = 8.1
+START  = 12.32
+TAP    = 0.36
+TIMING = convert.Timing(7.1, 4.22)
+CDAC   = convert.Cdac(1048, 1060, 2.0, 2.0)
+
+
+def point(sign, residue, code, capture=None, taps=None):
+    taps = taps if taps is not None else [TAP * k for k in range(1, 33)]
+    return Point(sign, residue, code, 0.0, None, capture, taps, 1.8, None)
+
+
+# ---- Waveforms -------------------------------------------------------------
+
+def step(t, at, low=0.0, high=VDD, width=0.02e-9):
+    return np.clip((t - at) / width, 0, 1) * (high - low) + low
+
+
+def waves(sign=0, code=14, lsb=1.8e-3, residue=0.5, decide=None):
+    """A conversion drawn by hand: taps every TAP ns from START, DONE and the capture clock at the decision."""
+    t = np.linspace(0, 30e-9, 30001)
+    decide = decide if decide is not None else START + (code + 0.5) * TAP - 0.3
+    towards = 1 if sign == 0 else -1
+    w = {"time": t, "v(start)": step(t, START * 1e-9), "v(done)": step(t, decide * 1e-9 + 0.2e-9),
+         "v(xq.cmp)": step(t, decide * 1e-9) if sign == 0 else VDD - step(t, decide * 1e-9),
+         "v(xq.xcc_ck)": step(t, decide * 1e-9 + 0.3e-9)}
+    # residue split over both plates; the shift moves both, each slope step one plate
+    vp = -towards * residue * lsb / 2 + 0 * t - towards * 2 * lsb * (t > SHIFT * 1e-9)
+    vn = towards * residue * lsb / 2 + 0 * t + towards * 2 * lsb * (t > SHIFT * 1e-9)
+    for k in range(1, 33):
+        fire = (START + k * TAP) * 1e-9
+        w[f"v(xq.tap{k})"] = step(t, fire)
+        w[f"v(t{k})"] = step(t, decide * 1e-9 + 0.3e-9) if k <= code else 0 * t
+        if k <= 16:
+            edge = step(t, fire, 0.0, lsb)
+            if k % 2:
+                vp = vp + towards * edge
+            else:
+                vn = vn - towards * edge
+    w["v(vxp)"] = VDD / 2 + vp
+    w["v(vxn)"] = VDD / 2 + vn
+    return w
+
+
+def test_crossing_finds_the_first_edge_of_its_sense_after_a_time():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert ramp.crossing(t, y, 0.5, True) == pytest.approx(0.5)
+    assert ramp.crossing(t, y, 0.5, False) == pytest.approx(1.5)
+    assert ramp.crossing(t, y, 0.5, True, after=1.0) == pytest.approx(2.5)
+    assert ramp.crossing(t, y, 2.0, True) is None
+
+
+def test_a_waveform_shorter_than_its_time_axis_is_refused():
+    with pytest.raises(RampError, match="length"):
+        ramp.crossing(np.array([0.0, 1.0]), np.array([0.0]), 0.5, True)
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_measure_reads_a_hand_drawn_conversion(sign):
+    m = ramp.measure(waves(sign, code=14), sign, VDD, SHIFT, START)
+    assert m["code"] == 14
+    assert m["lsb_mv"] == pytest.approx(1.8, rel=1e-3)
+    assert m["taps_ns"][0] == pytest.approx(TAP, abs=0.02)
+    assert m["taps_ns"][9] == pytest.approx(10 * TAP, abs=0.02)
+    assert m["decision_ns"] == pytest.approx((14.5 * TAP - 0.3), abs=0.02)
+    # the plates cross zero halfway through step 5, which moves the positive plate alone:
+    # four steps leave the common mode where it was sampled, and half a step adds a quarter LSB
+    assert m["cm_lsb"] == pytest.approx(0.25 if sign == 0 else -0.25, abs=0.01)
+
+
+def test_measure_refuses_a_missing_trace_a_missing_done_and_a_shift_towards_zero():
+    w = waves()
+    del w["v(t7)"]
+    with pytest.raises(RampError, match="v\\(t7\\)"):
+        ramp.measure(w, 0, VDD, SHIFT, START)
+    w = waves()
+    w["v(done)"] = 0 * w["time"]
+    with pytest.raises(RampError, match="DONE"):
+        ramp.measure(w, 0, VDD, SHIFT, START)
+    with pytest.raises(RampError, match="towards zero"):
+        ramp.measure(waves(0), 1, VDD, SHIFT, START)
+
+
+def test_a_run_that_ends_before_the_code_is_read_is_refused():
+    w = waves(decide=28.8)
+    with pytest.raises(RampError, match="before the code"):
+        ramp.measure(w, 0, VDD, SHIFT, START)
+
+
+# ---- Deck ------------------------------------------------------------------
+
+def test_deck_samples_the_difference_and_ends_where_asked():
+    text = ramp.deck("* h", "* n", VDD, TIMING, CDAC, 0, -0.9e-3, 32, 25.0)
+    assert "vrp   sp    cm -4.500000000e-04" in text and "vrn   cm    sn -4.500000000e-04" in text
+    assert ".tran 0.1n 25.0000n" in text and ".option klu" in text
+    assert text.splitlines()[0].startswith("* ramp")
+
+
+def test_deck_refuses_an_end_before_start():
+    with pytest.raises(RampError, match="after START"):
+        ramp.deck("* h", "* n", VDD, TIMING, CDAC, 0, 0.0, 32, 10.0)
+
+
+# ---- Edges -----------------------------------------------------------------
+
+def test_probes_halve_a_pair_just_wider_than_the_resolution_and_leave_one_just_inside():
+    wide = [point(0, 1.0, 14), point(0, 1.0 + ramp.RESOLUTION + 1e-6, 15)]
+    narrow = [point(0, 1.0, 14), point(0, 1.0 + ramp.RESOLUTION - 1e-6, 15)]
+    assert len(ramp.probes(wide, 0)) == 1
+    assert ramp.probes(narrow, 0) == []
+
+
+def test_probes_leave_an_edge_that_is_not_wanted_and_look_further_for_a_wanted_code():
+    pts = [point(0, 1.0, 14), point(0, 2.0, 15), point(0, 3.0, 16)]
+    assert ramp.probes(pts, 0, {16}) == [2.5]
+    assert ramp.probes(pts, 0, {18}) == [3.5]
+    assert ramp.probes(pts, 0, {13}) == [0.5]
+
+
+def test_probes_aim_at_the_interpolated_edge():
+    # capture 0.4 tap past tap 14 at 1.0 LSB, 0.6 tap past tap 15 at 2.0 LSB: tap 15 at 1.5 LSB by line
+    a = point(0, 1.0, 14, capture=14.4 * TAP)
+    b = point(0, 2.0, 15, capture=15.6 * TAP)
+    setup = ramp.setup_ns([a, b])
+    assert setup == pytest.approx(0.0, abs=0.4 * TAP)
+    got = ramp.probes([a, b], 0, interpolate=True)
+    centre = 1.0 + (15 - ramp.fractional(a, setup)) / (ramp.fractional(b, setup) - ramp.fractional(a, setup))
+    assert got == pytest.approx([centre - ramp.RESOLUTION / 2, centre + ramp.RESOLUTION / 2])
+
+
+def test_setup_without_a_counted_tap_is_refused():
+    with pytest.raises(RampError, match="capture counts"):
+        ramp.setup_ns([point(0, 1.0, 0), point(0, 2.0, 14)])
+
+
+def test_edges_widths_and_a_code_the_ramp_skipped():
+    pts = [point(0, r, c) for r, c in [(0.0, 12), (0.02, 13), (1.0, 13), (1.02, 15), (2.5, 15), (2.52, 16),
+                                       (3.0, 16)]]
+    located, reversals = ramp.edges(pts, 0)
+    assert located == pytest.approx({13: 0.01, 14: 1.01, 15: 1.01, 16: 2.51})
+    assert reversals == 0
+    assert ramp.widths(located, 32) == pytest.approx({13: 1.0, 14: 0.0, 15: 1.5})
+    assert ramp.missing(pts, 0, 32) == [14]
+    assert ramp.missing(pts, 0, 13) == []
+
+
+def test_an_edge_between_conversions_too_far_apart_is_not_located():
+    pts = [point(0, 0.0, 12), point(0, 0.5, 14)]
+    assert ramp.edges(pts, 0)[0] == {}
+    assert ramp.missing(pts, 0, 32) == []
+
+
+def test_the_clipped_top_code_has_no_width():
+    located = {29: 10.0, 30: 11.0, 31: 11.9}
+    assert ramp.widths(located, 30) == pytest.approx({29: 1.0})
+
+
+def test_reversed_codes_are_counted():
+    pts = [point(1, 0.0, 14), point(1, 0.5, 16), point(1, 1.0, 15), point(1, 1.5, 17)]
+    assert ramp.edges(pts, 1)[1] == 1
+
+
+@pytest.mark.parametrize("found, worst", [({5: 0.7, 6: 1.2}, (0.3, 5)), ({5: 1.2, 6: 0.7}, (0.3, 6))])
+def test_dnl_takes_the_worst_code_in_either_order(found, worst):
+    value, code = ramp.dnl(found)
+    assert (round(value, 9), code) == worst
+
+
+def test_dnl_just_past_half_an_lsb():
+    assert ramp.dnl({14: 1.5 + 1e-6})[0] > 0.5
+    assert ramp.dnl({14: 1.5 - 1e-6})[0] < 0.5
+
+
+def test_no_located_code_or_no_code_in_range_is_refused():
+    with pytest.raises(RampError, match="both edges"):
+        ramp.dnl({})
+    with pytest.raises(RampError, match="inside the range"):
+        ramp.missing([point(0, -4.5, 0)], 0, 32)
+
+
+# ---- Figures ---------------------------------------------------------------
+
+def setup():
+    s = ramp.Setup("", "", VDD, TIMING, CDAC, None, 1, "")
+    s.lsb = {0: 1.8e-3, 1: 1.8e-3}
+    return s
+
+
+@pytest.mark.parametrize("first, second, sign", [(1.4, 1.2, 0), (1.2, 1.4, 1)])
+def test_summary_takes_the_worse_sign_in_either_order(first, second, sign):
+    pts = []
+    for s, width in ((0, first), (1, second)):
+        pts += [point(s, 0.0, 13), point(s, 0.01, 14), point(s, width, 14), point(s, width + 0.01, 15),
+                point(s, 2 * width, 15), point(s, 2 * width + 0.01, 16)]
+        pts[-1].cm_lsb = 0.3 if s == 0 else -0.45
+    out = ramp.summary(pts, 32, [], 0, setup())
+    assert out["dnl_sign"] == str(sign)
+    assert float(out["dnl_lsb"]) == pytest.approx(0.4, abs=0.02)
+    assert out["cm_shift_lsb"] == "0.4500" and out["missing_codes"] == "0"
+
+
+def test_summary_without_a_zero_crossing_is_refused():
+    pts = [point(s, r, c) for s in (0, 1) for r, c in ((0.0, 13), (0.01, 14), (1.0, 14), (1.01, 15))]
+    with pytest.raises(RampError, match="crossed zero"):
+        ramp.summary(pts, 32, [], 0, setup())
