@@ -106,7 +106,7 @@ def test_a_run_that_ends_before_the_code_is_read_is_refused():
 def test_deck_samples_the_difference_and_ends_where_asked():
     text = ramp.deck("* h", "* n", VDD, TIMING, CDAC, 0, -0.9e-3, 32, 25.0)
     assert "vrp   sp    cm -4.500000000e-04" in text and "vrn   cm    sn -4.500000000e-04" in text
-    assert ".tran 0.1n 25.0000n" in text and ".option klu" in text
+    assert ".tran 0.1n 25.0000n" in text and ".option klu chgtol=1e-15" in text
     assert text.splitlines()[0].startswith("* ramp")
 
 

@@ -34,12 +34,13 @@ WRONG_SIDE  = (0.1, 2.0, 3.5, 3.9, 4.5)
 LAST_FRACS  = (0.1, 0.5, 0.9)
 ZERO_UV     = 10.0
 READ_NS     = 1.5           # the capture's outputs have settled this long after DONE
-TAIL_TAPS   = 6             # taps simulated past the expected decision
+TAIL_TAPS   = 4             # taps simulated past the expected decision
 TAP_MARGIN  = 1.6           # drawn tap over the record's, at most
 TAP_SLACK   = 1.15          # over the drawn tap, once measured
 LOW_RES     = -4.5          # the ramp's ends, LSB
 HIGH_RES    = 13.0
 SIM_TIMEOUT = 1800
+CHGTOL      = 1e-15         # the default 1e-14 C leaves the 0.1 ns step in charge of the taps' edges
 
 SAVED = ["v(vxp)", "v(vxn)", "v(done)", "v(start)", "v(xq.cmp)", "v(xq.xcc_ck)",
          *[f"v(t{k})" for k in range(1, convert.TAPS + 1)],
@@ -150,7 +151,7 @@ def deck(header: str, netlist: str, vdd: float, timing: convert.Timing, cdac: co
     lines.append(f"vsgn  sign  0 {vdd if sign else 0}")
     for i, bit in enumerate(convert.last_bits(last)):
         lines.append(f"vl{i}   last{i} 0 {vdd if bit else 0}")
-    lines += [convert.dut(), ".option klu", ".save " + " ".join(SAVED),
+    lines += [convert.dut(), f".option klu chgtol={CHGTOL}", ".save " + " ".join(SAVED),
               f".tran {convert.STEP_NS}n {end_ns:.4f}n", ".end", ""]
     return "\n".join(lines)
 
@@ -388,6 +389,7 @@ class Form:
     extras:    tuple                # residues run for both signs
     calibrate: bool                 # L from the part's own calibration, else the last selectable tap
     zero:      bool                 # a zero residue 10 uV to either side
+    signs:     tuple | None         # signs run, or None for the short form's sign of the corner
 
 
 def extras() -> tuple:
@@ -397,9 +399,12 @@ def extras() -> tuple:
 
 
 FORMS = {
-    "dense": Form(None, extras(), True, True),
-    "short": Form((4.0,), (), False, False),
+    "dense": Form(None, extras(), True, True, (0, 1)),
+    "short": Form((4.0,), (), False, False, None),
 }
+
+# The short form measures one sign at each corner, both over the five.
+SHORT_SIGNS = {"tt": (0,), "ss_cold": (1,), "ss_hot": (0,), "ff_cold": (1,), "ff_hot": (0,)}
 
 
 def zero_residues(lsb: dict) -> list[tuple[int, float]]:
@@ -455,6 +460,17 @@ def samples(m: model.Model, plates: model.Plates, vdd: float, offset_lsb: float,
 
 # ---- Run -------------------------------------------------------------------
 
+def report(points: list[Point], m: model.Model | None) -> list[Point]:
+    """Prints each conversion as it comes in, so that a run that stops later still shows it."""
+    for p in points:
+        common = "none" if p.cm_lsb is None else f"{p.cm_lsb:+.3f}"
+        guess = "-" if m is None else str(m.code(p.residue, p.sign))
+        decision = "none" if p.decision_ns is None else f"{p.decision_ns:.4f}"
+        print(f"# {p.name} sign {p.sign} residue {p.residue:+.5f} code {p.code} model {guess} "
+              f"decision {decision} ns done {p.done_ns:.3f} ns cm {common}", flush=True)
+    return points
+
+
 def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.SOURCE,
          values: Path | None = None) -> dict:
     curves = model.curves(corner, source)
@@ -465,17 +481,19 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
     setup.tap_ns = tap
 
     # anchors and calibration at the last selectable tap
-    first = [(s, ANCHOR_RES) for s in (0, 1)] + ([(s, convert.CAL_RES) for s in (0, 1)] if form.calibrate else [])
+    signs = form.signs if form.signs is not None else SHORT_SIGNS.get(corner, (0, 1))
+    first = [(s, ANCHOR_RES) for s in signs] + ([(s, convert.CAL_RES) for s in signs] if form.calibrate else [])
     unfitted = model.Model(weights, curves, model.uniform_taps(tap), convert.MAX_LAST)
     batch = run_points(setup, first, convert.MAX_LAST, {(s, r): unfitted.code(r, s) for s, r in first}, TAP_MARGIN)
-    anchors = {0: batch[0], 1: batch[1]}
-    setup.lsb = {s: anchors[s].lsb_mv * 1e-3 for s in (0, 1)}
+    anchors = dict(zip(signs, batch))
+    setup.lsb.update({s: anchors[s].lsb_mv * 1e-3 for s in signs})
     for p in batch:
         p.residue *= weights[p.sign].lsb_v / setup.lsb[p.sign]      # set in the model's LSB
+    report(batch, None)
     last = convert.MAX_LAST
     if form.calibrate:
-        last = convert.last_from_code(max(p.code for p in batch[2:]))
-        for p in batch[2:]:
+        last = convert.last_from_code(max(p.code for p in batch[len(signs):]))
+        for p in batch[len(signs):]:
             print(f"# calibration sign {p.sign}: code {p.code} at {p.residue:.3f} LSB, L = {last}")
 
     # model with the drawn taps and the anchors' decision and capture
@@ -489,39 +507,39 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
 
     # seeds: predicted edges, bracketed, and the extra residues
     targets = {s: None if form.codes is None else {c + k for r in form.codes for c in [m.code(r, s)] for k in (0, 1)}
-               for s in (0, 1)}
+               for s in signs}
     seeds = []
-    for s in (0, 1):
+    for s in signs:
         for code in (range(1, last + 1) if targets[s] is None else sorted(targets[s])):
             e = m.edge(code, s, LOW_RES, HIGH_RES)
             if e is not None and LOW_RES < e < HIGH_RES:
                 seeds += [(s, e - RESOLUTION / 2), (s, e + RESOLUTION / 2)]
         seeds += [(s, r) for r in form.extras]
     if form.zero:
-        seeds += zero_residues(setup.lsb)
+        seeds += [(s, r) for s, r in zero_residues(setup.lsb) if s in signs]
     seeds = sorted(set((s, round(r, 6)) for s, r in seeds))
-    points = [anchors[0], anchors[1]]
+    points = list(anchors.values())
     expect = lambda wanted: {(s, r): m.code(r, s) for s, r in wanted}
-    points += run_points(setup, seeds, last, expect(seeds))
+    points += report(run_points(setup, seeds, last, expect(seeds)), m)
 
     # narrow every bracket that is still too wide
     for round_ in range(ROUNDS):
-        wanted = sorted({(s, round(r, 6)) for s in (0, 1)
+        wanted = sorted({(s, round(r, 6)) for s in signs
                          for r in probes(points, s, targets[s], interpolate=round_ < INTERPOLATED)})
         if not wanted:
             break
-        points += run_points(setup, wanted, last, expect(wanted))
+        points += report(run_points(setup, wanted, last, expect(wanted)), m)
     else:
-        if any(probes(points, s, targets[s]) for s in (0, 1)):
+        if any(probes(points, s, targets[s]) for s in signs):
             raise RampError(f"edges not located to {RESOLUTION:g} LSB after {ROUNDS} rounds")
 
     # code centres against the model
     centres = []
-    for s in (0, 1):
+    for s in signs:
         located, _ = edges(points, s)
         centres += [(s, round((located[k] + located[k + 1]) / 2, 6)) for k in widths(located, last)
                     if located[k + 1] > located[k]]
-    centre_points = run_points(setup, centres, last, expect(centres))
+    centre_points = report(run_points(setup, centres, last, expect(centres)), m)
     points += centre_points
     mismatches = [p for p in centre_points if m.code(p.residue, p.sign) != p.code]
     out = {}
@@ -530,21 +548,18 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
         nominal = {s: model.linearity(m, s) for s in (0, 1)}
         out["model_dnl_lsb"] = f"{max(abs(w - 1) for s in (0, 1) for w in nominal[s][0].values()):.4f}"
         out.update(samples(m, plates, setup.vdd, sigma))
-    for p in sorted(points, key=lambda p: (p.sign, p.residue)):
-        common = "none" if p.cm_lsb is None else f"{p.cm_lsb:+.3f}"
-        print(f"# sign {p.sign} residue {p.residue:+.5f} code {p.code} model {m.code(p.residue, p.sign)} "
-              f"done {p.done_ns:.3f} ns cm {common} {p.name}")
-    found = summary(points, last, mismatches, len(centre_points), setup)
-    found.update({f"model_shift_ns_{s}": f"{m.shift_ns[s]:.4f}" for s in (0, 1)})
-    found.update({f"model_capture_ns_{s}": f"{m.capture_ns[s]:.4f}" for s in (0, 1)})
+    found = summary(points, last, mismatches, len(centre_points), setup, signs)
+    found.update({f"model_shift_ns_{s}": f"{m.shift_ns[s]:.4f}" for s in signs})
+    found.update({f"model_capture_ns_{s}": f"{m.capture_ns[s]:.4f}" for s in signs})
     found.update(out)
     return found
 
 
-def summary(points: list[Point], last: int, mismatches: list[Point], centres: int, setup: Setup) -> dict:
-    out = {"last_tap": str(last), "conversions": str(setup.runs)}
+def summary(points: list[Point], last: int, mismatches: list[Point], centres: int, setup: Setup,
+            signs: tuple = (0, 1)) -> dict:
+    out = {"last_tap": str(last), "conversions": str(setup.runs), "signs": "".join(str(s) for s in signs)}
     worst, gaps, reversals = [], [], 0
-    for s in (0, 1):
+    for s in signs:
         located, back = edges(points, s)
         reversals += back
         found = widths(located, last)
@@ -562,7 +577,7 @@ def summary(points: list[Point], last: int, mismatches: list[Point], centres: in
                 "missing_codes": str(len(gaps)), "cm_shift_lsb": f"{max(common):.4f}",
                 "model_mismatches": str(len(mismatches)), "centres": str(centres),
                 "reversals": str(reversals),
-                "lsb_mv_0": f"{setup.lsb[0] * 1e3:.5f}", "lsb_mv_1": f"{setup.lsb[1] * 1e3:.5f}"})
+                **{f"lsb_mv_{s}": f"{setup.lsb[s] * 1e3:.5f}" for s in signs}})
     return out
 
 
