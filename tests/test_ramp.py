@@ -103,16 +103,21 @@ def test_a_run_that_ends_before_the_code_is_read_is_refused():
 
 # ---- Deck ------------------------------------------------------------------
 
-def test_deck_samples_the_difference_and_ends_where_asked():
-    text = ramp.deck("* h", "* n", VDD, TIMING, CDAC, 0, -0.9e-3, 32, 25.0)
-    assert "vrp   sp    cm -4.500000000e-04" in text and "vrn   cm    sn -4.500000000e-04" in text
-    assert ".tran 0.1n 25.0000n" in text and ".option klu chgtol=1e-15" in text
+def test_deck_runs_each_conversion_in_turn_and_writes_its_raw_file():
+    text = ramp.deck("* h", "* n", VDD, TIMING, CDAC, 32, [("c0001_s0", 0, -0.9e-3, 25.0), ("c0002_s1", 1, 2e-3, 30.0)])
+    body = text[text.index(".control"):]
+    assert body.index("alter vrp dc = -4.500000000e-04") < body.index("tran 0.1n 25.0000n") < \
+        body.index("write c0001_s0.raw") < body.index("alter vrp dc = 1.000000000e-03") < \
+        body.index("tran 0.1n 30.0000n") < body.index("write c0002_s1.raw")
+    assert "alter vsgn dc = 1.8" in body and ".option klu chgtol=1e-15" in text
     assert text.splitlines()[0].startswith("* ramp")
 
 
-def test_deck_refuses_an_end_before_start():
+def test_deck_refuses_an_end_before_start_and_an_empty_list():
     with pytest.raises(RampError, match="after START"):
-        ramp.deck("* h", "* n", VDD, TIMING, CDAC, 0, 0.0, 32, 10.0)
+        ramp.deck("* h", "* n", VDD, TIMING, CDAC, 32, [("c1", 0, 0.0, 10.0)])
+    with pytest.raises(RampError, match="no conversion"):
+        ramp.deck("* h", "* n", VDD, TIMING, CDAC, 32, [])
 
 
 # ---- Edges -----------------------------------------------------------------

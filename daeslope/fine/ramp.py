@@ -125,47 +125,58 @@ def measure(waves: dict, sign: int, vdd: float, shift_ns: float, start_ns: float
 
 # ---- Deck ------------------------------------------------------------------
 
-def deck(header: str, netlist: str, vdd: float, timing: convert.Timing, cdac: convert.Cdac, sign: int,
-         volts: float, last: int, end_ns: float) -> str:
-    """One conversion from reset; volts is the sampled difference, negative for sign 0."""
+def deck(header: str, netlist: str, vdd: float, timing: convert.Timing, cdac: convert.Cdac, last: int,
+         runs: list[tuple[str, int, float, float]]) -> str:
+    """Conversions from reset, one after another in one session so that the netlist is read once.
+    Each run is (name, sign, sampled difference in volts, negative for sign 0, end in ns) and
+    leaves NAME.raw."""
     shift, start = timing.shift(0), timing.start(0)
-    if end_ns <= start:
-        raise RampError("the run must end after START")
+    if not runs:
+        raise RampError("no conversion to run")
+    if any(end <= start for *_, end in runs):
+        raise RampError("every run must end after START")
+    far = max(end for *_, end in runs) + 1.0
     lines = [
-        f"* ramp: one conversion, sign {sign}, {volts * 1e3:+.6f} mV sampled",
+        f"* ramp: {len(runs)} conversions from reset",
         header.rstrip(), netlist.rstrip(),
         f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
         *cdac.lines(),
         f"vcm   cm    0 {vdd / 2}",
-        f"vrp   sp    cm {volts / 2:.9e}",
-        f"vrn   cm    sn {volts / 2:.9e}",
+        "vrp   sp    cm 0", "vrn   cm    sn 0",
         "ssp   vxp sp w_sample 0 swm", "ssn   vxn sn w_sample 0 swm", convert.SWITCH,
         f"vw    w_sample 0 {convert.pwl([(0.2, shift - convert.OPEN_NS)])}",
-        f"venx  enx   0 {convert.pwl([(timing.en(0), end_ns + 1)], str(vdd))}",
+        f"venx  enx   0 {convert.pwl([(timing.en(0), far)], str(vdd))}",
         f"vrstx rstx  0 {convert.pwl([(0.0, shift - convert.RST_LEAD_NS)], str(vdd))}",
-        f"vshfx shiftx 0 {convert.pwl([(shift, end_ns + 1)], str(vdd))}",
-        f"vstax startx 0 {convert.pwl([(start, end_ns + 1)], str(vdd))}",
+        f"vshfx shiftx 0 {convert.pwl([(shift, far)], str(vdd))}",
+        f"vstax startx 0 {convert.pwl([(start, far)], str(vdd))}",
     ]
     for net in ("en", "rst", "shift", "start"):
         lines += [f"r{net} {net}x {net} 1k", f"c{net} {net} 0 10f"]
-    lines.append(f"vsgn  sign  0 {vdd if sign else 0}")
+    lines.append("vsgn  sign  0 0")
     for i, bit in enumerate(convert.last_bits(last)):
         lines.append(f"vl{i}   last{i} 0 {vdd if bit else 0}")
-    lines += [convert.dut(), f".option klu chgtol={CHGTOL}", ".save " + " ".join(SAVED),
-              f".tran {convert.STEP_NS}n {end_ns:.4f}n", ".end", ""]
+    lines += [convert.dut(), f".option klu chgtol={CHGTOL}", ".control", "set filetype=binary",
+              "save " + " ".join(SAVED)]
+    for name, sign, volts, end in runs:
+        lines += [f"* {name}: sign {sign}, {volts * 1e3:+.6f} mV sampled",
+                  f"alter vrp dc = {volts / 2:.9e}", f"alter vrn dc = {volts / 2:.9e}",
+                  f"alter vsgn dc = {vdd if sign else 0}",
+                  f"tran {convert.STEP_NS}n {end:.4f}n", f"write {name}.raw " + " ".join(SAVED), "destroy all"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 # ---- Runner ----------------------------------------------------------------
 
-def simulate(folder: Path, decks: dict[str, str], jobs: int) -> dict[str, dict]:
-    """Runs every deck through spicelib's runner, jobs at a time, and returns each one's waveforms."""
+def simulate(folder: Path, decks: dict[str, tuple[str, list[str]]], jobs: int) -> dict[str, dict]:
+    """Runs every deck through spicelib's runner, jobs at a time; each deck is (text, the names of
+    its conversions), and every conversion's waveforms are read from its own raw file."""
     import logging
 
     from spicelib import RawRead, SimRunner
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-    logging.getLogger("spicelib").setLevel(logging.ERROR)
+    logging.getLogger("spicelib").setLevel(logging.CRITICAL)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -173,23 +184,26 @@ def simulate(folder: Path, decks: dict[str, str], jobs: int) -> dict[str, dict]:
     runner = SimRunner(simulator=NGspiceSimulator, parallel_sims=max(1, jobs), timeout=SIM_TIMEOUT,
                        output_folder=folder, cwd=folder)
     tasks = {}
-    for name, text in decks.items():
+    for name, (text, _) in decks.items():
         path = folder / f"{name}.sp"
         path.write_text(text)
         tasks[name] = runner.run(path, switches=["-D", "num_threads=1"], exe_log=True, run_filename=f"{name}.net")
     runner.wait_completion()
     found = {}
     for name, task in tasks.items():
-        raw, log = folder / f"{name}.raw", folder / f"{name}.log"
-        if task is None or task.retcode != 0 or not raw.exists() or not log.exists():
+        log = folder / f"{name}.log"
+        if task is None or task.retcode != 0 or not log.exists():
             code = None if task is None else task.retcode
             raise RampError(f"ngspice failed on {name} (exit {code}; see {folder})")
-        text = log.read_text(errors="replace")
-        bad = convert_errors(text)
+        bad = convert_errors(log.read_text(errors="replace"))
         if bad:
             raise RampError(f"ngspice reported '{bad}' on {name}")
-        data = RawRead(raw, traces_to_read=["time", *SAVED], verbose=False)
-        found[name] = {n: data.get_trace(n).get_wave() for n in ["time", *SAVED]}
+        for run in decks[name][1]:
+            raw = folder / f"{run}.raw"
+            if not raw.exists():
+                raise RampError(f"{name} left no raw file for {run} (see {folder})")
+            data = RawRead(raw, traces_to_read=["time", *SAVED], verbose=False)
+            found[run] = {n: data.get_trace(n).get_wave() for n in ["time", *SAVED]}
     return found
 
 
@@ -215,13 +229,14 @@ class Setup:
     tap_ns:  float = 0.0            # the record's tap, then the drawn one
     lsb:     dict = field(default_factory=dict)     # sign -> volts
     runs:    int = 0
+    decks:   int = 0
 
 
 def run_points(setup: Setup, wanted: list[tuple[int, float]], last: int, expect: dict | None = None,
                margin: float = None) -> list[Point]:
     """Converts every (sign, residue); each run ends a few taps past its expected decision,
     or past tap L, and one that ends before DONE runs again to tap L."""
-    decks, names = {}, []
+    runs, names = [], []
     margin = TAP_SLACK if margin is None else margin
     limit = setup.timing.start(0) + (last + TAIL_TAPS) * setup.tap_ns * TAP_MARGIN + READ_NS + 0.5
     for sign, residue in wanted:
@@ -231,8 +246,16 @@ def run_points(setup: Setup, wanted: list[tuple[int, float]], last: int, expect:
         end = limit if guess is None else min(limit, setup.timing.start(0) + (guess + TAIL_TAPS) * setup.tap_ns
                                               * margin + READ_NS + 0.5)
         volts = (-1 if sign == 0 else 1) * residue * setup.lsb[sign]
-        decks[name] = deck(setup.header, setup.netlist, setup.vdd, setup.timing, setup.cdac, sign, volts, last, end)
+        runs.append((name, sign, volts, end))
         names.append((name, sign, residue, end < limit))
+    # one deck a worker, the long runs dealt out first
+    share = max(1, min(setup.jobs, len(runs)))
+    dealt = [sorted(runs, key=lambda r: -r[3])[k::share] for k in range(share)]
+    decks = {}
+    for part in dealt:
+        setup.decks += 1
+        decks[f"d{setup.decks:03d}"] = (deck(setup.header, setup.netlist, setup.vdd, setup.timing, setup.cdac, last,
+                                             part), [r[0] for r in part])
     waves = simulate(setup.folder, decks, setup.jobs)
     points, again = [], []
     for name, sign, residue, short in names:

@@ -25,22 +25,25 @@ corners are run outside CI with `signoff sim signoff/crossings.toml BENCH`,
 the comparator's wake-up and decision delay with
 `signoff sim signoff/fine.toml step`, and the delay line's taps alone with
 `signoff sim signoff/fine.toml taps --corner CORNER`. `make characterise`
-runs the comparator under the dense staircase (1/8 LSB) and the full convert
-bench, with the part's calibrated last tap, at every corner; CI runs the
-short forms of both as part of the sign-off.
+runs the comparator under the dense staircase (1/8 LSB), the full convert
+bench with the part's calibrated last tap, and the dense ramp with 200
+mismatch samples of the behavioural model, at every corner; CI runs the short
+forms of all three as part of the sign-off. The dense ramp reads the
+comparator's offset from the values table of the last sign-off run, so
+`make signoff` must have run first.
 
 ## 2. Tools
 
 The project needs the tools below on PATH and the SKY130 kit under `PDK_ROOT`.
-The tool itself runs on Python 3.11 with numpy and jinja2, and its tests
-with pytest, which `.ci/run` installs; it asks for no package that it does
-not import.
+The tool itself runs on Python 3.11 with numpy, jinja2 and spicelib, and its
+tests with pytest, which `.ci/run` installs; it asks for no package that it
+does not import.
 
 | tool      | use                                                    |
 |-----------|--------------------------------------------------------|
 | magic     | device generators, layout, GDS                         |
 | openroad  | signal routing of the standard-cell rows               |
-| ngspice   | benches                                                |
+| ngspice   | benches, run through spicelib's simulator runner       |
 | klayout   | geometry read-back of the generated devices            |
 | netgen    | LVS, through the sign-off command                      |
 | `signoff` | the sign-off command: DRC, LVS, extraction and benches |
