@@ -132,24 +132,26 @@ def test_probes_halve_a_pair_just_wider_than_the_resolution_and_leave_one_just_i
 def test_probes_leave_an_edge_that_is_not_wanted_and_look_further_for_a_wanted_code():
     pts = [point(0, 1.0, 14), point(0, 2.0, 15), point(0, 3.0, 16)]
     assert ramp.probes(pts, 0, {16}) == [2.5]
-    assert ramp.probes(pts, 0, {18}) == [3.5]
-    assert ramp.probes(pts, 0, {13}) == [0.5]
+    assert ramp.probes(pts, 0, {18}) == [3.0 + ramp.FURTHER]
+    assert ramp.probes(pts, 0, {13}) == [1.0 - ramp.FURTHER]
 
 
-def test_probes_aim_at_the_interpolated_edge():
-    # capture 0.4 tap past tap 14 at 1.0 LSB, 0.6 tap past tap 15 at 2.0 LSB: tap 15 at 1.5 LSB by line
-    a = point(0, 1.0, 14, capture=14.4 * TAP)
-    b = point(0, 2.0, 15, capture=15.6 * TAP)
-    setup = ramp.setup_ns([a, b])
-    assert setup == pytest.approx(0.0, abs=0.4 * TAP)
+def test_probes_aim_where_the_capture_clock_leads_the_edge_tap_by_the_flip_flops_lead():
+    # the clock trails tap 15 by 0.3 tap at 1.0 LSB and leads it by 0.7 tap at 2.0 LSB: the lead of
+    # 0.19 tap comes at 1.0 + (0.19 + 0.3) / 1.0 LSB by line
+    a = point(0, 1.0, 14, capture=14.7 * TAP)
+    b = point(0, 2.0, 15, capture=15.7 * TAP)
+    assert ramp.lead_ns(a, 15) == pytest.approx(-0.3 * TAP)
     got = ramp.probes([a, b], 0, interpolate=True)
-    centre = 1.0 + (15 - ramp.fractional(a, setup)) / (ramp.fractional(b, setup) - ramp.fractional(a, setup))
+    centre = 1.0 + (ramp.SETUP_TAP + 0.3)
     assert got == pytest.approx([centre - ramp.RESOLUTION / 2, centre + ramp.RESOLUTION / 2])
 
 
-def test_setup_without_a_counted_tap_is_refused():
-    with pytest.raises(RampError, match="capture counts"):
-        ramp.setup_ns([point(0, 1.0, 0), point(0, 2.0, 14)])
+def test_probes_halve_where_a_run_stopped_before_the_edge_tap():
+    a = point(0, 1.0, 14, capture=14.7 * TAP, taps=[TAP * k for k in range(1, 15)])
+    b = point(0, 2.0, 15, capture=15.7 * TAP)
+    assert ramp.lead_ns(a, 15) is None
+    assert ramp.probes([a, b], 0, interpolate=True) == [1.5]
 
 
 def test_edges_widths_and_a_code_the_ramp_skipped():

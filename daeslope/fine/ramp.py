@@ -28,7 +28,9 @@ from daeslope.fine.convert import Conversion
 # ---- Bench -----------------------------------------------------------------
 RESOLUTION  = 1.0 / 32      # edges located to this, LSB
 ROUNDS      = 12            # rounds after the seeds
-INTERPOLATED = 1            # of them, rounds that aim at the interpolated edge
+INTERPOLATED = 2            # of them, rounds that aim at the interpolated edge
+SETUP_TAP   = 0.19          # a tap counts when it rose this long before the capture clock
+FURTHER     = 0.25          # step out to a wanted code that no conversion reached, LSB
 ANCHOR_RES  = 0.5
 WRONG_SIDE  = (0.1, 2.0, 3.5, 3.9, 4.5)
 LAST_FRACS  = (0.1, 0.5, 0.9)
@@ -299,29 +301,16 @@ def ordered(points: list[Point], sign: int) -> list[Point]:
                   key=lambda p: p.residue)
 
 
-def setup_ns(points: list[Point]) -> float:
-    """Time before the capture clock by which a tap must have risen to be counted, from every
-    conversion's code, its capture clock and its taps; the middle of what they all allow."""
-    low, high = -math.inf, math.inf
-    for p in points:
-        if p.capture_ns is None or not 0 < p.code < len(p.taps_ns):
-            continue
-        low = max(low, p.capture_ns - p.taps_ns[p.code])
-        high = min(high, p.capture_ns - p.taps_ns[p.code - 1])
-    if math.isinf(low) or math.isinf(high):
-        raise RampError("no conversion shows where the capture counts a tap")
-    return (low + high) / 2
+def lead_ns(p: Point, code: int) -> float | None:
+    """The capture clock less the rise of tap code, as far as the run shows it."""
+    if p.capture_ns is None or not 0 < code <= len(p.taps_ns):
+        return None
+    return p.capture_ns - p.taps_ns[code - 1]
 
 
-def fractional(p: Point, setup: float) -> float | None:
-    """The code as a real number: taps counted, and the way to the next one at the capture."""
-    if p.capture_ns is None:
-        return None
-    t, taps = p.capture_ns - setup, p.taps_ns
-    count = sum(1 for x in taps if x <= t)
-    if not 0 < count < len(taps):
-        return None
-    return count + (t - taps[count - 1]) / (taps[count] - taps[count - 1])
+def tap_ns(p: Point) -> float:
+    taps = p.taps_ns
+    return (taps[-1] - taps[0]) / (len(taps) - 1) if len(taps) > 1 else math.nan
 
 
 def wanted_edge(a: Point, b: Point, targets: set | None) -> int | None:
@@ -335,30 +324,30 @@ def wanted_edge(a: Point, b: Point, targets: set | None) -> int | None:
 
 def probes(points: list[Point], sign: int, targets: set | None = None, interpolate: bool = False) -> list[float]:
     """Conversions that narrow every neighbouring pair across a wanted edge that lies more than the
-    resolution apart: a bracket around the edge interpolated from the pair's real codes, or else
-    the midpoint. A wanted code that no conversion reaches yet is looked for half an LSB further out."""
+    resolution apart: a bracket around the residue where the capture clock leads the edge's tap by
+    the flip-flops' own lead, interpolated from the pair, or else the midpoint. A wanted code that
+    no conversion reaches yet is looked for a little further out."""
     mine = ordered(points, sign)
     if not mine:
         return []
-    setup = setup_ns(points) if interpolate else 0.0
     wanted = []
     for a, b in zip(mine, mine[1:]):
         gap = b.residue - a.residue
         target = wanted_edge(a, b, targets)
         if target is None or gap <= RESOLUTION + 1e-9:
             continue
-        fa, fb = (fractional(a, setup), fractional(b, setup)) if interpolate else (None, None)
-        if fa is not None and fb is not None and fb > fa and gap > 2 * RESOLUTION:
-            at = a.residue + (target - fa) * gap / (fb - fa)
+        la, lb = (lead_ns(a, target), lead_ns(b, target)) if interpolate else (None, None)
+        if la is not None and lb is not None and lb > la and gap > 2 * RESOLUTION:
+            at = a.residue + (SETUP_TAP * tap_ns(a) - la) * gap / (lb - la)
             at = min(max(at, a.residue + RESOLUTION), b.residue - RESOLUTION)
             wanted += [at - RESOLUTION / 2, at + RESOLUTION / 2]
         else:
             wanted.append((a.residue + b.residue) / 2)
     for code in sorted(targets or ()):
-        if all(p.code < code for p in mine) and mine[-1].residue + 0.5 <= HIGH_RES:
-            wanted.append(mine[-1].residue + 0.5)
-        if all(p.code >= code for p in mine) and mine[0].residue - 0.5 >= LOW_RES:
-            wanted.append(mine[0].residue - 0.5)
+        if all(p.code < code for p in mine) and mine[-1].residue + FURTHER <= HIGH_RES:
+            wanted.append(mine[-1].residue + FURTHER)
+        if all(p.code >= code for p in mine) and mine[0].residue - FURTHER >= LOW_RES:
+            wanted.append(mine[0].residue - FURTHER)
     return wanted
 
 
@@ -403,8 +392,8 @@ def missing(points: list[Point], sign: int, top: int) -> list[int]:
 
 # ---- Forms -----------------------------------------------------------------
 # The dense form locates every edge of both signs with the plan's extra
-# residues; the short form, in CI, locates the two edges of the code that the
-# model gives the middle of the range.
+# residues. The short form, in CI, locates the two edges of the code that
+# holds the anchor, where the fitted model is closest to the transistors.
 
 @dataclass(frozen=True)
 class Form:
@@ -413,6 +402,7 @@ class Form:
     calibrate: bool                 # L from the part's own calibration, else the last selectable tap
     zero:      bool                 # a zero residue 10 uV to either side
     signs:     tuple | None         # signs run, or None for the short form's sign of the corner
+    pairs:     bool                 # two seeds 1/32 LSB apart at each predicted edge, else one on it
 
 
 def extras() -> tuple:
@@ -422,8 +412,8 @@ def extras() -> tuple:
 
 
 FORMS = {
-    "dense": Form(None, extras(), True, True, (0, 1)),
-    "short": Form((4.0,), (), False, False, None),
+    "dense": Form(None, extras(), True, True, (0, 1), True),
+    "short": Form((ANCHOR_RES,), (), False, False, None, False),
 }
 
 # The short form measures one sign at each corner, both over the five.
@@ -536,7 +526,7 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
         for code in (range(1, last + 1) if targets[s] is None else sorted(targets[s])):
             e = m.edge(code, s, LOW_RES, HIGH_RES)
             if e is not None and LOW_RES < e < HIGH_RES:
-                seeds += [(s, e - RESOLUTION / 2), (s, e + RESOLUTION / 2)]
+                seeds += [(s, e - RESOLUTION / 2), (s, e + RESOLUTION / 2)] if form.pairs else [(s, e)]
         seeds += [(s, r) for r in form.extras]
     if form.zero:
         seeds += [(s, r) for s, r in zero_residues(setup.lsb) if s in signs]
