@@ -4,7 +4,6 @@
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -14,8 +13,12 @@ from daeslope import kit
 
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERRORS  = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
-                     r"Unable to open input file|no such command", re.M)
+                     r"Unable to open input file|no such command|No \.measure possible", re.M)
+CONTROL = re.compile(r"^\s*\.control\b", re.M | re.I)
+DOT_RUN = re.compile(r"^\s*\.(tran|ac|dc|op|noise|tf|sens|pz|disto|meas\w*)\b", re.M | re.I)
 TIMEOUT = 600
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 class SimulationError(RuntimeError):
@@ -43,27 +46,67 @@ def header(process: str, temp_c: float, vdd: float, res: str = "typ", seed: int 
 
 
 def run(deck: str, folder: Path, name: str = "run", timeout: int = TIMEOUT) -> str:
-    """Run one deck in its own folder with one thread; any error raises."""
-    if shutil.which("ngspice") is None:
+    """Run one deck in its own folder with one thread and return what ngspice printed; any error raises."""
+    exe = shutil.which("ngspice")
+    if exe is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    # ngspice reads the .spiceinit of its working folder ahead of SPICE_USERINIT_DIR
+    # and HOME. The thread count must be set there, because -D num_threads=1 on the
+    # command line leaves BSIM4 on two OpenMP threads.
+    (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    log, console = path.with_suffix(".log"), path.with_suffix(".exe.log")
+    for stale in (log, console, path.with_suffix(".raw")):
+        stale.unlink(missing_ok=True)
+
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env=env, stdin=subprocess.DEVNULL)
+        if CONTROL.search(deck) and not DOT_RUN.search(deck):
+            code = spicelib_run(exe, path, timeout)
+        else:
+            code = batch_run(exe, path, timeout)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice timed out on {path}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = ERRORS.search(log)
-    if done.returncode != 0 or bad:
-        where = bad[0].strip() if bad else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice timed out after {timeout} s on {path}") from None
+
+    if not log.exists() or not console.exists():
+        raise SimulationError(f"ngspice left no log of {path} (exit code {code})")
+    text = log.read_text(errors="replace") + console.read_text(errors="replace")
+    bad = ERRORS.search(text)
+    if code != 0 or bad:
+        where = bad[0].strip() if bad else f"exit code {code}"
         raise SimulationError(f"ngspice failed on {path}: {where}")
-    return log
+    return text
+
+
+def spicelib_run(exe: str, path: Path, timeout: int) -> int:
+    """ngspice -D ngbehavior=hsa -b -o NAME.log -r NAME.raw NAME.sp, the console in NAME.exe.log."""
+    try:
+        from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+    except ImportError:
+        raise SimulationError("spicelib is not installed") from None
+
+    # A subclass keeps the executable and the mode out of spicelib's shared class
+    class Simulator(NGspiceSimulator):
+        pass
+
+    Simulator.create_from(exe)
+    Simulator.set_compatibility_mode("hsa")
+    return Simulator.run(path, [], timeout, cwd=path.parent, exe_log=True)
+
+
+def batch_run(exe: str, path: Path, timeout: int) -> int:
+    """The same run without -r, for decks with dot analyses or .meas lines.
+
+    Once a raw file is named, batch ngspice refuses every .measure and streams
+    dot analyses to the file. spicelib always names one, so these decks stay here."""
+    with path.with_suffix(".exe.log").open("w") as console:
+        done = subprocess.run([exe, "-D", "ngbehavior=hsa", "-b", "-o", path.with_suffix(".log").name, path.name],
+                              cwd=path.parent, stdout=console, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, timeout=timeout)
+    return done.returncode
 
 
 def value(log: str, name: str) -> float:

@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
-# test_convert.py   Convert bench: timing, deck, reading and figures
+# test_convert.py   Convert bench: timing, deck, runs, reading and figures
 # ----------------------------------------------------------------------------
 
+import os
 import re
+import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +16,8 @@ from daeslope.fine.convert import Conversion, ConvertError, Result
 TIMING = convert.Timing(7.1, 4.22)
 CDAC   = convert.Cdac(1048, 1060, 2.0, 2.0)
 LSB    = {0: 1.8e-3, 1: 1.8e-3}
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 # ---- Timing ----------------------------------------------------------------
@@ -88,6 +93,59 @@ def test_the_deck_holds_the_cdac_and_samples_each_sign_on_its_own_side():
 def test_a_deck_with_no_conversion_is_refused():
     with pytest.raises(ConvertError, match="no conversion"):
         convert.deck("* h", "* n", 1.8, TIMING, CDAC, [], 28, LSB)
+
+
+def test_both_decks_run_klu_ahead_of_the_control_block():
+    decks = [convert.deck("* h", "* n", 1.8, TIMING, CDAC, [Conversion(0, 2.0)], 28, LSB),
+             convert.lsb_deck("* h", "* n", 1.8, CDAC)]
+    for text in decks:
+        lines = text.splitlines()
+        assert convert.SOLVER in lines and lines.index(convert.SOLVER) < lines.index(".control")
+    # the tt operating point takes 362 iterations, and ff_cold needs the raised pivot tolerance
+    options = dict(word.split("=") for word in convert.SOLVER.split()[2:])
+    assert convert.SOLVER.split()[:2] == [".option", "klu"]
+    assert int(options["itl1"]) >= 400 and float(options["pivrel"]) >= 0.1
+
+
+def test_the_controller_has_no_t_line_and_no_xspice_device():
+    # XSPICE devices drop trtol to 1 for the whole deck, which moves DONE
+    for line in convert.controller(1.8):
+        assert line[0].lower() not in "ta", line
+
+
+def controller_deck(done: str) -> str:
+    lines = ["* convert: bench controller alone"]
+    lines += [f"vw_{name} w_{name} 0 {convert.pwl(intervals)}"
+              for name, intervals in convert.windows(TIMING, 2).items()]
+    lines += [f"vdone done 0 {done}", *convert.controller(1.8)]
+    for net in ("en", "rst", "shift", "start"):
+        lines += [f"r{net} {net}x {net} 1k", f"c{net} {net} 0 10f"]
+    lines += [convert.SOLVER, ".control", "tran 0.1n 100n",
+              "meas tran t_done when v(done)=0.9 rise=1",
+              "meas tran t_en when v(en)=0.9 fall=1",
+              "meas tran t_rst when v(rst)=0.9 rise=1",
+              "meas tran t_shift when v(shift)=0.9 fall=1",
+              "meas tran t_again when v(en)=0.9 rise=2",
+              'echo "CONTROLLER $&t_done $&t_en $&t_rst $&t_shift $&t_again"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@needs_ngspice
+def test_the_controller_drops_en_at_done_and_raises_rst_latch_ns_later(tmp_path):
+    done = "pwl(0 0 18n 0 18.05n 1.8 21.5n 1.8 21.55n 0 68n 0 68.05n 1.8 71.5n 1.8 71.55n 0)"
+    log = convert.simulate(tmp_path, "controller", controller_deck(done))
+    t_done, t_en, t_rst, t_shift, t_again = (float(v) * 1e9 for v in
+                                            re.search(r"^CONTROLLER (.*)$", log, re.M)[1].split())
+    assert 0 < t_en - t_done < 0.05
+    assert convert.LATCH_NS < t_rst - t_done < convert.LATCH_NS + convert.STEP_NS
+    assert t_shift == pytest.approx(t_rst, abs=0.01)
+    assert t_again == pytest.approx(TIMING.en(1), abs=0.05)
+
+
+@needs_ngspice
+def test_the_controller_without_done_fails_its_measures(tmp_path):
+    with pytest.raises(ConvertError, match="Error"):
+        convert.simulate(tmp_path, "controller", controller_deck("0"))
 
 
 # ---- Reading ---------------------------------------------------------------
@@ -231,3 +289,104 @@ def test_the_bench_without_its_environment_fails(monkeypatch):
     for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(key, raising=False)
     assert convert.main([]) == 2
+
+
+# ---- Runner ----------------------------------------------------------------
+
+ECHO = """* runner: echo and print from a control block
+v1 in 0 pwl(0 0 1n 0 1.02n 1)
+r1 in out 1k
+c1 out 0 1p
+.control
+tran 10p 4n
+meas tran t_half when v(out)=0.5 rise=1
+let half_ns = t_half * 1e9
+print half_ns
+echo "CONVERSION 0 half $&t_half"
+.endc
+.end
+"""
+
+DOT = """* runner: dot analysis and measure
+v1 in 0 pwl(0 0 1n 0 1.02n 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 10p 4n
+.meas tran half_ns when v(out)=0.5 rise=1
+.end
+"""
+
+
+@needs_ngspice
+def test_the_runner_returns_the_echo_and_print_lines_of_a_control_block(tmp_path):
+    from daeslope import ngspice
+
+    log = convert.simulate(tmp_path, "echo", ECHO)
+    assert ngspice.value(log, "half_ns") == pytest.approx(1.0 + 0.693, abs=0.02)
+    assert re.search(r"^CONVERSION 0 half [0-9.]+E-09\s*$", log, re.M)
+    assert (tmp_path / "echo.log").exists() and (tmp_path / "echo.exe.log").exists()
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+@needs_ngspice
+def test_a_deck_of_dot_measures_runs_without_a_raw_file(tmp_path):
+    from daeslope import ngspice
+
+    log = convert.simulate(tmp_path, "dot", DOT)
+    assert ngspice.value(log, "half_ns") == pytest.approx(1.693e-9, rel=0.02)
+    assert not (tmp_path / "dot.raw").exists()
+
+
+@needs_ngspice
+@pytest.mark.parametrize("line, words", [
+    ("meas tran t_late when v(out)=2 rise=1", "Error"),
+    ("plotnothing v(out)", "no such command"),
+])
+def test_a_failed_measure_or_an_unknown_command_fails_the_run(tmp_path, line, words):
+    deck = ECHO.replace(".endc", f"{line}\n.endc")
+    with pytest.raises(ConvertError, match=words):
+        convert.simulate(tmp_path, "bad", deck)
+
+
+FAKE = """#!/bin/sh
+while [ $# -gt 1 ]; do
+  if [ "$1" = -o ]; then log=$2; fi
+  shift
+done
+case "$FAKE_NGSPICE" in
+  exit)  echo "half_ns = 1.0" > "$log"; exit 3 ;;
+  nolog) exit 0 ;;
+  hang)  exec sleep 30 ;;
+esac
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return monkeypatch
+
+
+@pytest.mark.parametrize("deck", [ECHO, DOT])
+@pytest.mark.parametrize("mode, words", [("exit", "exit code 3"), ("nolog", "no log"), ("hang", "timed out")])
+def test_an_exit_code_a_missing_log_or_a_time_out_fails_the_run(tmp_path, fake_ngspice, deck, mode, words):
+    fake_ngspice.setenv("FAKE_NGSPICE", mode)
+    fake_ngspice.setattr(convert, "SIM_TIMEOUT", 1)
+    with pytest.raises(ConvertError, match=words):
+        convert.simulate(tmp_path / "run", "fake", deck)
+
+
+def test_a_run_without_spicelib_fails(tmp_path, fake_ngspice):
+    fake_ngspice.setitem(sys.modules, "spicelib.simulators.ngspice_simulator", None)
+    with pytest.raises(ConvertError, match="spicelib is not installed"):
+        convert.simulate(tmp_path / "run", "echo", ECHO)
+
+
+def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ConvertError, match="not on PATH"):
+        convert.simulate(tmp_path / "run", "echo", ECHO)

@@ -36,10 +36,17 @@ RST_LEAD_NS = 1.0           # RST falls this long before SHIFT
 OPEN_NS     = 0.5           # the residue switch opens this long before SHIFT
 READ_NS     = 2.5           # the code is read this long after DONE
 LATCH_NS    = 3.0           # the controller raises RST this long after DONE
-CLEAR_NS    = 3.5           # the controller forgets DONE; longer than its latch delay
+CLEAR_NS    = 3.5           # the controller forgets DONE
 EDGE_NS     = 0.02
 STEP_NS     = 0.1           # largest time step
 SIM_TIMEOUT = 3600
+
+# KLU runs the extracted block over twice as fast as Sparse 1.3. With its
+# default pivot tolerance the operating point at ff_cold is not found, and
+# at tt its Newton needs more than the default 100 iterations. The default
+# charge tolerance of 1e-14 C leaves the 0.1 ns step in charge of the taps'
+# edges, which then come about 5 % late at ss_cold.
+SOLVER      = ".option klu itl1=500 pivrel=0.1 chgtol=1e-15"
 
 # ---- Residues (LSB) --------------------------------------------------------
 CAL_RES     = 11.125
@@ -157,7 +164,7 @@ def lsb_deck(header: str, netlist: str, vdd: float, cdac: Cdac) -> str:
         f"vsgn  sign  0 {pwl([(4.0, 8.0)], str(vdd))}",
         "vrst  rst   0 0", f"ven   en    0 {vdd}", "vsta  start 0 0",
         *[f"vl{i}   last{i} 0 {vdd}" for i in range(delay_line.LAST_BITS)],
-        dut(),
+        dut(), SOLVER,
         ".control", f"tran {STEP_NS}n 8n", "let vd = v(vxp) - v(vxn)",
     ]
     for sign, (t_on, t_off) in enumerate(((1.0, 3.0), (5.0, 7.0))):
@@ -209,6 +216,26 @@ def dut() -> str:
     return "xq " + " ".join("0" if p == "VSS" else p.lower() for p in top.PORTS) + " fine_quantizer"
 
 
+def controller(vdd: float) -> list[str]:
+    """The bench controller from DONE and the windows to ENX, RSTX, SHIFTX and STARTX."""
+    half = vdd / 2
+    return [
+        f"* bench controller: q latches DONE until the next period, qd is q {LATCH_NS} ns later",
+        f"bq    q 0 v = (v(done) > {half}) || ((v(qd) > 0.5) && (v(w_clr) < 0.5))",
+        "* q charges cqt at 1 V/ns and a switch empties it while q is low. A T-line",
+        "* delay here lets KLU and Sparse drift apart by picoseconds.",
+        "gqt   0 qt q 0 1m",
+        "cqt   qt 0 1p",
+        "sqt   qt 0 0 q swq",
+        ".model swq sw(vt=-0.5 vh=0.05 ron=10 roff=1e14)",
+        f"bqd   qd 0 v = v(qt) > {LATCH_NS}",
+        f"ben   enx 0 v = {vdd}*((v(w_en) > 0.5) && (v(q) < 0.5))",
+        f"brst  rstx 0 v = {vdd}*((v(w_rst) > 0.5) || (v(qd) > 0.5))",
+        f"bshf  shiftx 0 v = {vdd}*((v(w_shift) > 0.5) && (v(qd) < 0.5))",
+        f"bsta  startx 0 v = {vdd}*((v(w_start) > 0.5) && (v(qd) < 0.5))",
+    ]
+
+
 def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conversions: list[Conversion],
          last: int, lsb: dict[int, float]) -> str:
     """One transient that runs the conversions a period apart, and the measures of each."""
@@ -236,17 +263,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
     ]
     for name, intervals in w.items():
         lines.append(f"vw_{name} w_{name} 0 {pwl(intervals)}")
-    lines += [
-        f"* bench controller: q latches DONE until the next period; qd is q {LATCH_NS} ns later",
-        f"bq    qs 0 v = 2*((v(done) > {half}) || ((v(qd) > 0.5) && (v(w_clr) < 0.5)))",
-        "rq    qs q 100",
-        f"tq    q 0 qd 0 z0=100 td={LATCH_NS}n",
-        "rqd   qd 0 100",
-        f"ben   enx 0 v = {vdd}*((v(w_en) > 0.5) && (v(q) < 0.5))",
-        f"brst  rstx 0 v = {vdd}*((v(w_rst) > 0.5) || (v(qd) > 0.5))",
-        f"bshf  shiftx 0 v = {vdd}*((v(w_shift) > 0.5) && (v(qd) < 0.5))",
-        f"bsta  startx 0 v = {vdd}*((v(w_start) > 0.5) && (v(qd) < 0.5))",
-    ]
+    lines += controller(vdd)
     for net in ("en", "rst", "shift", "start"):
         lines += [f"r{net} {net}x {net} 1k", f"c{net} {net} 0 10f"]
     lines.append(f"vsgn  sign 0 {steps([(0.0, '0')] + sign)}")
@@ -254,6 +271,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
         lines.append(f"vl{i}   last{i} 0 {vdd if bit else 0}")
     lines += [
         dut(),
+        SOLVER,
         ".control",
         f"tran {STEP_NS}n {end:.4f}n",
         "let p_all = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))",

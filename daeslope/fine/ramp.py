@@ -189,7 +189,7 @@ def simulate(folder: Path, decks: dict[str, tuple[str, list[str]]], jobs: int) -
     for name, (text, _) in decks.items():
         path = folder / f"{name}.sp"
         path.write_text(text)
-        tasks[name] = runner.run(path, switches=["-D", "num_threads=1"], exe_log=True, run_filename=f"{name}.net")
+        tasks[name] = runner.run(path, exe_log=True, run_filename=f"{name}.net")
     runner.wait_completion()
     found = {}
     for name, task in tasks.items():

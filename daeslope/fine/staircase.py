@@ -13,7 +13,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -243,17 +242,14 @@ def read_decisions(log: str, residues: tuple) -> list[float]:
 
 def simulate(folder: Path, header: str, netlist: str, vdd: float, tap_ns: float, residues: tuple,
              direction: int, lead_ns: float = LEAD_NS) -> list[float]:
-    folder.mkdir(parents=True, exist_ok=True)
-    name = "up" if direction == 1 else "down"
-    path = folder / f"staircase_{name}.sp"
-    path.write_text(deck(header, netlist, vdd, tap_ns, residues, direction, lead_ns))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=SIM_TIMEOUT)
-    log = done.stdout + done.stderr
-    (folder / f"staircase_{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise StaircaseError(f"ngspice failed on {path}")
+    from daeslope import ngspice
+
+    name = "staircase_up" if direction == 1 else "staircase_down"
+    text = deck(header, netlist, vdd, tap_ns, residues, direction, lead_ns)
+    try:
+        log = ngspice.run(text, folder, name, timeout=SIM_TIMEOUT)
+    except ngspice.SimulationError as error:
+        raise StaircaseError(str(error)) from None
     return read_decisions(log, residues)
 
 
@@ -309,7 +305,7 @@ def main(argv: list[str] | None = None) -> int:
                 raise StaircaseError(f"the run lacks {LATE_RES:+g} or {ZERO_RES:+g} LSB")
             for r, n in zip(residues, taps):
                 print(f"# {name} {r:+.3f} LSB decides at tap {n:.3f}")
-    except (StaircaseError, subprocess.TimeoutExpired) as error:
+    except StaircaseError as error:
         print(f"staircase: {error}", file=sys.stderr)
         return 1
     print(f"tap_ns = {tap:.4f}")

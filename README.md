@@ -67,3 +67,22 @@ The repository is laid out as below.
 | `doc/`        | datasheets, design review, plan changes, crossings         |
 
 Everything under `build/` is generated and never committed.
+
+## 4. Simulator Runs
+
+Every ngspice deck is run in its own folder with one thread, which is set in
+the `.spiceinit` of that folder because ngspice ignores `-D num_threads=1` on
+its command line. A deck whose analyses all lie in a `.control` block is run
+through spicelib's `NGspiceSimulator` (`daeslope.ngspice.run`), and the ramp
+bench's conversions run through spicelib's `SimRunner`, several decks at a
+time, and are read with its raw-file reader. The transient benches of the
+whole fine quantizer use the KLU solver with a charge tolerance of 1e-15 C.
+
+The runs below call their tools directly, because spicelib cannot serve them.
+
+| run                                      | tool          | reason                                                   |
+|------------------------------------------|---------------|----------------------------------------------------------|
+| decks with dot analyses or `.meas` lines | `ngspice -b`  | batch ngspice refuses `.measure` once a raw file is named, and spicelib always names one (the delay-line chain in `daeslope/fine/delay.py`) |
+| `tests/test_benches.py`                  | `ngspice -b`  | the test calls ngspice itself                            |
+| layout and extraction                    | Magic, netgen | not ngspice                                              |
+| standard-cell routing                    | OpenROAD      | not ngspice (`daeslope/stdcell.py`)                      |
