@@ -152,6 +152,16 @@ period are counted; the row is judged at 1.8 V. The comparator delay at
 comparator's output edge, in the mean tap of taps 1 to 16 of the same
 conversion.
 
+The transient runs on the KLU solver with a charge tolerance of 1e-15 C and
+the 0.1 ns step. At the default tolerance of 1e-14 C the step alone limits the
+time points, and a conversion at ss_cold then shows its taps about 5 % late
+and its decision 0.4 ns late against a run with a fixed 25 ps step; with
+1e-15 C the decision lies within 0.03 ns of that run. These are ngspice runs
+of one ramp conversion at ss_cold (4.0 LSB of sign 0) on commit b3123c3's
+deck, with fixed steps of 100, 50 and 25 ps and with tolerances of 1e-15 and
+1e-16 C, on 2026-12-21. The full form and the crossings below ran before this
+change, at the default tolerance.
+
 Rule R1 asks the datasheet for the RST width and the START-low time before
 a new SHIFT. Neither minimum has been searched; the widths below are those
 with which every second conversion of the full form gave its reference's
@@ -321,10 +331,9 @@ it has not been separated yet.
 6.2 Short form
 ~~~~~~~~~~~~~~
 
-The short form ran in CI on a clean clone of commit c5483b7, pinned to two
-cores. The results are listed below: conversion time at each corner's own
-supply, energy at 1.8 V. The residue beyond the range read 12.81 to 13.46
-LSB by the conversions' own LSB.
+The short form ran in CI on a clean clone of commit 57f47db, pinned to two
+cores, with the KLU solver and the 1e-15 C charge tolerance. The results are
+listed below: conversion time at each corner's own supply, energy at 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -335,33 +344,36 @@ LSB by the conversions' own LSB.
      - Delay at 0.5 LSB, sign 1 (taps)
      - Second conversion
    * - tt
-     - 17.37
-     - 21.12
-     - 8.00
+     - 16.48
+     - 20.70
+     - 8.49
      - 16 as 16
    * - ss_cold
-     - 28.59
-     - 19.86
-     - 7.27
+     - 27.77
+     - 19.65
+     - 7.51
      - 15 as 15
    * - ss_hot
-     - 23.42
-     - 22.07
-     - 7.15
+     - 22.91
+     - 21.84
+     - 7.38
      - 15 as 15
    * - ff_cold
-     - 13.83
-     - 19.36
-     - 8.59
+     - 13.35
+     - 18.95
+     - 9.18
      - 17 as 17
    * - ff_hot
-     - 14.20
-     - 23.68
-     - 8.85
+     - 13.64
+     - 22.92
+     - 9.29
      - 17 as 17
 
-The whole CI run took 1908 s on the two cores, of which the sign-off's
-spec group took 1607 s, most of it in the ten convert runs.
+Against the same form at the default charge tolerance (CI on c5483b7) the
+conversions are 0.5 to 0.9 ns shorter and the energies 0.2 to 0.8 pJ lower.
+The whole CI run took 4200 s on the two cores while other runs shared the
+machine's remaining cores; its spec group took 3752 s, most of it in the
+convert and ramp benches.
 
 7. Hand Check
 -------------
@@ -411,5 +423,6 @@ listed cases (strict expected failures) and rows of ``signoff/pending``.
   10 pJ at every corner (``signoff/pending``).
 - The part's L at ss_cold lies beyond 32.
 - The hand budget misses both checked points.
-- The ramp bench, the behavioural model and the linearity rows are not
-  built.
+- The ramp bench and the behavioural model are described in
+  ``doc/ramp.rst``; the full convert form was not rerun with the 1e-15 C
+  tolerance.
