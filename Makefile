@@ -21,9 +21,15 @@ views:
 signoff: views
 	signoff run signoff/fine.toml
 
+# The unit tests run beside the sign-off, so that neither leaves a core idle;
+# their report follows the sign-off's.
 test: views
-	$(PYTHON) -m pytest -q
-	signoff run signoff/fine.toml
+	@$(PYTHON) -m pytest -q > build/pytest.out 2>&1 & tests=$$!; \
+	signoff run signoff/fine.toml; signed=$$?; \
+	wait $$tests; passed=$$?; \
+	echo; echo "---- pytest ----------------------------------------------------------------"; \
+	cat build/pytest.out; \
+	[ $$signed -eq 0 ] && [ $$passed -eq 0 ]
 
 # Long forms outside CI: the dense staircase, the full convert bench and the
 # dense ramp with the model's mismatch samples at every corner. The ramp reads

@@ -7,12 +7,16 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from daeslope.spec import Spec
+from daeslope.spec import SizingError, Spec
 
 K_BOLTZMANN   = 1.380649e-23
 ROOM_K        = 300.0
 REPRODUCED    = 0.01        # relative difference within which a figure counts as reproduced
 UNIT_STEP_FF  = 0.1
+
+
+class BudgetError(SizingError, ValueError):
+    pass
 
 
 @dataclass
@@ -72,7 +76,7 @@ def ctcmp_noise(vref: float, snr_db: float, lsb: float) -> float:
     quantization = lsb / math.sqrt(12.0)
     left = total ** 2 - 2.0 * quantization ** 2
     if left <= 0:
-        raise ValueError("quantization and sampling noise already exceed the SNR target")
+        raise BudgetError(f"quantization and sampling noise already exceed the SNR target of {snr_db:g} dB")
     return math.sqrt(left)
 
 
@@ -85,7 +89,7 @@ def fom_schreier(sndr_db: float, rate_hz: float, power_w: float) -> float:
 def paper_budgets(spec: Spec) -> list[Budget]:
     conv, paper = spec.converter, spec.paper
     if not paper:
-        raise ValueError(f"{spec.path}: the budgets need a [paper] section")
+        raise BudgetError(f"{spec.path}: the budgets need a [paper] section")
     bits = conv["resolution_bits"]
     main = 2 ** (bits - 1)
     extra = conv["slope_units"] + conv["calibration_units"]
@@ -95,6 +99,11 @@ def paper_budgets(spec: Spec) -> list[Budget]:
     c_ideal = sampling_cap(lsb_ideal)
     c_reduced = sampling_cap(lsb)
     unit = rounded_unit(c_ideal, main)
+    try:
+        ctcmp = ctcmp_noise(vref, paper["snr_target_db"], lsb)
+    except BudgetError as error:
+        raise BudgetError(f"{spec.path}: paper.snr_target_db = {paper['snr_target_db']:g} cannot be met, "
+                          f"{error}") from None
     return [
         Budget("fine LSB", lsb * 1e6, "uV", paper["fine_lsb_uv"],
                f"{lsb_ideal * 1e6:.2f} uV ideal, less the full-scale loss of {extra} units"),
@@ -109,7 +118,7 @@ def paper_budgets(spec: Spec) -> list[Budget]:
         Budget("sampling capacitor, reduced LSB", c_reduced * 1e12, "pF", paper["sample_cap_pf"], "2kT/C = LSB^2/12"),
         Budget("sampling capacitor, unit rounded up", unit * main * 1e12, "pF", paper["sample_cap_pf"],
                f"{main} units of {unit * 1e15:.1f} fF"),
-        Budget("CT-CMP noise", ctcmp_noise(vref, paper["snr_target_db"], lsb) * 1e6, "uV rms",
+        Budget("CT-CMP noise", ctcmp * 1e6, "uV rms",
                paper["ctcmp_noise_uv"], f"SNR {paper['snr_target_db']} dB less quantization and sampling noise"),
         Budget("FoM (Schreier)", fom_schreier(paper["sndr_db"], conv["sample_rate_msps"] * 1e6,
                                               paper["power_uw"] * 1e-6), "dB", paper["fom_schreier_db"],

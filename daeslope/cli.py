@@ -12,6 +12,23 @@ from pathlib import Path
 from daeslope import spec as specs
 
 
+def show_corners(spec) -> None:
+    from daeslope.fine import corners, delay, stage as fine_stage
+
+    table = corners.corners(spec)
+    lsb = corners.lsb_mv(spec, table, fine_stage.units_per_side(spec))
+    print("Corners")
+    print(f"  {'corner':8s} {'process':7s} {'passives':8s} {'VDD V':>6s} {'temp C':>7s} {'LSB mV':>7s}  Liberty")
+    for name, corner in table.items():
+        try:
+            liberty = delay.nearest_liberty(corner.process, corner.vdd, corner.temp)
+        except delay.LibertyError:
+            liberty = "none near"
+        print(f"  {name:8s} {corner.process:7s} {corner.res:8s} {corner.vdd:6.2f} {corner.temp:7.1f} "
+              f"{lsb[name]:7.3f}  {liberty}")
+    print()
+
+
 def show_comparator(cmp) -> None:
     print("Comparator devices")
     print(f"  {'name':6s} {'model':16s} {'w um':>7s} {'l um':>6s} {'nf':>3s}  role")
@@ -67,7 +84,7 @@ def show_slope(spec, stage) -> dict:
         tap = stage.unit_delay_ns[r.corner]
         print(f"  {r.corner:8s} {tap:7.3f} {r.zero_ns:13.3f} {r.zero_ns / tap:6.2f} {r.late_tap:32.2f} "
               f"{r.last_tap:4d}")
-    print("\nTiming and energy of one conversion at 1.8 V (hand; leads at the slowest corner)")
+    print(f"\nTiming and energy of one conversion at {spec.supply['vdd_v']:g} V (hand; leads at the slowest corner)")
     print("\n".join(energy.lines(rows)))
     check = energy.hand_check(rows)
     print(f"\nHand check against the convert bench: SHIFT to DONE {check['shift_done_ns']:.2f} ns at "
@@ -90,6 +107,7 @@ def show_size(path: str) -> int:
         print()
         data["budgets"] = [vars(b) | {"status": b.status} for b in rows]
     if spec.has_kit:
+        show_corners(spec)
         stage = fine_stage.size(spec)
         show_stage(stage)
         show_comparator(stage.comparator)
@@ -100,9 +118,20 @@ def show_size(path: str) -> int:
     return 0
 
 
+def sized(spec):
+    """Budgets and fine stage of a specification, checked before any view is drawn or simulated."""
+    from daeslope import budget
+    from daeslope.fine import stage as fine_stage
+
+    if spec.paper:
+        budget.paper_budgets(spec)
+    return fine_stage.size(spec)
+
+
 def build_views(path: str) -> int:
     from daeslope import build
 
+    sized(specs.load(path))
     status = 0
     for views in (build.comparator_views, build.slope_array_views, build.delay_line_views,
                   build.code_capture_views, build.fine_quantizer_views):
@@ -123,9 +152,8 @@ def compare(path: str) -> int:
     from daeslope.fine import agreement
 
     from daeslope import budget
-    from daeslope.fine import stage as fine_stage
 
-    stage = fine_stage.size(specs.load(path))
+    stage = sized(specs.load(path))
     budgets = budget.paper_budgets(specs.load("specs/paper_12b.toml"))
     rows = agreement.compare(stage.comparator, Path("build/compare"), stages=stage.tap_stages,
                              tap_ns=stage.unit_delay_ns["tt"], lead_ns=stage.shift_to_start_ns)
@@ -148,12 +176,16 @@ def main(argv: list[str] | None = None) -> int:
     for name in ("size", "build", "compare"):
         sub.add_parser(name).add_argument("spec")
     args = parser.parse_args(argv)
+
+    # Only the specification's and the sizing's own errors are reported in one
+    # line. Anything else is a fault of the program and keeps its traceback.
     try:
         specs.load(args.spec)
-    except specs.SpecError as error:
-        print(f"error: {error}", file=sys.stderr)
+        return {"size": show_size, "build": build_views, "compare": compare}[args.command](args.spec)
+    except (specs.SpecError, specs.SizingError) as error:
+        message = " ".join(line.strip() for line in str(error).splitlines())
+        print(f"daeslope: error: {message}", file=sys.stderr)
         return 2
-    return {"size": show_size, "build": build_views, "compare": compare}[args.command](args.spec)
 
 
 if __name__ == "__main__":

@@ -19,6 +19,10 @@ class SpecError(Exception):
     """Specification that cannot be used, told in one line naming the field."""
 
 
+class SizingError(Exception):
+    """Specification that reads well but cannot be sized, told in one line."""
+
+
 class Above(float):
     """Lower limit that a value must exceed rather than reach."""
 

@@ -581,3 +581,294 @@ With the weak-inversion core and the power-down devices of section 6 it is
 6374 um2, in one row about 230 um long, and clean in DRC, LVS and extraction
 in the CI run on a clean clone of commit b61b6fe. A two-row floorplan would
 shorten the signal wiring and the cell.
+
+7. Bias Margin in a Fresh Mismatch Draw
+---------------------------------------
+
+7.1 The Draw
+~~~~~~~~~~~~
+
+A new draw of 200 mismatch samples (seeds 930001 to 930200) was run on the
+extracted comparator of commit 3e9ff20, one corner at a time, for example::
+
+    signoff sim signoff/fine.toml margin offset --corner ss_cold --samples 200 --seed 93 --out /tmp/draw/ss_cold -j 3
+
+The other four corners used the same command with ``-j 2``. The five runs
+extracted the same netlist. Each sample's seed and figure stand in its run
+folder (``.option seed`` in ``run.sp``, the figure in ``run.log``), and
+``spec/values.csv`` holds every sample's drop and the offset sigma. Because
+the netlist does not change between corners, a seed draws the same device
+mismatch at every corner. The figures per corner are listed below. The
+nominal drop is the margin bench run with the kit's mismatch switched off
+(``MC_MM_SWITCH`` = 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Offset least, greatest (mV)
+     - Nominal drop (mV)
+     - Drop sigma (mV)
+     - Least drop (mV)
+     - Seed of least drop
+     - Samples below 60 mV
+   * - tt
+     - 3.18
+     - -8.19, 8.10
+     - 146.3
+     - 22.6
+     - 87.34
+     - 930119
+     - 0
+   * - ss_cold
+     - 3.51
+     - -8.52, 10.04
+     - 111.9
+     - 22.4
+     - 57.18
+     - 930119
+     - 2
+   * - ss_hot
+     - 3.21
+     - -8.45, 8.50
+     - 190.2
+     - 22.8
+     - 127.76
+     - 930119
+     - 0
+   * - ff_cold
+     - 3.24
+     - -8.34, 7.81
+     - 116.6
+     - 21.5
+     - 62.53
+     - 930119
+     - 0
+   * - ff_hot
+     - 3.26
+     - -8.91, 7.71
+     - 197.1
+     - 22.8
+     - 134.33
+     - 930119
+     - 0
+
+Every sample crossed. The offset rows hold with a wide margin. The row
+``bias_margin`` (at least 60 mV) fails at ss_cold for two samples, 930119
+at 57.18 mV and 930135 at 58.72 mV, and the next lowest there is 930176 at
+64.58 mV. The same four seeds (930119, 930135, 930176 and 930054) give the
+four lowest drops at every corner. The drop spreads by about 22 mV at every
+corner, but its nominal value is lowest at ss_cold and ff_cold, so 60 mV lies
+2.3 sigma below the mean at ss_cold, 2.6 sigma at ff_cold and at least 3.8
+sigma at the other corners. By that estimate a fresh draw of 40 samples,
+the size of the row, would miss 60 mV at ss_cold about one time in three.
+
+Sample 930119 also gives the greatest offset of the draw, +10.04 mV at
+ss_cold, against +2.33 mV at tt. Its closed-loop operating point did not
+settle at ss_cold, and the bench's DC sweep found the crossing.
+
+7.2 Cause
+~~~~~~~~~
+
+The drop is about half the first stage's tail current times one load
+resistor. The tail current is the beta multiplier's current copied twice,
+first by the ``pfet_01v8`` mirror (xb3 the diode, xb4 back to the core, xb5
+to the tail diode) and then by the ``nfet_01v8`` tail diode xb6 into the
+stage-1 tail xt1 with a ratio of 6. Both mirrors are small and run at
+ss_cold in moderate inversion, with gm/Id of 12.5 per volt in the pmos and
+15.8 per volt in xb6 at the nominal point. The kit gives a threshold sigma
+of 5.9 mV to a ``pfet_01v8`` of 2 um / 0.5 um and 7.2 mV to an
+``nfet_01v8`` of 1 um / 0.5 um (5.6 to 6.4 mV and 6.7 mV in this draw), so
+one sigma of either moves the current by 7 to 11 %.
+
+The currents of the bias core and first stage at ss_cold are listed below,
+for the nominal comparator, a sample at the median drop (930003) and the two
+low samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Nominal (uA)
+     - 930003 (uA)
+     - 930119 (uA)
+     - 930135 (uA)
+   * - xb1, core diode
+     - ``nfet_01v8_lvt`` 10 um / 1 um
+     - 3.34
+     - 3.03
+     - 2.62
+     - 2.01
+   * - xb2, core, ratio 4
+     - ``nfet_01v8_lvt`` 40 um / 1 um
+     - 3.39
+     - 3.23
+     - 2.85
+     - 2.65
+   * - xb3, pmos diode
+     - ``pfet_01v8`` 2 um / 0.5 um
+     - 3.39
+     - 3.23
+     - 2.85
+     - 2.65
+   * - xb4, pmos to the core
+     - ``pfet_01v8`` 2 um / 0.5 um
+     - 3.34
+     - 3.03
+     - 2.62
+     - 2.01
+   * - xb5, pmos to vbn
+     - ``pfet_01v8`` 2 um / 0.5 um
+     - 3.27
+     - 3.29
+     - 2.32
+     - 1.85
+   * - xb6, tail diode
+     - ``nfet_01v8`` 1 um / 0.5 um
+     - 3.27
+     - 3.29
+     - 2.32
+     - 1.85
+   * - xt1, stage-1 tail
+     - ``nfet_01v8`` 6 um / 0.5 um
+     - 21.9
+     - 21.8
+     - 11.2
+     - 11.4
+   * - first-stage drop (mV)
+     -
+     - 111.89
+     - 111.76
+     - 57.18
+     - 58.72
+
+The input pair, the common-mode diode xc1 and the load resistors carry the
+tail current and change nothing else. The shifts of the threshold magnitude
+that each sample's mismatch gives the bias devices are listed below, in mV
+against the nominal comparator (xb2 and xt1 averaged over their fingers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - 930003
+     - 930119
+     - 930135
+   * - xb1
+     - +0.5
+     - -3.6
+     - +0.8
+   * - xb2
+     - +1.1
+     - -0.1
+     - +1.3
+   * - xb3
+     - -0.2
+     - -5.5
+     - -7.5
+   * - xb4
+     - +3.8
+     - +0.1
+     - +11.3
+   * - xb5
+     - -4.5
+     - +7.5
+     - +15.5
+   * - xb6
+     - -0.2
+     - -19.3
+     - -3.7
+   * - xt1
+     - +0.6
+     - +0.8
+     - +2.2
+
+In 930119 the tail diode xb6 sits 19.3 mV low (2.7 sigma), so vbn falls and
+xt1 carries 4.8 times the diode's current instead of 6.7. xb5 adds a
+threshold 13 mV above that of xb3, and the two cut the tail current to half
+of nominal. In 930135 the pmos mirror is at fault. xb4 and xb5 sit 18.8 mV
+and 23.0 mV above the diode xb3, so the core runs at 2.01 uA and the copy at
+1.85 uA. The weak-inversion core (xb1, xb2) and the resistors contribute
+little in either sample.
+
+7.3 Runs that Show It
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit draws mismatch for each device instance as ngspice expands the
+netlist, and signoff fixes the draw of a sample with ``.option seed`` (the
+sample's seed) and ``MC_MM_SWITCH`` = 1. In the extracted netlist each finger
+is its own instance with its own draw. A MOSFET's draw ends up in its BSIM4
+instance parameter ``delvto``, and a ``res_high_po`` resistor's in the body
+and head resistances. A device's mismatch can therefore be removed in place
+with ``alter`` of ``delvto`` to its nominal value, which leaves every other
+draw as it was. Editing the netlist instead would reorder the draws. The runs
+used the sample's own deck and extracted netlist from the run folder, one
+ngspice thread each (``set num_threads=1`` in the folder's ``.spiceinit``),
+and reproduce signoff's drop_mv exactly.
+
+The drop with one device's or group's mismatch removed, at ss_cold, is listed
+below in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch removed from
+     - 930119
+     - 930135
+   * - none (as drawn)
+     - 57.18
+     - 58.72
+   * - xb1
+     - 63.03
+     - 57.16
+   * - xb3
+     - 66.81
+     - 73.98
+   * - xb4
+     - 57.23
+     - 70.67
+   * - xb5
+     - 63.76
+     - 73.46
+   * - xb6
+     - 79.82
+     - 62.68
+   * - xb3, xb4 and xb5
+     - 74.11
+     - 104.09
+   * - xb3 to xb6
+     - 100.93
+     - 109.90
+   * - xb1 to xb6, xt1, xrb1 and xrb2
+     - 112.32
+     - 112.68
+   * - every device
+     - 111.89
+     - 111.89
+
+Removing the input pair, xc1, the load resistors or any other device changes
+either sample by less than 0.6 mV. With the mismatch of the bias devices
+alone (xb1 to xb6, xt1, xrb1 and xrb2) and every other device nominal, the
+two samples give 56.96 and 58.29 mV, the whole shortfall.
+
+Over all 200 samples at ss_cold, the logarithm of drop_mv fits a linear sum
+of the threshold shifts of xb1 to xb6, xt1 and xc1 (each finger on its own)
+and the resistance changes of xrb1, xrb2, xr1a and xr1b, with R squared of
+0.992. The shares of the drop's variance are 45 % for xb3, 23 % for xb6,
+12 % for xb5, 8 % for xb4, 3 % for xb1 and 2.5 % for xt1, and less than 1 %
+for each of the rest. The drop moves by 2.2 % per mV of xb3, 1.5 % per mV
+of xb6, and 1.2 % and 1.0 % per mV of xb5 and xb4.
+
+The same removal was run on the offset bench at ss_cold. With the mismatch
+of xb3 to xb6 removed, 930119 settles in the closed loop at +2.22 mV
+instead of +10.04 mV, and 930135 gives -2.47 mV instead of +2.31 mV. A low
+bias lowers the first stage's gain and lets the later stages' offsets
+through, as in section 6.1, but in this draw the effect stays well inside
+the offset row.
+
+The operating points, the removal runs and the fit were run at ss_cold only.
+At the other corners only the draw itself and one nominal margin run were
+made. The noise, step and staircase benches were not run on this draw, and
+no full sign-off run was made.

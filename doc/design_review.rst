@@ -239,3 +239,72 @@ cover each finding, and what is still open.
      - The hand budget gives 20.2 ns at ss_cold and 16.3 ns at ss_hot, over
        the 14 ns budget. The convert bench's full form gives 28.6 ns at
        ss_cold, 21.8 ns at ss_hot and 16.6 ns at tt.
+
+5. Code-Map Findings
+--------------------
+
+The review of the code-map change found CM1 to CM5 (the plan's design
+review, section 5). Each is listed below with its failing case, severity,
+fix and cover. CM1 is covered by the shared transient of the convert and
+ramp benches and the model-based short form of the ramp bench. The others
+stay open until the delay line, capture and code map are rebuilt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - CM1
+     - Edge brackets, centres, extra residues and calibration take about 160
+       extracted conversions a corner, 70 to 200 CPU minutes, against 120 CPU
+       minutes for the whole CI run. The CI run on a clean clone of 3e9ff20
+       took 3888 s on two cores.
+     - serious
+     - In CI the ramp bench takes the codes of the whole range from the model,
+       fitted on the convert bench's transient, which the two benches share
+       at each corner, and holds it with six transistor conversions a corner.
+       The transistor ramp runs outside CI.
+     - CI's wall time on a clean clone pinned to two cores, in every closing
+       note; the bench CPU times of ``doc/fine_quantizer.rst``, section 9;
+       ``tests/test_convert.py`` (shared transient) and
+       ``tests/test_ramp.py`` (short form).
+   * - CM2
+     - Capture taps 15 % faster than slope taps give raw codes of 0.85 LSB,
+       and a join-only map then makes codes of 0.85 or 1.70 LSB.
+     - serious
+     - Dummy loads hold the two kinds of tap within 3 %, the staircase bench
+       judges the mapped DNL, and a half-tap capture phase follows past
+       0.4 LSB.
+     - Open: the delay line and the staircase's mapped DNL are not rebuilt.
+   * - CM3
+     - At about 70 fJ a flip-flop, L = 36 costs 2.5 pJ in capture alone, so
+       3.5 pJ for all logic cannot hold.
+     - serious
+     - A logic line of 4 pJ at the largest L, the comparator's of 4.5 pJ, and
+       a capture region built as a short ring with a lap counter as a lever.
+     - Open: the convert bench does not yet split its energy per supply.
+   * - CM4
+     - A noiseless 15-conversion calibration hides an edge scatter of
+       0.09 LSB rms, so a bench DNL of 0.25 LSB reads 0.68 LSB in use after
+       0.15 LSB of drift.
+     - moderate
+     - At least 100 conversions a residue by code density, dnl_lsb taken as
+       the worst over the model's calibration draws with noise under fixed
+       seeds, and a drift threshold in the datasheet.
+     - Open: the calibration is not built.
+   * - CM5
+     - A model with a comparator delay two taps long recalibrates its own
+       table and still maps every centre right, so a check of mapped codes
+       stays at zero.
+     - moderate
+     - model_mismatches compares raw counts, at centres and 1/32 LSB either
+       side of an edge, and a planted test bug that adds the two taps must
+       fail the row.
+     - Raw counts are compared now (``daeslope/fine/ramp.py``), and
+       ``tests/test_ramp.py`` shows that two taps of delay move both edge
+       checks of each sign on a model. Open: the planted patch, with the
+       code map.

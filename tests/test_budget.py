@@ -42,8 +42,26 @@ def test_ctcmp_noise():
 
 
 def test_ctcmp_noise_without_room_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(budget.BudgetError):
         budget.ctcmp_noise(0.9, 80.0, 430e-6)
+
+
+@pytest.mark.parametrize("snr_db, room", [(71.186, True), (71.187, False)])
+def test_ctcmp_noise_either_side_of_the_edge(snr_db, room):
+    # no room once 0.9 V / sqrt 2 / 10^(SNR/20) = sqrt 2 x 124.13 uV, at 20 log10(3625.2) = 71.1867 dB
+    if room:
+        assert budget.ctcmp_noise(0.9, snr_db, 430e-6) > 0
+    else:
+        with pytest.raises(budget.BudgetError):
+            budget.ctcmp_noise(0.9, snr_db, 430e-6)
+
+
+def test_infeasible_snr_target_names_the_field():
+    with pytest.raises(budget.BudgetError) as caught:
+        budget.paper_budgets(spec.load("tests/cases/specs/infeasible_snr.toml"))
+    message = str(caught.value)
+    assert message.startswith("tests/cases/specs/infeasible_snr.toml: paper.snr_target_db = 80 ")
+    assert "\n" not in message
 
 
 def test_fom_schreier():
@@ -68,5 +86,5 @@ def test_paper_figures():
 
 
 def test_budgets_need_the_paper_section():
-    with pytest.raises(ValueError):
+    with pytest.raises(budget.BudgetError):
         budget.paper_budgets(spec.load("specs/fine_11b.toml"))

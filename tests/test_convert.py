@@ -390,3 +390,124 @@ def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ConvertError, match="not on PATH"):
         convert.simulate(tmp_path / "run", "echo", ECHO)
+
+
+# ---- Expected codes --------------------------------------------------------
+
+SHORT = convert.forms()["short"]
+
+
+def short_results(codes):
+    shifts = [TIMING.shift(k) for k in range(len(codes))]
+    return [result(c.sign, c.residue, shifts[k], shifts[k] + 15.0, code, 18.0)
+            for k, (c, code) in enumerate(zip(SHORT.conversions, codes))]
+
+
+def test_the_short_form_runs_an_anchor_the_top_code_and_a_second_conversion():
+    assert [(c.sign, c.residue) for c in SHORT.conversions] == [(1, 0.5), (0, convert.BEYOND_VDD), (1, 0.5)]
+    assert SHORT.pairs == ((2, 0),)
+
+
+@pytest.mark.parametrize("residue, span", [(convert.BEYOND_VDD, (32, 32)), (convert.BEYOND_RES, (32, 32)),
+                                           (convert.TOP_RES, (1, 32)), (0.5, (1, 31)), (11.0 - 1e-6, (1, 31))])
+def test_each_residue_knows_its_codes(residue, span):
+    assert convert.expected(Conversion(0, residue), 32) == span
+
+
+def test_conversions_that_gave_their_codes_pass():
+    assert convert.wrong_codes(short_results((5, 32, 5)), SHORT, 32) == []
+
+
+@pytest.mark.parametrize("codes, words", [
+    ((5, 1, 5), "conversion 1 .* gave code 1, expected 32 \\(decided early\\)"),
+    ((0, 32, 0), "conversion 0 .* gave code 0, expected 1 to 31 \\(decided at START\\)"),
+    ((32, 32, 32), "conversion 0 .* gave code 32, expected 1 to 31 \\(never decided\\)"),
+    ((5, 32, 6), "conversion 2 \\(second, sign 1\\) gave code 6, expected 5"),
+    ((6, 32, 5), "conversion 2 \\(second, sign 1\\) gave code 5, expected 6"),
+])
+def test_a_conversion_with_another_code_is_named(codes, words):
+    wrong = convert.wrong_codes(short_results(codes), SHORT, 32)
+    assert any(re.search(words, line) for line in wrong), wrong
+
+
+# ---- Recorded conversions ----------------------------------------------------
+# Logs of real runs, cut to what ngspice printed for the conversions: the
+# schematic at tt, whose comparator is not awake at SHIFT and decides at
+# START; the schematic at ss_cold, whose comparator never decides; and the
+# extracted fine quantizer at tt. All three ran the short form of 3e9ff20,
+# whose conversions are those of the short form now.
+
+RECORDED = Path(__file__).parent / "cases" / "benches"
+
+
+def test_a_recorded_conversion_that_decided_at_start_fails():
+    results = convert.read((RECORDED / "convert_schematic_tt.log").read_text(), list(SHORT.conversions))
+    wrong = convert.wrong_codes(results, SHORT, 32)
+    assert any(re.search("conversion 1 .* gave code 1, expected 32", line) for line in wrong), wrong
+
+
+def test_a_recorded_conversion_that_never_decided_fails():
+    # its comparator output never crossed after START, so the delay measure fails first
+    log = (RECORDED / "convert_schematic_ss_cold.log").read_text()
+    assert re.search(r"^CONVERSION 2 .* code 32 ", log, re.M)
+    with pytest.raises(ConvertError, match="measure failed"):
+        convert.read(log, list(SHORT.conversions))
+
+
+def test_a_recorded_conversion_with_its_expected_codes_passes():
+    results = convert.read((RECORDED / "convert_extracted_tt.log").read_text(), list(SHORT.conversions))
+    assert convert.wrong_codes(results, SHORT, 32) == []
+    assert results[1].code == 32
+
+
+# ---- Shared transient --------------------------------------------------------
+
+def included(tmp_path, header="* tt\n.temp 27\n", netlist="x1 a b c\n"):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(netlist)
+    return f"* deck\n.include {tmp_path / 'header.spice'}\n.include {tmp_path / 'cells.spice'}\n.end\n"
+
+
+def test_the_shared_key_follows_the_included_files_but_not_their_comments(tmp_path):
+    first = convert.shared_key(included(tmp_path))
+    assert convert.shared_key(included(tmp_path, header="* tt vdd=1.8\n.temp 27\n")) == first
+    assert convert.shared_key(included(tmp_path, header="* tt\n.temp 28\n")) != first
+    assert convert.shared_key(included(tmp_path, netlist="x1 a b d\n")) != first
+
+
+def test_a_missing_included_file_fails(tmp_path):
+    with pytest.raises(ConvertError, match="cannot read"):
+        convert.shared_key(f".include {tmp_path / 'none.spice'}\n")
+
+
+def test_the_shared_folder_lies_beside_the_benches():
+    assert convert.shared_folder(Path("/r/spec/convert/tt")) == Path("/r/spec/shared")
+
+
+def test_the_second_bench_reads_what_the_first_simulated(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(folder, name, text):
+        calls.append(folder)
+        (folder / convert.WAVES).write_text("waves")
+        (folder / "convert.log").write_text("CONVERSION log\n")
+        (folder / "convert.exe.log").write_text("")
+        return "CONVERSION log\n"
+
+    monkeypatch.setattr(convert, "simulate", fake)
+    text = included(tmp_path)
+    first = convert.shared_run(text, tmp_path / "shared")
+    second = convert.shared_run(text, tmp_path / "shared")
+    assert len(calls) == 1 and first.ran_here and not second.ran_here
+    assert second.log.startswith("CONVERSION log") and second.waves == first.waves
+
+
+def test_a_shared_run_without_waveforms_or_with_a_garbled_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(convert, "simulate", lambda folder, name, text: "log")
+    text = included(tmp_path)
+    with pytest.raises(ConvertError, match="no waves.raw"):
+        convert.shared_run(text, tmp_path / "shared")
+    key = convert.shared_key(text)
+    (tmp_path / "shared" / key / "done").write_text("many\n")
+    with pytest.raises(ConvertError, match="garbled"):
+        convert.shared_run(text, tmp_path / "shared")

@@ -109,6 +109,61 @@ def test_every_project_corner_has_a_liberty_file():
         assert delay.liberty_path(lib_corner).is_file()
 
 
+# ---- Nearest Liberty corner ------------------------------------------------
+
+@pytest.fixture
+def lib_folder(tmp_path):
+    for corner in ("ss_100C_1v60", "ss_n40C_1v60", "ss_n40C_1v28", "ff_n40C_1v95", "tt_025C_1v80"):
+        (tmp_path / f"sky130_fd_sc_hd__{corner}.lib").touch()
+    (tmp_path / "sky130_fd_sc_hd__ff_100C_1v95_ccsnoise.lib").touch()
+    (tmp_path / "sky130_fd_sc_hd__ff_100C_1v9.lib").touch()
+    return tmp_path
+
+
+@pytest.mark.parametrize("process, vdd, temp, expected", [
+    ("ss", 1.60, -40.0, "ss_n40C_1v60"),
+    ("ss", 1.60, 125.0, "ss_100C_1v60"),      # 25 C, on the limit
+    ("ss", 1.65, 100.0, "ss_100C_1v60"),      # 0.05 V, on the limit
+    ("ss", 1.30, -40.0, "ss_n40C_1v28"),
+    ("tt", 1.80, 27.0, "tt_025C_1v80"),
+])
+def test_nearest_liberty_within_the_limits(lib_folder, process, vdd, temp, expected):
+    assert delay.nearest_liberty(process, vdd, temp, lib_folder) == expected
+
+
+@pytest.mark.parametrize("process, vdd, temp", [
+    ("ss", 1.60, 126.0),       # 26 C from the 100 C file
+    ("ss", 1.651, 100.0),      # 0.051 V from 1.60 V
+    ("tt", 1.20, 27.0),
+    ("ff", 1.95, 100.0),       # only the noise and garbled files hold ff at 100 C
+])
+def test_nearest_liberty_just_past_the_limits_fails(lib_folder, process, vdd, temp):
+    with pytest.raises(LibertyError) as error:
+        delay.nearest_liberty(process, vdd, temp, lib_folder)
+    assert f"{process} {vdd:g} V {temp:g} C" in one_line(error)
+
+
+def test_nearest_liberty_names_the_nearest_file(lib_folder):
+    with pytest.raises(LibertyError) as error:
+        delay.nearest_liberty("tt", 1.2, 27.0, lib_folder)
+    assert "tt_025C_1v80" in one_line(error)
+
+
+def test_nearest_liberty_without_the_process_fails(lib_folder):
+    with pytest.raises(LibertyError, match="no sf Liberty"):
+        delay.nearest_liberty("sf", 1.8, 27.0, lib_folder)
+
+
+def test_nearest_liberty_without_a_folder_fails(tmp_path):
+    with pytest.raises(LibertyError, match="no Liberty folder"):
+        delay.nearest_liberty("tt", 1.8, 27.0, tmp_path / "nokit")
+
+
+def test_kit_holds_the_locked_corners():
+    for process, vdd, temp, lib_corner in delay.CORNERS.values():
+        assert delay.nearest_liberty(process, vdd, temp) == lib_corner
+
+
 # ---- Errors ----------------------------------------------------------------
 
 def one_line(error: pytest.ExceptionInfo) -> str:

@@ -110,6 +110,18 @@ def test_capture_and_decision_shifts_move_the_edges_by_their_taps():
     assert m.edge(14, 1) == pytest.approx(before, abs=1e-3)
 
 
+@pytest.mark.parametrize("lead", [0.19, 0.4])
+def test_a_capture_lead_moves_every_edge_up_by_its_taps(lead):
+    # one tap a ns and one tap a LSB: a tap must rise lead ns before the clock, so each edge
+    # lies lead LSB higher; with the clock a ns after tap L the clipped top count does not move
+    m = make(netlist(), last=22)
+    m.capture_ns = {0: 1.0, 1: 1.0}
+    before = [m.edge(k, 0) for k in (10, 14, 18)]
+    m.lead_ns = lead
+    assert [m.edge(k, 0) for k in (10, 14, 18)] == pytest.approx([b + lead for b in before], abs=1e-3)
+    assert m.code(12.5, 0) == 22
+
+
 def test_an_offset_moves_the_two_signs_apart():
     m = make(netlist())
     m.offset_lsb = 0.3

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from daeslope.fine import convert, ramp
+from daeslope.fine import convert, model, ramp
 from daeslope.fine.ramp import Point, RampError
 
 VDD    = 1.8
@@ -224,3 +224,118 @@ def test_summary_without_a_zero_crossing_is_refused():
     pts = [point(s, r, c) for s in (0, 1) for r, c in ((0.0, 13), (0.01, 14), (1.0, 14), (1.01, 15))]
     with pytest.raises(RampError, match="crossed zero"):
         ramp.summary(pts, 32, [], 0, setup())
+
+
+# ---- Short form ------------------------------------------------------------
+
+from tests.test_model import linear_curve, make, netlist  # noqa: E402
+
+
+def test_a_window_keeps_one_period_of_a_chained_run():
+    t = np.linspace(0, 100e-9, 1001)
+    w = ramp.window({"time": t, "v(done)": t * 0 + 1.0}, 50.0, 100.0)
+    assert w["time"][0] == pytest.approx(50e-9) and w["time"][-1] == pytest.approx(100e-9)
+    assert len(w["v(done)"]) == len(w["time"]) == 501
+    with pytest.raises(RampError, match="no period"):
+        ramp.window({"time": t}, 200.0, 250.0)
+
+
+def test_measure_reads_a_conversion_in_the_second_period_of_a_chained_run():
+    one = waves(1, code=12)
+    t = one["time"]
+    both = {name: np.concatenate([wave, wave[1:]]) for name, wave in one.items() if name != "time"}
+    both["time"] = np.concatenate([t, t[1:] + t[-1]])
+    part = ramp.window(both, 30.0, 60.0)
+    m = ramp.measure(part, 1, VDD, SHIFT + 30.0, START + 30.0)
+    alone = ramp.measure(one, 1, VDD, SHIFT, START)
+    assert m["code"] == alone["code"] == 12
+    assert m["decision_ns"] == pytest.approx(alone["decision_ns"], abs=1e-3)
+    assert m["taps_ns"] == pytest.approx(alone["taps_ns"], abs=1e-3)
+
+
+def test_the_drawn_taps_of_a_short_run_are_extended_at_their_mean_tap():
+    taps = ramp.drawn_taps(point(0, 1.0, 30, taps=[0.3, 0.6, 0.9]))
+    assert len(taps) == 32 and taps[-1] == pytest.approx(0.3 * 32)
+    with pytest.raises(RampError, match="second tap"):
+        ramp.drawn_taps(point(0, 1.0, 30, taps=[0.3]))
+
+
+def test_model_points_cover_the_range_at_the_resolution_for_both_signs():
+    m = make(netlist(), last=22)
+    pts = ramp.model_points(m)
+    count = round((ramp.HIGH_RES - ramp.LOW_RES) / ramp.RESOLUTION) + 1
+    assert len(pts) == 2 * count
+    assert pts[0].residue == ramp.LOW_RES and pts[count - 1].residue == pytest.approx(ramp.HIGH_RES)
+    found = ramp.linearity(pts, 22)
+    assert float(found["dnl_lsb"]) < ramp.RESOLUTION + 1e-6 and found["missing_codes"] == "0"
+
+
+def test_model_points_of_a_jump_in_the_decision_show_its_narrow_code():
+    residues = [-3.875 + 0.125 * k for k in range(127)]
+    m = make(netlist(), last=22)
+    m.curves = {0: model.Curve(residues, [r + 10 if r < 2.0 else r + 11.2 for r in residues], 1.0),
+                1: linear_curve()}
+    found = ramp.linearity(ramp.model_points(m), 22)
+    # the model's code 12 spans 0.094 LSB (test_model), 0.906 from one LSB, within a grid step
+    assert found["dnl_sign"] == "0" and found["dnl_code"] == "12"
+    assert float(found["dnl_lsb"]) == pytest.approx(1 - 0.125 / 1.325, abs=ramp.RESOLUTION)
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_edge_checks_straddle_one_predicted_edge(sign):
+    m = make(netlist(), last=22)
+    below, above = [r for _, r in ramp.edge_checks(m, sign)]
+    assert above - below == pytest.approx(2 * ramp.RESOLUTION)
+    assert m.code(above, sign) == m.code(below, sign) + 1
+    assert below < ramp.EDGE_RES
+
+
+def test_a_model_two_taps_late_misses_the_edge_checks():
+    m = make(netlist(), last=22)
+    wanted = ramp.edge_checks(m, 0) + ramp.edge_checks(m, 1)
+    truth = {(s, r): m.code(r, s) for s, r in wanted}
+    m.shift_ns = {0: 2.0, 1: 2.0}
+    assert sum(m.code(r, s) != truth[(s, r)] for s, r in wanted) == 4
+
+
+def test_every_corner_of_the_specification_checks_one_sign_and_both_signs_are_checked():
+    from daeslope.fine import convert as conv
+
+    assert set(ramp.CHECK_SIGNS) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert {s for signs in ramp.CHECK_SIGNS.values() for s in signs} == {0, 1}
+    assert conv.forms()["short"].conversions[0] == conv.Conversion(1, ramp.ANCHOR_RES)
+
+
+def test_the_common_mode_at_the_crossing_by_hand():
+    m = make(netlist())
+    # equal units: the shift moves both plates, each slope step one plate by one LSB, so the
+    # common mode alternates between 0 and half an LSB; a residue of 0.5 LSB crosses half way
+    # through step 5, a positive-side unit for sign 0
+    common = m.weights[0].common
+    step, fraction = m.crossing(0.5, 0)
+    assert (step, fraction) == (5, pytest.approx(0.5))
+    assert ramp.model_common(m, 0.5, 0) == pytest.approx(common[4] + 0.5 * (common[5] - common[4]))
+    assert abs(ramp.model_common(m, 0.5, 0)) == pytest.approx(0.25)
+    assert ramp.model_common(m, 13.0, 0) is None and ramp.model_common(m, -4.4, 0) is None
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 0.6), (0.6, 0.9)])
+def test_the_common_mode_over_the_range_takes_the_largest_excess_in_either_order(first, second):
+    m = make(netlist())
+    pts = []
+    for s, residues in ((0, (0.5, 1.5)), (1, (0.5, 1.5))):
+        for r, extra in zip(residues, (first, second)):
+            p = point(s, r, 10)
+            p.cm_lsb = ramp.model_common(m, r, s) + extra
+            pts.append(p)
+    worst, seen = ramp.common_over_range(m, pts)
+    assert worst == pytest.approx(0.5 + 0.9)
+    assert seen == pytest.approx(max(abs(p.cm_lsb) for p in pts))
+
+
+def test_the_common_mode_without_a_crossing_of_one_sign_is_refused():
+    m = make(netlist())
+    p = point(0, 0.5, 10)
+    p.cm_lsb = 0.3
+    with pytest.raises(RampError, match="sign 1"):
+        ramp.common_over_range(m, [p])

@@ -10,7 +10,8 @@ from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 from daeslope import kit
-from daeslope.spec import Spec
+from daeslope.fine import corners
+from daeslope.spec import SizingError, Spec
 
 # ---- Design choices --------------------------------------------------------
 
@@ -35,6 +36,10 @@ CAP_O4_FF      = 10.0        # mirror drains, inverter gate and wiring at o4
 WIRING_FF      = 15.0        # wiring on each high-impedance node of the drawn cell
 SWING_O4_V     = 0.45        # o4 from where it rests, the feedback inverter saturated, to its threshold
 FEEDBACK_L_UM  = 8.0         # res_xhigh_po_0p35 around the first output inverter
+
+
+class ComparatorError(SizingError, ValueError):
+    pass
 
 
 @dataclass
@@ -89,12 +94,6 @@ def limits(path: str | Path = "signoff/fine.limits.toml") -> dict:
     """Binding maxima of the fine quantizer, by row name."""
     data = tomllib.loads(Path(path).read_text())
     return {row["name"]: row["max"] for row in data.get("spec", []) if "max" in row}
-
-
-def corners(path: str | Path = "signoff/fine.limits.toml") -> dict[str, tuple]:
-    """The specification's corners: process, passive corner, VDD and temperature."""
-    data = tomllib.loads(Path(path).read_text())
-    return {c["name"]: (c["process"], c.get("res", "typ"), c["vdd"], c["temp"]) for c in data["corner"]}
 
 
 # ---- Sizing ----------------------------------------------------------------
@@ -211,7 +210,7 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
                  "feedback"),
     ]
     cmp = Comparator(devices, resistors, ib, r_bias, (r1, r2, r3))
-    cmp.predictions = predict(cmp, limit)
+    cmp.predictions = predict(cmp, limit, corners.corners(spec))
     return cmp
 
 
@@ -359,10 +358,10 @@ def staircase_decision_ns(cmp: Comparator, process: str, res: str, temp_c: float
             moved += max(min(gm * v3, 2 * half_tail * 1e-6), -2 * half_tail * 1e-6) * dt_ns * 1e-9
             if moved >= charge:
                 return t
-    raise ValueError(f"a residue of {residue:+g} LSB does not decide within {limit:.1f} ns")
+    raise ComparatorError(f"a residue of {residue:+g} LSB does not decide within {limit:.1f} ns")
 
 
-def predict(cmp: Comparator, limit: dict, table: dict | None = None) -> dict:
+def predict(cmp: Comparator, limit: dict, table: dict[str, corners.Corner]) -> dict:
     offsets = offset_sigma_mv(cmp)
     taus = stage_taus(cmp)
     gains = stage_gains(cmp)
@@ -370,11 +369,11 @@ def predict(cmp: Comparator, limit: dict, table: dict | None = None) -> dict:
         "offset_sigma_mv": offsets["total"],
         "offset_parts_mv": {k: v for k, v in offsets.items() if k != "total"},
         "noise_uv": {name: noise_uv(cmp, temp, current_scale(process, res, temp))
-                     for name, (process, res, _, temp) in (table or corners()).items()},
+                     for name, (process, res, _, temp) in table.items()},
         "stage_gain": list(gains),
         "stage_tau_ps": [t * 1e12 for t in taus],
         "lag_ns": sum(taus) * 1e9,
         "output_tau_ns": output_tau(cmp) * 1e9,
-        "tail_margin_ss_cold_v": tail_margin_v(cmp),
+        "tail_margin_ss_cold_v": tail_margin_v(cmp, table["ss_cold"].process, table["ss_cold"].temp),
         "limits": {"noise_uv": limit["noise_uv"], "offset_sigma_mv": limit["offset_sigma_mv"]},
     }

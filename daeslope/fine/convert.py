@@ -15,13 +15,17 @@
 # LSB of the last bin, and 0.5 LSB of the other sign 50 ns after that top
 # code (rule R1), which must give the code that 0.5 LSB of that sign gave
 # first. The short forms in CI run at L = 32, an upper bound on every
-# part's L, with fewer conversions (see forms).
+# part's L, with fewer conversions (see forms). The short form's transient
+# is shared with the ramp bench at the same corner (see Shared transient).
 
 from __future__ import annotations
 
 import argparse
+import fcntl
+import hashlib
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -194,6 +198,14 @@ def read_lsb(log: str) -> dict[int, float]:
 # ---- Deck ------------------------------------------------------------------
 
 SWITCH = ".model swm sw(vt=0.5 vh=0.05 ron=10 roff=1e14)"
+WAVES  = "waves.raw"
+
+# waveforms written for the ramp bench's own measures, and those kept in
+# memory for the deck's; keeping no others shortens a run by about 7 %
+SAVED    = ["v(vxp)", "v(vxn)", "v(done)", "v(start)", "v(xq.cmp)", "v(xq.xcc_ck)",
+            *[f"v(t{k})" for k in range(1, TAPS + 1)],
+            *[f"v(xq.tap{k})" for k in range(1, TAPS + 1)]]
+MEASURED = [*SAVED, "v(vdd)", "v(vrefp)", "v(vrefn)", "i(vdd)", "i(vrefp)", "i(vrefn)"]
 
 
 @dataclass(frozen=True)
@@ -273,6 +285,8 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
         dut(),
         SOLVER,
         ".control",
+        "set filetype=binary",
+        "save " + " ".join(MEASURED),
         f"tran {STEP_NS}n {end:.4f}n",
         "let p_all = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))",
         "let vd = v(vxp) - v(vxn)",
@@ -306,7 +320,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
                 f"meas tran t16_{k} when v(xq.tap16)={half} rise=1 {window}",
                 f"echo \"DECISION {k} cmp $&tc_{k} step $&tk_{k} tap1 $&t1_{k} tap16 $&t16_{k}\"",
             ]
-    lines += [".endc", ".end", ""]
+    lines += [f"write {WAVES} " + " ".join(SAVED), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -377,7 +391,9 @@ def last_from_code(code: int) -> int:
 # run sets the LSB of the residues first (else VDD / 1060, the units of a
 # side). The short form, in CI, runs at the last selectable tap, an upper
 # bound on every part's L; there a residue beyond the range raises DONE at
-# tap 32, the latest of any residue, and gives the top code.
+# tap 32, the latest of any residue, and gives the top code. Its first
+# conversion is the ramp bench's anchor of sign 1, and its long conversion
+# gives the ramp bench the drawn taps.
 
 @dataclass(frozen=True)
 class Form:
@@ -398,6 +414,38 @@ def forms() -> dict[str, Form]:
         "full":   Form((half(0), half(1), beyond(0), top(0), half(1), beyond(1), top(1), half(0)),
                        ((4, 1), (7, 0)), True, True),
     }
+
+
+# ---- Expected codes --------------------------------------------------------
+# Every conversion knows the codes it may give. A residue beyond the range
+# must give the top code L, a second conversion its reference's code, and
+# any residue inside the range a code from 1 to L: zero means that the
+# comparator decided at START, and L below the top bin that it never did.
+
+def expected(conversion: Conversion, last: int) -> tuple[int, int]:
+    """Lowest and highest code that a conversion may give."""
+    if conversion.residue > 12.0:
+        return last, last
+    if conversion.residue >= 11.0:
+        return 1, last
+    return 1, last - 1
+
+
+def wrong_codes(results: list[Result], form: Form, last: int) -> list[str]:
+    """Every conversion that gave a code it must not give, named with its residue."""
+    wrong = []
+    for k, r in enumerate(results):
+        low, high = expected(r.conversion, last)
+        if not low <= r.code <= high:
+            span = f"{low}" if low == high else f"{low} to {high}"
+            why = "decided at START" if r.code == 0 else "decided early" if r.code < low else "never decided"
+            wrong.append(f"conversion {k} (sign {r.conversion.sign}, {r.conversion.residue:g} LSB) gave code "
+                         f"{r.code}, expected {span} ({why})")
+    for a, b in form.pairs:
+        if results[a].code != results[b].code:
+            wrong.append(f"conversion {a} (second, sign {results[a].conversion.sign}) gave code {results[a].code}, "
+                         f"expected {results[b].code}, the code of conversion {b}")
+    return wrong
 
 
 def own_vdd(corner: str, limits: Path = Path("signoff/fine.limits.toml")) -> float | None:
@@ -460,7 +508,74 @@ def from_spec(spec_path: str = "specs/fine_11b.toml") -> tuple[Timing, Cdac]:
     return Timing(spec.fine["wake_up_ns"], fine.shift_to_start_ns), cdac
 
 
-def run(form: Form, header: str, netlist: str, vdd: float, folder: Path) -> tuple[list[Result], int, dict]:
+# ---- Shared transient ------------------------------------------------------
+# The convert and ramp benches of one corner run the same short-form deck.
+# The first to arrive simulates it in a folder beside the benches' own,
+# under a lock, and the other waits and reads its log and waveforms. The key
+# covers the deck and the contents of the header and netlist that it
+# includes, so a run at another corner, supply or netlist never matches.
+
+@dataclass
+class Shared:
+    log:      str
+    waves:    Path
+    folder:   Path
+    cpu_s:    float             # ngspice's processor time, whoever ran it
+    ran_here: bool
+
+
+def shared_key(text: str) -> str:
+    digest = hashlib.sha256()
+    for line in text.splitlines():
+        found = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if found is None:
+            digest.update(line.encode() + b"\n")
+            continue
+        try:
+            body = Path(found[1]).read_text()
+        except OSError as error:
+            raise ConvertError(f"cannot read {found[1]}: {error}") from None
+        digest.update("\n".join(l for l in body.splitlines() if not l.startswith("*")).encode() + b"\n")
+    return digest.hexdigest()[:20]
+
+
+def shared_folder(run_folder: Path) -> Path:
+    """Beside the benches' run folders: RUNS/BENCH/CORNER gives RUNS/shared."""
+    return Path(run_folder).resolve().parent.parent / "shared"
+
+
+def children_cpu_s() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def shared_run(text: str, root: Path) -> Shared:
+    """The deck's log and waveforms, simulated here or by the bench that came first."""
+    key = shared_key(text)
+    folder = Path(root) / key
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(Path(root) / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / "done"
+        if done.exists():
+            try:
+                cpu = float(done.read_text())
+            except ValueError:
+                raise ConvertError(f"{done} is garbled") from None
+            return Shared((folder / "convert.log").read_text(errors="replace")
+                          + (folder / "convert.exe.log").read_text(errors="replace"),
+                          folder / WAVES, folder, cpu, False)
+        before = children_cpu_s()
+        log = simulate(folder, "convert", text)
+        cpu = children_cpu_s() - before
+        if not (folder / WAVES).exists():
+            raise ConvertError(f"the shared run left no {WAVES} in {folder}")
+        done.write_text(f"{cpu:.1f}\n")
+        return Shared(log, folder / WAVES, folder, cpu, True)
+
+
+def run(form: Form, header: str, netlist: str, vdd: float, folder: Path,
+        shared: bool = False) -> tuple[list[Result], int, dict]:
     timing, cdac = from_spec()
     if form.exact:
         lsb = read_lsb(simulate(folder, "shift", lsb_deck(header, netlist, vdd, cdac)))
@@ -474,8 +589,25 @@ def run(form: Form, header: str, netlist: str, vdd: float, folder: Path) -> tupl
         for r in results:
             print(f"# calibration sign {r.conversion.sign}: code {r.code} at {r.residue:.3f} LSB")
     conversions = list(form.conversions)
-    log = simulate(folder, "convert", deck(header, netlist, vdd, timing, cdac, conversions, last, lsb))
+    text = deck(header, netlist, vdd, timing, cdac, conversions, last, lsb)
+    if shared:
+        found = shared_run(text, shared_folder(folder))
+        print(f"# shared transient {found.folder.name}: {found.cpu_s:.0f} CPU-s, "
+              f"{'run by this bench' if found.ran_here else 'read from the bench that ran it'}")
+        log = found.log
+    else:
+        log = simulate(folder, "convert", text)
     return read(log, conversions), last, lsb
+
+
+def short_form(vdd: float, header: str, netlist: str, folder: Path) -> tuple[list[Result], Shared]:
+    """The short form's results and the shared transient behind them, for the ramp bench."""
+    timing, cdac = from_spec()
+    form = forms()["short"]
+    lsb = {0: vdd / cdac.side, 1: vdd / cdac.side}
+    text = deck(header, netlist, vdd, timing, cdac, list(form.conversions), MAX_LAST, lsb)
+    found = shared_run(text, shared_folder(folder))
+    return read(found.log, list(form.conversions)), found
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -495,16 +627,24 @@ def main(argv: list[str] | None = None) -> int:
         # away from the corner's own supply only the energy row is judged: one conversion
         name = "energy" if args.form == "short" and own is not None and abs(own - vdd) > 1e-9 else args.form
         form = forms()[name]
+        before = children_cpu_s()
         results, last, lsb = run(form, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-                                 vdd, Path(env["SIGNOFF_DIR"]))
+                                 vdd, Path(env["SIGNOFF_DIR"]), shared=name == "short")
         figures = summary(results, form, last)
     except ConvertError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     print(f"# form {name}; residues set in LSB of {lsb[0] * 1e3:.4f} mV (sign 0) and {lsb[1] * 1e3:.4f} mV (sign 1)")
     for k, r in enumerate(results):
+        low, high = expected(r.conversion, last)
         print(f"# {k}: sign {r.conversion.sign} residue {r.residue:+.4f} LSB of {r.lsb_mv:.4f} mV code {r.code} "
-              f"SHIFT to DONE {r.conversion_ns:.3f} ns energy {r.energy_pj:.3f} pJ")
+              f"(expected {low} to {high}) SHIFT to DONE {r.conversion_ns:.3f} ns energy {r.energy_pj:.3f} pJ")
+    print(f"# bench CPU time {children_cpu_s() - before:.0f} s")
+    wrong = wrong_codes(results, form, last)
+    if wrong:
+        for line in wrong:
+            print(f"convert: {line}", file=sys.stderr)
+        return 1
     print(f"lsb_mv = {results[0].lsb_mv:.5f}")
     for key, value in figures.items():
         print(f"{key} = {value}")

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from daeslope import kit, ngspice
+from daeslope.spec import SizingError
 
 TAP_CELL  = "sky130_fd_sc_hd__buf_1"
 
@@ -41,14 +42,19 @@ CORNERS = {
     "ff_hot":  ("ff", 1.95, 125.0, "ff_100C_1v95"),
 }
 
+# Farthest Liberty corner that may stand in for a sizing corner. The kit's
+# hot files stop at 100 C, so a 125 C corner takes them.
+LIBERTY_VDD_V  = 0.05
+LIBERTY_TEMP_C = 25.0
+
 SIM_TIMEOUT_S = 300
 
 
-class LibertyError(ValueError):
+class LibertyError(SizingError, ValueError):
     pass
 
 
-class DelayError(RuntimeError):
+class DelayError(SizingError, RuntimeError):
     pass
 
 
@@ -193,9 +199,50 @@ CAP_PF  = {"ff": 1e-3, "pf": 1.0}
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+LIBERTY_NAME = re.compile(r"sky130_fd_sc_hd__(?P<corner>(?P<process>[a-z]{2})_(?P<minus>n?)(?P<temp>\d+)C_"
+                          r"(?P<volts>\d+)v(?P<hundredths>\d{2}))\.lib")
+
+
+def liberty_folder() -> Path:
+    return kit.pdk_root() / kit.pdk_name() / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+
+
 def liberty_path(lib_corner: str) -> Path:
-    return (kit.pdk_root() / kit.pdk_name() / "libs.ref" / "sky130_fd_sc_hd" / "lib"
-            / f"sky130_fd_sc_hd__{lib_corner}.lib")
+    return liberty_folder() / f"sky130_fd_sc_hd__{lib_corner}.lib"
+
+
+def liberty_corners(folder: Path) -> list[tuple[str, str, float, float]]:
+    """Liberty corners in a folder: name, process, VDD and temperature."""
+    if not Path(folder).is_dir():
+        raise LibertyError(f"no Liberty folder {folder}")
+    found = []
+    for path in sorted(Path(folder).iterdir()):
+        match = LIBERTY_NAME.fullmatch(path.name)
+        if match is None:
+            continue
+        temp = float(match["temp"]) * (-1 if match["minus"] else 1)
+        vdd = int(match["volts"]) + int(match["hundredths"]) / 100
+        found.append((match["corner"], match["process"], vdd, temp))
+    return found
+
+
+def nearest_liberty(process: str, vdd: float, temp: float, folder: Path | None = None) -> str:
+    """The Liberty corner of this process closest in VDD, then in temperature, within the limits."""
+    folder = liberty_folder() if folder is None else Path(folder)
+    mine = [row for row in liberty_corners(folder) if row[1] == process]
+    where = f"{process} {vdd:g} V {temp:g} C"
+    if not mine:
+        raise LibertyError(f"no {process} Liberty file in {folder} for {where}")
+
+    # Supply moves a cell's delay far more than temperature does, so it is matched first
+    distance = lambda row: (round(abs(row[2] - vdd), 6), abs(row[3] - temp), row[0])
+    name, _, lib_vdd, lib_temp = min(mine, key=distance)
+    near = [row for row in mine
+            if abs(row[2] - vdd) <= LIBERTY_VDD_V + 1e-9 and abs(row[3] - temp) <= LIBERTY_TEMP_C + 1e-9]
+    if not near:
+        raise LibertyError(f"no Liberty file within {LIBERTY_VDD_V:g} V and {LIBERTY_TEMP_C:g} C of {where} "
+                           f"in {folder}, the nearest is {name} ({lib_vdd:g} V {lib_temp:g} C)")
+    return min(near, key=distance)[0]
 
 
 class Liberty:
@@ -317,9 +364,11 @@ class Liberty:
 
 # ---- Hand model ------------------------------------------------------------
 
-def corner_libs() -> dict[str, str]:
-    # 125 C has no Liberty in the kit, so ss_hot and ff_hot use the 100 C files
-    return {corner: row[3] for corner, row in CORNERS.items()}
+def corner_libs(table: dict | None = None) -> dict[str, str]:
+    """Liberty corner of each sizing corner, the fixed CORNERS when no table is given."""
+    if table is None:
+        return {corner: row[3] for corner, row in CORNERS.items()}
+    return {name: nearest_liberty(process, vdd, temp) for name, (process, _, vdd, temp) in table.items()}
 
 
 def check_thresholds(lib: Liberty) -> None:

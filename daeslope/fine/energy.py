@@ -2,7 +2,8 @@
 # energy.py   Timing and energy budget of one fine conversion
 # ----------------------------------------------------------------------------
 # The leads are taken at the slowest corner and the currents at each
-# corner with VDD at 1.8 V; L is each corner's own, from the hand decision.
+# corner with VDD at the specification's nominal supply; L is each corner's
+# own, from the hand decision.
 # Switched nodes are counted as C V^2 for each rise that the supply or a
 # reference charges.
 
@@ -13,7 +14,6 @@ from dataclasses import dataclass
 from daeslope.fine import comparator, delay, stage as stages
 from daeslope.spec import Spec
 
-VDD_V       = 1.8
 WIRE_FF     = 4.0           # each routed node of the delay line, from its extraction
 INNER_FF    = 1.5           # each node inside a cell
 LIMITS_PJ   = {"comparator": 6.0, "logic": 2.5, "array": 0.5, "margin": 1.0}
@@ -44,9 +44,9 @@ def comparator_ua(cmp: comparator.Comparator, process: str, res: str, temp_c: fl
     return cmp.bias_ua * branches * comparator.current_scale(process, res, temp_c)
 
 
-def logic_ff(last: int, tap_stages: int) -> float:
+def logic_ff(last: int, tap_stages: int, lib_corner: str | None = None) -> float:
     """Capacitance charged once a conversion: taps, their gates, the moving units' logic and drives, capture."""
-    lib = delay.Liberty(delay.liberty_path(delay.corner_libs()["tt"]))
+    lib = delay.Liberty(delay.liberty_path(lib_corner or delay.corner_libs()["tt"]))
     cap = lambda cell, pin: lib.capacitance(f"sky130_fd_sc_hd__{cell}", pin) * 1e3
     # the tap's own loads, as the sizing's tap counts them
     tap_node = sum(lib.capacitance(cell, pin) * 1e3 for cell, pin, _ in delay.TAP_LOADS) + delay.TAP_WIRE_FF
@@ -76,9 +76,10 @@ def part_decision(fine, corner: str, row: tuple) -> tuple[float, float, int]:
 def budget(spec: Spec) -> list[Budget]:
     """Each corner with its own L; the leads are the slowest corner's."""
     fine = stages.size(spec)
-    table = comparator.corners()
+    table = fine.corners
+    vdd = spec.supply["vdd_v"]
     wake = spec.fine.get("wake_up_ns", 0.0)
-    logic = logic_ff(fine.last_tap, fine.tap_stages) * 1e-15 * VDD_V ** 2 * 1e12
+    logic = logic_ff(fine.last_tap, fine.tap_stages, fine.liberty["tt"]) * 1e-15 * vdd ** 2 * 1e12
     rises = 6 + 2 + 2 + 6           # slope, shift, restore, and the return at RST: half of each rises
     rows = []
     for name, (process, res, _, temp) in table.items():
@@ -86,8 +87,8 @@ def budget(spec: Spec) -> list[Budget]:
         on_ns = wake + fine.shift_to_start_ns + last * fine.unit_delay_ns[name]
         unit = fine.unit_ff["typ" if res in (None, "typ", "nominal") else res] * 1e-15
         supply = comparator_ua(fine.comparator, process, res, temp)
-        rows.append(Budget(name, supply, on_ns, supply * 1e-6 * VDD_V * on_ns * 1e-9 * 1e12, logic,
-                           rises * unit * VDD_V ** 2 * 1e12,
+        rows.append(Budget(name, supply, on_ns, supply * 1e-6 * vdd * on_ns * 1e-9 * 1e12, logic,
+                           rises * unit * vdd ** 2 * 1e12,
                            fine.shift_to_start_ns + (last + 1) * fine.unit_delay_ns[name], last, zero, late))
     return rows
 

@@ -224,6 +224,7 @@ class Model:
     shift_ns:  dict = field(default_factory=lambda: {0: 0.0, 1: 0.0})    # decision, bench less curve
     capture_ns: dict = field(default_factory=lambda: {0: 0.0, 1: 0.0})   # decision to capture
     offset_lsb: float = 0.0          # comparator sees the difference plus this
+    lead_ns:   float = 0.0           # a tap counts when it rose this long before the capture clock
 
     def __post_init__(self):
         if not 1 <= self.last <= len(self.taps_ns):
@@ -266,7 +267,7 @@ class Model:
         t = self.decision_ns(residue, sign)
         if t is None or t <= 0:
             return 0
-        at = min(t, self.taps_ns[self.last - 1]) + self.capture_ns[sign]
+        at = min(t, self.taps_ns[self.last - 1]) + self.capture_ns[sign] - self.lead_ns
         return min(bisect.bisect_right(self.taps_ns, at), TAPS)
 
     def edge(self, code: int, sign: int, low: float = -4.5, high: float = 13.0, tol: float = 1e-4) -> float | None:

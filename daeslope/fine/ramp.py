@@ -7,9 +7,15 @@
 # level shift's LSB, a quarter of the shift that the sign's anchor
 # conversion (0.5 LSB) saw, and positive on the expected side.
 #
-# Code edges start from the behavioural model's prediction, bracketed 1/32
-# LSB wide, and every neighbouring pair of conversions whose codes differ
-# is then halved until it is 1/32 LSB wide or less.
+# The dense form, outside CI, locates every code edge on the transistors:
+# edges start from the behavioural model's prediction, bracketed 1/32 LSB
+# wide, and every neighbouring pair of conversions whose codes differ is
+# then halved until it is 1/32 LSB wide or less.
+#
+# The short form, in CI, takes the codes of the whole range, both signs, at
+# 1/32 LSB from the model, fitted on the convert bench's shared transient
+# (its 0.5 LSB anchors and its drawn taps), and holds the model's raw counts
+# against a few transistor conversions of its own.
 
 from __future__ import annotations
 
@@ -44,9 +50,13 @@ HIGH_RES    = 13.0
 SIM_TIMEOUT = 1800
 CHGTOL      = 1e-15         # the default 1e-14 C leaves the 0.1 ns step in charge of the taps' edges
 
-SAVED = ["v(vxp)", "v(vxn)", "v(done)", "v(start)", "v(xq.cmp)", "v(xq.xcc_ck)",
-         *[f"v(t{k})" for k in range(1, convert.TAPS + 1)],
-         *[f"v(xq.tap{k})" for k in range(1, convert.TAPS + 1)]]
+SAVED       = convert.SAVED
+
+# Short form: 1/32 LSB either side of the model's lower edge of the code
+# that holds EDGE_RES, for one sign at each corner of the specification and
+# both elsewhere
+EDGE_RES    = 3.0
+CHECK_SIGNS = {"tt": (1,), "ss_cold": (0,), "ss_hot": (1,), "ff_cold": (0,), "ff_hot": (1,)}
 
 
 class RampError(ValueError):
@@ -66,6 +76,7 @@ class Point:
     lsb_mv:     float               # a quarter of this conversion's own level shift
     cm_lsb:     float | None        # top-plate common mode at the zero crossing, from sampling
     name:       str = ""
+    sampled:    float | None = None # residue on the plates before SHIFT, LSB of its sign
 
 
 # ---- Waveforms -------------------------------------------------------------
@@ -82,6 +93,15 @@ def crossing(t: np.ndarray, y: np.ndarray, level: float, rising: bool, after: fl
         return None
     k = hits[0]
     return float(t[k] + (level - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k]))
+
+
+def window(waves: dict, begin_ns: float, end_ns: float) -> dict:
+    """One period of a chained run."""
+    t = np.abs(np.asarray(waves["time"], dtype=float))
+    keep = (t >= begin_ns * 1e-9 - 1e-15) & (t <= end_ns * 1e-9 + 1e-15)
+    if keep.sum() < 2:
+        raise RampError(f"the run holds no period from {begin_ns:g} to {end_ns:g} ns")
+    return {name: np.asarray(wave)[keep] for name, wave in waves.items()}
 
 
 def measure(waves: dict, sign: int, vdd: float, shift_ns: float, start_ns: float) -> dict:
@@ -269,8 +289,9 @@ def run_points(setup: Setup, wanted: list[tuple[int, float]], last: int, expect:
             again.append(len(points))
             points.append(None)
             continue
+        sampled = (-1 if sign == 0 else 1) * m["pre"] / setup.lsb[sign]
         points.append(Point(sign, residue, m["code"], m["done_ns"], m["decision_ns"], m["capture_ns"], m["taps_ns"],
-                            m["lsb_mv"], m["cm_lsb"], name))
+                            m["lsb_mv"], m["cm_lsb"], name, sampled))
     if again:
         for k, p in zip(again, run_points(setup, [wanted[k] for k in again], last)):
             points[k] = p
@@ -283,7 +304,7 @@ def fitted(base: model.Model, anchors: dict[int, Point]) -> model.Model:
         if p.decision_ns is None or p.capture_ns is None:
             raise RampError(f"the anchor of sign {sign} shows no decision or no capture clock")
         base.shift_ns[sign] = 0.0
-        unshifted = base.decision_ns(p.residue, sign)
+        unshifted = base.decision_ns(p.residue if p.sampled is None else p.sampled, sign)
         if unshifted is None or math.isinf(unshifted):
             raise RampError(f"the anchor of sign {sign} lies outside the model's range")
         base.shift_ns[sign] = p.decision_ns - unshifted
@@ -401,7 +422,7 @@ class Form:
     extras:    tuple                # residues run for both signs
     calibrate: bool                 # L from the part's own calibration, else the last selectable tap
     zero:      bool                 # a zero residue 10 uV to either side
-    signs:     tuple | None         # signs run, or None for the short form's sign of the corner
+    signs:     tuple                # signs run
     pairs:     bool                 # two seeds 1/32 LSB apart at each predicted edge, else one on it
 
 
@@ -413,15 +434,151 @@ def extras() -> tuple:
 
 FORMS = {
     "dense": Form(None, extras(), True, True, (0, 1), True),
-    "short": Form((ANCHOR_RES,), (), False, False, None, False),
 }
-
-# The short form measures one sign at each corner, both over the five.
-SHORT_SIGNS = {"tt": (0,), "ss_cold": (1,), "ss_hot": (0,), "ff_cold": (1,), "ff_hot": (0,)}
 
 
 def zero_residues(lsb: dict) -> list[tuple[int, float]]:
     return [(s, u * ZERO_UV * 1e-6 / lsb[s]) for s in (0, 1) for u in (1, -1)]
+
+
+# ---- Short form --------------------------------------------------------------
+
+def read_waves(path: Path) -> dict:
+    from spicelib import RawRead
+
+    if not Path(path).exists():
+        raise RampError(f"no waveforms in {path}")
+    data = RawRead(path, traces_to_read=["time", *SAVED], verbose=False)
+    return {n: data.get_trace(n).get_wave() for n in ["time", *SAVED]}
+
+
+def shared_points(results: list, waves: dict, setup: Setup) -> list[Point]:
+    """Each conversion of the convert bench's transient from its own period, its residue in the
+    model's LSB of its sign and its code as the convert bench read it."""
+    points = []
+    for k, r in enumerate(results):
+        sign = r.conversion.sign
+        part = window(waves, k * convert.PERIOD_NS, (k + 1) * convert.PERIOD_NS)
+        m = measure(part, sign, setup.vdd, setup.timing.shift(k), setup.timing.start(k))
+        residue = (-1 if sign == 0 else 1) * m["pre"] / setup.lsb[sign]
+        points.append(Point(sign, residue, r.code, m["done_ns"], m["decision_ns"], m["capture_ns"], m["taps_ns"],
+                            m["lsb_mv"], m["cm_lsb"], f"shared{k}", residue))
+    return points
+
+
+def drawn_taps(p: Point) -> list[float]:
+    """Every tap's time after START, from a conversion that ran to tap L, extended at its mean tap."""
+    taps = p.taps_ns
+    if len(taps) < 2:
+        raise RampError(f"{p.name} ran past no second tap")
+    step = (taps[-1] - taps[0]) / (len(taps) - 1)
+    return list(taps) + [taps[-1] + step * k for k in range(1, convert.TAPS - len(taps) + 1)]
+
+
+def model_points(m: model.Model, signs: tuple = (0, 1), low: float = LOW_RES, high: float = HIGH_RES,
+                 step: float = RESOLUTION) -> list[Point]:
+    """The model's code at every residue of a grid, both ends included."""
+    count = round((high - low) / step)
+    return [Point(s, low + step * k, m.code(low + step * k, s), 0.0, None, None, [], 0.0, None, "model")
+            for s in signs for k in range(count + 1)]
+
+
+def edge_checks(m: model.Model, sign: int) -> list[tuple[int, float]]:
+    """1/32 LSB either side of the model's lower edge of the code that holds EDGE_RES."""
+    edge = m.edge(m.code(EDGE_RES, sign), sign, LOW_RES, HIGH_RES)
+    if edge is None or edge <= LOW_RES:
+        raise RampError(f"sign {sign}: the model places no edge to check below {EDGE_RES:g} LSB")
+    return [(sign, round(edge - RESOLUTION, 6)), (sign, round(edge + RESOLUTION, 6))]
+
+
+def model_common(m: model.Model, residue: float, sign: int) -> float | None:
+    """The capacitive common mode at the zero crossing, in LSB from sampling; None without a crossing."""
+    found = m.crossing(residue, sign)
+    if found is None or found[0] == 0:
+        return None
+    step, fraction = found
+    common = m.weights[sign].common
+    return common[step - 1] + fraction * (common[step] - common[step - 1])
+
+
+def common_over_range(m: model.Model, points: list[Point]) -> tuple[float, float]:
+    """The largest common-mode departure at the zero crossing over the whole slope, and over the
+    transistor conversions alone. Each step's capacitive common mode, at both ends of the step, is
+    moved by the largest and the least excess that the sign's conversions showed over the model."""
+    worst, seen = 0.0, 0.0
+    for s in (0, 1):
+        excess = []
+        for p in points:
+            if p.sign != s or p.cm_lsb is None:
+                continue
+            capacitive = model_common(m, p.residue, s)
+            if capacitive is not None:
+                excess.append(p.cm_lsb - capacitive)
+                seen = max(seen, abs(p.cm_lsb))
+        if not excess:
+            raise RampError(f"no conversion of sign {s} crossed zero during the slope")
+        common = m.weights[s].common
+        for value in common[:model.STEPS + 1]:
+            for e in (min(excess), max(excess)):
+                worst = max(worst, abs(value + e))
+    return worst, seen
+
+
+def short(setup: Setup, corner: str, cap: str, run_folder: Path, source: Path = model.SOURCE) -> dict:
+    curves = model.curves(corner, source)
+    plates = model.plates(setup.netlist_text, cap, setup.cdac.units, setup.cdac.w_um, setup.cdac.l_um)
+    weights = {s: model.weights(plates, s, setup.vdd) for s in (0, 1)}
+    setup.lsb = {s: weights[s].lsb_v for s in (0, 1)}
+
+    # the convert bench's transient: anchor of sign 1, the long conversion, the second
+    results, found = convert.short_form(setup.vdd, setup.header, setup.netlist, run_folder)
+    print(f"# shared transient {found.folder.name}: {found.cpu_s:.0f} CPU-s, "
+          f"{'run by this bench' if found.ran_here else 'read from the bench that ran it'}", flush=True)
+    wrong = convert.wrong_codes(results, convert.forms()["short"], convert.MAX_LAST)
+    if wrong:
+        raise RampError("; ".join(wrong))
+    anchor1, long, second = shared_points(results, read_waves(found.waves), setup)
+    taps = drawn_taps(long)
+    setup.tap_ns = (taps[-1] - taps[0]) / (len(taps) - 1)
+    m = fitted(model.Model(weights, curves, taps, convert.MAX_LAST, lead_ns=SETUP_TAP * setup.tap_ns), {1: anchor1})
+
+    # anchor of sign 0 and the checks of sign 1, then the checks of sign 0
+    signs = CHECK_SIGNS.get(corner, (0, 1))
+    wanted = [(0, ANCHOR_RES)] + (edge_checks(m, 1) if 1 in signs else [])
+    first = run_points(setup, wanted, m.last, {(s, r): m.code(r, s) for s, r in wanted})
+    anchor0, checked = first[0], first[1:]
+    m = fitted(m, {0: anchor0})
+    if 0 in signs:
+        wanted = edge_checks(m, 0)
+        checked += run_points(setup, wanted, m.last, {(s, r): m.code(r, s) for s, r in wanted})
+    report([anchor1, long, second, anchor0, *checked], m)
+    outside = [p for p in [anchor0, *checked] if not 1 <= p.code <= m.last - 1]
+    if outside:
+        raise RampError("; ".join(f"{p.name} (sign {p.sign}, {p.residue:+.5f} LSB) gave code {p.code}, expected 1 "
+                                  f"to {m.last - 1}" for p in outside))
+
+    # raw counts against the model: the edge checks, the top code and the second conversion
+    judged = [*checked, long, second]
+    mismatches = [p for p in judged if m.code(p.sampled, p.sign) != p.code]
+    for p in mismatches:
+        print(f"# model mismatch: {p.name} sign {p.sign} residue {p.sampled:+.5f} LSB transistor {p.code} "
+              f"model {m.code(p.sampled, p.sign)}")
+    crossing = [anchor1, second, anchor0, *checked]
+    for p in crossing:
+        p.residue = p.sampled
+    common, seen = common_over_range(m, crossing)
+
+    out = {"last_tap": str(m.last), "conversions": str(len(results) + 1 + len(checked)),
+           "checks": str(len(judged)), "checked_signs": "".join(str(s) for s in signs),
+           "model_points": str(len(model_points(m)))}
+    out.update(linearity(model_points(m), m.last))
+    out.update({"cm_shift_lsb": f"{max(common, seen):.4f}", "cm_measured_lsb": f"{seen:.4f}",
+                "model_mismatches": str(len(mismatches)),
+                **{f"lsb_mv_{s}": f"{setup.lsb[s] * 1e3:.5f}" for s in (0, 1)},
+                **{f"model_shift_ns_{s}": f"{m.shift_ns[s]:.4f}" for s in (0, 1)},
+                **{f"model_capture_ns_{s}": f"{m.capture_ns[s]:.4f}" for s in (0, 1)},
+                "model_lead_ns": f"{m.lead_ns:.4f}", "tap_ns": f"{setup.tap_ns:.4f}"})
+    return out
 
 
 # ---- Mismatch samples on the model -----------------------------------------
@@ -457,7 +614,7 @@ def samples(m: model.Model, plates: model.Plates, vdd: float, offset_lsb: float,
         drawn = model.mismatched(plates, rng)
         weights = {s: model.weights(drawn, s, vdd) for s in (0, 1)}
         one = model.Model(weights, m.curves, m.taps_ns, m.last, dict(m.shift_ns), dict(m.capture_ns),
-                          float(rng.normal(0.0, offset_lsb)))
+                          float(rng.normal(0.0, offset_lsb)), m.lead_ns)
         value, missed = 0.0, 0
         reach = abs(one.offset_lsb) + 1.0
         for s in (0, 1):
@@ -494,7 +651,7 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
     setup.tap_ns = tap
 
     # anchors and calibration at the last selectable tap
-    signs = form.signs if form.signs is not None else SHORT_SIGNS.get(corner, (0, 1))
+    signs = form.signs
     first = [(s, ANCHOR_RES) for s in signs] + ([(s, convert.CAL_RES) for s in signs] if form.calibrate else [])
     unfitted = model.Model(weights, curves, model.uniform_taps(tap), convert.MAX_LAST)
     batch = run_points(setup, first, convert.MAX_LAST, {(s, r): unfitted.code(r, s) for s, r in first}, TAP_MARGIN)
@@ -516,7 +673,7 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
     step = (longest[-1] - longest[0]) / (len(longest) - 1)
     taps = list(longest) + [longest[-1] + step * k for k in range(1, convert.TAPS - len(longest) + 1)]
     setup.tap_ns = max(step, tap)
-    m = fitted(model.Model(weights, curves, taps, last), anchors)
+    m = fitted(model.Model(weights, curves, taps, last, lead_ns=SETUP_TAP * setup.tap_ns), anchors)
 
     # seeds: predicted edges, bracketed, and the extra residues
     targets = {s: None if form.codes is None else {c + k for r in form.codes for c in [m.code(r, s)] for k in (0, 1)}
@@ -568,14 +725,15 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
     return found
 
 
-def summary(points: list[Point], last: int, mismatches: list[Point], centres: int, setup: Setup,
-            signs: tuple = (0, 1)) -> dict:
-    out = {"last_tap": str(last), "conversions": str(setup.runs), "signs": "".join(str(s) for s in signs)}
+def linearity(points: list[Point], last: int, signs: tuple = (0, 1)) -> dict:
+    """DNL, missing codes and reversals of the located edges, the worse sign taken."""
     worst, gaps, reversals = [], [], 0
     for s in signs:
         located, back = edges(points, s)
         reversals += back
-        found = widths(located, last)
+        # the range begins at the lowest code that a residue gave, as for missing codes
+        first = min((p.code for p in ordered(points, s) if p.code > 0), default=0)
+        found = {k: w for k, w in widths(located, last).items() if k >= first}
         if found:
             value, code = dnl(found)
             worst.append((value, s, code))
@@ -583,20 +741,26 @@ def summary(points: list[Point], last: int, mismatches: list[Point], centres: in
     if not worst:
         raise RampError("no code of either sign has both edges located")
     value, sign, code = max(worst)
+    return {"dnl_lsb": f"{value:.4f}", "dnl_sign": str(sign), "dnl_code": str(code),
+            "missing_codes": str(len(gaps)), "reversals": str(reversals)}
+
+
+def summary(points: list[Point], last: int, mismatches: list[Point], centres: int, setup: Setup,
+            signs: tuple = (0, 1)) -> dict:
+    out = {"last_tap": str(last), "conversions": str(setup.runs), "signs": "".join(str(s) for s in signs)}
+    out.update(linearity(points, last, signs))
     common = [abs(p.cm_lsb) for p in points if p.cm_lsb is not None]
     if not common:
         raise RampError("no conversion crossed zero during the slope")
-    out.update({"dnl_lsb": f"{value:.4f}", "dnl_sign": str(sign), "dnl_code": str(code),
-                "missing_codes": str(len(gaps)), "cm_shift_lsb": f"{max(common):.4f}",
+    out.update({"cm_shift_lsb": f"{max(common):.4f}",
                 "model_mismatches": str(len(mismatches)), "centres": str(centres),
-                "reversals": str(reversals),
                 **{f"lsb_mv_{s}": f"{setup.lsb[s] * 1e3:.5f}" for s in signs}})
     return out
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="ramp")
-    parser.add_argument("--form", choices=sorted(FORMS), default="short")
+    parser.add_argument("--form", choices=["short", *sorted(FORMS)], default="short")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("RAMP_JOBS", "1")))
     parser.add_argument("--values", type=Path, help="a sign-off values table, for the offset of the model's samples")
     args = parser.parse_args(argv)
@@ -612,7 +776,12 @@ def main(argv: list[str] | None = None) -> int:
         netlist = Path(env["SIGNOFF_NETLIST"])
         setup = Setup(f".include {env['SIGNOFF_HEADER']}", f".include {netlist}", float(env["SIGNOFF_VDD"]), timing,
                       cdac, Path(env["SIGNOFF_DIR"]) / "runs", args.jobs, netlist.read_text())
-        figures = ramp(setup, FORMS[args.form], env["SIGNOFF_CORNER"], env["SIGNOFF_CAP"], values=args.values)
+        before = convert.children_cpu_s()
+        if args.form == "short":
+            figures = short(setup, env["SIGNOFF_CORNER"], env["SIGNOFF_CAP"], Path(env["SIGNOFF_DIR"]))
+        else:
+            figures = ramp(setup, FORMS[args.form], env["SIGNOFF_CORNER"], env["SIGNOFF_CAP"], values=args.values)
+        print(f"# bench CPU time {convert.children_cpu_s() - before:.0f} s")
     except (RampError, model.ModelError, convert.ConvertError, OSError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1

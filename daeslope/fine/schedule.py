@@ -11,6 +11,7 @@ SHIFT   = ("C1", "C2", "C13", "C14")
 SLOPE   = ("C12", "C24", "C11", "C23", "C10", "C22", "C9", "C21", "C8", "C20", "C7", "C19")
 RESTORE = ("C2", "C14", "C1", "C13")
 IDLE    = ("C3", "C4", "C5", "C6", "C15", "C16", "C17", "C18")
+PAIRS   = 6         # unit pairs a side that the roles are written for
 
 
 @dataclass(frozen=True)
@@ -25,12 +26,12 @@ class Unit:
         return f"{self.side}{self.index}"
 
 
-def units(pairs: int = 6) -> list[Unit]:
+def units(pairs: int = PAIRS) -> list[Unit]:
     """Each pair holds one unit on VREFP (odd index) and one on VREFN (even index)."""
     return [Unit(side, k, "VREFP" if k % 2 else "VREFN") for side in "pn" for k in range(1, 2 * pairs + 1)]
 
 
-def role_map(sign: int, pairs: int = 6) -> dict[str, Unit]:
+def role_map(sign: int, pairs: int = PAIRS) -> dict[str, Unit]:
     """Physical unit of each role for a residue of this sign (0 negative, 1 positive).
 
     For a negative residue the level shift lowers positive-side units on VREFP and
@@ -39,8 +40,8 @@ def role_map(sign: int, pairs: int = 6) -> dict[str, Unit]:
     """
     if sign not in (0, 1):
         raise ValueError(f"sign must be 0 or 1, not {sign!r}")
-    if pairs != 6:
-        raise ValueError("the role table is written for six pairs a side")
+    if pairs != PAIRS:
+        raise ValueError(f"the role table is written for {PAIRS} pairs a side")
     every = units(pairs)
     shift_rail, slope_rail = ("VREFP", "VREFN") if sign == 0 else ("VREFN", "VREFP")
     mapped = {}

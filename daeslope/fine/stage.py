@@ -8,8 +8,8 @@ import math
 from dataclasses import dataclass, field
 
 from daeslope import kit
-from daeslope.fine import comparator, delay, schedule
-from daeslope.spec import Spec
+from daeslope.fine import comparator, corners, delay, schedule
+from daeslope.spec import SizingError, Spec
 
 UNIT_W_UM        = 2.0      # smallest cap_mim_m3_1 the kit draws
 UNIT_L_UM        = 2.0
@@ -18,6 +18,9 @@ RECOVERY_MARGIN  = 1.5      # SHIFT to START over the comparator's recovery
 WRONG_SIDE_LSB   = 0.5      # overdrive left after the shift for the last wrong-side residue
 MAX_STAGES       = 6        # buffers in one tap
 
+
+class StageError(SizingError, ValueError):
+    pass
 
 
 @dataclass
@@ -39,9 +42,12 @@ class FineStage:
     slope_ns:         float
     comparator:       comparator.Comparator
     notes:            list = field(default_factory=list)
+    corners:          dict = field(default_factory=dict)
+    liberty:          dict = field(default_factory=dict)
 
     def as_dict(self) -> dict:
-        data = {k: v for k, v in self.__dict__.items() if k not in ("comparator", "roles")}
+        data = {k: v for k, v in self.__dict__.items() if k not in ("comparator", "roles", "corners")}
+        data["corners"] = {name: corner._asdict() | {"cap": corner.cap} for name, corner in self.corners.items()}
         data["roles"] = {str(sign): {role: unit.name for role, unit in table.items()}
                          for sign, table in self.roles.items()}
         data["comparator"] = self.comparator.as_dict()
@@ -53,33 +59,42 @@ class FineStage:
 def last_tap(ratios: dict[str, float], steps: int = SLOPE_STEPS) -> int:
     """L = steps + ceil(D) + 1, with D the largest same-corner ratio of comparator to unit delay."""
     if not ratios:
-        raise ValueError("no corner ratio to size the last tap from")
+        raise StageError("no corner ratio to size the last tap from")
     worst = max(ratios.values())
     if not worst > 0 or math.isinf(worst):
-        raise ValueError(f"a comparator-to-unit delay ratio of {worst} cannot size the last tap")
+        raise StageError(f"a comparator-to-unit delay ratio of {worst} cannot size the last tap")
     return steps + math.ceil(worst) + 1
 
 
 # ---- Sizing ----------------------------------------------------------------
 
+def units_per_side(spec: Spec) -> int:
+    conv = spec.converter
+    return 2 ** (conv["resolution_bits"] - 1) + conv["slope_units"] + conv["calibration_units"]
+
+
 def size(spec: Spec) -> FineStage:
     conv = spec.converter
     if not spec.has_kit:
-        raise ValueError(f"{spec.path}: the fine stage needs a [kit] section")
-    units = 2 ** (conv["resolution_bits"] - 1) + conv["slope_units"] + conv["calibration_units"]
+        raise StageError(f"{spec.path}: the fine stage needs a [kit] section")
+    if conv["unit_pairs"] != schedule.PAIRS:
+        raise StageError(f"{spec.path}: converter.unit_pairs = {conv['unit_pairs']} cannot be sized, "
+                         f"the slope's roles are written for {schedule.PAIRS} pairs a side")
+    units = units_per_side(spec)
     unit_ff = {res: kit.mim_cap_ff(UNIT_W_UM, UNIT_L_UM, res) for res in ("typ", "high", "low")}
     cmp = comparator.size(spec)
-    table = comparator.corners()
+    table = corners.corners(spec)
+    try:
+        libs = delay.corner_libs(table)
+    except delay.LibertyError as error:
+        raise StageError(f"{spec.path}: {error}") from None
 
-    lsb, cmp_ns = {}, {}
-    for name, (process, res, vdd, temp) in table.items():
-        vref = vdd if spec.supply["vref"] == "vdd" else spec.vref_v
-        lsb[name] = vref / units * 1e3
-        cmp_ns[name] = comparator.decision_delay_ns(cmp, process, res, temp, lsb[name] * 1e-3)
+    lsb = corners.lsb_mv(spec, table, units)
+    cmp_ns = {name: comparator.decision_delay_ns(cmp, process, res, temp, lsb[name] * 1e-3)
+              for name, (process, res, _, temp) in table.items()}
 
     # The shortest line that fits the budget, or failing that the quickest one.
     budget = spec.fine.get("slope_budget_ns", math.inf)
-    libs = delay.corner_libs()
     choices = []
     for stages in range(1, MAX_STAGES + 1):
         tap = {name: delay.unit_delay_hand(libs[name], stages=stages)["unit_ns"] for name in table}
@@ -91,7 +106,7 @@ def size(spec: Spec) -> FineStage:
     if chosen is not None:
         choices = [c for c in choices if c[2] == chosen]
         if not choices:
-            raise ValueError(f"{spec.path}: tap_stages = {chosen} is outside 1 to {MAX_STAGES}")
+            raise StageError(f"{spec.path}: tap_stages = {chosen} is outside 1 to {MAX_STAGES}")
     _, _, stages, tap, ratio, taps = min(choices, key=lambda c: c[:3])
 
     slowest = max(table, key=lambda name: tap[name])
@@ -103,7 +118,8 @@ def size(spec: Spec) -> FineStage:
         pairs=conv["unit_pairs"], roles={0: schedule.role_map(0, conv["unit_pairs"]),
                                          1: schedule.role_map(1, conv["unit_pairs"])},
         tap_stages=stages, unit_delay_ns=tap, comparator_ns=cmp_ns, ratio=ratio, last_tap=taps,
-        shift_to_start_ns=RECOVERY_MARGIN * recovery, slope_ns=(taps + 1) * tap[slowest], comparator=cmp)
+        shift_to_start_ns=RECOVERY_MARGIN * recovery, slope_ns=(taps + 1) * tap[slowest], comparator=cmp,
+        corners=table, liberty=libs)
     if stage.slope_ns > budget:
         stage.notes.append(f"{taps} taps and the capture take {stage.slope_ns:.2f} ns at {slowest}, "
                            f"over the {budget} ns budget")

@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# nokit.toml   Fine quantizer on a kit that is not installed
+# ----------------------------------------------------------------------------
+
+[converter]
+name              = "nokit"
+resolution_bits   = 11
+sample_rate_msps  = 20.0
+first_stage_bits  = 7
+fine_bits         = 3
+redundancy_lsb    = 4
+slope_units       = 4
+calibration_units = 32
+unit_pairs        = 6
+
+[supply]
+vdd_v     = 1.8
+vdd_min_v = 1.6
+vdd_max_v = 1.95
+vref      = "vdd"
+
+[temperature]
+min_c = -40.0
+max_c = 125.0
+
+[fine]
+slope_budget_ns = 14.0
+last_tap_guess  = 20
+wake_up_ns      = 7.1
+tap_stages      = 2
+
+[kit]
+name     = "nokit"
+unit_cap = "sky130_fd_pr__cap_mim_m3_1"

@@ -26,11 +26,14 @@ the comparator's wake-up and decision delay with
 `signoff sim signoff/fine.toml step`, and the delay line's taps alone with
 `signoff sim signoff/fine.toml taps --corner CORNER`. `make characterise`
 runs the comparator under the dense staircase (1/8 LSB), the full convert
-bench with the part's calibrated last tap, and the dense ramp with 200
-mismatch samples of the behavioural model, at every corner; CI runs the short
-forms of all three as part of the sign-off. The dense ramp reads the
-comparator's offset from the values table of the last sign-off run, so
-`make signoff` must have run first.
+bench with the part's calibrated last tap, and the transistor ramp of the
+whole range with 200 mismatch samples of the behavioural model, at every
+corner; CI runs the short forms of all three as part of the sign-off. In CI
+the ramp takes the codes of the whole range from the behavioural model,
+fitted on the convert bench's transient of the same corner, which the two
+benches share, and holds the model with six transistor conversions of its
+own. The dense ramp reads the comparator's offset from the values table of
+the last sign-off run, so `make signoff` must have run first.
 
 ## 2. Tools
 
@@ -77,6 +80,9 @@ through spicelib's `NGspiceSimulator` (`daeslope.ngspice.run`), and the ramp
 bench's conversions run through spicelib's `SimRunner`, several decks at a
 time, and are read with its raw-file reader. The transient benches of the
 whole fine quantizer use the KLU solver with a charge tolerance of 1e-15 C.
+The convert bench's short-form transient of a corner is run once in a folder
+beside the benches' own (`spec/shared/`), under a file lock, and the ramp
+bench and the convert bench's 1.8 V run at tt read its log and waveforms.
 
 The runs below call their tools directly, because spicelib cannot serve them.
 
