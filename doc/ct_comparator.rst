@@ -591,7 +591,7 @@ shorten the signal wiring and the cell.
 A new draw of 200 mismatch samples (seeds 930001 to 930200) was run on the
 extracted comparator of commit 3e9ff20, one corner at a time, for example::
 
-    signoff sim signoff/fine.toml margin offset --corner ss_cold --samples 200 --seed 93 --out /tmp/draw/ss_cold -j 3
+    signoff sim signoff/fine.toml margin offset --corner ss_cold --samples 200 --seed 93 -j 3
 
 The other four corners used the same command with ``-j 2``. The five runs
 extracted the same netlist. Each sample's seed and figure stand in its run

@@ -215,6 +215,26 @@ then converts 11.125 LSB of each sign with L = 32, and the part's L is
 16 + ceil(D) + 1 from the larger code c, which comes to c + 2
 (``daeslope.fine.convert.last_from_code``).
 
+Every conversion carries the codes that it may give. A residue beyond the
+range must give the top code L, the top-bin residue a code from 1 to L, a
+residue inside the range a code from 1 to L - 1, and a second conversion the
+code of its reference. Code 0 means that the comparator decided at START,
+and L below the top bin that it never decided before the last tap. The bench
+prints each conversion's code beside the codes allowed, and another code
+stops it with the conversion named, before it prints any figure. The
+schematic fine quantizer at tt, whose comparator is not awake at SHIFT,
+converts the beyond-range residue to code 1 with DONE 4.49 ns after SHIFT,
+so ``signoff sim signoff/fine.toml convert --corner tt --schematic`` fails;
+its log and those of the schematic at ss_cold and the extracted layout at tt
+are kept in ``tests/cases/benches/`` and read by ``tests/test_convert.py``.
+
+The short form's transient is shared with the ramp bench at the same corner
+(the ramp datasheet, section 3.1), which takes its first conversion as the
+anchor of sign 1 and its long conversion's taps. The deck keeps in memory only
+the waveforms that its measures and the ramp bench read, which shortened a
+single-conversion run at tt by 7 % and left every printed figure the same
+(2026-12-21).
+
 The short forms run at L = 32 because of their cost: a single top-bin
 conversion at tt on commit ae1d591 took 171 s of one core for 670 time
 points (2618 transistors and 11850 capacitors), so the full form takes
@@ -371,9 +391,9 @@ listed below: conversion time at each corner's own supply, energy at 1.8 V.
 
 Against the same form at the default charge tolerance (CI on c5483b7) the
 conversions are 0.5 to 0.9 ns shorter and the energies 0.2 to 0.8 pJ lower.
-The whole CI run took 4200 s on the two cores while other runs shared the
-machine's remaining cores; its spec group took 3752 s, most of it in the
-convert and ramp benches.
+The CI run on a clean clone of commit 2f33ae2, whose transient is shared with
+the ramp bench, gave the same figures to the last printed digit, and every
+conversion gave its expected code.
 
 7. Hand Check
 -------------
@@ -416,7 +436,96 @@ and the logic as pin capacitance charged once, and leaves out the cells'
 internal energy, the capture's clocking and the reset. Both misses are
 listed cases (strict expected failures) and rows of ``signoff/pending``.
 
-8. Open Items
+8. Compute Budget
+-----------------
+
+CI must end within 60 minutes on two cores, 120 CPU minutes in all. The
+plan's budget is listed below beside the CI run on a clean clone of commit
+2f33ae2, pinned to two cores with nothing else running, on 2026-12-21. That
+run took 3263 s from start to end. The unit tests run beside the sign-off, so
+their time is shared with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget (CPU-min)
+     - CI on 2f33ae2
+   * - build of every view, pytest
+     - 12
+     - views about 2 min on one core; pytest 664 s beside the sign-off (272 s
+       alone)
+   * - DRC, LVS, extraction
+     - 5
+     - 71 s, 40 s and 40 s
+   * - convert and ramp short forms, five corners
+     - 50
+     - 74.8 (convert 54.5, ramp 20.3)
+   * - noise, offset, margin, standby, five corners
+     - 8
+     - not timed alone, about 15 with the unit tests beside them
+   * - staircase short form, five corners
+     - 8
+     - 4.9
+   * - planted faults
+     - 12
+     - 294 s on two cores
+   * - PLL benches
+     - 20
+     - not built
+
+The convert and ramp line is over its budget by half. The CPU time of each
+transistor bench at each corner is listed below, in seconds, as the benches
+printed it. The convert bench's transient at the corner's own supply is the
+shared one, and at tt its run at 1.8 V reads the same transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - convert, shared transient (3 periods)
+     - convert at 1.8 V (1 period)
+     - ramp, own conversions (3)
+     - staircase (ngspice)
+   * - tt
+     - 502
+     - 0
+     - 231
+     - 56
+   * - ss_cold
+     - 497
+     - 199
+     - 244
+     - 55
+   * - ss_hot
+     - 445
+     - 189
+     - 207
+     - 54
+   * - ff_cold
+     - 532
+     - 223
+     - 291
+     - 66
+   * - ff_hot
+     - 481
+     - 204
+     - 243
+     - 63
+
+A 50 ns period of the extracted block costs about 165 s of one core: about
+1400 time points, a quarter of them rejected, four Newton iterations each,
+with the load of the 2500 transistors taking two thirds of the time
+(ngspice's own account of a single-period run at tt). The largest time step
+and the Newton tolerances were tried on that run and rejected, because none
+left the figures unchanged: a largest step of 0.2 ns and 0.5 ns moved DONE
+by 3 ps and 19 ps, a relative tolerance of 2e-3 moved it by 0.5 ns, a charge
+tolerance of 1e-14 C with a 0.05 ns step by 0.32 ns, and absolute tolerances
+of 1e-10 A and 10 uV by 13 ps. Keeping in memory only the waveforms that the
+measures read shortened the run by 7 % with every figure unchanged, and all
+the decks now do so.
+
+9. Open Items
 -------------
 
 - conversion_ns is over 15 ns at tt, ss_cold and ss_hot, energy_pj over

@@ -441,21 +441,21 @@ RECORDED = Path(__file__).parent / "cases" / "benches"
 
 
 def test_a_recorded_conversion_that_decided_at_start_fails():
-    results = convert.read((RECORDED / "convert_schematic_tt.log").read_text(), list(SHORT.conversions))
+    results = convert.read((RECORDED / "convert_schematic_tt.txt").read_text(), list(SHORT.conversions))
     wrong = convert.wrong_codes(results, SHORT, 32)
     assert any(re.search("conversion 1 .* gave code 1, expected 32", line) for line in wrong), wrong
 
 
 def test_a_recorded_conversion_that_never_decided_fails():
     # its comparator output never crossed after START, so the delay measure fails first
-    log = (RECORDED / "convert_schematic_ss_cold.log").read_text()
+    log = (RECORDED / "convert_schematic_ss_cold.txt").read_text()
     assert re.search(r"^CONVERSION 2 .* code 32 ", log, re.M)
     with pytest.raises(ConvertError, match="measure failed"):
         convert.read(log, list(SHORT.conversions))
 
 
 def test_a_recorded_conversion_with_its_expected_codes_passes():
-    results = convert.read((RECORDED / "convert_extracted_tt.log").read_text(), list(SHORT.conversions))
+    results = convert.read((RECORDED / "convert_extracted_tt.txt").read_text(), list(SHORT.conversions))
     assert convert.wrong_codes(results, SHORT, 32) == []
     assert results[1].code == 32
 
@@ -504,10 +504,23 @@ def test_the_second_bench_reads_what_the_first_simulated(tmp_path, monkeypatch):
 
 def test_a_shared_run_without_waveforms_or_with_a_garbled_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(convert, "simulate", lambda folder, name, text: "log")
-    text = included(tmp_path)
+    text = included(tmp_path) + f"write {convert.WAVES} v(done)\n"
     with pytest.raises(ConvertError, match="no waves.raw"):
         convert.shared_run(text, tmp_path / "shared")
     key = convert.shared_key(text)
     (tmp_path / "shared" / key / "done").write_text("many\n")
     with pytest.raises(ConvertError, match="garbled"):
         convert.shared_run(text, tmp_path / "shared")
+
+
+def test_only_a_flat_extraction_writes_the_waveforms(tmp_path):
+    (tmp_path / "flat.spice").write_text("X1 XCC_CK tap5 VDD VSS sky130_fd_sc_hd__inv_1\n")
+    (tmp_path / "schematic.spice").write_text("xcc cmp SIGN START code_capture\n")
+    assert convert.flat(f".include {tmp_path / 'flat.spice'}")
+    assert not convert.flat(f".include {tmp_path / 'schematic.spice'}")
+    with pytest.raises(ConvertError, match="cannot read"):
+        convert.flat(f".include {tmp_path / 'none.spice'}")
+    with_waves = convert.deck("* h", "* n", 1.8, TIMING, CDAC, [Conversion(0, 2.0)], 28, LSB, waves=True)
+    without = convert.deck("* h", "* n", 1.8, TIMING, CDAC, [Conversion(0, 2.0)], 28, LSB)
+    assert f"write {convert.WAVES}" in with_waves and "v(xq.xcc_ck)" in with_waves
+    assert "write" not in without and "xcc_ck" not in without and "\nsave v(vxp)" in without

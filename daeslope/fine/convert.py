@@ -201,8 +201,11 @@ SWITCH = ".model swm sw(vt=0.5 vh=0.05 ron=10 roff=1e14)"
 WAVES  = "waves.raw"
 
 # waveforms written for the ramp bench's own measures, and those kept in
-# memory for the deck's; keeping no others shortens a run by about 7 %
-SAVED    = ["v(vxp)", "v(vxn)", "v(done)", "v(start)", "v(xq.cmp)", "v(xq.xcc_ck)",
+# memory for the deck's; keeping no others shortens a run by about 7 %.
+# The capture clock is a net of the flat extraction only: the schematic
+# keeps it inside the capture block, so a schematic run writes none.
+CLOCK    = "xcc_ck"
+SAVED    = ["v(vxp)", "v(vxn)", "v(done)", "v(start)", "v(xq.cmp)", f"v(xq.{CLOCK})",
             *[f"v(t{k})" for k in range(1, TAPS + 1)],
             *[f"v(xq.tap{k})" for k in range(1, TAPS + 1)]]
 MEASURED = [*SAVED, "v(vdd)", "v(vrefp)", "v(vrefn)", "i(vdd)", "i(vrefp)", "i(vrefn)"]
@@ -249,8 +252,9 @@ def controller(vdd: float) -> list[str]:
 
 
 def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conversions: list[Conversion],
-         last: int, lsb: dict[int, float]) -> str:
-    """One transient that runs the conversions a period apart, and the measures of each."""
+         last: int, lsb: dict[int, float], waves: bool = False) -> str:
+    """One transient that runs the conversions a period apart, and the measures of each; with waves
+    it also writes the waveforms that the ramp bench reads."""
     if not conversions:
         raise ConvertError("no conversion to run")
     count = len(conversions)
@@ -286,7 +290,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
         SOLVER,
         ".control",
         "set filetype=binary",
-        "save " + " ".join(MEASURED),
+        "save " + " ".join(v for v in MEASURED if waves or CLOCK not in v),
         f"tran {STEP_NS}n {end:.4f}n",
         "let p_all = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))",
         "let vd = v(vxp) - v(vxn)",
@@ -320,7 +324,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
                 f"meas tran t16_{k} when v(xq.tap16)={half} rise=1 {window}",
                 f"echo \"DECISION {k} cmp $&tc_{k} step $&tk_{k} tap1 $&t1_{k} tap16 $&t16_{k}\"",
             ]
-    lines += [f"write {WAVES} " + " ".join(SAVED), ".endc", ".end", ""]
+    lines += [*([f"write {WAVES} " + " ".join(SAVED)] if waves else []), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -549,6 +553,18 @@ def children_cpu_s() -> float:
     return usage.ru_utime + usage.ru_stime
 
 
+def flat(netlist: str) -> bool:
+    """Whether the netlist that a deck includes is a flat extraction, with the capture clock as a net."""
+    found = re.fullmatch(r"\.include\s+(\S+)", netlist.strip())
+    if found is None:
+        raise ConvertError(f"no netlist included by {netlist!r}")
+    try:
+        text = Path(found[1]).read_text()
+    except OSError as error:
+        raise ConvertError(f"cannot read {found[1]}: {error}") from None
+    return re.search(rf"\b{CLOCK}\b", text, re.I) is not None
+
+
 def shared_run(text: str, root: Path) -> Shared:
     """The deck's log and waveforms, simulated here or by the bench that came first."""
     key = shared_key(text)
@@ -568,7 +584,7 @@ def shared_run(text: str, root: Path) -> Shared:
         before = children_cpu_s()
         log = simulate(folder, "convert", text)
         cpu = children_cpu_s() - before
-        if not (folder / WAVES).exists():
+        if f"write {WAVES}" in text and not (folder / WAVES).exists():
             raise ConvertError(f"the shared run left no {WAVES} in {folder}")
         done.write_text(f"{cpu:.1f}\n")
         return Shared(log, folder / WAVES, folder, cpu, True)
@@ -589,7 +605,7 @@ def run(form: Form, header: str, netlist: str, vdd: float, folder: Path,
         for r in results:
             print(f"# calibration sign {r.conversion.sign}: code {r.code} at {r.residue:.3f} LSB")
     conversions = list(form.conversions)
-    text = deck(header, netlist, vdd, timing, cdac, conversions, last, lsb)
+    text = deck(header, netlist, vdd, timing, cdac, conversions, last, lsb, waves=shared and flat(netlist))
     if shared:
         found = shared_run(text, shared_folder(folder))
         print(f"# shared transient {found.folder.name}: {found.cpu_s:.0f} CPU-s, "
@@ -605,7 +621,9 @@ def short_form(vdd: float, header: str, netlist: str, folder: Path) -> tuple[lis
     timing, cdac = from_spec()
     form = forms()["short"]
     lsb = {0: vdd / cdac.side, 1: vdd / cdac.side}
-    text = deck(header, netlist, vdd, timing, cdac, list(form.conversions), MAX_LAST, lsb)
+    if not flat(netlist):
+        raise ConvertError(f"{netlist.split()[-1]} holds no {CLOCK} net: the ramp bench needs the flat extraction")
+    text = deck(header, netlist, vdd, timing, cdac, list(form.conversions), MAX_LAST, lsb, waves=True)
     found = shared_run(text, shared_folder(folder))
     return read(found.log, list(form.conversions)), found
 

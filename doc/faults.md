@@ -23,8 +23,8 @@ commit 57f47db (2026-12-21).
 
 ## 2. Sizing Faults in Both Views
 
-Each sizing patch was applied to its own copy of the project
-(`/work/runs/fault_NAME`), the views were built with `make views`, and
+Each sizing patch was applied to its own copy of the project, outside the
+repository, the views were built with `make views`, and
 `signoff run signoff/fine.toml --only drc,lvs,pex` passed drc, lvs and pex in
 every copy, on 2026-12-21 between 06:10 and 06:15. Schematic and layout
 therefore agree under each sizing fault, and only the spec table can see it.
