@@ -441,8 +441,8 @@ listed cases (strict expected failures) and rows of ``signoff/pending``.
 
 CI must end within 60 minutes on two cores, 120 CPU minutes in all. The
 plan's budget is listed below beside the CI run on a clean clone of commit
-2f33ae2, pinned to two cores with nothing else running, on 2026-12-21. That
-run took 3263 s from start to end. The unit tests run beside the sign-off, so
+2f33ae2, pinned to two cores, on 2026-12-21, while a schematic convert run
+used a third core for part of it. That run took 3263 s from start to end. The unit tests run beside the sign-off, so
 their time is shared with it.
 
 .. list-table::

@@ -31,7 +31,7 @@ whole range with 200 mismatch samples of the behavioural model, at every
 corner; CI runs the short forms of all three as part of the sign-off. In CI
 the ramp takes the codes of the whole range from the behavioural model,
 fitted on the convert bench's transient of the same corner, which the two
-benches share, and holds the model with six transistor conversions of its
+benches share, and holds the model with three transistor conversions of its
 own. The dense ramp reads the comparator's offset from the values table of
 the last sign-off run, so `make signoff` must have run first.
 
