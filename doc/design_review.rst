@@ -266,10 +266,10 @@ stay open until the delay line, capture and code map are rebuilt.
      - serious
      - In CI the ramp bench takes the codes of the whole range from the model,
        fitted on the convert bench's transient, which the two benches share
-       at each corner, and holds it with three transistor conversions of its own a corner.
-       The transistor ramp runs outside CI.
+       at each corner, and holds it with three transistor conversions of its
+       own a corner. The transistor ramp runs outside CI.
      - CI's wall time on a clean clone pinned to two cores, in every closing
-       note; the bench CPU times of ``doc/fine_quantizer.rst``, section 9;
+       note; the bench CPU times of ``doc/fine_quantizer.rst``, section 8;
        ``tests/test_convert.py`` (shared transient) and
        ``tests/test_ramp.py`` (short form).
    * - CM2
