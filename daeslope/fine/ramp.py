@@ -14,8 +14,8 @@
 #
 # The short form, in CI, takes the codes of the whole range, both signs, at
 # 1/32 LSB from the model, fitted on the convert bench's shared transient
-# (its 0.5 LSB anchors and its drawn taps), and holds the model's raw counts
-# against a few transistor conversions of its own.
+# (its anchor of sign 1 and its drawn taps) and on an anchor of sign 0 of
+# its own, and holds the model's raw counts against one edge pair.
 
 from __future__ import annotations
 
