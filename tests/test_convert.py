@@ -524,3 +524,19 @@ def test_only_a_flat_extraction_writes_the_waveforms(tmp_path):
     without = convert.deck("* h", "* n", 1.8, TIMING, CDAC, [Conversion(0, 2.0)], 28, LSB)
     assert f"write {convert.WAVES}" in with_waves and "v(xq.xcc_ck)" in with_waves
     assert "write" not in without and "xcc_ck" not in without and "\nsave v(vxp)" in without
+
+
+def test_both_benches_key_the_same_short_form_deck(tmp_path):
+    text = included(tmp_path)
+    header, netlist = [line for line in text.splitlines() if line.startswith(".include")]
+    deck = convert.short_deck(header, netlist, 1.8, True)
+    conversions = [(c.sign, c.residue) for c in convert.forms()["short"].conversions]
+    assert conversions == [(1, 0.5), (0, convert.BEYOND_VDD), (1, 0.5)]
+    assert convert.shared_key(deck) == convert.shared_key(convert.short_deck(header, netlist, 1.8, True))
+    assert convert.shared_key(deck) != convert.shared_key(convert.short_deck(header, netlist, 1.8, False))
+    assert convert.shared_key(deck) != convert.shared_key(convert.short_deck(header, netlist, 1.95, True))
+
+
+def test_only_the_short_form_is_shared(tmp_path):
+    with pytest.raises(ConvertError, match="only the short form"):
+        convert.run(convert.forms()["energy"], "* h", "* n", 1.8, tmp_path, shared=True)

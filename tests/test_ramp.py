@@ -339,3 +339,14 @@ def test_the_common_mode_without_a_crossing_of_one_sign_is_refused():
     p.cm_lsb = 0.3
     with pytest.raises(RampError, match="sign 1"):
         ramp.common_over_range(m, [p])
+
+
+def test_the_common_mode_takes_the_sampled_residue_where_known():
+    m = make(netlist())
+    p = point(0, 3.0, 10)
+    p.sampled = 0.5
+    p.cm_lsb = ramp.model_common(m, 0.5, 0) + 0.3
+    q = point(1, 0.5, 10)
+    q.cm_lsb = ramp.model_common(m, 0.5, 1) + 0.3
+    worst, _ = ramp.common_over_range(m, [p, q])
+    assert worst == pytest.approx(0.5 + 0.3) and p.residue == 3.0

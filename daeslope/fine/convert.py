@@ -590,6 +590,13 @@ def shared_run(text: str, root: Path) -> Shared:
         return Shared(log, folder / WAVES, folder, cpu, True)
 
 
+def short_deck(header: str, netlist: str, vdd: float, waves: bool) -> str:
+    """The short form's one transient, as both benches key and run it."""
+    timing, cdac = from_spec()
+    lsb = {0: vdd / cdac.side, 1: vdd / cdac.side}
+    return deck(header, netlist, vdd, timing, cdac, list(forms()["short"].conversions), MAX_LAST, lsb, waves=waves)
+
+
 def run(form: Form, header: str, netlist: str, vdd: float, folder: Path,
         shared: bool = False) -> tuple[list[Result], int, dict]:
     timing, cdac = from_spec()
@@ -605,27 +612,24 @@ def run(form: Form, header: str, netlist: str, vdd: float, folder: Path,
         for r in results:
             print(f"# calibration sign {r.conversion.sign}: code {r.code} at {r.residue:.3f} LSB")
     conversions = list(form.conversions)
-    text = deck(header, netlist, vdd, timing, cdac, conversions, last, lsb, waves=shared and flat(netlist))
     if shared:
-        found = shared_run(text, shared_folder(folder))
+        if form != forms()["short"]:
+            raise ConvertError("only the short form's transient is shared")
+        found = shared_run(short_deck(header, netlist, vdd, flat(netlist)), shared_folder(folder))
         print(f"# shared transient {found.folder.name}: {found.cpu_s:.0f} CPU-s, "
               f"{'run by this bench' if found.ran_here else 'read from the bench that ran it'}")
         log = found.log
     else:
-        log = simulate(folder, "convert", text)
+        log = simulate(folder, "convert", deck(header, netlist, vdd, timing, cdac, conversions, last, lsb))
     return read(log, conversions), last, lsb
 
 
 def short_form(vdd: float, header: str, netlist: str, folder: Path) -> tuple[list[Result], Shared]:
     """The short form's results and the shared transient behind them, for the ramp bench."""
-    timing, cdac = from_spec()
-    form = forms()["short"]
-    lsb = {0: vdd / cdac.side, 1: vdd / cdac.side}
     if not flat(netlist):
         raise ConvertError(f"{netlist.split()[-1]} holds no {CLOCK} net: the ramp bench needs the flat extraction")
-    text = deck(header, netlist, vdd, timing, cdac, list(form.conversions), MAX_LAST, lsb, waves=True)
-    found = shared_run(text, shared_folder(folder))
-    return read(found.log, list(form.conversions)), found
+    found = shared_run(short_deck(header, netlist, vdd, True), shared_folder(folder))
+    return read(found.log, list(forms()["short"].conversions)), found
 
 
 def main(argv: list[str] | None = None) -> int:

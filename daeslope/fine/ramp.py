@@ -511,7 +511,7 @@ def common_over_range(m: model.Model, points: list[Point]) -> tuple[float, float
         for p in points:
             if p.sign != s or p.cm_lsb is None:
                 continue
-            capacitive = model_common(m, p.residue, s)
+            capacitive = model_common(m, p.residue if p.sampled is None else p.sampled, s)
             if capacitive is not None:
                 excess.append(p.cm_lsb - capacitive)
                 seen = max(seen, abs(p.cm_lsb))
@@ -563,15 +563,13 @@ def short(setup: Setup, corner: str, cap: str, run_folder: Path, source: Path = 
     for p in mismatches:
         print(f"# model mismatch: {p.name} sign {p.sign} residue {p.sampled:+.5f} LSB transistor {p.code} "
               f"model {m.code(p.sampled, p.sign)}")
-    crossing = [anchor1, second, anchor0, *checked]
-    for p in crossing:
-        p.residue = p.sampled
-    common, seen = common_over_range(m, crossing)
+    common, seen = common_over_range(m, [anchor1, second, anchor0, *checked])
 
+    grid = model_points(m)
     out = {"last_tap": str(m.last), "conversions": str(len(results) + 1 + len(checked)),
            "checks": str(len(judged)), "checked_signs": "".join(str(s) for s in signs),
-           "model_points": str(len(model_points(m)))}
-    out.update(linearity(model_points(m), m.last))
+           "model_points": str(len(grid))}
+    out.update(linearity(grid, m.last))
     out.update({"cm_shift_lsb": f"{max(common, seen):.4f}", "cm_measured_lsb": f"{seen:.4f}",
                 "model_mismatches": str(len(mismatches)),
                 **{f"lsb_mv_{s}": f"{setup.lsb[s] * 1e3:.5f}" for s in (0, 1)},
