@@ -6,7 +6,7 @@ ven  en  0 {vdd}
 vcm  cm  0 {vdd/2}
 vd   inp cm dc 0 ac 1
 vn   inn cm 0
-xdut inp inn out en vdd 0 ct_comparator
+xdut inp inn out en 0 0 0 vdd 0 ct_comparator
 
 .control
 ac dec 10 1k 10k

@@ -13,7 +13,7 @@ vcm  cm   0 {vdd/2}
 vn   inn  cm 0
 bfb  fb   cm v = -kfb * (v(out) - v(vdd) / 2)
 vd   inp  fb 0
-xdut inp inn out en vdd 0 ct_comparator
+xdut inp inn out en 0 0 0 vdd 0 ct_comparator
 bmid diff 0 v = v(out) - v(vdd) / 2
 
 .control

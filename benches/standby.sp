@@ -6,7 +6,7 @@
 vdd  vdd 0 {vdd}
 ven  en  0 0
 vcm  cm  0 {vdd/2}
-xdut cm cm out en vdd 0 ct_comparator
+xdut cm cm out en 0 0 0 vdd 0 ct_comparator
 
 .control
 op

@@ -11,14 +11,14 @@ from pathlib import Path
 from daeslope import layout, magic, render, spec as specs
 from daeslope.fine import comparator
 
-PORTS = ["INP", "INN", "OUT", "EN", "VDD", "VSS"]
+PORTS = comparator.PORTS
 GROUP = ["xdm1", "xm1a", "xm2a", "xm2b", "xm1b", "xdm2"]
 
 # Left to right: bias and start-up, then the signal path stage by stage
-ROW = ["xen1", "xen2", "xd1", "xd2", "xd3", "xs1", "xs2", "xs3", "xs4", "xs5", "xb3", "xb4", "xb5", "xb6", "xb1",
+ROW = ["xen1", "xen2", "xd1", "xd2", "xd3", "xs1", "xs2", "xs3", "xs4", "xs5", "xs6", "xb3", "xb4", "xb5", "xb6", "xb1",
        "xb2", "xrb1", "xrb2",
-       "xt1", *GROUP, "xr1a", "xr1b", "xc1", "xt2", "xm3", "xm4", "xr2a", "xr2b", "xc2",
-       "xt3", "xm5", "xm6", "xr3a", "xr3b", "xc3", "xt4", "xm7", "xm8", "xl7", "xl8", "xpd", "xpq", "xns", "xi3", "xi4", "xrf",
+       "xt1", *GROUP, "xr1a", "xr1b", "xh1", "xc1", "xt2", "xm3", "xm4", "xr2a", "xr2b", "xh2", "xc2",
+       "xt3", "xm5", "xm6", "xr3a", "xr3b", "xhu", "xhd", "xc3", "xt4", "xm7", "xm8", "xl7", "xl8", "xpd", "xpq", "xhq", "xns", "xi3", "xi4", "xho", "xrf",
        "xi5", "xi6"]
 
 
@@ -56,7 +56,8 @@ def comparator_views(spec_path: str, build: Path = Path("build")) -> dict:
     spec = specs.load(spec_path)
     cmp = comparator.size(spec)
     netlist = render.render("ct_comparator.spice.j2", build / "netlist" / "ct_comparator.spice",
-                            spec=spec_path, devices=cmp.devices, resistors=cmp.resistors)
+                            spec=spec_path, ports=comparator.PORTS, devices=cmp.devices,
+                            resistors=cmp.resistors)
 
     # one generated cell for each distinct device
     wanted: dict[str, tuple[str, dict]] = {}

@@ -186,6 +186,7 @@ LOGIC = {
     "inv_2":   lambda p: {"Y": not p["A"]},
     "and2_1":  lambda p: {"X": p["A"] and p["B"]},
     "and2b_1": lambda p: {"X": (not p["A_N"]) and p["B"]},
+    "nor2b_1": lambda p: {"Y": not (p["A"] or not p["B_N"])},
     "or2_1":   lambda p: {"X": p["A"] or p["B"]},
     "xor2_1":  lambda p: {"X": p["A"] != p["B"]},
     "xnor2_1": lambda p: {"Y": p["A"] == p["B"]},

@@ -20,8 +20,10 @@ Each resistor-loaded stage has its two ``res_high_po_0p35`` loads joined at a
 common node that a ``pfet_01v8_lvt`` diode holds one threshold below VDD. The
 diode sets the common mode, so the next pair sees a gate level that tracks the
 supply, and it carries no differential signal. The load drop is 0.17 V at tt.
-A beta multiplier of ``nfet_01v8_lvt`` devices in weak inversion, ratio 4, with
-a ``res_high_po_0p35`` resistor, sets I R = n Ut ln 4. Its current is copied
+A beta multiplier of ``nfet_01v8_lvt`` devices, ratio 4, with a
+``res_high_po_0p35`` resistor, sets I R to the gate-voltage step between its
+two devices, n Ut ln 4 in weak inversion and somewhat more in moderate
+inversion, where the small core of 4 um / 1 um runs. Its current is copied
 through a ``pfet_01v8`` mirror into an ``nfet_01v8`` diode that biases every
 tail, so the pairs, themselves in weak or moderate inversion, keep gm times
 the load resistance, and with it the stage gain, over process and temperature
@@ -34,12 +36,21 @@ time. Its output (o5) swings by the mirror current times the 8 um
 that both share a threshold, restores full logic levels.
 
 EN low pulls the bias nodes to their rails, which cuts every tail. It also
-pulls the mirror node q and the mirror output o4 to VDD and opens the
+pulls the mirror node q and the mirror output o4 to VDDA and opens the
 feedback inverter's pull-down, so that o4 and o5 rest high, OUT is low, and
 no current flows through the mirror stage or the feedback resistor (about
-0.2 uA at most, section 6.2). When EN rises, a start-up gate drives the bias
-mirror until the reference node leaves ground. It then turns off and draws no
-current.
+0.2 uA at most, section 6.2). The start-up node rests high while EN is low,
+so the moment EN rises it pulls the mirror's gate down through a switch that
+EN closes. It lets go once the tail reference node passes its threshold and
+then draws no current. Because the start-up acts from the first edge, the
+schematic wakes as fast as the extracted cell (section 8.2).
+
+From SHIFT to START the fine quantizer holds the comparator (section 8.1).
+HOLD shorts the outputs of the first two stages, and HU or HD pulls one
+output of the third stage down through a long ``nfet_01v8`` so that the
+mirror stage rests on the side that means "not crossed" for the selected
+SIGN, OUT high with HU and low with HD. The slope therefore starts from the
+same state whatever the residue and the level shift left behind.
 
 2. Ports
 --------
@@ -61,9 +72,15 @@ The ports are listed below.
    * - EN
      - input
      - high powers the bias and every stage
-   * - VDD, VSS
+   * - HOLD
+     - input
+     - high from SHIFT to START, shorts stages 1 and 2
+   * - HU, HD
+     - input
+     - high from SHIFT to START for SIGN 1 (HU) or 0 (HD), holds OUT high or low
+   * - VDDA, VSS
      - supply
-     - 1.6 V to 1.95 V
+     - 1.6 V to 1.95 V, VDDA joined to VDD in the product
 
 3. Sizes
 --------
@@ -99,9 +116,13 @@ prints them with the hand predictions. The main devices are listed below.
      - 0.42 um and 0.84 um / 0.15 um
      - about 15 uA
    * - bias
-     - ``nfet_01v8_lvt`` beta multiplier, ratio 4, two 4.8 um resistors; tail diode
-     - 10 um / 1 um and 40 um / 1 um; 1 um / 0.5 um
-     - 6 uA
+     - ``nfet_01v8_lvt`` beta multiplier, ratio 4, two 5.9 um resistors; tail diode
+     - 4 um / 1 um and 16 um / 1 um; 1 um / 0.5 um
+     - 6.6 uA
+   * - hold
+     - two ``nfet_01v8_lvt`` switches, two ``nfet_01v8`` pull-downs
+     - 1 um / 0.15 um, 0.42 um / 2 um
+     - none outside the hold
 
 The input pair takes half of the offset budget with a margin of 1.5, which
 gives 24 um of width at 0.5 um. The load resistors follow from the 0.17 V
@@ -872,3 +893,277 @@ The operating points, the removal runs and the fit were run at ss_cold only.
 At the other corners only the draw itself and one nominal margin run were
 made. The noise, step and staircase benches were not run on this draw, and
 no full sign-off run was made.
+
+8. Hold, Start-up and Own Supply
+--------------------------------
+
+The figures of this section come from ``signoff sim signoff/fine.toml`` runs
+of the named benches on the sources of commit COMMIT1, extracted unless the
+schematic is named.
+
+8.1 Hold from SHIFT to START
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The capture head makes the three hold signals from SHIFT, START and SIGN
+(HOLD = SHIFT and not START, HU = HOLD and SIGN, HD = HOLD and not SIGN), so
+the comparator is held exactly while the level shift settles. HOLD shorts
+the outputs of stages 1 and 2 through ``nfet_01v8_lvt`` switches of
+1 um / 0.15 um. HU pulls a3 and HD pulls b3 down through a long
+``nfet_01v8`` (0.42 um / 4 um), which tips the mirror stage to the side that
+means "not crossed". Because the mirror stage slews slowly at ss_cold, HU
+also pulls o5 low and HD pulls o4 low, so OUT sits at its "not crossed"
+level at START at every corner. A test with the output pulls alone, and
+stage 3 balanced instead of tipped, let o4 drift back to the inverter
+threshold after the release and decide residues up to -1.6 LSB within one
+tap. A tip copied from the bias (about 6.6 uA) instead of the long
+pull-downs was too weak and decided residues up to 0 LSB early at ff_hot.
+
+The hold bench (``benches/hold.sp``) leaves each of two comparators on two
+floating top plates of 1060 kit MIM units, 0.5 LSB on the "not crossed"
+side, and runs the hold as the fine quantizer does. The largest change of
+the plates' difference from before SHIFT to 3 ns after START is listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kick with HU (LSB)
+     - Kick with HD (LSB)
+     - OUT at START
+   * - tt
+     - 0.023
+     - 0.022
+     - held
+   * - ss_cold
+     - 0.018
+     - 0.017
+     - held
+   * - ss_hot
+     - 0.017
+     - 0.017
+     - held
+   * - ff_cold
+     - 0.029
+     - 0.029
+     - held
+   * - ff_hot
+     - 0.029
+     - 0.028
+     - held
+
+The kick stays under a third of the 0.1 LSB allowed. The schematic kicks by
+less than 0.001 LSB, so the extracted figure is the wiring's coupling of the
+hold lines into the inputs.
+
+With the hold, the SHIFT to START lead is the settling of the top plates.
+The convert bench measures it as the last time after SHIFT that the plates'
+difference leaves 0.1 LSB of its value at START. With a 3 ns lead it was
+1.69 ns at ss_cold and 1.49 ns at ss_hot on the extracted top level (the
+level shift starts about 0.4 ns after SHIFT at tt, through the delay line's
+logic). The lead is therefore 2.0 ns (``stage.HOLD_LEAD_NS``), against
+4.22 ns of overload recovery before, and every transient bench takes it from
+the sizing.
+
+The staircase bench with the hold and the 2.0 ns lead decides no residue at
+START at any corner, in either direction, from -4 LSB up. Its raw-curve rows
+are listed below (worse direction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Monotonic
+     - Widest raw code (LSB)
+     - Own count for -4 to +12 LSB
+     - L
+   * - tt
+     - yes
+     - 1.07 / 1.33 up / down
+     - no (-2 and -1 LSB falling)
+     - 28
+   * - ss_cold
+     - yes
+     - see the bench
+     - no (-4 and -3 LSB falling)
+     - 35
+   * - ss_hot
+     - yes
+     - see the bench
+     - yes
+     - 25
+   * - ff_cold
+     - yes
+     - 1.26 at most
+     - no (-3 and -2 LSB falling)
+     - 33
+   * - ff_hot
+     - yes
+     - see the bench
+     - no (-3 and -2 LSB falling)
+     - 35
+
+The residues that share a count lie in the first taps after the release in
+the falling direction, where HU has held the mirror stage fully on. The rows
+that miss stand in ``signoff/pending``.
+
+8.2 Start-up
+~~~~~~~~~~~~
+
+The start-up node st now rests high while EN is low and reaches the mirror's
+gate through a switch that EN closes, so the core is pulled on at the first
+edge of EN rather than after st has charged through a long device. The core
+(xb1, xb2) is 4 um / 1 um and 16 um / 1 um, its resistor follows from the
+EKV step between the two devices at 6.6 uA, and the core mirror (xb3 to xb5)
+is 4 um / 1 um, which halves the drop's spread under mismatch (section 8.4).
+
+The step bench now reads wake-up as the last time that the supply current
+leaves 5 % of its final value on either side, and it prints the first time
+that the current reaches 95 % as reach_ns. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up, schematic (ns)
+     - Wake-up, extracted (ns)
+     - Ratio
+     - Supply (uA)
+     - Delay fall / rise (ns)
+   * - tt
+     - 16.4
+     - 22.6
+     - 0.72
+     - 153
+     - 2.17 / 2.16
+   * - ss_cold
+     - 18.9
+     - 24.4
+     - 0.77
+     - 107
+     - 6.18 / 7.97
+   * - ss_hot
+     - 17.9
+     - 23.9
+     - 0.75
+     - 160
+     - 2.59 / 3.07
+   * - ff_cold
+     - 14.1
+     - 20.2
+     - 0.70
+     - 157
+     - 1.88 / 1.62
+   * - ff_hot
+     - 13.4
+     - 19.6
+     - 0.68
+     - 238
+     - 2.27 / 1.40
+
+The schematic now wakes faster than the extracted cell at every corner, and
+``tests/test_wake.py`` runs the step bench on the schematic at ss_cold and
+fails if it does not decide. The current reaches 95 % within 0.08 ns at
+every corner, but it overshoots to about 2.8 times its final value and
+settles slowly, because the bias loop and the tail reference node (vbn, on
+the gates of every tail) settle with time constants of 2 to 5 ns once the
+start-up lets go. The old cell, read the same way, took 14.7 to 18.0 ns
+extracted (its 7.1 ns figure was the first 95 % crossing, which missed the
+approach from above). Twelve variants of the start-up and the bias (core
+size, mirror size, reference branch current, start-up strength and release
+point, injection into the core instead of the mirror) gave 12 to 24 ns
+extracted, and one did not settle within 29 ns.
+
+The decision delay follows the bias. On an earlier variant at ss_cold a
+one-LSB step 12 ns after EN decided in 4.5 ns against 6.5 ns settled, so the
+plan's wake-up (delay within 0.1 tap of its settled value) is longer still.
+A wake-up of about 24 ns at ss_cold does not fit the 50 ns period beside a
+conversion of more than 20 ns, so the convert bench keeps its 7.1 ns lead
+and the row stands in ``signoff/pending`` (daeslope:comparator:wake_settle).
+The lever is to keep the bias gates at their operating voltages between
+conversions, with the currents switched off and the gate nodes isolated; a
+first trial with switches in the sources alone let the held nodes move by
+up to 0.36 V through the floating sources.
+
+The hand model of the wake-up counts the charging of the core's and the
+tails' gates by the mirror while the start-up holds its gate down: 1.07 ns
+at tt against 16.4 ns on the schematic. It leaves out the settling from the
+overshoot, and the comparison is a listed miss (daeslope:case:hand_wake).
+
+8.3 Power-down Tail
+~~~~~~~~~~~~~~~~~~~
+
+After EN falls, the step bench counts the charge drawn in the following
+10 ns. It is 0.28 to 0.36 pC extracted (peak 0.69 to 1.17 mA) and 0.08 to
+0.12 pC on the schematic. The power-down pulls q, o4, vbx and st to VDDA and
+lets the stage outputs rise to their diodes, so most of this charge lands on
+those nodes and their wiring. A count of that charge has not been made, so
+the row stands in ``signoff/pending`` (daeslope:comparator:tail). The
+standby current with EN low is 0.0001 to 0.144 uA, under the 1 uA row.
+
+8.4 Rows Kept and a Fresh Mismatch Draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fresh draw of 200 mismatch samples under seed 173 (seeds 1730001 to
+1730200), which the project had not used, was run on the extracted cell one
+corner at a time, for example::
+
+    signoff sim signoff/fine.toml margin offset --corner ss_cold --samples 200 --seed 173 -j 4
+
+The views were the same before and after the five runs. The figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Offset sigma (mV)
+     - Offset least, greatest (mV)
+     - Drop mean (mV)
+     - Drop sigma (mV)
+     - Least drop (mV)
+     - Samples below 60 mV
+   * - tt
+     - 3.61
+     - -7.94, 13.12
+     - 126.8
+     - 15.0
+     - 85.99
+     - 0
+   * - ss_cold
+     - 3.93
+     - -8.18, 16.16
+     - 99.3
+     - 14.8
+     - 59.10
+     - 1
+   * - ss_hot
+     - 3.62
+     - -7.39, 13.20
+     - 162.6
+     - 15.1
+     - 120.95
+     - 0
+   * - ff_cold
+     - 3.75
+     - -8.91, 13.49
+     - 100.7
+     - 14.3
+     - 62.68
+     - 0
+   * - ff_hot
+     - 3.79
+     - -9.10, 11.91
+     - 165.8
+     - 15.0
+     - 125.19
+     - 0
+
+Every sample gave both figures, and none failed grossly: the greatest offset
+is 16.2 mV, and the least drop is 59.10 mV, sample 1730050 at ss_cold, the
+sample with the least drop at every corner. The longer core mirror cut the
+drop's sigma from 22.4 mV (section 7.1) to about 15 mV, but the mean at
+ss_cold fell from 111.9 to 99.3 mV with the lower bias current there (107 uA
+against 110 uA), so one sample in 200 still misses 60 mV
+(daeslope:comparator:margin_draw). The rows of the sign-off, with their 40
+samples, hold at every corner in the CI run of this change.

@@ -29,6 +29,8 @@ they lie.
      - Layer and place
    * - VDD, VSS, VREFP, VREFN
      - metal 2, at the foot of the delay line's supply straps, left of the rows
+   * - VDDA
+     - metal 4, at the left end of the comparator's supply line in channel A
    * - VXP, VXN
      - metal 5, on the top-plate lines below the slope array
    * - RST, SIGN, SHIFT, START, LAST0 to LAST3
@@ -87,8 +89,12 @@ The top plates leave the array's buses at its foot on metal 5, run right
 beyond the logic and climb to the comparator's inputs, which the turn
 places right of the delay line, so no top-plate line crosses a switching
 row. The supply straps of the delay line and capture are in line and joined
-across channel B; metal 4 lines in channel A take VDD and VSS to the
-comparator's far end, and the VSS strap runs down to the array's dummy ring.
+across channel B; in channel A a metal 4 line takes VSS to the comparator's
+far end and another brings the comparator's own supply VDDA from its port,
+and the VSS strap runs down to the array's dummy ring. The capture's head
+makes HOLD, HU and HD from SHIFT, START and SIGN, and they climb with the
+comparator's output through channel A on metal 3 and metal 4 levels of
+their own.
 
 4. Sign-off
 -----------
@@ -129,7 +135,7 @@ timing of the plan's section 3.6, listed below from the period's start.
    * - SHIFT rises
      - EN + 7.1 ns (wake-up, specs/fine_11b.toml)
    * - START rises
-     - SHIFT + 4.22 ns (overload recovery lead of the sizing)
+     - SHIFT + 2.0 ns (top plates settled under the comparator's hold, from the sizing)
    * - EN falls
      - at DONE
    * - code read
@@ -145,8 +151,10 @@ first-stage CDAC is one kit ``cap_mim_m3_1`` of the array's unit size with
 m = 1048 on each top plate, bottom plates held. Each conversion's LSB is a
 quarter of its own level shift, read from the top plates before SHIFT and
 before START, and its residue is printed in that LSB. Energy is the
-integral of the power of VDD, VREFP and VREFN from EN to EN one period
-later, so the return at RST and any standing current over the rest of the
+integral of the power of VDDA, VDD, VREFP and VREFN from EN to EN one
+period later, each supply from its own source and its part printed beside
+the total (energy_vdda_pj for the comparator, energy_vdd_pj for the logic,
+energy_vrefp_pj for the array), so the return at RST and any standing current over the rest of the
 period are counted; the row is judged at 1.8 V. The comparator delay at
 0.5 LSB is the time from the rise of the crossing step's tap (tap 5) to the
 comparator's output edge, in the mean tap of taps 1 to 16 of the same

@@ -29,6 +29,28 @@ def test_report_names_its_run_and_says_it_is_generated():
     assert "| unit delay | 0.12 | 0.1 | ns | 1.200 | yes | m |" in text
 
 
+def test_the_sizing_netlist_takes_the_comparators_ports(tmp_path):
+    from daeslope.fine import comparator
+
+    cmp = comparator.size(spec.load(str(ROOT / "specs" / "fine_11b.toml")))
+    text = agreement.netlist(cmp, tmp_path).read_text()
+    assert ".subckt ct_comparator INP INN OUT EN HOLD HU HD VDDA VSS" in text
+
+
+def test_the_staircase_pair_holds_the_comparator(tmp_path, monkeypatch):
+    # the zero-residue run goes through the staircase deck, which drives HOLD and HD on a rising slope
+    decks = []
+
+    def fake_run(text, folder, name, timeout):
+        decks.append(text)
+        return f"decision {agreement.staircase.ZERO_RES} 12.5\n"
+
+    monkeypatch.setattr(agreement.ngspice, "run", fake_run)
+    assert agreement.staircase_zero(tmp_path / "cell.spice", tmp_path, 0.25, 1.0) == pytest.approx(12.5 * 0.25)
+    assert "xdut inp inn out en hold hu hd vdd 0 ct_comparator" in decks[0]
+    assert "vhd  hd  0 pwl(" in decks[0] and "vhu  hu  0 0" in decks[0]
+
+
 # ---- The four pairs at tt --------------------------------------------------
 
 @pytest.fixture(scope="module")

@@ -19,9 +19,16 @@ def sized():
 
 # ---- Equations at one point ------------------------------------------------
 
-def test_bias_resistor_matches_the_beta_multiplier():
-    # weak inversion: n Ut ln 4 / I = 1.92 x 25.87 mV x 1.386 / 6 uA = 11.47 kohm
-    assert comparator.bias_resistor(6.0) == pytest.approx(11474, rel=0.002)
+def test_bias_resistor_in_weak_inversion_is_n_ut_ln_k_over_i():
+    # a core 1000 times wider than its current needs: n Ut ln 4 / I = 1.92 x 25.87 mV x 1.386 / 6 uA
+    assert comparator.bias_resistor(6.0, 10000.0, 1.0) == pytest.approx(11474, rel=0.01)
+
+
+def test_bias_resistor_grows_as_the_small_core_leaves_weak_inversion():
+    # the drawn core, 4 um / 1 um at 6.6 uA, sits in moderate inversion, so its step is above n Ut ln 4
+    weak = comparator.bias_resistor(6.6, 10000.0, 1.0)
+    drawn = comparator.bias_resistor(6.6)
+    assert 1.05 * weak < drawn < 1.5 * weak
 
 
 def test_bias_current_follows_t_over_r():

@@ -2,6 +2,7 @@
 # test_convert.py   Convert bench: timing, deck, runs, reading and figures
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -64,8 +65,9 @@ def test_the_sizing_gives_the_cdac_and_the_dut_follows_the_top_level_ports():
     _, cdac = convert.from_spec()
     assert (cdac.units, cdac.side, cdac.w_um, cdac.l_um) == (1048, 1060, 2.0, 2.0)
     words = convert.dut().split()
-    assert words[0] == "xq" and words[-1] == "fine_quantizer" and len(words) == 2 + 48
-    assert words[1:3] == ["vdd", "0"] and words[16:18] == ["t1", "t2"] and words[-2] == "done"
+    ports = ["vdd", "vdda", "0", "vrefp", "vrefn", "vxp", "vxn", "rst", "en", "sign", "shift", "start",
+             "last0", "last1", "last2", "last3", *[f"t{k}" for k in range(1, 33)], "done"]
+    assert words == ["xq", *ports, "fine_quantizer"]
 
 
 @pytest.mark.parametrize("code, last", [(1, 3), (26, 28), (30, 32), (31, 32), (32, 32)])
@@ -88,6 +90,26 @@ def test_the_deck_holds_the_cdac_and_samples_each_sign_on_its_own_side():
     values = re.findall(r"([-0-9.e]+e[-+]\d+)", source)
     assert float(values[0]) < 0 < float(values[-1])
     assert "vl0   last0 0 1.8" in text and "vl1   last1 0 1.8" in text and "vl2   last2 0 0" in text
+
+
+def test_vdda_vdd_and_vrefp_have_a_source_each_and_only_their_currents_are_saved():
+    text = convert.deck("* h", "* n", 1.8, TIMING, CDAC, [Conversion(0, convert.BEYOND_VDD)], 32, LSB)
+    lines = text.splitlines()
+    for source in ("vdda", "vdd", "vrefp"):
+        assert [line.split() for line in lines if line.split()[:1] == [source]] == [[source, source, "0", "1.8"]]
+    saved = next(line for line in lines if line.startswith("save ")).split()[1:]
+    assert sorted(v for v in saved if v.startswith("i(")) == ["i(vdd)", "i(vdda)", "i(vrefn)", "i(vrefp)"]
+    assert "v(vxp)" in saved and "v(vxn)" in saved and len(saved) == len(set(saved))
+    assert "vdda  vdda  0 1.8" in convert.lsb_deck("* h", "* n", 1.8, CDAC)
+
+
+def test_only_a_conversion_beyond_the_range_times_the_top_plates():
+    text = convert.deck("* h", "* n", 1.8, TIMING, CDAC,
+                        [Conversion(1, 0.5), Conversion(0, convert.BEYOND_VDD), Conversion(0, convert.TOP_RES)], 32, LSB)
+    assert re.findall(r'^echo "SETTLE (\d+) ', text, re.M) == ["1"]
+    assert len(re.findall(r'^echo "ENERGY \d+ ', text, re.M)) == 3
+    settle = next(line for line in text.splitlines() if line.startswith("meas tran st_1 "))
+    assert f"from={TIMING.shift(1):.4f}n to={TIMING.start(1):.4f}n" in settle and "cross=LAST" in settle
 
 
 def test_a_deck_with_no_conversion_is_refused():
@@ -150,10 +172,20 @@ def test_the_controller_without_done_fails_its_measures(tmp_path):
 
 # ---- Reading ---------------------------------------------------------------
 
-def conv_line(k, done_ns, code, vpre=-0.0216, step=-0.0072, energy=19.7e-12):
+def energy_line(k, split=(8.1e-12, 9.2e-12, 2.4e-12), total=None):
+    total = sum(split) if total is None else total
+    return f"ENERGY {k} total {total:.6g} vdda {split[0]:.6g} vdd {split[1]:.6g} vrefp {split[2]:.6g}"
+
+
+def conv_line(k, done_ns, code, vpre=-0.0216, step=-0.0072, energy=19.7e-12, settle_ns=None):
+    """A conversion's lines as the deck prints them, the SETTLE line only if settle_ns is given."""
     shift = TIMING.shift(k)
-    return (f"CONVERSION {k} shift {shift:.4f} done {done_ns * 1e-9:.6e} code {code} vpre {vpre} "
-            f"vpost {vpre + step} energy {energy} phases 2.3e-12 1.7e-12 6.4e-12 9.3e-12")
+    lines = [f"CONVERSION {k} shift {shift:.4f} done {done_ns * 1e-9:.6e} code {code} vpre {vpre} "
+             f"vpost {vpre + step} energy {energy:.6g} phases 2.3e-12 1.7e-12 6.4e-12 9.3e-12",
+             energy_line(k, (0.4 * energy, 0.45 * energy, 0.15 * energy), energy)]
+    if settle_ns is not None:
+        lines.append(f"SETTLE {k} at {(shift + settle_ns) * 1e-9:.6e}")
+    return "\n".join(lines)
 
 
 def test_a_clean_log_reads_each_conversion():
@@ -166,6 +198,58 @@ def test_a_clean_log_reads_each_conversion():
     assert results[1].residue == pytest.approx(0.5)
     assert results[1].delay_tap == pytest.approx(2e-9 / (4.5e-9 / 15))
     assert results[0].energy_pj == pytest.approx(19.7)
+    assert results[0].supplies_pj == pytest.approx((0.4 * 19.7, 0.45 * 19.7, 0.15 * 19.7))
+    assert results[0].settle_ns is None
+
+
+def test_the_energy_of_each_supply_adds_up_to_the_total():
+    log = conv_line(0, 22.57, 32, settle_ns=0.62)
+    result, = convert.read(log, [Conversion(0, convert.BEYOND_VDD)])
+    assert sum(result.supplies_pj) == pytest.approx(result.energy_pj, rel=1e-5)
+    assert result.settle_ns == pytest.approx(0.62, abs=1e-4)
+    figures = convert.summary([result], convert.forms()["energy"], 32)
+    split = [float(figures[f"energy_{source}_pj"]) for source in ("vdda", "vdd", "vrefp")]
+    assert sum(split) == pytest.approx(float(figures["energy_pj"]), abs=2e-4)
+    assert list(figures).index("energy_vdda_pj") == list(figures).index("energy_pj") + 1
+
+
+@pytest.mark.parametrize("line, words", [
+    (energy_line(0, (8.1e-12, 9.2e-12, 2.4e-12), 19.7e-12 * 2), "not the total"),
+    (energy_line(0, (8.1e-12, 9.2e-12, -2.4e-12), 19.7e-12), "not the total"),
+    (energy_line(0).replace("vdda", "vddx"), "garbled energy"),
+    (energy_line(0).replace(" vrefp 2.4e-12", ""), "garbled energy"),
+    (energy_line(0).replace("vrefp 2.4e-12", "vrefp $&evrefp_0"), "garbled energy"),
+    ("", "no energy of each supply"),
+    (energy_line(1), "no energy of each supply"),
+    (energy_line(0, (8.1e-12, 9.2e-12, 2.5e-12)), "not the conversion's"),
+])
+def test_a_split_that_does_not_add_up_or_a_garbled_or_missing_energy_line_fails(line, words):
+    conversion = conv_line(0, 22.57, 28).splitlines()[0]
+    with pytest.raises(ConvertError, match=words):
+        convert.read(f"{conversion}\n{line}\n", [Conversion(0, convert.TOP_RES)])
+
+
+@pytest.mark.parametrize("log, words", [
+    (conv_line(0, 22.57, 32), "no settling"),
+    (conv_line(0, 22.57, 32, settle_ns=0.6).replace("SETTLE 0 at", "SETTLE 0 at x"), "garbled settling"),
+    (conv_line(0, 22.57, 32, settle_ns=0.6).replace("SETTLE 0", "SETTLE 1"), "no settling"),
+    (conv_line(0, 22.57, 32, settle_ns=-0.2), "not between SHIFT and DONE"),
+    (conv_line(0, 22.57, 32, settle_ns=0.0), "not between SHIFT and DONE"),
+    (conv_line(0, 22.57, 32, settle_ns=15.0), "not between SHIFT and DONE"),
+])
+def test_a_missing_garbled_or_misplaced_plate_settling_fails(log, words):
+    with pytest.raises(ConvertError, match=words):
+        convert.read(log, [Conversion(0, convert.BEYOND_VDD)])
+
+
+def test_a_summary_without_the_plate_settling_or_the_split_fails():
+    settled = result(0, convert.BEYOND_VDD, TIMING.shift(0), 23.0, 32, 18.0)
+    settled.settle_ns = None
+    with pytest.raises(ConvertError, match="no settling"):
+        convert.summary([settled], convert.forms()["energy"], 32)
+    settled.settle_ns, settled.supplies_pj = 0.6, ()
+    with pytest.raises(ConvertError, match="no energy of each supply"):
+        convert.summary([settled], convert.forms()["energy"], 32)
 
 
 @pytest.mark.parametrize("log, words", [
@@ -205,9 +289,10 @@ def test_a_level_shift_the_wrong_way_or_missing_fails(log, words):
 
 # ---- Figures ---------------------------------------------------------------
 
-def result(sign, residue, shift, done, code, energy, delay=None):
+def result(sign, residue, shift, done, code, energy, delay=None, settle=None):
+    settle = settle if settle is not None else 0.6 if residue > 12 else None
     return Result(Conversion(sign, residue), shift, done, code, 1.8, residue, energy,
-                  (1.0, 1.0, 1.0, energy - 3), delay)
+                  (1.0, 1.0, 1.0, energy - 3), delay, (0.5 * energy, 0.4 * energy, 0.1 * energy), settle)
 
 
 FULL = convert.forms()["full"]
@@ -235,6 +320,29 @@ def test_the_worst_energy_is_taken_in_either_order(energies):
 def test_the_longest_top_or_beyond_conversion_is_taken_in_either_order(dones, worst):
     figures = convert.summary(full(dones=dones), FULL, 30)
     assert float(figures["conversion_ns"]) == pytest.approx(worst, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.55, 0.62), (0.62, 0.55)])
+def test_the_slowest_plate_settling_beyond_the_range_is_taken_in_either_order(first, second):
+    results = full()
+    results[2].settle_ns, results[5].settle_ns = first, second
+    assert convert.summary(results, FULL, 30)["plate_settle_ns"] == "0.6200"
+
+
+def test_the_split_is_that_of_the_worst_conversion():
+    figures = convert.summary(full(), FULL, 30)
+    assert (figures["energy_vdda_pj"], figures["energy_vdd_pj"], figures["energy_vrefp_pj"]) == \
+        ("9.0000", "7.2000", "1.8000")
+
+
+def test_plates_that_settle_past_the_limit_fail():
+    lead = convert.Timing(7.1, 1.0)
+    results = full()
+    assert convert.unsettled(results, lead) == []
+    results[5].settle_ns = lead.settle_limit_ns + 0.01
+    late = convert.unsettled(results, lead)
+    assert len(late) == 1 and re.search(r"conversion 5 \(sign 1, 13 LSB\).*0\.910 ns.*limit of 0\.900 ns", late[0])
+    assert convert.summary(results, FULL, 30)["plate_settle_ns"] == "0.9100"
 
 
 def test_each_sign_reports_the_delay_of_its_first_half_lsb_conversion():
@@ -289,6 +397,23 @@ def test_the_bench_without_its_environment_fails(monkeypatch):
     for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(key, raising=False)
     assert convert.main([]) == 2
+
+
+def test_the_bench_fails_on_plates_that_settle_past_the_limit(monkeypatch, tmp_path, capsys):
+    timing = convert.Timing(7.1, 1.0)
+    results = [result(0, convert.BEYOND_VDD, timing.shift(0), 23.0, 32, 18.0, settle=0.5)]
+    monkeypatch.setattr(convert, "from_spec", lambda: (timing, CDAC))
+    monkeypatch.setattr(convert, "own_vdd", lambda corner: 1.6)
+    monkeypatch.setattr(convert, "run", lambda *args, **kwargs: (results, 32, LSB))
+    for key, value in (("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_HEADER", "h.spice"),
+                       ("SIGNOFF_NETLIST", "n.spice"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(key, value)
+    assert convert.main([]) == 0
+    printed = capsys.readouterr().out
+    assert "plate_settle_ns = 0.5000" in printed and "energy_vrefp_pj = 1.8000" in printed
+    results[0].settle_ns = 0.95
+    assert convert.main([]) == 1
+    assert "past the limit of 0.900 ns" in capsys.readouterr().err
 
 
 # ---- Runner ----------------------------------------------------------------
@@ -430,12 +555,120 @@ def test_a_conversion_with_another_code_is_named(codes, words):
     assert any(re.search(words, line) for line in wrong), wrong
 
 
+# ---- Hand checks -------------------------------------------------------------
+# Small decks through the bench's own supply, energy and settling lines. They
+# need ngspice and fail without it.
+
+STANDIN = Path(__file__).parent / "cases" / "benches" / "standin_fine_quantizer.spice"
+
+ENERGY_DECK = """* convert: energy of each supply, by hand
+{supplies}
+vw    w 0 pwl(0 0 1n 0 1.02n 1)
+sa    vdda  na w 0 swm
+sd    vdd   nd w 0 swm
+sp    vrefp np w 0 swm
+{switch}
+ra    na ca 100
+rd    nd cd 100
+rp    np cp 100
+ca    ca 0 1p
+cd    cd 0 2p
+cp    cp 0 4p
+rla   ca 0 1g
+rld   cd 0 1g
+rlp   cp 0 1g
+.control
+tran 2p 20n
+{power}
+{energy}
+.endc
+.end
+"""
+
+
+def test_the_energy_of_each_supply_by_hand(tmp_path):
+    # each source charges its own capacitor from 0 V through a resistor and gives C V^2
+    text = ENERGY_DECK.format(supplies="\n".join(convert.supplies(1.8)), switch=convert.SWITCH,
+                              power="\n".join(convert.power_lines()),
+                              energy="\n".join(convert.energy_lines(0, 0.5, 20.0)))
+    total, vdda, vdd, vrefp = convert.read_energy(convert.simulate(tmp_path, "energy", text))[0]
+    assert (vdda, vdd, vrefp) == (pytest.approx(1e-12 * 1.8 ** 2, rel=0.01), pytest.approx(2e-12 * 1.8 ** 2, rel=0.01),
+                                  pytest.approx(4e-12 * 1.8 ** 2, rel=0.01))
+    assert total == pytest.approx(7e-12 * 1.8 ** 2, rel=0.01)
+
+
+SETTLE_DECK = """* convert: settling of the top plates, by hand
+vs    sp 0 pwl(0 0 {rise}n 0 {edge}n {step})
+rs    sp vxp {ohms}
+cs    vxp 0 1p
+vn    vxn 0 0
+.control
+tran 1p {end}n
+let vd = v(vxp) - v(vxn)
+meas tran vpre_0 find vd at={pre}n
+meas tran vpost_0 find vd at={post}n
+{settle}
+.endc
+.end
+"""
+
+
+def settle_deck(step, ohms=200.0, shift=2.0, start=3.0, early=0.0):
+    return SETTLE_DECK.format(rise=shift - early, edge=shift - early + convert.EDGE_NS, step=step, ohms=ohms,
+                              end=start + 0.5,
+                              pre=shift - 0.05, post=start - 0.05,
+                              settle="\n".join(convert.settle_lines(0, shift, start)))
+
+
+def test_the_settling_of_the_top_plates_by_hand(tmp_path):
+    # a 4 LSB step into 200 ohm and 1 pF: the band of 0.1 LSB, about the value at START, is
+    # entered for the last time where 4 LSB (exp(-t/tau) - exp(-(1 ns - t0)/tau)) falls to it
+    step, tau, shift, start = 6.8e-3, 0.2, 2.0, 3.0
+    t0 = convert.EDGE_NS / 2
+    moved = lambda t: step * (1 - math.exp(-(t - t0) / tau))
+    band = convert.SETTLE_LSB * moved(start - shift - 0.05) / convert.SHIFT_LSB
+    hand = t0 - tau * math.log(band / step + math.exp(-(start - shift - t0) / tau))
+    found = convert.read_settle(convert.simulate(tmp_path, "settle", settle_deck(step)))
+    assert (found[0] * 1e9 - shift) == pytest.approx(hand, rel=0.02)
+    assert hand == pytest.approx(0.70, abs=0.01)
+
+
+def test_plates_that_never_leave_the_band_fail_to_measure(tmp_path):
+    # the shift lands and settles between vpre and SHIFT, so no exit from the band is found
+    with pytest.raises(ConvertError, match="Error"):
+        convert.simulate(tmp_path, "settle", settle_deck(6.8e-3, ohms=1.0, early=0.04))
+
+
+def test_the_short_form_on_a_resistive_stand_in_by_hand(tmp_path):
+    # VDD and VREFP draw V^2/R for the whole period, VDDA only from EN to DONE, and the plates
+    # settle as 4k and 35 fF do, about 20 ps behind the SHIFT window's edges
+    timing = convert.Timing(7.1, 1.0)
+    form = convert.forms()["short"]
+    netlist = f".include {STANDIN}"
+    text = convert.deck("* stand-in", netlist, 1.8, timing, CDAC, list(form.conversions), 32, LSB)
+    results = convert.read(convert.simulate(tmp_path, "convert", text), list(form.conversions))
+    for k, r in enumerate(results):
+        on_ns = r.done_ns - timing.en(k)
+        assert r.supplies_pj == (pytest.approx(1.8 ** 2 / 5010 * on_ns * 1e3, rel=0.02),
+                                 pytest.approx(1.8 ** 2 / 20e3 * convert.PERIOD_NS * 1e3, rel=0.01),
+                                 pytest.approx(1.8 ** 2 / 40e3 * convert.PERIOD_NS * 1e3, rel=0.01))
+    tau = 4e3 * 1 / (1 / 35e-15 + 1 / (CDAC.units * 8e-15)) * 1e9
+    hand = 0.02 + tau * math.log(convert.SHIFT_LSB / convert.SETTLE_LSB)
+    figures = convert.summary(results, form, 32)
+    assert float(figures["plate_settle_ns"]) == pytest.approx(hand, rel=0.05)
+    assert sum(float(figures[f"energy_{s}_pj"]) for s in ("vdda", "vdd", "vrefp")) == \
+        pytest.approx(float(figures["energy_pj"]), abs=2e-4)
+
+
 # ---- Recorded conversions ----------------------------------------------------
 # Logs of real runs, cut to what ngspice printed for the conversions: the
 # schematic at tt, whose comparator is not awake at SHIFT and decides at
 # START; the schematic at ss_cold, whose comparator never decides; and the
-# extracted fine quantizer at tt. All three ran the short form of 3e9ff20,
-# whose conversions are those of the short form now.
+# extracted fine quantizer at tt. The schematic runs are of the short form
+# of 3e9ff20, whose conversions are those of the short form now. That deck
+# had one source for VDD and no settling measure, so the ENERGY and SETTLE
+# lines of the schematic at tt were added by hand as placeholders. The
+# extracted run is of the block with its own VDDA and a 1.0 ns lead.
 
 RECORDED = Path(__file__).parent / "cases" / "benches"
 
@@ -458,6 +691,15 @@ def test_a_recorded_conversion_with_its_expected_codes_passes():
     results = convert.read((RECORDED / "convert_extracted_tt.txt").read_text(), list(SHORT.conversions))
     assert convert.wrong_codes(results, SHORT, 32) == []
     assert results[1].code == 32
+    assert sum(results[1].supplies_pj) == pytest.approx(results[1].energy_pj, rel=1e-5)
+
+
+def test_recorded_top_plates_still_moving_at_start_fail():
+    # the level shift starts about 0.4 ns after SHIFT and is 0.27 LSB short 0.1 ns before START
+    results = convert.read((RECORDED / "convert_extracted_tt.txt").read_text(), list(SHORT.conversions))
+    assert results[1].settle_ns == pytest.approx(0.9368, abs=1e-4)
+    late = convert.unsettled(results, convert.Timing(7.1, 1.0))
+    assert len(late) == 1 and late[0].startswith("conversion 1 (sign 0, 14 LSB)")
 
 
 # ---- Shared transient --------------------------------------------------------

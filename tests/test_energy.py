@@ -25,12 +25,13 @@ def fine():
 
 
 def test_comparator_line_at_tt_by_hand(rows, fine):
-    # 6 uA in two bias branches and tails of 6, 4, 4 and 8 times: 144 uA at tt
+    # 6.6 uA in two bias branches and tails of 6, 4, 4 and 8 times: 158.4 uA at tt
     r = rows["tt"]
-    assert r.supply_ua == pytest.approx(144.0)
-    on = 7.1 + fine.shift_to_start_ns + r.last_tap * fine.unit_delay_ns["tt"]
+    assert r.supply_ua == pytest.approx(158.4)
+    wake = specs.load(SPEC).fine["wake_up_ns"]
+    on = wake + fine.shift_to_start_ns + r.last_tap * fine.unit_delay_ns["tt"]
     assert r.on_ns == pytest.approx(on)
-    assert r.comparator_pj == pytest.approx(144e-6 * 1.8 * on * 1e-9 * 1e12)
+    assert r.comparator_pj == pytest.approx(158.4e-6 * 1.8 * on * 1e-9 * 1e12)
 
 
 def test_array_line_by_hand(rows, fine):

@@ -113,6 +113,13 @@ def test_deck_runs_each_conversion_in_turn_and_writes_its_raw_file():
     assert text.splitlines()[0].startswith("* ramp")
 
 
+def test_deck_drives_vdda_vdd_and_vrefp_as_the_convert_bench_does():
+    text = ramp.deck("* h", "* n", VDD, TIMING, CDAC, 32, [("c1", 0, 0.0, 25.0)])
+    for line in convert.supplies(VDD):
+        assert line in text.splitlines()
+    assert " vdd vdda 0 vrefp " in convert.dut()
+
+
 def test_deck_refuses_an_end_before_start_and_an_empty_list():
     with pytest.raises(RampError, match="after START"):
         ramp.deck("* h", "* n", VDD, TIMING, CDAC, 32, [("c1", 0, 0.0, 10.0)])

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_top.py   Fine quantizer top level: pins in line, nets and port lines
+# test_top.py   Fine quantizer top level: pins, nets, port lines, channels
 # ----------------------------------------------------------------------------
 
 import pytest
@@ -69,7 +69,7 @@ def test_each_instance_has_one_net_for_each_port_of_its_cell():
     for name, nets, cell in top.instances(line, capture, COMPARATOR_PORTS):
         assert len(nets) == len(ports[cell]), name
         for net, port in zip(nets, ports[cell]):
-            if port in ("VDD", "VSS", "VREFP", "VREFN", "SIGN", "START", "RST", "EN"):
+            if port in ("VDD", "VDDA", "VSS", "VREFP", "VREFN", "SIGN", "SHIFT", "START", "RST", "EN"):
                 assert net == port, f"{name}.{port} is on {net}"
 
 
@@ -82,7 +82,17 @@ def test_the_capture_outputs_are_the_top_level_taps_and_its_inputs_the_line_taps
     assert found["xcc"]["CMP"] == "cmp" and found["xcc"]["TL"] == "tl"
     assert found["xdl"]["T5"] == "tap5" and found["xdl"]["TL"] == "tl" and found["xdl"]["DP3"] == "DP3"
     assert found["xcmp"]["OUT"] == "cmp" and found["xcmp"]["INP"] == "VXP" and found["xcmp"]["INN"] == "VXN"
+    for pin in ("HOLD", "HU", "HD"):
+        assert found["xcmp"][pin] == found["xcc"][pin] == pin.lower()
+    assert found["xcc"]["SHIFT"] == found["xdl"]["SHIFT"] == "SHIFT"
+    assert found["xcmp"]["VDDA"] == "VDDA" and "VDD" not in found["xcmp"].values()
     assert set(top.PORTS) <= {net for _, nets, _ in top.instances(line, capture, COMPARATOR_PORTS) for net in nets}
+
+
+def test_the_port_order():
+    taps = [f"T{k}" for k in range(1, 33)]
+    assert top.PORTS == ["VDD", "VDDA", "VSS", "VREFP", "VREFN", "VXP", "VXN", "RST", "EN", "SIGN", "SHIFT",
+                         "START", "LAST0", "LAST1", "LAST2", "LAST3", *taps, "DONE"]
 
 
 # ---- Comparator port lines -------------------------------------------------
@@ -114,8 +124,9 @@ def test_a_track_with_no_free_place_fails():
 ARRAY = {"top": 1.8, "foot": -24.4, "buses": (-4.53, 65.71)}
 
 
-def comparator(inp: float, inn: float) -> dict:
-    pins = {"OUT": 226.65, "EN": 1.55, "VDD": 3.85, "VSS": 0.0, "INP": inp, "INN": inn}
+def comparator(inp: float, inn: float, **moved) -> dict:
+    pins = {"OUT": 226.65, "EN": 1.55, "HOLD": 104.57, "HU": 164.275, "HD": 169.975, "VDDA": 3.85, "VSS": 0.0,
+            "INP": inp, "INN": inn} | moved
     return {"pins": {n: (x, 9.28) for n, x in pins.items()}, "x1": 230.81}
 
 
@@ -142,3 +153,19 @@ def test_inputs_in_the_other_order_are_refused():
     line, capture = blocks()
     with pytest.raises(top.TopError, match="not right of INN"):
         top.plan(line, capture, ARRAY, comparator(101.3, 98.0))
+
+
+# ---- Channel A ---------------------------------------------------------------
+
+def test_vdda_enters_on_its_own_metal_4_line():
+    line, capture = blocks()
+    drawn = top.plan(line, capture, ARRAY, comparator(90.325, 96.005))
+    labels = {label["name"]: label for label in drawn.labels}
+    assert labels["VDDA"]["layer"] == "metal4" and labels["VDDA"]["x0"] == top.LEFT
+
+
+def test_a_hold_line_under_the_output_is_refused():
+    line, capture = blocks()
+    under_out = 231.01 - top.edge_pins(capture, "top")["CMP"]
+    with pytest.raises(top.TopError, match="HD and OUT|OUT and HD"):
+        top.plan(line, capture, ARRAY, comparator(90.325, 96.005, HD=under_out))

@@ -37,7 +37,7 @@ class Agreement:
 
 def netlist(cmp: comparator.Comparator, folder: Path) -> Path:
     return render.render("ct_comparator.spice.j2", Path(folder).resolve() / "ct_comparator.spice", spec="the sizing run",
-                         devices=cmp.devices, resistors=cmp.resistors)
+                         ports=comparator.PORTS, devices=cmp.devices, resistors=cmp.resistors)
 
 
 def bench_deck(bench: str, cell: Path, seed: int | None = None) -> str:

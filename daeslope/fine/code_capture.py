@@ -5,7 +5,9 @@
 # with its input high, clocked by START AND (decision OR tap L): a level that
 # is already high at START gives count zero, and chatter after DONE cannot
 # clock the tap flip-flops again. TL is the delay line's copy of tap L.
-# Column c holds taps 3c+1 to 3c+3.
+# Column c holds taps 3c+1 to 3c+3. From SHIFT to START the head holds the
+# comparator (HOLD) and tips its output to the level that means "not crossed",
+# high for SIGN 1 (HU) and low for SIGN 0 (HD).
 
 from __future__ import annotations
 
@@ -14,7 +16,7 @@ from daeslope.stdcell import Block, Instance, pack
 
 FLOP    = "dfrtp_1"
 COLUMN  = 9.66              # well tap and one flip-flop
-HEAD    = 9.66
+HEAD    = 11.04             # decision, clock and reset drivers, hold gates
 ROWS    = 3
 RAILS   = ("VDD", "VSS", "VDD", "VSS")
 
@@ -25,18 +27,21 @@ def block(last: int, width: float | None = None) -> Block:
         raise stdcell.BlockError("the capture needs at least one tap")
     taps = [f"T{k}" for k in range(1, last + 1)]
     outs = [f"Q{k}" for k in range(1, last + 1)]
-    b = Block("code_capture", ["CMP", "SIGN", "START", "RST", "TL", *taps, *outs, "DONE", "VDD", "VSS"],
-              ["VDD", "VSS"])
+    b = Block("code_capture", ["CMP", "SIGN", "SHIFT", "START", "RST", "TL", *taps, *outs, "HOLD", "HU", "HD",
+                               "DONE", "VDD", "VSS"], ["VDD", "VSS"])
     b.rows = {r: RAILS for r in range(ROWS)}
     well = lambda row, x: Instance(f"well_{row}_{round(x / 0.46)}", "tapvpwrvgnd_1", {})
 
-    # head: decision level, trigger, DONE and the clock and reset drivers
+    # head: decision level, trigger, DONE, clock and reset drivers, comparator hold
     pack(b, 0, [well(0, 0), Instance("dec", "xor2_1", {"A": "CMP", "B": "SIGN", "X": "dec"}),
                 Instance("any", "or2_1", {"A": "dec", "B": "TL", "X": "any"}),
-                Instance("ckb", "clkbuf_4", {"A": "DONE", "X": "ck"})], 0, HEAD)
+                Instance("ckb", "clkbuf_4", {"A": "DONE", "X": "ck"}),
+                Instance("hd", "nor2b_1", {"A": "SIGN", "B_N": "HOLD", "Y": "HD"})], 0, HEAD)
     pack(b, 1, [well(1, 0), Instance("trig", "and2_1", {"A": "START", "B": "any", "X": "trig"}),
                 Instance("tie", "conb_1", {"HI": "hi", "LO": "nc_lo"}),
-                Instance("rstb", "inv_4", {"A": "RST", "Y": "rstb"})], 0, HEAD)
+                Instance("rstb", "inv_4", {"A": "RST", "Y": "rstb"}),
+                Instance("hold", "nor2b_1", {"A": "START", "B_N": "SHIFT", "Y": "HOLD"}),
+                Instance("hu", "and2_1", {"A": "HOLD", "B": "SIGN", "X": "HU"})], 0, HEAD)
     pack(b, 2, [well(2, 0), Instance("done", FLOP, {"D": "hi", "CLK": "trig", "RESET_B": "rstb", "Q": "DONE"})],
          0, HEAD)
 
@@ -63,14 +68,17 @@ def block(last: int, width: float | None = None) -> Block:
 
 
 CMP_X   = 3.45              # comparator output, over the head
+HOLD_X  = {"HD": 6.21, "HU": 8.05, "HOLD": 9.89}
 
 
 def pins(b: Block, below: dict[str, tuple[str, float]] | None = None) -> None:
-    """Outputs above their flip-flops, DONE and CMP above the head. Taps and controls below,
-    each over its pin on the delay line's top edge when that is given."""
+    """Outputs above their flip-flops; DONE, CMP and the hold lines above the head. Taps and
+    controls below, each over its pin on the delay line's top edge when that is given."""
     b.pins["DONE"] = ("top", 0.69)
     b.pins["CMP"] = ("top", CMP_X)
-    for i, name in enumerate(("SIGN", "START", "RST", "TL")):
+    for name, x in HOLD_X.items():
+        b.pins[name] = ("top", x)
+    for i, name in enumerate(("SIGN", "SHIFT", "START", "RST", "TL")):
         b.pins[name] = ("bottom", 0.69 + 0.92 * i)
     for inst in b.instances:
         if inst.name.startswith("ff"):

@@ -19,12 +19,15 @@ MARGIN_NOISE   = 1.4         # limit over predicted worst noise
 MARGIN_OFFSET  = 1.5         # limit over predicted offset sigma
 PAIR_L_UM      = 0.5
 PAIR_FINGER_UM = 2.0
-BIAS_UA        = 6.0         # reference branch at tt
+BIAS_UA        = 6.6         # reference branch at tt
 BIAS_W_UM      = 1.0         # tail reference diode, nfet_01v8
 BIAS_L_UM      = 0.5
-CORE_W_UM      = 10.0        # beta-multiplier diode, nfet_01v8_lvt in weak inversion
+CORE_W_UM      = 4.0         # beta-multiplier diode, nfet_01v8_lvt
 CORE_L_UM      = 1.0
 BIAS_RATIO     = 4           # beta-multiplier area ratio
+MIRROR_W_UM    = 4.0         # core mirror, pfet_01v8: long, so the tail current matches
+MIRROR_L_UM    = 1.0
+REF_SCALE      = 1           # tail reference branch over the core current
 TAIL_RATIO     = (6, 4, 4, 8)  # stage tails over the reference branch
 LOAD_DROP_V    = 0.170       # resistor loads, set by headroom at ss_cold
 R_SEGMENTS     = 2           # bias resistor in series pieces
@@ -36,6 +39,13 @@ CAP_O4_FF      = 10.0        # mirror drains, inverter gate and wiring at o4
 WIRING_FF      = 15.0        # wiring on each high-impedance node of the drawn cell
 SWING_O4_V     = 0.45        # o4 from where it rests, the feedback inverter saturated, to its threshold
 FEEDBACK_L_UM  = 8.0         # res_xhigh_po_0p35 around the first output inverter
+HOLD_W_UM      = 1.0         # switches that short stages 1 and 2 from SHIFT to START
+HOLD_L_UM      = 0.15
+FORCE_W_UM     = 0.42        # pull-downs that tip stage 3 to "not crossed" from SHIFT to START
+FORCE_L_UM     = 4.0
+VBX_STARTUP_V  = 0.15        # vbx while the start-up pulls it down
+VBN_OVERDRIVE_V = 0.10       # tails' gate over threshold at the operating point
+PORTS          = ["INP", "INN", "OUT", "EN", "HOLD", "HU", "HD", "VDDA", "VSS"]
 
 
 class ComparatorError(SizingError, ValueError):
@@ -109,10 +119,21 @@ def pair_width(offset_mv: float) -> float:
     return round_up(area / PAIR_L_UM, 2 * 2 * PAIR_FINGER_UM)
 
 
-def bias_resistor(bias_ua: float) -> float:
-    """Beta multiplier in weak inversion: I R = n Ut ln K, so the pairs' gm R holds over corners."""
-    n = kit.HAND["nfet_01v8_lvt"]["n"]
-    return n * kit.thermal_voltage(27.0) * math.log(BIAS_RATIO) / (bias_ua * 1e-6)
+def core_vgs_v(current_ua: float, w_um: float, l_um: float, temp_c: float = 27.0) -> float:
+    """Gate voltage over threshold of the core's lvt device, weak to strong inversion (EKV)."""
+    hand = kit.HAND["nfet_01v8_lvt"]
+    ut = kit.thermal_voltage(temp_c)
+    i_spec = 2.0 * hand["n"] * hand["kp"] * ut ** 2 * w_um / l_um
+    return 2.0 * hand["n"] * ut * math.log(math.exp(math.sqrt(current_ua / i_spec)) - 1.0)
+
+
+def bias_resistor(bias_ua: float, core_w_um: float | None = None, core_l_um: float | None = None) -> float:
+    """Beta multiplier: I R is the gate voltage step between the diode and the K times wider device,
+    n Ut ln K in weak inversion and more as the small core leaves it."""
+    w = CORE_W_UM if core_w_um is None else core_w_um
+    l = CORE_L_UM if core_l_um is None else core_l_um
+    step = core_vgs_v(bias_ua, w, l) - core_vgs_v(bias_ua, w * BIAS_RATIO, l)
+    return step / (bias_ua * 1e-6)
 
 
 def load_resistor(current_ua: float) -> float:
@@ -142,23 +163,26 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
     devices = [
         # enable and bias
         Device("xen1", "nfet_01v8",     "enb", "EN",  "VSS", "VSS", 0.42, 0.15, role="enable"),
-        Device("xen2", "pfet_01v8",     "enb", "EN",  "VDD", "VDD", 0.84, 0.15, role="enable"),
+        Device("xen2", "pfet_01v8",     "enb", "EN",  "VDDA", "VDDA", 0.84, 0.15, role="enable"),
         # weak-inversion core: its current times R is n Ut ln K, which sets every stage's gm R
         Device("xb1",  "nfet_01v8_lvt", "vbc", "vbc", "VSS", "VSS", CORE_W_UM, CORE_L_UM, role="bias"),
         Device("xb2",  "nfet_01v8_lvt", "vbx", "vbc", "nr0", "VSS", CORE_W_UM * BIAS_RATIO, CORE_L_UM,
                BIAS_RATIO, role="bias"),
-        Device("xb3",  "pfet_01v8",     "vbx", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
-        Device("xb4",  "pfet_01v8",     "vbc", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
-        Device("xb5",  "pfet_01v8",     "vbn", "vbx", "VDD", "VDD", 2.0, 0.5, role="bias"),
-        Device("xb6",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", wb, lb, role="bias"),
-        Device("xs1",  "pfet_01v8",     "s1",  "enb", "VDD", "VDD", 0.42, 0.15, role="start-up"),
-        Device("xs2",  "pfet_01v8",     "st",  "vbn", "s1",  "VDD", 0.42, 1.0, role="start-up"),
+        Device("xb3",  "pfet_01v8",     "vbx", "vbx", "VDDA", "VDDA", MIRROR_W_UM, MIRROR_L_UM, role="bias"),
+        Device("xb4",  "pfet_01v8",     "vbc", "vbx", "VDDA", "VDDA", MIRROR_W_UM, MIRROR_L_UM, role="bias"),
+        Device("xb5",  "pfet_01v8",     "vbn", "vbx", "VDDA", "VDDA", MIRROR_W_UM * REF_SCALE, MIRROR_L_UM,
+               REF_SCALE, role="bias"),
+        Device("xb6",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", wb * REF_SCALE, lb, role="bias"),
+        Device("xs1",  "pfet_01v8",     "s1",  "enb", "VDDA", "VDDA", 0.42, 0.15, role="start-up"),
+        Device("xs2",  "pfet_01v8",     "st",  "vbn", "s1",  "VDDA", 0.42, 1.0, role="start-up"),
         Device("xs3",  "nfet_01v8",     "st",  "vbn", "VSS", "VSS", 0.84, 0.15, role="start-up"),
-        Device("xs4",  "nfet_01v8",     "st",  "enb", "VSS", "VSS", 0.42, 0.15, role="start-up"),
-        Device("xs5",  "nfet_01v8",     "vbx", "st",  "VSS", "VSS", 0.42, 0.15, role="start-up"),
+        # st rests high while EN is low, so the core is pulled on the moment EN rises
+        Device("xs4",  "pfet_01v8",     "st",  "EN",  "VDDA", "VDDA", 0.42, 0.15, role="start-up"),
+        Device("xs5",  "nfet_01v8",     "vbx", "st",  "s5",  "VSS", 1.0, 0.15, role="start-up"),
+        Device("xs6",  "nfet_01v8",     "s5",  "EN",  "VSS", "VSS", 1.0, 0.15, role="start-up"),
         Device("xd1",  "nfet_01v8",     "vbn", "enb", "VSS", "VSS", 0.42, 0.15, role="power-down"),
         Device("xd3",  "nfet_01v8",     "vbc", "enb", "VSS", "VSS", 0.42, 0.15, role="power-down"),
-        Device("xd2",  "pfet_01v8",     "vbx", "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
+        Device("xd2",  "pfet_01v8",     "vbx", "EN",  "VDDA", "VDDA", 0.42, 0.15, role="power-down"),
         # stage 1
         Device("xt1",  "nfet_01v8",     "t1",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[0], lb, 2, role="tail"),
         Device("xdm1", "nfet_01v8_lvt", "VSS", "VSS", "VSS", "VSS", PAIR_FINGER_UM, PAIR_L_UM, role="dummy"),
@@ -167,34 +191,43 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
         Device("xm2b", "nfet_01v8_lvt", "b1",  "INN", "t1",  "VSS", half, PAIR_L_UM, nf_half, role="pair"),
         Device("xm1b", "nfet_01v8_lvt", "a1",  "INP", "t1",  "VSS", half, PAIR_L_UM, nf_half, role="pair"),
         Device("xdm2", "nfet_01v8_lvt", "VSS", "VSS", "VSS", "VSS", PAIR_FINGER_UM, PAIR_L_UM, role="dummy"),
-        Device("xc1",  "pfet_01v8_lvt", "c1",  "c1",  "VDD", "VDD", 20.0, 0.35, 4, role="load common mode"),
+        Device("xc1",  "pfet_01v8_lvt", "c1",  "c1",  "VDDA", "VDDA", 20.0, 0.35, 4, role="load common mode"),
         # stage 2
         Device("xt2",  "nfet_01v8",     "t2",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[1], lb, role="tail"),
         Device("xm3",  "nfet_01v8_lvt", "a2",  "b1",  "t2",  "VSS", w2, l2, role="stage 2"),
         Device("xm4",  "nfet_01v8_lvt", "b2",  "a1",  "t2",  "VSS", w2, l2, role="stage 2"),
-        Device("xc2",  "pfet_01v8_lvt", "c2",  "c2",  "VDD", "VDD", 12.0, 0.35, 2, role="load common mode"),
+        Device("xc2",  "pfet_01v8_lvt", "c2",  "c2",  "VDDA", "VDDA", 12.0, 0.35, 2, role="load common mode"),
         # stage 3
         Device("xt3",  "nfet_01v8",     "t3",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[2], lb, role="tail"),
         Device("xm5",  "nfet_01v8_lvt", "a3",  "b2",  "t3",  "VSS", w3, l3, role="stage 3"),
         Device("xm6",  "nfet_01v8_lvt", "b3",  "a2",  "t3",  "VSS", w3, l3, role="stage 3"),
-        Device("xc3",  "pfet_01v8_lvt", "c3",  "c3",  "VDD", "VDD", 12.0, 0.35, 2, role="load common mode"),
+        Device("xc3",  "pfet_01v8_lvt", "c3",  "c3",  "VDDA", "VDDA", 12.0, 0.35, 2, role="load common mode"),
         # output stage
         Device("xt4",  "nfet_01v8",     "t4",  "vbn", "VSS", "VSS", wb * TAIL_RATIO[3], lb, role="tail"),
         Device("xm7",  "nfet_01v8_lvt", "q",   "b3",  "t4",  "VSS", 4.0, 0.5, role="output"),
         Device("xm8",  "nfet_01v8_lvt", "o4",  "a3",  "t4",  "VSS", 4.0, 0.5, role="output"),
-        Device("xl7",  "pfet_01v8_lvt", "q",   "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
-        Device("xl8",  "pfet_01v8_lvt", "o4",  "q",   "VDD", "VDD", 4.0, 1.0, role="mirror"),
+        Device("xl7",  "pfet_01v8_lvt", "q",   "q",   "VDDA", "VDDA", 4.0, 1.0, role="mirror"),
+        Device("xl8",  "pfet_01v8_lvt", "o4",  "q",   "VDDA", "VDDA", 4.0, 1.0, role="mirror"),
         # powered down, q and o4 are pulled to VDD and the feedback inverter's pull-down
         # opened, so that o4 and o5 rest high, OUT low, and nothing flows through the
         # mirror stage or Rf
-        Device("xpd",  "pfet_01v8",     "o4",  "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
-        Device("xpq",  "pfet_01v8",     "q",   "EN",  "VDD", "VDD", 0.42, 0.15, role="power-down"),
+        Device("xpd",  "pfet_01v8",     "o4",  "EN",  "VDDA", "VDDA", 0.42, 0.15, role="power-down"),
+        Device("xpq",  "pfet_01v8",     "q",   "EN",  "VDDA", "VDDA", 0.42, 0.15, role="power-down"),
         Device("xns",  "nfet_01v8",     "n5",  "EN",  "VSS", "VSS", 4.0, 0.15, role="power-down"),
         # the mirror current lands in a feedback inverter, so o4 hardly moves
         Device("xi3",  "nfet_01v8",     "o5",  "o4",  "n5",  "VSS", 0.42, 0.15, role="output"),
-        Device("xi4",  "pfet_01v8",     "o5",  "o4",  "VDD", "VDD", 0.84, 0.15, role="output"),
+        Device("xi4",  "pfet_01v8",     "o5",  "o4",  "VDDA", "VDDA", 0.84, 0.15, role="output"),
         Device("xi5",  "nfet_01v8",     "OUT", "o5",  "VSS", "VSS", 0.42, 0.15, role="output"),
-        Device("xi6",  "pfet_01v8",     "OUT", "o5",  "VDD", "VDD", 0.84, 0.15, role="output"),
+        Device("xi6",  "pfet_01v8",     "OUT", "o5",  "VDDA", "VDDA", 0.84, 0.15, role="output"),
+        # hold from SHIFT to START: stages 1 and 2 shorted, stage 3 tipped to "not crossed"
+        # for the selected SIGN (HU: OUT high, HD: OUT low), so the slope starts from one state
+        Device("xh1",  "nfet_01v8_lvt", "a1",  "HOLD", "b1", "VSS", HOLD_W_UM, HOLD_L_UM, role="hold"),
+        Device("xh2",  "nfet_01v8_lvt", "a2",  "HOLD", "b2", "VSS", HOLD_W_UM, HOLD_L_UM, role="hold"),
+        Device("xhu",  "nfet_01v8",     "a3",  "HU",  "VSS", "VSS", FORCE_W_UM, FORCE_L_UM, role="hold"),
+        Device("xhd",  "nfet_01v8",     "b3",  "HD",  "VSS", "VSS", FORCE_W_UM, FORCE_L_UM, role="hold"),
+        # the mirror stage slews slowly at ss_cold, so the output nodes are held as well
+        Device("xho",  "nfet_01v8",     "o5",  "HU",  "VSS", "VSS", 1.0, 0.15, role="hold"),
+        Device("xhq",  "nfet_01v8",     "o4",  "HD",  "VSS", "VSS", 0.42, 0.15, role="hold"),
     ]
     nodes = ["nr0"] + [f"nr{i}" for i in range(1, R_SEGMENTS)] + ["VSS"]
     resistors = [Resistor(f"xrb{i + 1}", "res_high_po_0p35", nodes[i], nodes[i + 1], "VSS",
@@ -359,6 +392,27 @@ def staircase_decision_ns(cmp: Comparator, process: str, res: str, temp_c: float
             if moved >= charge:
                 return t
     raise ComparatorError(f"a residue of {residue:+g} LSB does not decide within {limit:.1f} ns")
+
+
+def gate_ff(d: Device) -> float:
+    return kit.COX_FF_UM2 * d.w * d.l
+
+
+def wake_ns(cmp: Comparator, process: str, temp_c: float, vdd: float) -> float:
+    """EN to a settled bias: with vbx held low by the start-up, xb4 charges the core's gates and
+    xb5 the tails' gates to their operating points, and the slower of the two sets the wake-up."""
+    hand = kit.HAND["pfet_01v8"]
+    vt = hand["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
+    mirror = device(cmp, "xb4")
+    overdrive = max(vdd - VBX_STARTUP_V - vt, 0.05)
+    charge_ua = 0.5 * hand["kp"] * kit.kp_scale(process, temp_c) * mirror.w / mirror.l * overdrive ** 2
+    core = gate_ff(device(cmp, "xb1")) + gate_ff(device(cmp, "xb2"))
+    tails = sum(gate_ff(d) for d in cmp.devices if d.g == "vbn" and d.model.startswith("nfet"))
+    lvt = kit.HAND["nfet_01v8_lvt"]["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
+    regular = kit.HAND["nfet_01v8"]["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
+    core_v = lvt + core_vgs_v(cmp.bias_ua * current_scale(process, "typ", temp_c), CORE_W_UM, CORE_L_UM, temp_c)
+    tail_v = regular + VBN_OVERDRIVE_V
+    return max(core * core_v, tails * tail_v) * 1e-15 / (charge_ua * 1e-6) * 1e9
 
 
 def predict(cmp: Comparator, limit: dict, table: dict[str, corners.Corner]) -> dict:

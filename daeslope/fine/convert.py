@@ -3,10 +3,14 @@
 # ----------------------------------------------------------------------------
 # Each conversion takes one 50 ns period: the residue is sampled onto the
 # top plates through an ideal switch that opens before SHIFT, EN rises the
-# wake-up time before SHIFT, START follows SHIFT by the overload recovery
-# lead (plan 3.6), and a bench controller latches DONE: it drops EN at once,
-# reads the code, and raises RST and drops SHIFT and START a little later.
-# The first-stage CDAC is kit MIM units of the array's size on each top plate.
+# wake-up time before SHIFT, START follows SHIFT by the lead in which the
+# top plates settle while the block holds its comparator, and a bench
+# controller latches DONE: it drops EN at once, reads the code, and raises
+# RST and drops SHIFT and START a little later. The first-stage CDAC is kit
+# MIM units of the array's size on each top plate. VDDA, VDD and VREFP each
+# have their own source, so the energy is split between them, and each
+# conversion beyond the range also times the settling of the top plates
+# from SHIFT.
 #
 # The full form, outside CI, first sets the LSB from the level shift and
 # converts 11.125 LSB of each sign with the last tap at 32; the part's
@@ -59,6 +63,7 @@ TOP_RES     = 12.0 - 1.0 / 64
 BEYOND_RES  = 13.0          # in the LSB of the level shift (full form)
 BEYOND_VDD  = 14.0          # in VDD / 1060: at least 12.8 of the largest LSB extracted, 9 % over it
 SHIFT_LSB   = staircase.SHIFT_LSB
+SETTLE_LSB  = 0.1           # top plates settled within this of their value at START
 TAPS        = delay_line.taps()
 MAX_LAST    = TAPS          # the last tap that LAST selects
 
@@ -75,15 +80,17 @@ class Conversion:
 
 @dataclass
 class Result:
-    conversion: Conversion
-    shift_ns:   float
-    done_ns:    float
-    code:       int
-    lsb_mv:     float       # a quarter of this conversion's level shift
-    residue:    float       # sampled, in that LSB
-    energy_pj:  float       # EN to EN one period later
-    phases_pj:  tuple       # EN to SHIFT, to START, to DONE, to the period's end
-    delay_tap:  float | None   # comparator delay after the crossing step, 0.5 LSB only
+    conversion:  Conversion
+    shift_ns:    float
+    done_ns:     float
+    code:        int
+    lsb_mv:      float                  # a quarter of this conversion's level shift
+    residue:     float                  # sampled, in that LSB
+    energy_pj:   float                  # EN to EN one period later
+    phases_pj:   tuple                  # EN to SHIFT, to START, to DONE, to the period's end
+    delay_tap:   float | None           # comparator delay after the crossing step, 0.5 LSB only
+    supplies_pj: tuple = ()             # VDDA, VDD and VREFP over the window of energy_pj
+    settle_ns:   float | None = None    # SHIFT to settled top plates, beyond the range only
 
     @property
     def conversion_ns(self) -> float:
@@ -105,6 +112,16 @@ class Timing:
 
     def en(self, k: int) -> float:
         return k * PERIOD_NS + EN_NS
+
+    @property
+    def settle_limit_ns(self) -> float:
+        # The band is taken about the value at START, so a last exit within
+        # the final time step before START means that the plates still moved.
+        return self.lead_ns - STEP_NS
+
+
+def beyond(conversion: Conversion) -> bool:
+    return conversion.residue > 12.0
 
 
 def windows(timing: Timing, count: int) -> dict[str, list[tuple[float, float]]]:
@@ -159,7 +176,7 @@ def lsb_deck(header: str, netlist: str, vdd: float, cdac: Cdac) -> str:
     lines = [
         "* convert: level shift of each sign, 4 LSB",
         header.rstrip(), netlist.rstrip(),
-        f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
+        *supplies(vdd),
         *cdac.lines(),
         f"vcm   cm    0 {vdd / 2}",
         "ssp   vxp cm w_sample 0 swm", "ssn   vxn cm w_sample 0 swm", SWITCH,
@@ -208,7 +225,71 @@ CLOCK    = "xcc_ck"
 SAVED    = ["v(vxp)", "v(vxn)", "v(done)", "v(start)", "v(xq.cmp)", f"v(xq.{CLOCK})",
             *[f"v(t{k})" for k in range(1, TAPS + 1)],
             *[f"v(xq.tap{k})" for k in range(1, TAPS + 1)]]
-MEASURED = [*SAVED, "v(vdd)", "v(vrefp)", "v(vrefn)", "i(vdd)", "i(vrefp)", "i(vrefn)"]
+SOURCES  = ("vdda", "vdd", "vrefp")
+MEASURED = [*SAVED, *[f"{kind}({source})" for kind in "vi" for source in (*SOURCES, "vrefn")]]
+
+
+# ---- Supplies and energy ---------------------------------------------------
+
+def supplies(vdd: float) -> list[str]:
+    """VDDA, VDD and VREFP each from a source of its own, all at the bench's supply."""
+    return [f"{source:5s} {source:5s} 0 {vdd}" for source in SOURCES] + ["vrefn vrefn 0 0"]
+
+
+def power_lines() -> list[str]:
+    """Power delivered by each source, and by all four."""
+    lines = [f"let p_{source} = -v({source})*i({source})" for source in SOURCES]
+    return lines + ["let p_all = " + " + ".join(f"p_{source}" for source in SOURCES) + " - v(vrefn)*i(vrefn)"]
+
+
+def energy_lines(k: int, begin_ns: float, end_ns: float) -> list[str]:
+    """Energy of all sources and of each over one window, echoed on one ENERGY line."""
+    window = f"from={begin_ns:.4f}n to={end_ns:.4f}n"
+    lines = [f"meas tran e_{k} integ p_all {window}"]
+    lines += [f"meas tran e{source}_{k} integ p_{source} {window}" for source in SOURCES]
+    split = " ".join(f"{source} $&e{source}_{k}" for source in SOURCES)
+    return lines + [f"echo \"ENERGY {k} total $&e_{k} {split}\""]
+
+
+def settle_lines(k: int, shift_ns: float, start_ns: float) -> list[str]:
+    """Last time after SHIFT at which the plates leave the band about their value at START, echoed
+    on one SETTLE line. The band is in the conversion's own LSB, from vpre and vpost."""
+    return [
+        f"meas tran vst_{k} find vd at={start_ns:.4f}n",
+        f"let dv_{k} = abs(vd - vst_{k}) * {SHIFT_LSB} / abs(vpost_{k} - vpre_{k})",
+        f"meas tran st_{k} when dv_{k}={SETTLE_LSB} cross=LAST from={shift_ns:.4f}n to={start_ns:.4f}n",
+        f"echo \"SETTLE {k} at $&st_{k}\"",
+        f"unlet dv_{k}",
+    ]
+
+
+def read_energy(log: str) -> dict[int, tuple[float, ...]]:
+    """Total, VDDA, VDD and VREFP energy (J) of each ENERGY line; a garbled line, or a split that
+    does not add up to its total, raises."""
+    found = {}
+    pattern = rf"^ENERGY (\d+) total {NUMBER} " + " ".join(f"{source} {NUMBER}" for source in SOURCES) + r"\s*$"
+    for m in re.finditer(r"^ENERGY .*$", log, re.M):
+        parsed = re.match(pattern, m[0])
+        if parsed is None:
+            raise ConvertError(f"garbled energy line: {m[0]!r}")
+        total, *split = (float(v) for v in parsed.groups()[1:])
+        # echo prints six digits, so each term may be off by 5e-6 of itself
+        if abs(sum(split) - total) > 1e-5 * sum(abs(v) for v in (total, *split)):
+            raise ConvertError(f"conversion {parsed[1]}: VDDA, VDD and VREFP give {sum(split) * 1e12:.4f} pJ, "
+                               f"not the total of {total * 1e12:.4f} pJ")
+        found[int(parsed[1])] = (total, *split)
+    return found
+
+
+def read_settle(log: str) -> dict[int, float]:
+    """Time (s) of each SETTLE line; a garbled line raises."""
+    found = {}
+    for m in re.finditer(r"^SETTLE .*$", log, re.M):
+        parsed = re.match(rf"^SETTLE (\d+) at {NUMBER}\s*$", m[0])
+        if parsed is None:
+            raise ConvertError(f"garbled settling line: {m[0]!r}")
+        found[int(parsed[1])] = float(parsed[2])
+    return found
 
 
 @dataclass(frozen=True)
@@ -268,7 +349,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
     lines = [
         "* convert: fine quantizer conversions, one period each",
         header.rstrip(), netlist.rstrip(),
-        f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
+        *supplies(vdd),
         *cdac.lines(),
         "* residue and its ideal switch",
         f"vcm   cm    0 {half}",
@@ -292,7 +373,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
         "set filetype=binary",
         "save " + " ".join(v for v in MEASURED if waves or CLOCK not in v),
         f"tran {STEP_NS}n {end:.4f}n",
-        "let p_all = -(v(vdd)*i(vdd) + v(vrefp)*i(vrefp) + v(vrefn)*i(vrefn))",
+        *power_lines(),
         "let vd = v(vxp) - v(vxn)",
     ]
     for k, c in enumerate(conversions):
@@ -301,7 +382,7 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
             f"meas tran td_{k} when v(done)={half} rise=1 from={t0:.4f}n to={t0 + PERIOD_NS:.4f}n",
             f"meas tran vpre_{k} find vd at={ts - 0.05:.4f}n",
             f"meas tran vpost_{k} find vd at={tst - 0.05:.4f}n",
-            f"meas tran e_{k} integ p_all from={ten:.4f}n to={ten + PERIOD_NS:.4f}n",
+            *energy_lines(k, ten, ten + PERIOD_NS),
             f"meas tran ew_{k} integ p_all from={ten:.4f}n to={ts:.4f}n",
             f"meas tran el_{k} integ p_all from={ts:.4f}n to={tst:.4f}n",
             f"meas tran es_{k} integ p_all from={tst:.4f}n to=$&td_{k}",
@@ -311,6 +392,8 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
         for j in range(1, TAPS + 1):
             lines.append(f"meas tran q{j}_{k} find v(t{j}) at=tr_{k}")
         lines.append(f"let code_{k} = " + " + ".join(f"(q{j}_{k} gt {half})" for j in range(1, TAPS + 1)))
+        if beyond(c):
+            lines += settle_lines(k, ts, tst)
         lines.append(f"echo \"CONVERSION {k} shift {ts:.4f} done $&td_{k} code $&code_{k} vpre $&vpre_{k} vpost $&vpost_{k} "
                      f"energy $&e_{k} phases $&ew_{k} $&el_{k} $&es_{k} $&er_{k}\"")
         if abs(c.residue - HALF_RES) < 1e-9:
@@ -345,6 +428,7 @@ def read(log: str, conversions: list[Conversion]) -> list[Result]:
         if parsed is None:
             raise ConvertError(f"garbled conversion line: {m[0]!r}")
         found[int(parsed[1])] = [float(v) for v in parsed.groups()[1:]]
+    energies, settles = read_energy(log), read_settle(log)
     delays = {}
     for m in re.finditer(r"^DECISION .*$", log, re.M):
         parsed = re.match(rf"^DECISION (\d+) cmp {NUMBER} step {NUMBER} tap1 {NUMBER} tap16 {NUMBER}\s*$", m[0])
@@ -357,6 +441,19 @@ def read(log: str, conversions: list[Conversion]) -> list[Result]:
             raise ConvertError(f"conversion {k} printed no result")
         shift, done, code, vpre, vpost, energy, *phases = found[k]
         shift *= 1e-9
+        if k not in energies:
+            raise ConvertError(f"conversion {k} printed no energy of each supply")
+        if abs(energies[k][0] - energy) > 1e-9 * abs(energy):
+            raise ConvertError(f"conversion {k}: the energy line's total {energies[k][0]!r} is not the "
+                               f"conversion's {energy!r}")
+        settle = None
+        if beyond(c):
+            if k not in settles:
+                raise ConvertError(f"conversion {k} printed no settling of the top plates")
+            if not shift < settles[k] < done:
+                raise ConvertError(f"conversion {k}: the top plates settled at {settles[k] * 1e9:.3f} ns, "
+                                   f"not between SHIFT and DONE")
+            settle = (settles[k] - shift) * 1e9
         if not shift < done < (k + 1) * PERIOD_NS * 1e-9:
             raise ConvertError(f"conversion {k}: DONE at {done * 1e9:.3f} ns is not inside its period")
         if code != round(code) or not 0 <= code <= TAPS:
@@ -377,7 +474,8 @@ def read(log: str, conversions: list[Conversion]) -> list[Result]:
                 raise ConvertError(f"conversion {k}: taps 1 and 16 out of order")
             delay = (cmp - at_step) / tap
         results.append(Result(c, shift * 1e9, done * 1e9, round(code), lsb * 1e3, residue, energy * 1e12,
-                              tuple(p * 1e12 for p in phases), delay))
+                              tuple(p * 1e12 for p in phases), delay,
+                              tuple(e * 1e12 for e in energies[k][1:]), settle))
     return results
 
 
@@ -428,7 +526,7 @@ def forms() -> dict[str, Form]:
 
 def expected(conversion: Conversion, last: int) -> tuple[int, int]:
     """Lowest and highest code that a conversion may give."""
-    if conversion.residue > 12.0:
+    if beyond(conversion):
         return last, last
     if conversion.residue >= 11.0:
         return 1, last
@@ -452,6 +550,13 @@ def wrong_codes(results: list[Result], form: Form, last: int) -> list[str]:
     return wrong
 
 
+def unsettled(results: list[Result], timing: Timing) -> list[str]:
+    """Every conversion whose top plates were still moving when START rose."""
+    return [f"conversion {k} (sign {r.conversion.sign}, {r.conversion.residue:g} LSB): the top plates settled "
+            f"{r.settle_ns:.3f} ns after SHIFT, past the limit of {timing.settle_limit_ns:.3f} ns"
+            for k, r in enumerate(results) if r.settle_ns is not None and r.settle_ns > timing.settle_limit_ns]
+
+
 def own_vdd(corner: str, limits: Path = Path("signoff/fine.limits.toml")) -> float | None:
     """The supply of a corner of the specification, or None for another corner."""
     import tomllib
@@ -464,8 +569,9 @@ def own_vdd(corner: str, limits: Path = Path("signoff/fine.limits.toml")) -> flo
 
 
 def summary(results: list[Result], form: Form, last: int) -> dict[str, str]:
-    """The bench's figures: the worst conversion time and energy, the delay at 0.5 LSB of each sign
-    that ran it first, and whether each second conversion gave its reference's code."""
+    """The bench's figures: the worst conversion time, the worst energy and its split between the
+    supplies, the slowest settling of the top plates beyond the range, the delay at 0.5 LSB of each
+    sign that ran it first, and whether each second conversion gave its reference's code."""
     if len(results) != len(form.conversions):
         raise ConvertError(f"{len(results)} results for {len(form.conversions)} conversions")
     long = [r for r in results if r.conversion.residue > 11]
@@ -475,8 +581,16 @@ def summary(results: list[Result], form: Form, last: int) -> dict[str, str]:
     worst = max(results, key=lambda r: r.energy_pj)
     out["conversion_ns"] = f"{max(r.conversion_ns for r in long):.4f}"
     out["energy_pj"] = f"{worst.energy_pj:.4f}"
+    if len(worst.supplies_pj) != len(SOURCES):
+        raise ConvertError(f"conversion {results.index(worst)} has no energy of each supply")
+    for source, value in zip(SOURCES, worst.supplies_pj):
+        out[f"energy_{source}_pj"] = f"{value:.4f}"
     for name, value in zip(("wake", "lead", "slope", "after"), worst.phases_pj):
         out[f"energy_pj_{name}"] = f"{value:.4f}"
+    settled = [r.settle_ns for r in results if beyond(r.conversion)]
+    if not settled or None in settled:
+        raise ConvertError("a conversion beyond the range has no settling of the top plates")
+    out["plate_settle_ns"] = f"{max(settled):.4f}"
     for k, r in enumerate(results):
         if r.delay_tap is not None and f"delay_tap_{r.conversion.sign}" not in out:
             out[f"delay_tap_{r.conversion.sign}"] = f"{r.delay_tap:.4f}"
@@ -653,6 +767,7 @@ def main(argv: list[str] | None = None) -> int:
         results, last, lsb = run(form, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                                  vdd, Path(env["SIGNOFF_DIR"]), shared=name == "short")
         figures = summary(results, form, last)
+        timing, _ = from_spec()
     except ConvertError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
@@ -662,15 +777,15 @@ def main(argv: list[str] | None = None) -> int:
         print(f"# {k}: sign {r.conversion.sign} residue {r.residue:+.4f} LSB of {r.lsb_mv:.4f} mV code {r.code} "
               f"(expected {low} to {high}) SHIFT to DONE {r.conversion_ns:.3f} ns energy {r.energy_pj:.3f} pJ")
     print(f"# bench CPU time {children_cpu_s() - before:.0f} s")
-    wrong = wrong_codes(results, form, last)
-    if wrong:
-        for line in wrong:
-            print(f"convert: {line}", file=sys.stderr)
-        return 1
     print(f"lsb_mv = {results[0].lsb_mv:.5f}")
     for key, value in figures.items():
         print(f"{key} = {value}")
-    return 0
+
+    # a failed command voids every figure above, so they are printed first for the log
+    wrong = wrong_codes(results, form, last) + unsettled(results, timing)
+    for line in wrong:
+        print(f"convert: {line}", file=sys.stderr)
+    return 1 if wrong else 0
 
 
 if __name__ == "__main__":

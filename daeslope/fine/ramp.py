@@ -161,7 +161,7 @@ def deck(header: str, netlist: str, vdd: float, timing: convert.Timing, cdac: co
     lines = [
         f"* ramp: {len(runs)} conversions from reset",
         header.rstrip(), netlist.rstrip(),
-        f"vdd   vdd   0 {vdd}", f"vrefp vrefp 0 {vdd}", "vrefn vrefn 0 0",
+        *convert.supplies(vdd),
         *cdac.lines(),
         f"vcm   cm    0 {vdd / 2}",
         "vrp   sp    cm 0", "vrn   cm    sn 0",

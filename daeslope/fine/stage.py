@@ -14,8 +14,7 @@ from daeslope.spec import SizingError, Spec
 UNIT_W_UM        = 2.0      # smallest cap_mim_m3_1 the kit draws
 UNIT_L_UM        = 2.0
 SLOPE_STEPS      = 16       # 12 slope steps and 4 restore steps
-RECOVERY_MARGIN  = 1.5      # SHIFT to START over the comparator's recovery
-WRONG_SIDE_LSB   = 0.5      # overdrive left after the shift for the last wrong-side residue
+HOLD_LEAD_NS     = 2.0      # SHIFT to START: top plates settle in 1.69 ns at ss_cold (convert bench)
 MAX_STAGES       = 6        # buffers in one tap
 
 
@@ -110,15 +109,13 @@ def size(spec: Spec) -> FineStage:
     _, _, stages, tap, ratio, taps = min(choices, key=lambda c: c[:3])
 
     slowest = max(table, key=lambda name: tap[name])
-    process, res, vdd, temp = table[slowest]
-    recovery = comparator.decision_delay_ns(cmp, process, res, temp, WRONG_SIDE_LSB * lsb[slowest] * 1e-3)
     stage = FineStage(
         first_stage_bits=conv["first_stage_bits"], units_per_side=units,
         unit_w_um=UNIT_W_UM, unit_l_um=UNIT_L_UM, unit_ff=unit_ff, lsb_mv=lsb,
         pairs=conv["unit_pairs"], roles={0: schedule.role_map(0, conv["unit_pairs"]),
                                          1: schedule.role_map(1, conv["unit_pairs"])},
         tap_stages=stages, unit_delay_ns=tap, comparator_ns=cmp_ns, ratio=ratio, last_tap=taps,
-        shift_to_start_ns=RECOVERY_MARGIN * recovery, slope_ns=(taps + 1) * tap[slowest], comparator=cmp,
+        shift_to_start_ns=HOLD_LEAD_NS, slope_ns=(taps + 1) * tap[slowest], comparator=cmp,
         corners=table, liberty=libs)
     if stage.slope_ns > budget:
         stage.notes.append(f"{taps} taps and the capture take {stage.slope_ns:.2f} ns at {slowest}, "

@@ -7,7 +7,8 @@
 # on a lane of the array below it and under a pin of the capture above it,
 # so channels B and C hold straight metal 2 lines. The top plates leave the
 # array at its foot on metal 5 and climb right of the logic to the
-# comparator's inputs, away from the switching rows.
+# comparator's inputs, away from the switching rows. The comparator's supply
+# VDDA has its own line and port, and is joined to VDD outside this cell.
 
 from __future__ import annotations
 
@@ -27,6 +28,7 @@ LEFT        = -6.0          # left end of the input lines, where the ports are
 M2_W        = 0.28          # as the blocks' pins
 M3_W        = 0.40
 M3_PITCH    = 0.80
+M4_W        = 0.40
 SUPPLY_W    = 1.00          # metal 4 supply lines in channel A
 M5_W        = 1.80
 M5_GAP      = 1.80
@@ -34,19 +36,25 @@ VIA3_M3     = 0.50          # alone, it must hold the metal 3 minimum area
 VIA3_M4     = 0.60
 VIA4        = 1.18
 VIA4_M4     = 1.56
+SPACE       = {"metal2": 0.14, "metal3": 0.30, "metal4": 0.30, "metal5": 1.60}
 
 # ---- Channels --------------------------------------------------------------
 B_MARGIN    = 1.00          # from an edge to the first metal 3 line
 B_INPUTS    = ("SIGN", "START", "RST", "SHIFT", "LAST0", "LAST1", "LAST2", "LAST3")
 C_VIA_Y     = 1.60          # via 2 on each lane, in the array's frame
 A_VSS       = 1.50          # channel A, from the capture's top edge
-A_VDD       = 3.10
-A_OUT       = 4.40
+A_VDDA      = 3.10
 A_VIA4      = 5.60
 A_VIA3      = 6.90
-A_HEIGHT    = 7.80
+A_HEIGHT    = 8.40
+A_LINES     = {             # comparator pin: capture pin, metal 4 level
+    "HD":   ("HD",   4.40),
+    "HU":   ("HU",   5.40),
+    "HOLD": ("HOLD", 6.40),
+    "OUT":  ("CMP",  7.40),
+}
 
-PORTS = ["VDD", "VSS", "VREFP", "VREFN", "VXP", "VXN", "RST", "EN", "SIGN", "SHIFT", "START",
+PORTS = ["VDD", "VDDA", "VSS", "VREFP", "VREFN", "VXP", "VXN", "RST", "EN", "SIGN", "SHIFT", "START",
          "LAST0", "LAST1", "LAST2", "LAST3", *[f"T{k}" for k in range(1, 33)], "DONE"]
 
 
@@ -66,7 +74,8 @@ def instances(line: Block, capture: Block, comparator_ports: list[str]) -> list[
     inner nets tap1 to tap32; the capture's outputs are the ports T1 to T32."""
     taps = {p: f"tap{p[1:]}" for p in line.ports if p[:1] == "T" and p[1:].isdigit()}
     outputs = {p: f"T{p[1:]}" for p in capture.ports if p[:1] == "Q" and p[1:].isdigit()}
-    joined = {"INP": "VXP", "INN": "VXN", "OUT": "cmp", "CMP": "cmp", "TL": "tl", **taps}
+    joined = {"INP": "VXP", "INN": "VXN", "OUT": "cmp", "CMP": "cmp", "TL": "tl", "HOLD": "hold", "HU": "hu",
+              "HD": "hd", **taps}
     nets = lambda ports, own={}: [own.get(p, joined.get(p, p)) for p in ports]
     return [
         ("xcmp", nets(comparator_ports), "ct_comparator"),
@@ -111,9 +120,43 @@ def via3(drawn: Layout, x: float, y: float) -> None:
     drawn.square("via3", x, y, 0.32)
 
 
-def via4(drawn: Layout, x: float, y: float) -> None:
-    drawn.square("metal4", x, y, VIA4_M4)
-    drawn.square("via4", x, y, VIA4)
+@dataclass
+class Routes:
+    """Paint of channel A and the top plates, kept by net so that two nets never touch."""
+    drawn:  Layout
+    shapes: list[tuple] = field(default_factory=list)     # net, layer, x0, y0, x1, y1
+
+    def paint(self, net: str, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        self.drawn.paint(layer, x0, y0, x1, y1)
+        self.shapes.append((net, layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, net: str, layer: str, x: float, y: float, across: float) -> None:
+        self.paint(net, layer, x - across / 2, y - across / 2, x + across / 2, y + across / 2)
+
+    def via2(self, net: str, x: float, y: float) -> None:
+        self.square(net, "via2", x, y, 0.28)
+
+    def via3(self, net: str, x: float, y: float) -> None:
+        self.square(net, "metal3", x, y, VIA3_M3)
+        self.square(net, "metal4", x, y, VIA3_M4)
+        self.square(net, "via3", x, y, 0.32)
+
+    def via4(self, net: str, x: float, y: float) -> None:
+        self.square(net, "metal4", x, y, VIA4_M4)
+        self.square(net, "via4", x, y, VIA4)
+
+    def check(self) -> None:
+        """Shapes of two nets on one metal must lie at least its spacing apart."""
+        for i, (net, layer, *a) in enumerate(self.shapes):
+            if layer not in SPACE:
+                continue
+            gap = SPACE[layer] - 1e-6
+            for other, other_layer, *b in self.shapes[i + 1:]:
+                if other == net or other_layer != layer:
+                    continue
+                if a[0] < b[2] + gap and b[0] < a[2] + gap and a[1] < b[3] + gap and b[1] < a[3] + gap:
+                    raise TopError(f"the routes of {net} and {other} collide on {layer} near "
+                                   f"({snap(max(a[0], b[0]))}, {snap(max(a[1], b[1]))}) um")
 
 
 def plan(line: Block, capture: Block, array: dict, comparator: dict) -> Top:
@@ -185,33 +228,46 @@ def plan(line: Block, capture: Block, array: dict, comparator: dict) -> Top:
     via3(d, x, 0.0)
     d.paint("metal4", x - VIA3_M4 / 2, -0.3, ARRAY_X - 1.2, 0.3)
 
-    # ---- channel A: outputs labelled over the capture; comparator out, supplies
+    # ---- channel A: outputs labelled over the capture
+    routed = {net for net, _ in A_LINES.values()}
     for net, x in edge_pins(capture, "top").items():
-        if net == "CMP":
+        if net in routed:
             continue
         name = net if net == "DONE" else f"T{net[1:]}"
         top.label(name, "metal2", x - M2_W / 2, c0 - 0.2, x + M2_W / 2, c0 + 0.6)
-    x_cmp = edge_pins(capture, "top")["CMP"]
-    x_out, edge = cmp_pin["OUT"]
-    y_out = c0 + A_OUT
-    d.paint("metal2", x_cmp - M2_W / 2, c0 - 0.2, x_cmp + M2_W / 2, c0 + 0.6)
-    d.square("via2", x_cmp, c0 + 0.4, 0.28)
-    d.paint("metal3", x_cmp - M3_W / 2, c0 + 0.2, x_cmp + M3_W / 2, y_out + M3_W / 2)
-    d.paint("metal3", min(x_cmp, x_out) - M3_W / 2, y_out - M3_W / 2, max(x_cmp, x_out) + M3_W / 2,
-            y_out + M3_W / 2)
-    d.paint("metal3", x_out - M3_W / 2, y_out - M3_W / 2, x_out + M3_W / 2, edge + 0.1)
-    for net, level in (("VSS", A_VSS), ("VDD", A_VDD)):
-        y = c0 + level
-        xs = strap_x(capture, net)
-        xp, _ = cmp_pin[net]
-        d.paint("metal2", xs - stdcell.STRAP_W / 2, y_cap + strap_span(capture, net)[1] - 0.1,
-                xs + stdcell.STRAP_W / 2, y + 0.2)
-        d.square("via2", xs, y, 0.28)
-        via3(d, xs, y)
-        d.paint("metal4", xs - SUPPLY_W / 2, y - SUPPLY_W / 2, xp + SUPPLY_W / 2, y + SUPPLY_W / 2)
-        via3(d, xp, y)
-        d.paint("metal3", xp - M3_W / 2, y - M3_W / 2, xp + M3_W / 2, edge + 0.1)
-    x_en, _ = cmp_pin["EN"]
+
+    # ---- channel A: comparator output and hold lines
+    # Each climbs on metal 3 from the capture to its own metal 4 level, runs across
+    # and climbs again on metal 3 under its comparator pin.
+    routes = Routes(d)
+    x_cap = edge_pins(capture, "top")
+    for pin, (net, level) in A_LINES.items():
+        x0, (x1, edge), y = x_cap[net], cmp_pin[pin], c0 + level
+        routes.paint(pin, "metal2", x0 - M2_W / 2, c0 - 0.2, x0 + M2_W / 2, c0 + 0.6)
+        routes.via2(pin, x0, c0 + 0.4)
+        routes.paint(pin, "metal3", x0 - M3_W / 2, c0 + 0.2, x0 + M3_W / 2, y)
+        routes.via3(pin, x0, y)
+        routes.paint(pin, "metal4", x0, y - M4_W / 2, x1, y + M4_W / 2)
+        routes.via3(pin, x1, y)
+        routes.paint(pin, "metal3", x1 - M3_W / 2, y, x1 + M3_W / 2, edge + 0.1)
+
+    # ---- channel A: VSS from the capture's strap, VDDA from its own port
+    y = c0 + A_VSS
+    xs, (xp, edge) = strap_x(capture, "VSS"), cmp_pin["VSS"]
+    routes.paint("VSS", "metal2", xs - stdcell.STRAP_W / 2, y_cap + strap_span(capture, "VSS")[1] - 0.1,
+                 xs + stdcell.STRAP_W / 2, y + 0.2)
+    routes.via2("VSS", xs, y)
+    routes.via3("VSS", xs, y)
+    routes.paint("VSS", "metal4", xs - SUPPLY_W / 2, y - SUPPLY_W / 2, xp + SUPPLY_W / 2, y + SUPPLY_W / 2)
+    routes.via3("VSS", xp, y)
+    routes.paint("VSS", "metal3", xp - M3_W / 2, y, xp + M3_W / 2, edge + 0.1)
+    y = c0 + A_VDDA
+    xp, edge = cmp_pin["VDDA"]
+    routes.paint("VDDA", "metal4", LEFT, y - SUPPLY_W / 2, xp + SUPPLY_W / 2, y + SUPPLY_W / 2)
+    routes.via3("VDDA", xp, y)
+    routes.paint("VDDA", "metal3", xp - M3_W / 2, y, xp + M3_W / 2, edge + 0.1)
+    top.label("VDDA", "metal4", LEFT, y - SUPPLY_W / 2, LEFT + SUPPLY_W, y + SUPPLY_W / 2)
+    x_en, edge = cmp_pin["EN"]
     top.label("EN", "metal3", x_en - M3_W / 2, edge - 0.3, x_en + M3_W / 2, edge + 0.1)
 
     # ---- top plates: metal 5 from the buses' feet, round the logic, up to the inputs;
@@ -226,16 +282,19 @@ def plan(line: Block, capture: Block, array: dict, comparator: dict) -> Top:
         raise TopError(f"comparator input INN at {x_inn} um lies over the logic")
     y_n = foot - M5_W / 2
     y_p = y_n - M5_W - M5_GAP
-    for net, bus, y, pin, climb in (("VXN", right_bus, y_n, x_inn, x_inn),
-                                    ("VXP", left_bus, y_p, x_inp, max(x_inp, x_inn + M5_W + M5_GAP))):
-        d.paint("metal5", bus - M5_W / 2, y - M5_W / 2, bus + M5_W / 2, foot + 0.5)
-        d.paint("metal5", bus - M5_W / 2, y - M5_W / 2, climb + M5_W / 2, y + M5_W / 2)
-        d.paint("metal5", climb - M5_W / 2, y - M5_W / 2, climb + M5_W / 2, c0 + A_VIA4 + M5_W / 2)
-        via4(d, climb, c0 + A_VIA4)
-        d.paint("metal4", min(pin, climb) - VIA4_M4 / 2, c0 + A_VIA4 - VIA4_M4 / 2, max(pin, climb) + VIA4_M4 / 2,
-                c0 + A_VIA4 + VIA4_M4 / 2)
-        d.paint("metal4", pin - VIA3_M4 / 2, c0 + A_VIA4, pin + VIA3_M4 / 2, c0 + A_VIA3)
-        via3(d, pin, c0 + A_VIA3)
-        d.paint("metal3", pin - M3_W / 2, c0 + A_VIA3, pin + M3_W / 2, edge + 0.1)
+    for net, bus, y, (pin, edge), climb in (("VXN", right_bus, y_n, cmp_pin["INN"], x_inn),
+                                            ("VXP", left_bus, y_p, cmp_pin["INP"],
+                                             max(x_inp, x_inn + M5_W + M5_GAP))):
+        y4, y3 = c0 + A_VIA4, c0 + A_VIA3
+        routes.paint(net, "metal5", bus - M5_W / 2, y - M5_W / 2, bus + M5_W / 2, foot + 0.5)
+        routes.paint(net, "metal5", bus - M5_W / 2, y - M5_W / 2, climb + M5_W / 2, y + M5_W / 2)
+        routes.paint(net, "metal5", climb - M5_W / 2, y - M5_W / 2, climb + M5_W / 2, y4 + M5_W / 2)
+        routes.via4(net, climb, y4)
+        routes.paint(net, "metal4", min(pin, climb) - VIA4_M4 / 2, y4 - VIA4_M4 / 2, max(pin, climb) + VIA4_M4 / 2,
+                     y4 + VIA4_M4 / 2)
+        routes.paint(net, "metal4", pin - VIA3_M4 / 2, y4, pin + VIA3_M4 / 2, y3)
+        routes.via3(net, pin, y3)
+        routes.paint(net, "metal3", pin - M3_W / 2, y3, pin + M3_W / 2, edge + 0.1)
         top.label(net, "metal5", bus - 0.5, y - 0.5, bus + 0.5, y + 0.5)
+    routes.check()
     return top

@@ -23,7 +23,8 @@ netlists and the layouts without signing off. `make compare` runs the hand
 predictions against ngspice at tt and writes `doc/sizing.md`. The crossed
 corners are run outside CI with `signoff sim signoff/crossings.toml BENCH`,
 the comparator's wake-up and decision delay with
-`signoff sim signoff/fine.toml step`, and the delay line's taps alone with
+`signoff sim signoff/fine.toml step`, its hold from SHIFT to START with
+`signoff sim signoff/fine.toml hold`, and the delay line's taps alone with
 `signoff sim signoff/fine.toml taps --corner CORNER`. `make characterise`
 runs the comparator under the dense staircase (1/8 LSB), the full convert
 bench with the part's calibrated last tap, and the transistor ramp of the

@@ -4,14 +4,14 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-20 at commit 51d1842.
+The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-21 at commit 38a931a with uncommitted changes.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
 | unit delay | 0.2566 | 0.2003 | ns | 1.282 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
-| comparator input noise | 249.5 | 278.6 | uV rms | 0.895 | yes | shot noise over the chain's bandwidth, against .noise |
-| comparator offset sigma | 3.196 | 3.443 | mV | 0.928 | yes | pair mismatch over the gain ahead, against 200 samples |
-| decision of +0.125 LSB under the staircase | 2.997 | 3.232 | ns | 0.927 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.257 ns tap |
+| comparator input noise | 251.8 | 314.8 | uV rms | 0.800 | yes | shot noise over the chain's bandwidth, against .noise |
+| comparator offset sigma | 3.227 | 3.381 | mV | 0.954 | yes | pair mismatch over the gain ahead, against 200 samples |
+| decision of +0.125 LSB under the staircase | 2.878 | 3.118 | ns | 0.923 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.257 ns tap |
 
 The offset uses seeds 1 to 200 of the kit's mismatch models, one thread for each ngspice run.
 
@@ -37,12 +37,12 @@ The first stage resolves 7 bits and the sign, and each side holds 1060 units of 
 
 | Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |
 |---|---|---|---|---|
-| tt | 1.698 | 0.257 | 1.86 | 7.26 |
-| ss_cold | 1.509 | 0.552 | 2.14 | 3.88 |
-| ss_hot | 1.509 | 0.483 | 2.24 | 4.65 |
-| ff_cold | 1.840 | 0.168 | 1.54 | 9.18 |
-| ff_hot | 1.840 | 0.173 | 1.62 | 9.32 |
+| tt | 1.698 | 0.257 | 1.72 | 6.71 |
+| ss_cold | 1.509 | 0.552 | 1.99 | 3.60 |
+| ss_hot | 1.509 | 0.483 | 2.08 | 4.29 |
+| ff_cold | 1.840 | 0.168 | 1.43 | 8.50 |
+| ff_hot | 1.840 | 0.173 | 1.49 | 8.61 |
 
-The largest ratio gives the last tap L = 27, and L taps with the capture take 15.46 ns at the slowest corner. START must follow SHIFT by 4.22 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
+The largest ratio gives the last tap L = 26, and L taps with the capture take 14.91 ns at the slowest corner. START must follow SHIFT by 2.00 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
 
-Note that 27 taps and the capture take 15.46 ns at ss_cold, over the 14.0 ns budget.
+Note that 26 taps and the capture take 14.91 ns at ss_cold, over the 14.0 ns budget.
