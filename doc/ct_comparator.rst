@@ -179,8 +179,10 @@ The step bench (``benches/step.sp``) raises EN at 1 ns and then steps the input
 from +1 LSB to -1 LSB and back. Wake-up is the time from EN to a supply current
 within 5 % of its final value. Decision delay is the time from the input step
 to OUT crossing mid-supply. The figures below come from
-``signoff sim signoff/fine.toml step`` on the extracted netlist of the same
-sources.
+``signoff sim signoff/fine.toml step`` on the extracted netlist of the cell
+before the hold and the new start-up, with wake-up read at the first 95 %
+crossing of the supply current. Section 8.2 gives the present cell's
+figures, with wake-up read as the settling into a 5 % band.
 
 .. list-table::
    :header-rows: 1
@@ -898,7 +900,7 @@ no full sign-off run was made.
 --------------------------------
 
 The figures of this section come from ``signoff sim signoff/fine.toml`` runs
-of the named benches on the sources of commit COMMIT1, extracted unless the
+of the named benches on the sources of commit 0aa34d5, extracted unless the
 schematic is named.
 
 8.1 Hold from SHIFT to START
@@ -966,8 +968,8 @@ logic). The lead is therefore 2.0 ns (``stage.HOLD_LEAD_NS``), against
 the sizing.
 
 The staircase bench with the hold and the 2.0 ns lead decides no residue at
-START at any corner, in either direction, from -4 LSB up. Its raw-curve rows
-are listed below (worse direction).
+START at any corner, in either direction, from -4 LSB up. Its raw-curve
+figures are listed below, rising and falling.
 
 .. list-table::
    :header-rows: 1
@@ -978,30 +980,30 @@ are listed below (worse direction).
      - Own count for -4 to +12 LSB
      - L
    * - tt
-     - yes
-     - 1.07 / 1.33 up / down
-     - no (-2 and -1 LSB falling)
-     - 28
+     - yes, yes
+     - 0.97, 1.16
+     - yes, no (-2 and -1 LSB)
+     - 28, 28
    * - ss_cold
-     - yes
-     - see the bench
-     - no (-4 and -3 LSB falling)
-     - 35
+     - yes, yes
+     - 1.00, 1.12
+     - yes, no (-4 and -3 LSB)
+     - 35, 31
    * - ss_hot
-     - yes
-     - see the bench
-     - yes
-     - 25
+     - yes, yes
+     - 1.01, 1.23
+     - yes, yes
+     - 25, 23
    * - ff_cold
-     - yes
-     - 1.26 at most
-     - no (-3 and -2 LSB falling)
-     - 33
+     - yes, yes
+     - 1.07, 1.26
+     - yes, no (-3 and -2 LSB)
+     - 31, 33
    * - ff_hot
-     - yes
-     - see the bench
-     - no (-3 and -2 LSB falling)
-     - 35
+     - yes, yes
+     - 1.21, 1.11
+     - yes, no (-3 and -2 LSB)
+     - 29, 35
 
 The residues that share a count lie in the first taps after the release in
 the falling direction, where HU has held the mirror stage fully on. The rows
@@ -1071,8 +1073,13 @@ start-up lets go. The old cell, read the same way, took 14.7 to 18.0 ns
 extracted (its 7.1 ns figure was the first 95 % crossing, which missed the
 approach from above). Twelve variants of the start-up and the bias (core
 size, mirror size, reference branch current, start-up strength and release
-point, injection into the core instead of the mirror) gave 12 to 24 ns
-extracted, and one did not settle within 29 ns.
+point, load drop, bias current, injection into the core instead of the
+mirror) settled at their slowest corner in 13.4 to 23.1 ns extracted. The
+injection into the core did not settle within 29 ns, and a reference branch
+at three times the core current no longer decided at ss_cold. The quickest,
+with twice the reference current and an earlier release, was not taken: its
+one-LSB delay at ss_cold was 12.2 ns and its margin under mismatch was not
+run.
 
 The decision delay follows the bias. On an earlier variant at ss_cold a
 one-LSB step 12 ns after EN decided in 4.5 ns against 6.5 ns settled, so the
@@ -1165,5 +1172,7 @@ sample with the least drop at every corner. The longer core mirror cut the
 drop's sigma from 22.4 mV (section 7.1) to about 15 mV, but the mean at
 ss_cold fell from 111.9 to 99.3 mV with the lower bias current there (107 uA
 against 110 uA), so one sample in 200 still misses 60 mV
-(daeslope:comparator:margin_draw). The rows of the sign-off, with their 40
-samples, hold at every corner in the CI run of this change.
+(daeslope:comparator:margin_draw). The rows of the sign-off hold at every
+corner in CI on a clean clone of commit 0aa34d5: noise_uv 166 to 275 uV rms,
+offset_sigma_mv 4.15 to 4.60 mV over 40 samples, bias_margin at least
+71.3 mV (ss_cold) over 40 samples, and standby_ua at most 0.144 uA.

@@ -403,6 +403,73 @@ The CI run on a clean clone of commit 2f33ae2, whose transient is shared with
 the ramp bench, gave the same figures to the last printed digit, and every
 conversion gave its expected code.
 
+6.3 Short Form with the Held Comparator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The short form ran again in CI on a clean clone of commit 0aa34d5, pinned to
+two cores, with the comparator held from SHIFT to START, a lead of 2.0 ns
+instead of 4.22 ns, and VDDA, VDD and VREFP each on its own source. The
+wake-up lead stays 7.1 ns (``doc/ct_comparator.rst`` section 8.2). The
+results are listed below: conversion time at each corner's own supply, and
+the energy at 1.8 V with its part on each supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SHIFT to DONE (ns)
+     - Energy (pJ)
+     - VDDA, comparator (pJ)
+     - VDD, logic (pJ)
+     - VREFP, array (pJ)
+     - Plates settled after SHIFT (ns)
+   * - tt
+     - 14.27
+     - 22.77
+     - 9.15
+     - 12.30
+     - 1.32
+     - 1.01
+   * - ss_cold
+     - 25.51
+     - 21.49
+     - 8.42
+     - 11.62
+     - 1.45
+     - 1.67
+   * - ss_hot
+     - 20.62
+     - 23.77
+     - 10.24
+     - 12.08
+     - 1.45
+     - 1.49
+   * - ff_cold
+     - 11.10
+     - 21.29
+     - 8.38
+     - 11.71
+     - 1.20
+     - 0.75
+   * - ff_hot
+     - 11.44
+     - 24.88
+     - 11.00
+     - 12.67
+     - 1.21
+     - 0.81
+
+Every conversion is 2.2 ns shorter than in section 6.2, the lead saved, and
+tt, ff_cold and ff_hot now meet the 15 ns row. The energy rose by 1.6 to
+2.3 pJ: the new start-up lifts the bias at once and overshoots, and the
+comparator draws about twice its settled current during the 7.1 ns lead
+(3.98 pJ of wake-up energy at tt against 1.9 pJ before). The comparator's
+part alone, 8.4 to 11.0 pJ, is about twice the plan's line of 4.5 pJ, and
+the logic's 11.6 to 12.7 pJ three times its line of 4 pJ. The top plates
+settle within 1.67 ns of SHIFT at ss_cold, inside the 2.0 ns lead at every
+corner. The common-mode shift of the ramp bench fell to 0.68 to 0.77 LSB at
+every corner (1.42 LSB at ss_cold before), so cm_shift_lsb now holds.
+
 7. Hand Check
 -------------
 
@@ -538,8 +605,8 @@ the decks now do so.
 9. Open Items
 -------------
 
-- conversion_ns is over 15 ns at tt, ss_cold and ss_hot, energy_pj over
-  10 pJ at every corner (``signoff/pending``).
+- conversion_ns is over 15 ns at ss_cold and ss_hot, energy_pj over 10 pJ
+  at every corner (``signoff/pending``).
 - The part's L at ss_cold lies beyond 32.
 - The hand budget misses both checked points.
 - The ramp bench and the behavioural model are described in
