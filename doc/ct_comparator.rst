@@ -916,8 +916,8 @@ means "not crossed". Because the mirror stage slews slowly at ss_cold, HU
 also pulls o5 low and HD pulls o4 low, so OUT sits at its "not crossed"
 level at START at every corner. A test with the output pulls alone, and
 stage 3 balanced instead of tipped, let o4 drift back to the inverter
-threshold after the release and decide residues up to -1.6 LSB within one
-tap. A tip copied from the bias (about 6.6 uA) instead of the long
+threshold after the release and decide residues up to -2.1 LSB within about
+one tap on the schematic at tt. A tip copied from the bias (about 6.6 uA) instead of the long
 pull-downs was too weak and decided residues up to 0 LSB early at ff_hot.
 
 The hold bench (``benches/hold.sp``) leaves each of two comparators on two
@@ -954,9 +954,10 @@ below.
      - 0.028
      - held
 
-The kick stays under a third of the 0.1 LSB allowed. The schematic kicks by
-less than 0.001 LSB, so the extracted figure is the wiring's coupling of the
-hold lines into the inputs.
+The kick stays under a third of the 0.1 LSB allowed. An earlier build of the
+hold, without the output pulls, kicked by less than 0.001 LSB on the
+schematic and by the same 0.017 to 0.029 LSB extracted, so the extracted
+figure is the wiring's coupling of the hold lines into the inputs.
 
 With the hold, the SHIFT to START lead is the settling of the top plates.
 The convert bench measures it as the last time after SHIFT that the plates'
@@ -1066,7 +1067,8 @@ that the current reaches 95 % as reach_ns. The figures are listed below.
 The schematic now wakes faster than the extracted cell at every corner, and
 ``tests/test_wake.py`` runs the step bench on the schematic at ss_cold and
 fails if it does not decide. The current reaches 95 % within 0.08 ns at
-every corner, but it overshoots to about 2.8 times its final value and
+every corner, but it overshoots, so that the extracted cell draws 3.76 pJ in
+the first 7.1 ns at tt against 1.96 pJ at its settled current, and it
 settles slowly, because the bias loop and the tail reference node (vbn, on
 the gates of every tail) settle with time constants of 2 to 5 ns once the
 start-up lets go. The old cell, read the same way, took 14.7 to 18.0 ns

@@ -460,7 +460,7 @@ the energy at 1.8 V with its part on each supply.
      - 0.81
 
 Every conversion is 2.2 ns shorter than in section 6.2, the lead saved, and
-tt, ff_cold and ff_hot now meet the 15 ns row. The energy rose by 1.6 to
+tt, ff_cold and ff_hot now meet the 15 ns row. The energy rose by 1.8 to
 2.3 pJ: the new start-up lifts the bias at once and overshoots, and the
 comparator draws about twice its settled current during the 7.1 ns lead
 (3.98 pJ of wake-up energy at tt against 1.9 pJ before). The comparator's
