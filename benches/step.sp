@@ -25,7 +25,6 @@ let fall_ns = (fall_at - 30n) * 1e9
 let rise_ns = (rise_at - 50n) * 1e9
 let supply_ua = -1e6 * supply_ua
 let drawn = -i(vdd)
-meas tran tail_peak find drawn at=62n
 meas tran tail_max max drawn from=62n to=72n
 meas tran tail_q integ drawn from=62n to=72n
 let tail_peak_ua = 1e6 * tail_max

@@ -27,7 +27,6 @@ CORE_L_UM      = 1.0
 BIAS_RATIO     = 4           # beta-multiplier area ratio
 MIRROR_W_UM    = 4.0         # core mirror, pfet_01v8: long, so the tail current matches
 MIRROR_L_UM    = 1.0
-REF_SCALE      = 1           # tail reference branch over the core current
 TAIL_RATIO     = (6, 4, 4, 8)  # stage tails over the reference branch
 LOAD_DROP_V    = 0.170       # resistor loads, set by headroom at ss_cold
 R_SEGMENTS     = 2           # bias resistor in series pieces
@@ -119,8 +118,8 @@ def pair_width(offset_mv: float) -> float:
     return round_up(area / PAIR_L_UM, 2 * 2 * PAIR_FINGER_UM)
 
 
-def core_vgs_v(current_ua: float, w_um: float, l_um: float, temp_c: float = 27.0) -> float:
-    """Gate voltage over threshold of the core's lvt device, weak to strong inversion (EKV)."""
+def lvt_overdrive_v(current_ua: float, w_um: float, l_um: float, temp_c: float = 27.0) -> float:
+    """Gate voltage over threshold of an nfet_01v8_lvt, weak to strong inversion (EKV)."""
     hand = kit.HAND["nfet_01v8_lvt"]
     ut = kit.thermal_voltage(temp_c)
     i_spec = 2.0 * hand["n"] * hand["kp"] * ut ** 2 * w_um / l_um
@@ -132,7 +131,7 @@ def bias_resistor(bias_ua: float, core_w_um: float | None = None, core_l_um: flo
     n Ut ln K in weak inversion and more as the small core leaves it."""
     w = CORE_W_UM if core_w_um is None else core_w_um
     l = CORE_L_UM if core_l_um is None else core_l_um
-    step = core_vgs_v(bias_ua, w, l) - core_vgs_v(bias_ua, w * BIAS_RATIO, l)
+    step = lvt_overdrive_v(bias_ua, w, l) - lvt_overdrive_v(bias_ua, w * BIAS_RATIO, l)
     return step / (bias_ua * 1e-6)
 
 
@@ -170,9 +169,8 @@ def size(spec: Spec, limit: dict | None = None) -> Comparator:
                BIAS_RATIO, role="bias"),
         Device("xb3",  "pfet_01v8",     "vbx", "vbx", "VDDA", "VDDA", MIRROR_W_UM, MIRROR_L_UM, role="bias"),
         Device("xb4",  "pfet_01v8",     "vbc", "vbx", "VDDA", "VDDA", MIRROR_W_UM, MIRROR_L_UM, role="bias"),
-        Device("xb5",  "pfet_01v8",     "vbn", "vbx", "VDDA", "VDDA", MIRROR_W_UM * REF_SCALE, MIRROR_L_UM,
-               REF_SCALE, role="bias"),
-        Device("xb6",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", wb * REF_SCALE, lb, role="bias"),
+        Device("xb5",  "pfet_01v8",     "vbn", "vbx", "VDDA", "VDDA", MIRROR_W_UM, MIRROR_L_UM, role="bias"),
+        Device("xb6",  "nfet_01v8",     "vbn", "vbn", "VSS", "VSS", wb, lb, role="bias"),
         Device("xs1",  "pfet_01v8",     "s1",  "enb", "VDDA", "VDDA", 0.42, 0.15, role="start-up"),
         Device("xs2",  "pfet_01v8",     "st",  "vbn", "s1",  "VDDA", 0.42, 1.0, role="start-up"),
         Device("xs3",  "nfet_01v8",     "st",  "vbn", "VSS", "VSS", 0.84, 0.15, role="start-up"),
@@ -323,13 +321,11 @@ def noise_uv(cmp: Comparator, temp_c: float, current_scale: float) -> float:
 
 def tail_margin_v(cmp: Comparator, process: str = "ss", temp_c: float = -40.0, scale: float = 0.6) -> float:
     """Stage 1 tail drain voltage less its saturation voltage at the lowest input common mode."""
-    hand = kit.HAND["nfet_01v8_lvt"]
     ut = kit.thermal_voltage(temp_c)
-    vt = hand["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
+    vt = kit.HAND["nfet_01v8_lvt"]["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
     pair_w = 2 * device(cmp, "xm1a").w
     i_side = cmp.bias_ua * TAIL_RATIO[0] / 2 * scale
-    i_spec = 2.0 * hand["n"] * hand["kp"] * ut ** 2 * pair_w / PAIR_L_UM
-    vgs = vt + 2.0 * hand["n"] * ut * math.log(math.exp(math.sqrt(i_side / i_spec)) - 1.0)
+    vgs = vt + lvt_overdrive_v(i_side, pair_w, PAIR_L_UM, temp_c)
     return CM_MIN_V - vgs - (4.0 * ut + 0.05)
 
 
@@ -399,8 +395,9 @@ def gate_ff(d: Device) -> float:
 
 
 def wake_ns(cmp: Comparator, process: str, temp_c: float, vdd: float) -> float:
-    """EN to a settled bias: with vbx held low by the start-up, xb4 charges the core's gates and
-    xb5 the tails' gates to their operating points, and the slower of the two sets the wake-up."""
+    """EN to the bias gates charged: with vbx held low by the start-up, xb4 charges the core's gates
+    and xb5 the tails' gates to their operating points. The settling of the bias loop after the
+    start-up lets go is not counted."""
     hand = kit.HAND["pfet_01v8"]
     vt = hand["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
     mirror = device(cmp, "xb4")
@@ -410,7 +407,7 @@ def wake_ns(cmp: Comparator, process: str, temp_c: float, vdd: float) -> float:
     tails = sum(gate_ff(d) for d in cmp.devices if d.g == "vbn" and d.model.startswith("nfet"))
     lvt = kit.HAND["nfet_01v8_lvt"]["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
     regular = kit.HAND["nfet_01v8"]["vt"][process] + kit.VT_TC_V_PER_K * (temp_c - 27.0)
-    core_v = lvt + core_vgs_v(cmp.bias_ua * current_scale(process, "typ", temp_c), CORE_W_UM, CORE_L_UM, temp_c)
+    core_v = lvt + lvt_overdrive_v(cmp.bias_ua * current_scale(process, "typ", temp_c), CORE_W_UM, CORE_L_UM, temp_c)
     tail_v = regular + VBN_OVERDRIVE_V
     return max(core * core_v, tails * tail_v) * 1e-15 / (charge_ua * 1e-6) * 1e9
 

@@ -195,13 +195,21 @@ def lsb_deck(header: str, netlist: str, vdd: float, cdac: Cdac) -> str:
     return "\n".join(lines)
 
 
+def tagged(log: str, tag: str, pattern: str, what: str) -> list[re.Match]:
+    """Every line of the log that starts with tag, parsed by pattern; a garbled one raises."""
+    found = []
+    for m in re.finditer(rf"^{tag} .*$", log, re.M):
+        parsed = re.match(pattern, m[0])
+        if parsed is None:
+            raise ConvertError(f"garbled {what} line: {m[0]!r}")
+        found.append(parsed)
+    return found
+
+
 def read_lsb(log: str) -> dict[int, float]:
     """The LSB in volts of each sign, a quarter of its level shift; a wrong sense raises."""
     found = {}
-    for m in re.finditer(r"^LEVEL_SHIFT .*$", log, re.M):
-        parsed = re.match(rf"^LEVEL_SHIFT ([01]) pre {NUMBER} post {NUMBER}\s*$", m[0])
-        if parsed is None:
-            raise ConvertError(f"garbled level-shift line: {m[0]!r}")
+    for parsed in tagged(log, "LEVEL_SHIFT", rf"^LEVEL_SHIFT ([01]) pre {NUMBER} post {NUMBER}\s*$", "level-shift"):
         sign, step = int(parsed[1]), float(parsed[3]) - float(parsed[2])
         if step * (1 if sign == 0 else -1) >= 0:
             raise ConvertError(f"the level shift of sign {sign} moved the plates {step * 1e3:+.3f} mV, "
@@ -268,10 +276,7 @@ def read_energy(log: str) -> dict[int, tuple[float, ...]]:
     does not add up to its total, raises."""
     found = {}
     pattern = rf"^ENERGY (\d+) total {NUMBER} " + " ".join(f"{source} {NUMBER}" for source in SOURCES) + r"\s*$"
-    for m in re.finditer(r"^ENERGY .*$", log, re.M):
-        parsed = re.match(pattern, m[0])
-        if parsed is None:
-            raise ConvertError(f"garbled energy line: {m[0]!r}")
+    for parsed in tagged(log, "ENERGY", pattern, "energy"):
         total, *split = (float(v) for v in parsed.groups()[1:])
         # echo prints six digits, so each term may be off by 5e-6 of itself
         if abs(sum(split) - total) > 1e-5 * sum(abs(v) for v in (total, *split)):
@@ -283,13 +288,8 @@ def read_energy(log: str) -> dict[int, tuple[float, ...]]:
 
 def read_settle(log: str) -> dict[int, float]:
     """Time (s) of each SETTLE line; a garbled line raises."""
-    found = {}
-    for m in re.finditer(r"^SETTLE .*$", log, re.M):
-        parsed = re.match(rf"^SETTLE (\d+) at {NUMBER}\s*$", m[0])
-        if parsed is None:
-            raise ConvertError(f"garbled settling line: {m[0]!r}")
-        found[int(parsed[1])] = float(parsed[2])
-    return found
+    return {int(parsed[1]): float(parsed[2])
+            for parsed in tagged(log, "SETTLE", rf"^SETTLE (\d+) at {NUMBER}\s*$", "settling")}
 
 
 @dataclass(frozen=True)
@@ -423,18 +423,12 @@ def read(log: str, conversions: list[Conversion]) -> list[Result]:
     found = {}
     pattern = (rf"^CONVERSION (\d+) shift {NUMBER} done {NUMBER} code {NUMBER} vpre {NUMBER} vpost {NUMBER} energy {NUMBER} "
                rf"phases {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$")
-    for m in re.finditer(r"^CONVERSION .*$", log, re.M):
-        parsed = re.match(pattern, m[0])
-        if parsed is None:
-            raise ConvertError(f"garbled conversion line: {m[0]!r}")
+    for parsed in tagged(log, "CONVERSION", pattern, "conversion"):
         found[int(parsed[1])] = [float(v) for v in parsed.groups()[1:]]
     energies, settles = read_energy(log), read_settle(log)
-    delays = {}
-    for m in re.finditer(r"^DECISION .*$", log, re.M):
-        parsed = re.match(rf"^DECISION (\d+) cmp {NUMBER} step {NUMBER} tap1 {NUMBER} tap16 {NUMBER}\s*$", m[0])
-        if parsed is None:
-            raise ConvertError(f"garbled delay line: {m[0]!r}")
-        delays[int(parsed[1])] = [float(v) for v in parsed.groups()[1:]]
+    delays = {int(parsed[1]): [float(v) for v in parsed.groups()[1:]]
+              for parsed in tagged(log, "DECISION", rf"^DECISION (\d+) cmp {NUMBER} step {NUMBER} tap1 {NUMBER} "
+                                                    rf"tap16 {NUMBER}\s*$", "delay")}
     results = []
     for k, c in enumerate(conversions):
         if k not in found:
