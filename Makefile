@@ -5,7 +5,7 @@
 PYTHON ?= python3
 SPEC   ?= specs/fine_11b.toml
 
-.PHONY: all size compare views signoff test characterise clean
+.PHONY: all size compare views signoff test last characterise clean
 
 all: views signoff
 
@@ -37,6 +37,24 @@ test: views
 JOBS      ?= 2
 RAMP_JOBS ?= 2
 OUT       ?= build/characterise
+
+# Each point's L and top code, from the calibrate form of the convert bench,
+# into daeslope/fine/last.toml: the corners at their own supply, at 1.8 V for
+# the energy row, and the crossings. Run again after every change of the layout.
+ENERGY_CORNERS = ss_cold,ss_hot,ff_cold,ff_hot
+CROSSINGS      = sf_hot_low,fs_cold_high,ff_hot_low,ss_cold_high,tt_passives_high
+
+# A point whose calibration residue reaches the line's end fails its run but
+# still prints its clipped L, so the runs' verdicts are left to --write-last,
+# which refuses a run without its L.
+last: views
+	-signoff sim signoff/fine.toml calibrate -j $(JOBS) --out $(OUT)/calibrate
+	-signoff sim signoff/fine.toml calibrate -j $(JOBS) --at vdd=1.8 --corner $(ENERGY_CORNERS) --out $(OUT)/calibrate_1v8
+	-signoff sim signoff/crossings.toml calibrate -j $(JOBS) --corner $(CROSSINGS) --out $(OUT)/calibrate_crossings
+	rm -f daeslope/fine/last.toml
+	$(PYTHON) -m daeslope.fine.convert --write-last $(OUT)/calibrate/spec/calibrate
+	$(PYTHON) -m daeslope.fine.convert --write-last $(OUT)/calibrate_1v8/spec/calibrate
+	$(PYTHON) -m daeslope.fine.convert --write-last $(OUT)/calibrate_crossings/spec/calibrate
 
 characterise: views
 	signoff sim signoff/fine.toml staircase_dense -j $(JOBS) --out $(OUT)/staircase

@@ -84,12 +84,21 @@ def show_slope(spec, stage) -> dict:
         tap = stage.unit_delay_ns[r.corner]
         print(f"  {r.corner:8s} {tap:7.3f} {r.zero_ns:13.3f} {r.zero_ns / tap:6.2f} {r.late_tap:32.2f} "
               f"{r.last_tap:4d}")
-    print(f"\nTiming and energy of one conversion at {spec.supply['vdd_v']:g} V (hand; leads at the slowest corner)")
+    vdd = spec.supply["vdd_v"]
+    print(f"\nTiming and energy of one conversion at {vdd:g} V (hand; leads at the slowest corner, "
+          f"taps and currents at each corner)")
     print("\n".join(energy.lines(rows)))
+
+    from daeslope.fine import delay_line
+    print(f"\nLogic of the {delay_line.taps()}-tap line at tt, every tap switching whatever L is")
+    print("\n".join(energy.logic_lines(delay_line.taps(), stage.tap_stages, stage.liberty["tt"], vdd)))
+
     check = energy.hand_check(rows)
-    print(f"\nHand check against the convert bench: SHIFT to DONE {check['shift_done_ns']:.2f} ns at "
-          f"{energy.CHECK_TIME_CORNER}, energy {check['energy_pj']:.2f} pJ at {energy.CHECK_ENERGY_CORNER}")
-    return {"budget": [vars(r) for r in rows], "hand_check": check}
+    print(f"\nHand check against the convert bench, within a factor of {energy.AGREE:g}:")
+    print(f"  SHIFT to DONE at {energy.CHECK_TIME_CORNER:8s} {check['shift_done_ns']:6.2f} ns")
+    print(f"  energy at {energy.CHECK_ENERGY_CORNER:15s} {check['energy_pj']:6.2f} pJ")
+    budget = [vars(r) | {"margin_pj": r.margin_pj, "total_pj": r.total_pj, "over": r.over()} for r in rows]
+    return {"budget": budget, "hand_check": check}
 
 
 def show_size(path: str) -> int:

@@ -195,6 +195,7 @@ LOGIC = {
     "nand2_1": lambda p: {"Y": not (p["A"] and p["B"])},
     "and4_1":  lambda p: {"X": p["A"] and p["B"] and p["C"] and p["D"]},
     "nand4_1": lambda p: {"Y": not (p["A"] and p["B"] and p["C"] and p["D"])},
+    "nand3_1": lambda p: {"Y": not (p["A"] and p["B"] and p["C"])},
 }
 
 

@@ -33,15 +33,15 @@ they lie.
      - metal 4, at the left end of the comparator's supply line in channel A
    * - VXP, VXN
      - metal 5, on the top-plate lines below the slope array
-   * - RST, SIGN, SHIFT, START, LAST0 to LAST3
+   * - RST, SIGN, SHIFT, START, LAST0 to LAST4
      - metal 3, at the left end of their lines in channel B
    * - EN
      - metal 3, on the comparator's EN line at its lower edge
-   * - T1 to T32, DONE
+   * - T1 to T48, DONE
      - metal 2, on the capture's output pins at its upper edge
 
-The taps of the delay line are the inner nets ``tap1`` to ``tap32``; the
-ports T1 to T32 are the captured code.
+The taps of the delay line are the inner nets ``tap1`` to ``tap48``; the
+ports T1 to T48 are the captured code.
 
 3. Layout
 ---------
@@ -219,15 +219,25 @@ The short forms set them in VDD / 1060, which is up to 9 % under the
 extracted LSB, so their residue beyond the range is 14 of those, at least
 12.8 LSB; at 13 it came to 11.90 LSB at ff_cold, inside the last bin, in
 the sign-off run on the sources of commit 1554433. The full form's calibration run
-then converts 11.125 LSB of each sign with L = 32, and the part's L is
-16 + ceil(D) + 1 from the larger code c, which comes to c + 2
-(``daeslope.fine.convert.last_from_code``).
+then converts 11.125 LSB of each sign with DONE from the line's last tap,
+48, and a residue beyond the range with DONE from tap 30. The capture counts
+the taps that rose before DONE clocks it, so the probe's code less 30 is the
+latency of the TL path in taps, 7 to 9. The part's L is chosen so that its
+top code, L plus that latency, lies two above the later calibration code,
+one above the top bin's lower edge (``daeslope.fine.convert.calibrated``).
+The calibrate form runs these three conversions alone, with the LSB of the
+level shift, and ``make last`` keeps each point's L and top code in
+``daeslope/fine/last.toml``, a generated file: the five corners at their own
+supply, the four ss and ff corners at 1.8 V for the energy row, and the
+five crossings. A calibration code of 47 or 48 clips the top code at 48 and
+fails the calibrate run, with L and the top code still printed.
 
 Every conversion carries the codes that it may give. A residue beyond the
-range must give the top code L, the top-bin residue a code from 1 to L, a
-residue inside the range a code from 1 to L - 1, and a second conversion the
-code of its reference. Code 0 means that the comparator decided at START,
-and L below the top bin that it never decided before the last tap. The bench
+range must give the part's top code within one tap, the top-bin residue a
+code from 1 to one above the top code, a residue inside the range a code
+from 1 to one below the top code, and a second conversion the code of its
+reference. Code 0 means that the comparator decided at START, and the top
+code below the top bin that it never decided before tap L. The bench
 prints each conversion's code beside the codes allowed, and another code
 stops it with the conversion named, before it prints any figure. The
 schematic fine quantizer at tt, whose comparator is not awake at SHIFT,
@@ -243,15 +253,19 @@ the waveforms that its measures and the ramp bench read, which shortened a
 single-conversion run at tt by 7 % and left every printed figure the same
 (2026-12-21).
 
-The short forms run at L = 32 because of their cost: a single top-bin
-conversion at tt on commit ae1d591 took 171 s of one core for 670 time
-points (2618 transistors and 11850 capacitors), so the full form takes
-about half an hour a corner and cannot run at five corners and their 1.8 V
-points within CI's hour on two cores. L = 32 is the largest L that LAST
-selects, where a residue beyond the range raises DONE at the last tap, the
-latest of any residue, so the short forms' conversion time and energy are
-upper bounds on every part's, at the cost of the top-bin residue and of
-the second sign, which only the full form converts.
+The short forms run at each point's L from ``daeslope/fine/last.toml``,
+because of their cost: a single top-bin conversion at tt on commit ae1d591
+took 171 s of one core for 670 time points (2618 transistors and 11850
+capacitors), so the full form takes about half an hour a corner and cannot
+run at five corners and their 1.8 V points within CI's hour on two cores,
+and a calibration in each CI run would add two conversions a corner. At the
+point's L a residue beyond the range raises DONE at tap L, the latest of
+any residue of that part, and must give the top code within one tap (the
+latency was timed from another DONE tap). The 1.8 V energy runs take the L
+of their corner at 1.8 V.
+The short forms leave out the top-bin residue and the second sign, which
+only the full form converts. The table must be written again whenever the
+layout changes; nothing in CI checks that it was (signoff/pending).
 
 6. Results
 ----------

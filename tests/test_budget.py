@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_budget.py   Paper budgets against hand calculations
+# test_budget.py   Paper and conversion budgets against hand calculations
 # ----------------------------------------------------------------------------
 
 import math
@@ -7,6 +7,7 @@ import math
 import pytest
 
 from daeslope import budget, spec
+from daeslope.fine import energy
 
 
 def test_full_scale_loss():
@@ -88,3 +89,87 @@ def test_paper_figures():
 def test_budgets_need_the_paper_section():
     with pytest.raises(budget.BudgetError):
         budget.paper_budgets(spec.load("specs/fine_11b.toml"))
+
+
+# ---- Conversion budget lines -------------------------------------------------
+
+def row(corner="tt", comparator=4.5, logic=4.0, array=0.5, time=14.0):
+    return energy.Budget(corner, 100.0, 10.0, comparator, logic, array, time, 30)
+
+
+def test_lines_of_the_conversion_budget():
+    assert energy.LIMITS_PJ == {"comparator": 4.5, "logic": 4.0, "array": 0.5, "margin": 1.0}
+    assert sum(energy.LIMITS_PJ.values()) == pytest.approx(energy.TOTAL_PJ) == pytest.approx(10.0)
+    assert energy.BUDGET_NS == 14.0
+
+
+def test_total_and_margin():
+    # 4.2 + 3.1 + 0.4 = 7.7 pJ, leaving 2.3 pJ of the 10
+    r = row(comparator=4.2, logic=3.1, array=0.4)
+    assert r.total_pj == pytest.approx(7.7)
+    assert r.margin_pj == pytest.approx(2.3)
+
+
+def test_every_part_on_its_line_passes():
+    assert row().over() == []
+
+
+@pytest.mark.parametrize("parts, over", [
+    ({"comparator": 4.51, "logic": 3.9}, ["comparator"]),
+    ({"logic": 4.01, "comparator": 4.4}, ["logic"]),
+    ({"array": 0.51, "comparator": 4.4}, ["array"]),
+    ({"array": 0.51}, ["array", "margin"]),
+    ({"comparator": 5.51}, ["comparator", "margin", "total"]),
+    ({"time": 14.01}, ["time"]),
+])
+def test_just_past_each_line(parts, over):
+    assert row(**parts).over() == over
+
+
+def test_a_figure_that_is_not_a_number_is_past_its_line():
+    assert row(comparator=math.nan).over() == ["comparator", "margin", "total"]
+    assert row(time=math.nan).over() == ["time"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_each_part_in_either_order(order):
+    first = row("ss_cold", comparator=4.2, logic=3.0, array=0.58, time=14.03)
+    second = row("ff_hot", comparator=6.0, logic=3.0, array=0.39, time=7.14)
+    most = energy.worst([first, second][::order])
+    assert most["comparator"] == ("ff_hot", 6.0)
+    assert most["array"] == ("ss_cold", 0.58)
+    assert most["time"] == ("ss_cold", 14.03)
+    assert most["logic"] == ("all", 3.0)
+    # 6.0 + 3.0 + 0.39 = 9.39 pJ against 4.2 + 3.0 + 0.58 = 7.78 pJ
+    assert most["total"] == ("ff_hot", pytest.approx(9.39))
+    assert most["margin"] == ("ff_hot", pytest.approx(0.61))
+
+
+def test_worst_of_no_corner_fails():
+    with pytest.raises(ValueError, match="no corner"):
+        energy.worst([])
+
+
+def test_printed_budget_table():
+    out = energy.lines([row("ss_cold", comparator=4.2, logic=3.0, array=0.58, time=14.03),
+                        row("ff_hot", comparator=6.0, logic=3.0, array=0.39, time=7.14)])
+    assert out[0].split() == ["corner", "L", "cmp", "uA", "on", "ns", "cmp", "pJ", "logic", "pJ", "array", "pJ",
+                              "margin", "pJ", "total", "pJ", "SHIFT-DONE", "ns", "over"]
+    assert out[1].split() == ["line", "<=4.5", "<=4.0", "<=0.5", ">=1.0", "<=10.0", "<=14.0"]
+    # 4.2 + 3.0 + 0.58 = 7.78 pJ, margin 2.22 pJ
+    assert out[2].split(None, 10) == ["ss_cold", "30", "100.0", "10.00", "4.20", "3.00", "0.58", "2.22", "7.78",
+                                      "14.03", "array, time"]
+    assert out[3].split(None, 10) == ["ff_hot", "30", "100.0", "10.00", "6.00", "3.00", "0.39", "0.61", "9.39",
+                                      "7.14", "comparator, margin"]
+    assert out[4].split() == ["worst", "6.00", "3.00", "0.58", "0.61", "9.39", "14.03"]
+    assert out[5].split() == ["at", "ff_hot", "all", "ss_cold", "ff_hot", "ff_hot", "ss_cold"]
+    # each figure ends under the end of its heading
+    end = lambda line, text: line.index(text) + len(text)
+    for heading, line, figure in [("cmp pJ", 1, "<=4.5"), ("cmp pJ", 2, "4.20"), ("logic pJ", 2, "3.00"),
+                                  ("margin pJ", 2, "2.22"), ("SHIFT-DONE ns", 2, "14.03"),
+                                  ("total pJ", 4, "9.39"), ("array pJ", 5, "ss_cold")]:
+        assert end(out[line], figure) == end(out[0], heading)
+
+
+def test_a_row_within_every_line_prints_none():
+    assert energy.lines([row()])[2].endswith("  none")

@@ -88,6 +88,33 @@ def test_hand_unit_delay_at_tt():
     assert hand["unit_ns"] == pytest.approx((hand["rise_ns"] + hand["fall_ns"]) / 2)
 
 
+def test_tap_loads_are_the_drawn_cells():
+    loads = [(cell.removeprefix("sky130_fd_sc_hd__"), pin) for cell, pin, _ in delay.TAP_LOADS]
+    assert loads == [("buf_1", "A"), ("and2b_1", "B"), ("and2_1", "A"), ("nand3_1", "A"), ("dfxtp_1", "D")]
+
+
+def test_hand_tap_load_is_the_pins_and_the_wire(tt):
+    # 2.103 + 1.641 + 1.462 + 2.301 + 1.678 = 9.185 fF of pins at tt, and the wire
+    pins = [("buf_1", "A"), ("and2b_1", "B"), ("and2_1", "A"), ("nand3_1", "A"), ("dfxtp_1", "D")]
+    total = sum(tt.capacitance(f"sky130_fd_sc_hd__{cell}", pin) * 1e3 for cell, pin in pins)
+    assert total == pytest.approx(9.185, abs=0.001)
+    hand = delay.unit_delay_hand("tt_025C_1v80")
+    assert hand["load_ff"] == pytest.approx(total + delay.TAP_WIRE_FF)
+
+
+def test_hand_tap_follows_the_drawn_tap_at_tt():
+    # taps bench on the extracted 44-tap line: 0.23 ns, taps 2 to 16
+    hand = delay.unit_delay_hand("tt_025C_1v80")["unit_ns"]
+    assert hand == pytest.approx(0.23, rel=0.10)
+
+
+@pytest.mark.parametrize("wire_ff", [8.0, 14.5])
+def test_hand_tap_leaves_the_drawn_tap_with_another_wire(wire_ff):
+    # 0.203 ns at 8 fF and 0.255 ns at 14.5 fF, just outside 0.207 to 0.253 ns
+    hand = delay.unit_delay_hand("tt_025C_1v80", wire_ff=wire_ff)["unit_ns"]
+    assert hand != pytest.approx(0.23, rel=0.10)
+
+
 def test_slow_corner_is_slower_than_fast():
     libs = delay.corner_libs()
     slow = delay.unit_delay_hand(libs["ss_cold"])["unit_ns"]
@@ -236,10 +263,11 @@ def test_missing_measure_raises():
 def test_deck_follows_the_kit_port_order():
     deck = delay.chain_deck("tt", 2.0, 10)
     # buf_1 is A VGND VNB VPB VPWR X, and2b_1 is A_N B VGND VNB VPB VPWR X,
-    # dfrtp_1 is CLK D RESET_B VGND VNB VPB VPWR Q
+    # nand3_1 is A B C VGND VNB VPB VPWR Y, dfxtp_1 is CLK D VGND VNB VPB VPWR Q
     assert "xt1 t0 0 0 vdd vdd t1 sky130_fd_sc_hd__buf_1" in deck
     assert "xl1_1 0 t1 0 0 vdd vdd nc1_1 sky130_fd_sc_hd__and2b_1" in deck
-    assert "xl1_4 0 t1 vdd 0 0 vdd vdd nc1_4 sky130_fd_sc_hd__dfrtp_1" in deck
+    assert "xl1_3 t1 0 0 0 0 vdd vdd nc1_3 sky130_fd_sc_hd__nand3_1" in deck
+    assert "xl1_4 0 t1 0 0 vdd vdd nc1_4 sky130_fd_sc_hd__dfxtp_1" in deck
     with pytest.raises(delay.DelayError):
         delay.instance("xt1", "sky130_fd_sc_hd__buf_1", ["A", "VGND", "VNB", "VPB", "VPWR", "X"], {"A": "t0"})
 

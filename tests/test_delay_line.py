@@ -8,14 +8,15 @@ from daeslope import stdcell
 from daeslope.fine import code_capture, delay_line, schedule
 from daeslope.stdcell import Block, Instance
 
-LAST = 32
+LAST = delay_line.taps()
+BITS = delay_line.last_bits()
 
 
 def rails_after(b: Block, sign: int, shift: bool, reached: int, last: int = LAST) -> dict:
     """Rail of every unit with SHIFT given and taps 1 to reached high."""
     held = tuple(f"T{k}" for k in range(1, last + 1))
     inputs = {"START": reached > 0, "RST": False, "SHIFT": shift, "SIGN": bool(sign)}
-    inputs |= {f"LAST{i}": False for i in range(4)}
+    inputs |= {f"LAST{i}": False for i in range(BITS)}
     inputs |= {f"T{k}": k <= reached for k in range(1, last + 1)}
     values = stdcell.evaluate(b, inputs, held)
     return {u.name: "VREFP" if values[delay_line.port_name(u)] else "VREFN" for u in schedule.units()}
@@ -54,11 +55,15 @@ def test_two_exchanged_drivers_break_the_order():
 
 # ---- Equal tap loads -------------------------------------------------------
 
-def test_every_tap_sees_the_same_gates():
+def test_each_kind_of_tap_sees_its_own_gates():
     b = delay_line.block(LAST)
     loads = delay_line.tap_loads(b)
     assert len(loads) == LAST
-    assert len(set(loads.values())) == 1
+    slope = {loads[f"T{k}"] for k in range(1, 17)}
+    capture = {loads[f"T{k}"] for k in range(17, LAST + 1)}
+    assert len(slope) == 1 and len(capture) == 1
+    swapped = sorted(p if p != "and2_1.A" else "buf_1.A" for p in slope.pop())
+    assert tuple(swapped) == capture.pop()
     delay_line.check_loads(b)
 
 
@@ -85,31 +90,63 @@ def test_a_swapped_chain_differs_from_the_schematic():
     assert nets(natural) != nets(swapped)
 
 
-def test_a_line_shorter_than_the_steps_is_refused():
-    with pytest.raises(stdcell.BlockError, match="shorter"):
-        delay_line.block(15)
-    with pytest.raises(stdcell.BlockError, match="power of two"):
-        delay_line.block(29)
+def test_a_line_no_longer_than_the_steps_is_refused():
+    with pytest.raises(stdcell.BlockError, match="not longer"):
+        delay_line.block(16)
+
+
+def test_a_line_past_what_the_select_decodes_is_refused():
+    assert delay_line.last_bits(48) == 5
+    with pytest.raises(stdcell.BlockError, match="LAST bits"):
+        delay_line.block(49)
+
+
+@pytest.mark.parametrize("last", [17, 20, 33, 44, 48])
+def test_every_length_of_line_selects_each_of_its_taps(last):
+    b = delay_line.block(last)
+    for chosen in (17, (17 + last) // 2, last):
+        assert done_after(b, chosen, chosen - 1, last) is False
+        assert done_after(b, chosen, chosen, last) is True
+
+
+# ---- Slope and capture taps ------------------------------------------------
+
+def test_only_the_slope_taps_drive_sign_gates():
+    b = delay_line.block(LAST)
+    driven = {i.pins["X"] for i in b.devices() if i.cell in ("and2b_1", "and2_1") and i.name.startswith("g")
+              and not i.pins["X"].startswith("nc_")}
+    assert driven == {f"g{k}_{s}" for k in range(1, 17) for s in (0, 1)}
+
+
+def test_each_capture_tap_switches_one_dummy_gate_as_a_slope_tap_does():
+    b = delay_line.block(LAST)
+    held = tuple(f"T{k}" for k in range(1, LAST + 1))
+    for sign in (0, 1):
+        inputs = {"START": True, "RST": False, "SHIFT": True, "SIGN": bool(sign)}
+        inputs |= {f"LAST{i}": False for i in range(BITS)} | {f"T{k}": True for k in range(1, LAST + 1)}
+        values = stdcell.evaluate(b, inputs, held)
+        assert [values[f"g{k}_{s}"] for k in (1, 16) for s in (0, 1)] == [not sign, bool(sign)] * 2
+        assert all(not values[f"nc_g{k}_0"] and values[f"nc_g{k}_1"] for k in range(17, LAST + 1))
 
 
 # ---- DONE tap ----------------------------------------------------------------
 
-def done_after(b: Block, last: int, reached: int) -> bool:
+def done_after(b: Block, last: int, reached: int, line: int = LAST) -> bool:
     inputs = {"START": True, "RST": False, "SHIFT": True, "SIGN": False}
-    inputs |= {f"LAST{i}": bool(delay_line.last_code(last) >> i & 1) for i in range(4)}
-    inputs |= {f"T{k}": k <= reached for k in range(1, LAST + 1)}
-    values = stdcell.evaluate(b, inputs, tuple(f"T{k}" for k in range(1, LAST + 1)))
+    inputs |= {f"LAST{i}": bool(delay_line.last_code(last, line) >> i & 1) for i in range(delay_line.last_bits(line))}
+    inputs |= {f"T{k}": k <= reached for k in range(1, line + 1)}
+    values = stdcell.evaluate(b, inputs, tuple(f"T{k}" for k in range(1, line + 1)))
     return values["TL"]
 
 
-@pytest.mark.parametrize("last", [17, 23, 29, 32])
+@pytest.mark.parametrize("last", [17, 23, 29, 32, 40, LAST])
 def test_last_selects_the_tap_that_raises_done(last):
     b = delay_line.block(LAST)
     assert done_after(b, last, last - 1) is False
     assert done_after(b, last, last) is True
 
 
-@pytest.mark.parametrize("last", [16, 33])
+@pytest.mark.parametrize("last", [16, LAST + 1])
 def test_a_done_tap_outside_the_selectable_range_is_refused(last):
     with pytest.raises(stdcell.BlockError, match="outside"):
         delay_line.last_code(last)

@@ -42,8 +42,9 @@ def hand() -> dict[str, float]:
 
 # ---- The two points ----------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_time): the hand's own "
-                                       "L of 23 at ss_cold against the calibration's clipped code 32")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_time): the record is "
+                                       "of commit d4a4ba4, two buf_1 a tap and L = 32 at ss_cold, against the "
+                                       "hand's one buf_1 a tap and its own L of 23")
 def test_shift_to_done_at_ss_cold_agrees_with_the_bench():
     assert energy.agrees(hand()["shift_done_ns"], bench("ss_cold", "conversion_ns"))
 
@@ -58,8 +59,9 @@ def test_shift_to_done_at_ss_cold_agrees_with_the_formula_at_the_benchs_own_l():
     assert energy.agrees(formula, bench("ss_cold", "conversion_ns"))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_energy): the hand "
-                                       "counts pin capacitance and the comparator's sized current only")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_energy): the record is "
+                                       "of commit d4a4ba4, whose capture flip-flops held a reset in contention, "
+                                       "and the hand counts node capacitance and the comparator's sized current only")
 def test_energy_at_tt_agrees_with_the_bench():
     assert energy.agrees(hand()["energy_pj"], bench("tt", "energy_pj"))
 
@@ -80,6 +82,29 @@ def test_a_missing_or_non_positive_figure_fails(hand_value, bench_value):
         energy.agrees(hand_value, bench_value)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_checks_take_their_own_corners_in_either_order(order):
+    # ss_cold is not the longest nor tt the most energetic here, and the checks still take them
+    rows = [energy.Budget("ss_cold", 100.0, 20.0, 3.0, 4.0, 0.5, 12.0),
+            energy.Budget("tt", 100.0, 15.0, 2.0, 4.0, 0.4, 13.0),
+            energy.Budget("ff_hot", 100.0, 14.0, 6.0, 4.0, 0.3, 7.0)][::order]
+    assert energy.hand_check(rows) == {"shift_done_ns": 12.0, "energy_pj": pytest.approx(6.4)}
+
+
+def test_printed_hand_check_points(capsys):
+    from daeslope import cli
+    from daeslope.fine import stage
+
+    spec = specs.load("specs/fine_11b.toml")
+    data = cli.show_slope(spec, stage.size(spec))
+    out = capsys.readouterr().out.splitlines()
+    at = out.index("Hand check against the convert bench, within a factor of 1.5:")
+    assert out[at + 1].split() == ["SHIFT", "to", "DONE", "at", "ss_cold", f"{data['hand_check']['shift_done_ns']:.2f}",
+                                   "ns"]
+    assert out[at + 2].split() == ["energy", "at", "tt", f"{data['hand_check']['energy_pj']:.2f}", "pJ"]
+    assert data["hand_check"] == hand()
+
+
 def test_a_budget_without_the_checked_corners_fails():
     rows = [r for r in energy.budget(specs.load("specs/fine_11b.toml")) if r.corner != "ss_cold"]
     with pytest.raises(ValueError, match="ss_cold"):
@@ -90,6 +115,15 @@ def test_a_garbled_record_fails(tmp_path):
     bad = tmp_path / "record.txt"
     bad.write_text("convert_full tt conversion_ns 17\n")
     with pytest.raises(ValueError, match="garbled"):
+        record(bad)
+
+
+@pytest.mark.parametrize("line", ["convert_full tt: conversion_ns=seventeen\n",
+                                  "convert_full tt: conversion_ns\n"])
+def test_a_record_figure_that_is_not_a_number_fails(tmp_path, line):
+    bad = tmp_path / "record.txt"
+    bad.write_text(line)
+    with pytest.raises(ValueError):
         record(bad)
 
 

@@ -32,10 +32,11 @@ def linear_curve(offset: float = 10.0, tap: float = 1.0) -> Curve:
     return Curve(residues, [r + offset for r in residues], tap)
 
 
-def make(text: str, offset: float = 10.0, last: int = 32, cdac: int = 0) -> Model:
+def make(text: str, offset: float = 10.0, last: int = 32, cdac: int = 0, select: int | None = None) -> Model:
     plates = model.plates(text, "typ", cdac)
     weights = {s: model.weights(plates, s, 1.8) for s in (0, 1)}
-    return Model(weights, {0: linear_curve(offset), 1: linear_curve(offset)}, model.uniform_taps(1.0), last)
+    return Model(weights, {0: linear_curve(offset), 1: linear_curve(offset)}, model.uniform_taps(1.0), last,
+                 select=select)
 
 
 # ---- Plates and weights ----------------------------------------------------
@@ -99,6 +100,31 @@ def test_code_is_zero_below_the_range_and_the_clipped_count_beyond_it():
     assert m.code(12.5, 0) == 30
     assert m.code(2.5, 1) == 12
     assert [m.code(r, 0) for r in (0.5, 1.5, 2.5)] == [10, 11, 12]
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_a_decision_from_the_done_tap_on_gives_the_top_code(sign):
+    # decision x + 10 ns after START with a tap a ns, so tap 20 rises as x = 10 decides
+    m = make(netlist(), last=28, select=20)
+    assert m.code(10.0 - 0.01, sign) == 19
+    assert m.code(10.0 + 0.01, sign) == 28
+    assert m.code(12.5, sign) == 28
+    assert make(netlist(), last=28).code(10.0 + 0.01, sign) == 20
+
+
+def test_a_count_before_the_done_tap_clips_at_the_top_code():
+    # a late capture of the decision at 19.99 ns counts to tap 31, past the top code
+    m = make(netlist(), last=28, select=20)
+    m.capture_ns = {0: 12.0, 1: 12.0}
+    assert m.code(10.0 - 0.01, 0) == 28
+    m.capture_ns = {0: 8.0, 1: 8.0}
+    assert m.code(10.0 - 0.01, 0) == 27
+
+
+@pytest.mark.parametrize("select", [0, 29])
+def test_a_done_tap_outside_one_to_the_top_code_is_refused(select):
+    with pytest.raises(ModelError, match=f"DONE tap {select} lies outside 1 to the top code 28"):
+        make(netlist(), last=28, select=select)
 
 
 def test_capture_and_decision_shifts_move_the_edges_by_their_taps():

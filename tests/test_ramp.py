@@ -19,7 +19,7 @@ CDAC   = convert.Cdac(1048, 1060, 2.0, 2.0)
 
 
 def point(sign, residue, code, capture=None, taps=None):
-    taps = taps if taps is not None else [TAP * k for k in range(1, 33)]
+    taps = taps if taps is not None else [TAP * k for k in range(1, convert.TAPS + 1)]
     return Point(sign, residue, code, 0.0, None, capture, taps, 1.8, None)
 
 
@@ -30,7 +30,8 @@ def step(t, at, low=0.0, high=VDD, width=0.02e-9):
 
 
 def waves(sign=0, code=14, lsb=1.8e-3, residue=0.5, decide=None):
-    """A conversion drawn by hand: taps every TAP ns from START, DONE and the capture clock at the decision."""
+    """A conversion drawn by hand: every tap of the line TAP ns after the one before from START, DONE
+    and the capture clock at the decision. The last tap rises 0.4 ns before the run ends."""
     t = np.linspace(0, 30e-9, 30001)
     decide = decide if decide is not None else START + (code + 0.5) * TAP - 0.3
     towards = 1 if sign == 0 else -1
@@ -40,7 +41,7 @@ def waves(sign=0, code=14, lsb=1.8e-3, residue=0.5, decide=None):
     # residue split over both plates; the shift moves both, each slope step one plate
     vp = -towards * residue * lsb / 2 + 0 * t - towards * 2 * lsb * (t > SHIFT * 1e-9)
     vn = towards * residue * lsb / 2 + 0 * t + towards * 2 * lsb * (t > SHIFT * 1e-9)
-    for k in range(1, 33):
+    for k in range(1, convert.TAPS + 1):
         fire = (START + k * TAP) * 1e-9
         w[f"v(xq.tap{k})"] = step(t, fire)
         w[f"v(t{k})"] = step(t, decide * 1e-9 + 0.3e-9) if k <= code else 0 * t
@@ -111,6 +112,25 @@ def test_deck_runs_each_conversion_in_turn_and_writes_its_raw_file():
         body.index("tran 0.1n 30.0000n") < body.index("write c0002_s1.raw")
     assert "alter vsgn dc = 1.8" in body and ".option klu chgtol=1e-15" in text
     assert text.splitlines()[0].startswith("* ramp")
+
+
+def test_runs_select_the_setups_done_tap_else_the_top_code(monkeypatch):
+    texts = []
+
+    def fake(folder, decks, jobs):
+        texts.extend(text for text, _ in decks.values())
+        return {name: waves(0, code=14) for _, names in decks.values() for name in names}
+
+    monkeypatch.setattr(ramp, "simulate", fake)
+    s = setup()
+    s.tap_ns, s.select = TAP, 30
+    found, = ramp.run_points(s, [(0, 0.5)], 38)
+    s.select = None
+    ramp.run_points(s, [(0, 0.5)], 38)
+    sources = [[line for line in text.splitlines() if line.startswith("vl")] for text in texts]
+    assert sources == [[f"vl{i}   last{i} 0 {VDD if bit else 0}" for i, bit in enumerate(convert.last_bits(tap))]
+                       for tap in (30, 38)]
+    assert found.code == 14
 
 
 def test_deck_drives_vdda_vdd_and_vrefp_as_the_convert_bench_does():
@@ -262,7 +282,7 @@ def test_measure_reads_a_conversion_in_the_second_period_of_a_chained_run():
 
 def test_the_drawn_taps_of_a_short_run_are_extended_at_their_mean_tap():
     taps = ramp.drawn_taps(point(0, 1.0, 30, taps=[0.3, 0.6, 0.9]))
-    assert len(taps) == 32 and taps[-1] == pytest.approx(0.3 * 32)
+    assert len(taps) == convert.TAPS and taps[-1] == pytest.approx(0.3 * convert.TAPS)
     with pytest.raises(RampError, match="second tap"):
         ramp.drawn_taps(point(0, 1.0, 30, taps=[0.3]))
 

@@ -247,7 +247,7 @@ def test_a_crossing_tap_is_the_chain_at_its_corner(tmp_path):
     from daeslope.fine import delay
 
     tap, _, source = sc.timing("tt_again", str(ROOT / "specs" / "fine_11b.toml"), ("tt", 1.8, 27.0), tmp_path / "a")
-    named = delay.unit_delay_ngspice("tt", folder=tmp_path / "b", stages=2)["unit_ns"]
+    named = delay.unit_delay_ngspice("tt", folder=tmp_path / "b", stages=1)["unit_ns"]
     assert source == "chain" and tap == pytest.approx(named, rel=1e-6)
 
 

@@ -12,7 +12,7 @@ LAST = delay_line.taps()
 
 
 def blocks():
-    _, line = delay_line.plan(LAST, 2, top.plate_pins())
+    _, line = delay_line.plan(LAST, 1, top.plate_pins())
     _, capture = code_capture.plan(LAST, line)
     return line, capture
 
@@ -90,9 +90,9 @@ def test_the_capture_outputs_are_the_top_level_taps_and_its_inputs_the_line_taps
 
 
 def test_the_port_order():
-    taps = [f"T{k}" for k in range(1, 33)]
+    taps = [f"T{k}" for k in range(1, LAST + 1)]
     assert top.PORTS == ["VDD", "VDDA", "VSS", "VREFP", "VREFN", "VXP", "VXN", "RST", "EN", "SIGN", "SHIFT",
-                         "START", "LAST0", "LAST1", "LAST2", "LAST3", *taps, "DONE"]
+                         "START", "LAST0", "LAST1", "LAST2", "LAST3", "LAST4", *taps, "DONE"]
 
 
 # ---- Comparator port lines -------------------------------------------------
@@ -130,6 +130,12 @@ def comparator(inp: float, inn: float, **moved) -> dict:
     return {"pins": {n: (x, 9.28) for n, x in pins.items()}, "x1": 230.81}
 
 
+def turn(inn: float) -> float:
+    """x of the turned comparator's origin: its own width, or far enough right that INN clears the logic."""
+    line, _ = blocks()
+    return max(230.81 + 0.2, line.width() + top.M5_W + top.M5_GAP + inn)
+
+
 def climbs(drawn) -> list[float]:
     """x of each metal 5 line that climbs to the comparator."""
     return sorted(round((c[2] + c[4]) / 2, 3) for c in drawn.drawn.commands
@@ -139,14 +145,20 @@ def climbs(drawn) -> list[float]:
 def test_close_inputs_keep_the_positive_line_a_metal_5_pitch_right_of_the_negative_one():
     line, capture = blocks()
     drawn = top.plan(line, capture, ARRAY, comparator(98.0, 101.3))
-    inn = round(231.01 - 101.3, 3)
+    inn = round(turn(101.3) - 101.3, 3)
     assert climbs(drawn) == [pytest.approx(inn), pytest.approx(inn + top.M5_W + top.M5_GAP)]
 
 
 def test_inputs_far_apart_climb_straight_to_their_lines():
     line, capture = blocks()
     drawn = top.plan(line, capture, ARRAY, comparator(90.325, 96.005))
-    assert climbs(drawn) == [pytest.approx(231.01 - 96.005), pytest.approx(231.01 - 90.325)]
+    assert climbs(drawn) == [pytest.approx(turn(96.005) - 96.005), pytest.approx(turn(96.005) - 90.325)]
+
+
+def test_the_comparator_inputs_clear_the_logic():
+    line, capture = blocks()
+    drawn = top.plan(line, capture, ARRAY, comparator(90.325, 96.005))
+    assert min(climbs(drawn)) >= line.width() + top.M5_W + top.M5_GAP - 1e-9
 
 
 def test_inputs_in_the_other_order_are_refused():
@@ -166,6 +178,6 @@ def test_vdda_enters_on_its_own_metal_4_line():
 
 def test_a_hold_line_under_the_output_is_refused():
     line, capture = blocks()
-    under_out = 231.01 - top.edge_pins(capture, "top")["CMP"]
+    under_out = turn(96.005) - top.edge_pins(capture, "top")["CMP"]
     with pytest.raises(top.TopError, match="HD and OUT|OUT and HD"):
         top.plan(line, capture, ARRAY, comparator(90.325, 96.005, HD=under_out))

@@ -157,7 +157,7 @@ def report(rows: list[Agreement], run: str, samples: int = SAMPLES, budgets: lis
                   f"cap_mim_m3_1 ({stage.unit_ff['typ']:.3f} fF typical, {stage.unit_ff['low']:.3f} fF to "
                   f"{stage.unit_ff['high']:.3f} fF at the passive corners). The delay line's tap is "
                   f"{stage.tap_stages} sky130_fd_sc_hd__buf_1 driving the next tap, its and2b_1 and and2_1 SIGN gates, its "
-                  "nand2_1 LAST select and its dfrtp_1, with 4 fF of wire. "
+                  f"nand3_1 DONE select and its dfxtp_1, with {delay.TAP_WIRE_FF:g} fF of wire. "
                   "The comparator delay is the hand estimate for a one-LSB step. The figures by corner are "
                   "listed below.", "",
                   "| Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |", "|---|---|---|---|---|"]

@@ -5,7 +5,10 @@
 # with its input high, clocked by START AND (decision OR tap L): a level that
 # is already high at START gives count zero, and chatter after DONE cannot
 # clock the tap flip-flops again. TL is the delay line's copy of tap L.
-# Column c holds taps 3c+1 to 3c+3. From SHIFT to START the head holds the
+# The tap flip-flops have no reset: each conversion's DONE loads every one
+# of them, and a reset asserted while DONE still clocks them would hold them
+# all in contention. Column c holds taps 3c+1 to 3c+3 and lies over their
+# three slices of the delay line. From SHIFT to START the head holds the
 # comparator (HOLD) and tips its output to the level that means "not crossed",
 # high for SIGN 1 (HU) and low for SIGN 0 (HD).
 
@@ -14,8 +17,9 @@ from __future__ import annotations
 from daeslope import stdcell
 from daeslope.stdcell import Block, Instance, pack
 
-FLOP    = "dfrtp_1"
-COLUMN  = 9.66              # well tap and one flip-flop
+FLOP    = "dfxtp_1"         # tap flip-flops, without reset
+DONE_FF = "dfrtp_1"         # DONE, cleared by RST
+COLUMN  = 11.04             # three slices of the delay line: well tap and one flip-flop a row
 HEAD    = 11.04             # decision, clock and reset drivers, hold gates
 ROWS    = 3
 RAILS   = ("VDD", "VSS", "VDD", "VSS")
@@ -39,10 +43,10 @@ def block(last: int, width: float | None = None) -> Block:
                 Instance("hd", "nor2b_1", {"A": "SIGN", "B_N": "HOLD", "Y": "HD"})], 0, HEAD)
     pack(b, 1, [well(1, 0), Instance("trig", "and2_1", {"A": "START", "B": "any", "X": "trig"}),
                 Instance("tie", "conb_1", {"HI": "hi", "LO": "nc_lo"}),
-                Instance("rstb", "inv_4", {"A": "RST", "Y": "rstb"}),
+                Instance("rstb", "inv_1", {"A": "RST", "Y": "rstb"}),
                 Instance("hold", "nor2b_1", {"A": "START", "B_N": "SHIFT", "Y": "HOLD"}),
                 Instance("hu", "and2_1", {"A": "HOLD", "B": "SIGN", "X": "HU"})], 0, HEAD)
-    pack(b, 2, [well(2, 0), Instance("done", FLOP, {"D": "hi", "CLK": "trig", "RESET_B": "rstb", "Q": "DONE"})],
+    pack(b, 2, [well(2, 0), Instance("done", DONE_FF, {"D": "hi", "CLK": "trig", "RESET_B": "rstb", "Q": "DONE"})],
          0, HEAD)
 
     # tap flip-flops, three to a column
@@ -54,8 +58,8 @@ def block(last: int, width: float | None = None) -> Block:
             if k > last:
                 pack(b, row, [], x, x + COLUMN)
                 continue
-            pack(b, row, [well(row, x), Instance(f"ff{k}", FLOP, {"D": f"T{k}", "CLK": "ck", "RESET_B": "rstb",
-                                                                   "Q": f"Q{k}"})], x, x + COLUMN)
+            pack(b, row, [well(row, x), Instance(f"ff{k}", FLOP, {"D": f"T{k}", "CLK": "ck", "Q": f"Q{k}"})],
+                 x, x + COLUMN)
     end = HEAD + columns * COLUMN
     if width is not None:
         if width < end:

@@ -13,14 +13,17 @@
 # from SHIFT.
 #
 # The full form, outside CI, first sets the LSB from the level shift and
-# converts 11.125 LSB of each sign with the last tap at 32; the part's
-# L = 16 + ceil(D) + 1 follows from the code (plan 3.3). It then converts,
-# for each sign, 0.5 LSB, a residue beyond the range, one in the top 1/32
-# LSB of the last bin, and 0.5 LSB of the other sign 50 ns after that top
-# code (rule R1), which must give the code that 0.5 LSB of that sign gave
-# first. The short forms in CI run at L = 32, an upper bound on every
-# part's L, with fewer conversions (see forms). The short form's transient
-# is shared with the ramp bench at the same corner (see Shared transient).
+# calibrates: it converts 11.125 LSB of each sign with DONE from the line's
+# last tap, and a residue beyond the range with DONE from tap 30, which
+# times the capture's latency (see Calibration). It then converts, for each
+# sign, 0.5 LSB, a residue beyond the range, one in the top 1/32 LSB of the
+# last bin, and 0.5 LSB of the other sign 50 ns after that top code (rule
+# R1), which must give the code that 0.5 LSB of that sign gave first. The
+# calibrate form runs the calibration alone, and daeslope/fine/last.toml
+# keeps each point's L and top code from it. The short forms in CI run at
+# the point's L from that table, with fewer conversions (see forms). The
+# short form's transient is shared with the ramp bench at the same corner
+# (see Shared transient).
 
 from __future__ import annotations
 
@@ -66,6 +69,11 @@ SHIFT_LSB   = staircase.SHIFT_LSB
 SETTLE_LSB  = 0.1           # top plates settled within this of their value at START
 TAPS        = delay_line.taps()
 MAX_LAST    = TAPS          # the last tap that LAST selects
+LAST_TABLE  = Path(__file__).with_name("last.toml")
+PROBE_LAST  = 30            # DONE tap of the calibration's beyond-range conversion
+STEPS_AND_ONE = 17          # the first tap that LAST selects
+SLOPE_TAPS  = (2, 16)       # tap 1 holds the chain's input gate
+CAPTURE_TAP = 18            # from here to the tap before L
 
 
 class ConvertError(ValueError):
@@ -91,6 +99,7 @@ class Result:
     delay_tap:   float | None           # comparator delay after the crossing step, 0.5 LSB only
     supplies_pj: tuple = ()             # VDDA, VDD and VREFP over the window of energy_pj
     settle_ns:   float | None = None    # SHIFT to settled top plates, beyond the range only
+    taps_ns:     tuple = ()             # each tap's rise, beyond the range only
 
     @property
     def conversion_ns(self) -> float:
@@ -166,7 +175,7 @@ def last_bits(last: int) -> list[int]:
         code = delay_line.last_code(last)
     except stdcell.BlockError as error:
         raise ConvertError(str(error)) from None
-    return [code >> i & 1 for i in range(delay_line.LAST_BITS)]
+    return [code >> i & 1 for i in range(delay_line.last_bits())]
 
 
 # ---- Level shift ---------------------------------------------------------
@@ -184,7 +193,7 @@ def lsb_deck(header: str, netlist: str, vdd: float, cdac: Cdac) -> str:
         f"vshf  shift 0 {pwl([(1.0, 3.0), (5.0, 7.0)], str(vdd))}",
         f"vsgn  sign  0 {pwl([(4.0, 8.0)], str(vdd))}",
         "vrst  rst   0 0", f"ven   en    0 {vdd}", "vsta  start 0 0",
-        *[f"vl{i}   last{i} 0 {vdd}" for i in range(delay_line.LAST_BITS)],
+        *[f"vl{i}   last{i} 0 {vdd}" for i in range(delay_line.last_bits())],
         dut(), SOLVER,
         ".control", f"tran {STEP_NS}n 8n", "let vd = v(vxp) - v(vxn)",
     ]
@@ -333,7 +342,7 @@ def controller(vdd: float) -> list[str]:
 
 
 def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conversions: list[Conversion],
-         last: int, lsb: dict[int, float], waves: bool = False) -> str:
+         last: int | list[int], lsb: dict[int, float], waves: bool = False) -> str:
     """One transient that runs the conversions a period apart, and the measures of each; with waves
     it also writes the waveforms that the ramp bench reads."""
     if not conversions:
@@ -364,8 +373,18 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
     for net in ("en", "rst", "shift", "start"):
         lines += [f"r{net} {net}x {net} 1k", f"c{net} {net} 0 10f"]
     lines.append(f"vsgn  sign 0 {steps([(0.0, '0')] + sign)}")
-    for i, bit in enumerate(last_bits(last)):
-        lines.append(f"vl{i}   last{i} 0 {vdd if bit else 0}")
+    selects = [last] * count if isinstance(last, int) else list(last)
+    if len(selects) != count:
+        raise ConvertError(f"{len(selects)} DONE taps for {count} conversions")
+    if len(set(selects)) == 1:
+        for i, bit in enumerate(last_bits(selects[0])):
+            lines.append(f"vl{i}   last{i} 0 {vdd if bit else 0}")
+    else:
+        # LAST changes while RST holds the line, a period at a time
+        bits = [last_bits(select) for select in selects]
+        for i in range(len(bits[0])):
+            changes = [(k * PERIOD_NS + 0.1, f"{vdd if b[i] else 0}") for k, b in enumerate(bits)]
+            lines.append(f"vl{i}   last{i} 0 {steps([(0.0, changes[0][1])] + changes[1:])}")
     lines += [
         dut(),
         SOLVER,
@@ -394,6 +413,10 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
         lines.append(f"let code_{k} = " + " + ".join(f"(q{j}_{k} gt {half})" for j in range(1, TAPS + 1)))
         if beyond(c):
             lines += settle_lines(k, ts, tst)
+            window = f"from={tst:.4f}n to={t0 + PERIOD_NS:.4f}n"
+            lines += [f"meas tran tt{j}_{k} when v(xq.tap{j})={half} rise=1 {window}"
+                      for j in range(1, selects[k] + 1)]
+            lines.append(f"echo \"TAPS {k} " + " ".join(f"$&tt{j}_{k}" for j in range(1, selects[k] + 1)) + "\"")
         lines.append(f"echo \"CONVERSION {k} shift {ts:.4f} done $&td_{k} code $&code_{k} vpre $&vpre_{k} vpost $&vpost_{k} "
                      f"energy $&e_{k} phases $&ew_{k} $&el_{k} $&es_{k} $&er_{k}\"")
         if abs(c.residue - HALF_RES) < 1e-9:
@@ -413,7 +436,14 @@ def deck(header: str, netlist: str, vdd: float, timing: Timing, cdac: Cdac, conv
 
 # ---- Reading ---------------------------------------------------------------
 
-NUMBER = r"([-+0-9.eE]+)"
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+def number_list(text: str, what: str) -> list[float]:
+    try:
+        return [float(v) for v in text.split()]
+    except ValueError:
+        raise ConvertError(f"garbled {what}: {text[:80]!r}") from None
 
 
 def read(log: str, conversions: list[Conversion]) -> list[Result]:
@@ -429,6 +459,8 @@ def read(log: str, conversions: list[Conversion]) -> list[Result]:
     delays = {int(parsed[1]): [float(v) for v in parsed.groups()[1:]]
               for parsed in tagged(log, "DECISION", rf"^DECISION (\d+) cmp {NUMBER} step {NUMBER} tap1 {NUMBER} "
                                                     rf"tap16 {NUMBER}\s*$", "delay")}
+    taps = {int(parsed[1]): number_list(parsed[2], f"taps of conversion {parsed[1]}")
+            for parsed in tagged(log, "TAPS", r"^TAPS (\d+) (\S+(?: \S+)*)\s*$", "taps")}
     results = []
     for k, c in enumerate(conversions):
         if k not in found:
@@ -440,8 +472,13 @@ def read(log: str, conversions: list[Conversion]) -> list[Result]:
         if abs(energies[k][0] - energy) > 1e-9 * abs(energy):
             raise ConvertError(f"conversion {k}: the energy line's total {energies[k][0]!r} is not the "
                                f"conversion's {energy!r}")
-        settle = None
+        settle, tap_times = None, ()
         if beyond(c):
+            if k not in taps:
+                raise ConvertError(f"conversion {k} printed no tap times")
+            tap_times = tuple(t * 1e9 for t in taps[k])
+            if any(b <= a for a, b in zip(tap_times, tap_times[1:])):
+                raise ConvertError(f"conversion {k}: the tap times are out of order")
             if k not in settles:
                 raise ConvertError(f"conversion {k} printed no settling of the top plates")
             if not shift < settles[k] < done:
@@ -469,27 +506,122 @@ def read(log: str, conversions: list[Conversion]) -> list[Result]:
             delay = (cmp - at_step) / tap
         results.append(Result(c, shift * 1e9, done * 1e9, round(code), lsb * 1e3, residue, energy * 1e12,
                               tuple(p * 1e12 for p in phases), delay,
-                              tuple(e * 1e12 for e in energies[k][1:]), settle))
+                              tuple(e * 1e12 for e in energies[k][1:]), settle, tap_times))
     return results
 
 
-def last_from_code(code: int) -> int:
-    """L from the code of the calibration residue: the decision fell between taps code and code + 1,
-    so D is below code + 1 - 16 taps and L = 16 + ceil(D) + 1 is at most code + 2."""
-    if not 0 < code <= TAPS:
-        raise ConvertError(f"calibration code {code} is outside 1 to {TAPS}")
-    return min(code + 2, MAX_LAST)
+def tap_agreement(times_ns: tuple, last: int) -> tuple[float, float, float]:
+    """Mean slope tap (2 to 16), mean capture tap (18 to the tap before L), and how far the second
+    departs from the first, in magnitude."""
+    if len(times_ns) < last or last < CAPTURE_TAP + 1:
+        raise ConvertError(f"{len(times_ns)} tap times for L = {last}: no capture tap to compare")
+    gaps = [b - a for a, b in zip(times_ns, times_ns[1:])]       # gaps[j - 2] is tap j
+    slope = gaps[SLOPE_TAPS[0] - 2:SLOPE_TAPS[1] - 1]
+    capture = gaps[CAPTURE_TAP - 2:last - 2]
+    slope_ns, capture_ns = sum(slope) / len(slope), sum(capture) / len(capture)
+    return slope_ns, capture_ns, abs(capture_ns / slope_ns - 1)
+
+
+# ---- L of each corner --------------------------------------------------------
+# Each part sets L from its own calibration (plan 3.3). The calibrate form
+# finds it at a corner, and last.toml keeps it for the short forms.
+
+def read_last_table(path: Path = LAST_TABLE) -> dict[str, Part]:
+    """Each calibrated point's L and top code; a point is a corner, or CORNER_vdd_V away from its
+    own supply."""
+    import tomllib
+
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConvertError(f"cannot read {path}: {error}") from None
+    lasts, tops = table.get("last"), table.get("top")
+    if not isinstance(lasts, dict) or not lasts or not isinstance(tops, dict):
+        raise ConvertError(f"{path} has no [last] and [top] tables")
+    if set(lasts) != set(tops):
+        raise ConvertError(f"{path}: [last] and [top] name other points")
+    found = {}
+    for point, last in lasts.items():
+        top = tops[point]
+        if not isinstance(last, int) or not STEPS_AND_ONE <= last <= MAX_LAST:
+            raise ConvertError(f"{path}: L = {last!r} at {point} is outside {STEPS_AND_ONE} to {MAX_LAST}")
+        if not isinstance(top, int) or not last <= top <= MAX_LAST:
+            raise ConvertError(f"{path}: top code {top!r} at {point} is outside {last} to {MAX_LAST}")
+        found[point] = Part(last, top)
+    return found
+
+
+def point_name(corner: str, vdd: float, own: float | None) -> str:
+    """The table's name for a run: the corner at its own supply, else the corner and the supply."""
+    return corner if own is not None and abs(own - vdd) < 1e-9 else f"{corner}_vdd_{vdd:g}"
+
+
+def run_point(corner: str, vdd: float, own: float | None, folder: Path) -> str:
+    """The point of a sign-off run: its folder's name, which sign-off gives as the corner or as the
+    corner and the supply; a crossing has no own supply in the specification to tell them by."""
+    name = Path(folder).name
+    if name == corner or name == f"{corner}_vdd_{vdd:g}":
+        return name
+    return point_name(corner, vdd, own)
+
+
+def corner_last(point: str, path: Path = LAST_TABLE) -> Part:
+    table = read_last_table(path)
+    if point not in table:
+        raise ConvertError(f"{path} holds no L for {point}: run the calibrate form there")
+    return table[point]
+
+
+def write_last_table(runs: Path, path: Path = LAST_TABLE) -> dict[str, Part]:
+    """Merge the L and top code that the calibrate bench printed at each point (RUNS/POINT/command.log)
+    into the table."""
+    found = {}
+    for log in sorted(Path(runs).glob("*/command.log")):
+        text = log.read_text(errors="replace")
+        lasts = re.findall(r"^last_tap = (\d+)\s*$", text, re.M)
+        tops = re.findall(r"^top_code = (\d+)\s*$", text, re.M)
+        if len(lasts) != 1 or len(tops) != 1 or not re.search(r"^# form calibrate;", text, re.M):
+            raise ConvertError(f"{log} is no calibrate run with one last_tap and one top_code line")
+        found[log.parent.name] = Part(int(lasts[0]), int(tops[0]))
+    if not found:
+        raise ConvertError(f"{runs} holds no POINT/command.log of the calibrate bench")
+    for point, part in found.items():
+        if not STEPS_AND_ONE <= part.last <= part.top <= MAX_LAST:
+            raise ConvertError(f"{runs}/{point}: L = {part.last} and top code {part.top} do not lie in order "
+                               f"within {STEPS_AND_ONE} to {MAX_LAST}")
+    table = read_last_table(path) if Path(path).exists() else {}
+    table |= found
+    clipped = sorted(point for point, part in table.items() if part.top == MAX_LAST)
+    # a point such as ss_cold_vdd_1.8 holds a dot, so every key is quoted
+    width = max(len(c) for c in table) + 2
+    key = lambda point: f'"{point}"'.ljust(width)
+    lines = ["# last.toml   L and top code of each point, from the calibrate form of the convert bench",
+             "# Generated by python3 -m daeslope.fine.convert --write-last RUNS; not edited by hand.",
+             *([f"# Top code clipped at the line's last tap: {', '.join(clipped)}."] if clipped else []),
+             "", "[last]", *[f"{key(p)} = {table[p].last}" for p in table],
+             "", "[top]", *[f"{key(p)} = {table[p].top}" for p in table]]
+    text = "\n".join(lines) + "\n"
+    staged = Path(path).with_suffix(".new")
+    staged.write_text(text)
+    try:
+        if read_last_table(staged) != table:
+            raise ConvertError(f"{staged} does not read back as the table written")
+    except ConvertError:
+        staged.unlink()
+        raise
+    staged.replace(path)
+    return table
 
 
 # ---- Forms -----------------------------------------------------------------
 # A form is its conversions, the pairs (second, reference) whose codes must
 # agree, whether a calibration run sets L first, and whether a level-shift
 # run sets the LSB of the residues first (else VDD / 1060, the units of a
-# side). The short form, in CI, runs at the last selectable tap, an upper
-# bound on every part's L; there a residue beyond the range raises DONE at
-# tap 32, the latest of any residue, and gives the top code. Its first
-# conversion is the ramp bench's anchor of sign 1, and its long conversion
-# gives the ramp bench the drawn taps.
+# side). The short form, in CI, runs at the corner's L from last.toml;
+# there a residue beyond the range raises DONE at tap L, the latest of any
+# residue, and gives the top code. Its first conversion is the ramp bench's
+# anchor of sign 1, and its long conversion gives the ramp bench the drawn
+# taps and the bench its tap agreement.
 
 @dataclass(frozen=True)
 class Form:
@@ -505,8 +637,9 @@ def forms() -> dict[str, Form]:
     beyond = lambda s: Conversion(s, BEYOND_RES)
     far = lambda s: Conversion(s, BEYOND_VDD)
     return {
-        "short":  Form((half(1), far(0), half(1)), ((2, 0),), False, False),
-        "energy": Form((far(0),), (), False, False),
+        "short":     Form((half(1), far(0), half(1)), ((2, 0),), False, False),
+        "energy":    Form((far(0),), (), False, False),
+        "calibrate": Form((Conversion(0, CAL_RES), Conversion(1, CAL_RES), beyond(0)), (), False, True),
         "full":   Form((half(0), half(1), beyond(0), top(0), half(1), beyond(1), top(1), half(0)),
                        ((4, 1), (7, 0)), True, True),
     }
@@ -514,24 +647,27 @@ def forms() -> dict[str, Form]:
 
 # ---- Expected codes --------------------------------------------------------
 # Every conversion knows the codes it may give. A residue beyond the range
-# must give the top code L, a second conversion its reference's code, and
-# any residue inside the range a code from 1 to L: zero means that the
-# comparator decided at START, and L below the top bin that it never did.
+# must give the part's top code, a second conversion its reference's code,
+# and any residue inside the range a code below the top code: zero means
+# that the comparator decided at START, and the top code below the top bin
+# that it never did.
 
-def expected(conversion: Conversion, last: int) -> tuple[int, int]:
-    """Lowest and highest code that a conversion may give."""
+def expected(conversion: Conversion, top: int) -> tuple[int, int]:
+    """Lowest and highest code that a conversion may give, with the part's top code. The top code
+    is counted when DONE from tap L clocks the capture; its latency is measured at another DONE tap,
+    so it may land one tap either side."""
     if beyond(conversion):
-        return last, last
+        return top - 1, min(top + 1, MAX_LAST)
     if conversion.residue >= 11.0:
-        return 1, last
-    return 1, last - 1
+        return 1, min(top + 1, MAX_LAST)
+    return 1, top - 1
 
 
-def wrong_codes(results: list[Result], form: Form, last: int) -> list[str]:
+def wrong_codes(results: list[Result], form: Form, top: int) -> list[str]:
     """Every conversion that gave a code it must not give, named with its residue."""
     wrong = []
     for k, r in enumerate(results):
-        low, high = expected(r.conversion, last)
+        low, high = expected(r.conversion, top)
         if not low <= r.code <= high:
             span = f"{low}" if low == high else f"{low} to {high}"
             why = "decided at START" if r.code == 0 else "decided early" if r.code < low else "never decided"
@@ -562,16 +698,18 @@ def own_vdd(corner: str, limits: Path = Path("signoff/fine.limits.toml")) -> flo
     return next((float(c["vdd"]) for c in table.get("corner", []) if c.get("name") == corner), None)
 
 
-def summary(results: list[Result], form: Form, last: int) -> dict[str, str]:
+def summary(results: list[Result], form: Form, part: Part) -> dict[str, str]:
     """The bench's figures: the worst conversion time, the worst energy and its split between the
     supplies, the slowest settling of the top plates beyond the range, the delay at 0.5 LSB of each
     sign that ran it first, and whether each second conversion gave its reference's code."""
     if len(results) != len(form.conversions):
         raise ConvertError(f"{len(results)} results for {len(form.conversions)} conversions")
+    if form == forms()["calibrate"]:
+        return calibration_summary(results)
     long = [r for r in results if r.conversion.residue > 11]
     if not long:
         raise ConvertError("no conversion in the top bin or beyond the range")
-    out = {"last_tap": str(last)}
+    out = {"last_tap": str(part.last), "top_code": str(part.top)}
     worst = max(results, key=lambda r: r.energy_pj)
     out["conversion_ns"] = f"{max(r.conversion_ns for r in long):.4f}"
     out["energy_pj"] = f"{worst.energy_pj:.4f}"
@@ -585,6 +723,9 @@ def summary(results: list[Result], form: Form, last: int) -> dict[str, str]:
     if not settled or None in settled:
         raise ConvertError("a conversion beyond the range has no settling of the top plates")
     out["plate_settle_ns"] = f"{max(settled):.4f}"
+    slope_ns, capture_ns, agree = max((tap_agreement(r.taps_ns, part.last) for r in results if beyond(r.conversion)),
+                                      key=lambda found: found[2])
+    out |= {"slope_tap_ns": f"{slope_ns:.5f}", "capture_tap_ns": f"{capture_ns:.5f}", "tap_agree": f"{agree:.5f}"}
     for k, r in enumerate(results):
         if r.delay_tap is not None and f"delay_tap_{r.conversion.sign}" not in out:
             out[f"delay_tap_{r.conversion.sign}"] = f"{r.delay_tap:.4f}"
@@ -595,6 +736,49 @@ def summary(results: list[Result], form: Form, last: int) -> dict[str, str]:
             out[f"reference_code_{b}"] = str(results[b].code)
         out["second_ok"] = "1" if all(agree) else "0"
     return out
+
+
+# ---- Calibration -------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Part:
+    last: int               # the tap that raises DONE
+    top:  int               # the code that DONE from tap L captures
+
+
+def calibration_selects() -> list[int]:
+    """The calibration residues run to the line's end, the probe to PROBE_LAST."""
+    return [MAX_LAST, MAX_LAST, PROBE_LAST]
+
+
+def calibrated(results: list[Result]) -> Part:
+    """The part's L and top code from the calibration. The capture counts the taps that rose before
+    DONE clocks it, so a top code from tap L comes out the latency of the TL path past L; the probe,
+    beyond the range with DONE from tap 30, measures that latency. L is then chosen so that the top
+    code lies two above the later calibration code (one above the top bin's lower edge), as plan
+    3.3 asks, and both are clipped at the line's last tap."""
+    if len(results) != 3 or not beyond(results[2].conversion):
+        raise ConvertError("the calibration needs two calibration residues and the probe beyond the range")
+    latency = results[2].code - PROBE_LAST
+    if not 0 <= latency < MAX_LAST - PROBE_LAST:
+        raise ConvertError(f"the probe gave code {results[2].code} with DONE from tap {PROBE_LAST}: no latency "
+                           f"of the TL path can be read from it")
+    code = max(r.code for r in results[:2])
+    last = min(max(code + 2 - latency, STEPS_AND_ONE), MAX_LAST)
+    return Part(last, min(last + latency, MAX_LAST))
+
+
+def calibration_summary(results: list[Result]) -> dict[str, str]:
+    part = calibrated(results)
+    out = {"last_tap": str(part.last), "top_code": str(part.top),
+           "capture_latency_taps": str(results[2].code - PROBE_LAST)}
+    return out | {f"calibration_code_{r.conversion.sign}": str(r.code) for r in results[:2]}
+
+
+def reached_end(results: list[Result]) -> list[str]:
+    """Every calibration code too late for a top code that the line holds: the part's L is clipped."""
+    return [f"calibration sign {r.conversion.sign} gave code {r.code}: the line of {MAX_LAST} taps ends before "
+            f"this part's top code, which is clipped at {MAX_LAST}" for r in results[:2] if r.code >= MAX_LAST - 1]
 
 
 # ---- Runs ------------------------------------------------------------------
@@ -698,52 +882,70 @@ def shared_run(text: str, root: Path) -> Shared:
         return Shared(log, folder / WAVES, folder, cpu, True)
 
 
-def short_deck(header: str, netlist: str, vdd: float, waves: bool) -> str:
+def short_deck(header: str, netlist: str, vdd: float, waves: bool, last: int) -> str:
     """The short form's one transient, as both benches key and run it."""
     timing, cdac = from_spec()
     lsb = {0: vdd / cdac.side, 1: vdd / cdac.side}
-    return deck(header, netlist, vdd, timing, cdac, list(forms()["short"].conversions), MAX_LAST, lsb, waves=waves)
+    return deck(header, netlist, vdd, timing, cdac, list(forms()["short"].conversions), last, lsb, waves=waves)
 
 
-def run(form: Form, header: str, netlist: str, vdd: float, folder: Path,
-        shared: bool = False) -> tuple[list[Result], int, dict]:
+def run(form: Form, header: str, netlist: str, vdd: float, folder: Path, part: Part | None = None,
+        shared: bool = False) -> tuple[list[Result], Part | None, dict]:
+    """The form's conversions at the part's L, or at the L of the form's own calibration. The
+    calibrate form runs its residues to the line's end and its probe at PROBE_LAST."""
     timing, cdac = from_spec()
     if form.exact:
         lsb = read_lsb(simulate(folder, "shift", lsb_deck(header, netlist, vdd, cdac)))
     else:
         lsb = {0: vdd / cdac.side, 1: vdd / cdac.side}
-    last = MAX_LAST
     if form.calibrate:
-        cal = [Conversion(0, CAL_RES), Conversion(1, CAL_RES)]
-        results = read(simulate(folder, "calibrate", deck(header, netlist, vdd, timing, cdac, cal, MAX_LAST, lsb)), cal)
-        last = last_from_code(max(r.code for r in results))
+        cal = list(forms()["calibrate"].conversions)
+        results = read(simulate(folder, "calibrate", deck(header, netlist, vdd, timing, cdac, cal,
+                                                          calibration_selects(), lsb)), cal)
+        part = calibrated(results)
         for r in results:
-            print(f"# calibration sign {r.conversion.sign}: code {r.code} at {r.residue:.3f} LSB")
+            print(f"# calibration sign {r.conversion.sign} at {r.residue:.3f} LSB: code {r.code}")
+        print(f"# calibrated L = {part.last}, top code {part.top}")
     conversions = list(form.conversions)
+    if form == forms()["calibrate"]:
+        selects = calibration_selects()
+    elif part is None:
+        raise ConvertError("no L for the conversions: give the part's or calibrate first")
+    else:
+        selects = part.last
     if shared:
         if form != forms()["short"]:
             raise ConvertError("only the short form's transient is shared")
-        found = shared_run(short_deck(header, netlist, vdd, flat(netlist)), shared_folder(folder))
+        found = shared_run(short_deck(header, netlist, vdd, flat(netlist), selects), shared_folder(folder))
         print(f"# shared transient {found.folder.name}: {found.cpu_s:.0f} CPU-s, "
               f"{'run by this bench' if found.ran_here else 'read from the bench that ran it'}")
         log = found.log
     else:
-        log = simulate(folder, "convert", deck(header, netlist, vdd, timing, cdac, conversions, last, lsb))
-    return read(log, conversions), last, lsb
+        log = simulate(folder, "convert", deck(header, netlist, vdd, timing, cdac, conversions, selects, lsb))
+    return read(log, conversions), part, lsb
 
 
-def short_form(vdd: float, header: str, netlist: str, folder: Path) -> tuple[list[Result], Shared]:
+def short_form(vdd: float, header: str, netlist: str, folder: Path, last: int) -> tuple[list[Result], Shared]:
     """The short form's results and the shared transient behind them, for the ramp bench."""
     if not flat(netlist):
         raise ConvertError(f"{netlist.split()[-1]} holds no {CLOCK} net: the ramp bench needs the flat extraction")
-    found = shared_run(short_deck(header, netlist, vdd, True), shared_folder(folder))
+    found = shared_run(short_deck(header, netlist, vdd, True, last), shared_folder(folder))
     return read(found.log, list(forms()["short"].conversions)), found
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="convert")
-    parser.add_argument("--form", choices=("short", "full"), default="short")
+    parser.add_argument("--form", choices=("short", "full", "calibrate"), default="short")
+    parser.add_argument("--write-last", metavar="RUNS", help="merge the calibrate runs' L into last.toml")
     args = parser.parse_args(argv)
+    if args.write_last:
+        try:
+            table = write_last_table(Path(args.write_last))
+        except ConvertError as error:
+            print(f"convert: {error}", file=sys.stderr)
+            return 1
+        print(" ".join(f"{c}={v}" for c, v in table.items()))
+        return 0
     env = {k: os.environ.get(k) for k in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
                                           "SIGNOFF_DIR")}
     missing = [k for k, v in env.items() if not v]
@@ -757,26 +959,35 @@ def main(argv: list[str] | None = None) -> int:
         # away from the corner's own supply only the energy row is judged: one conversion
         name = "energy" if args.form == "short" and own is not None and abs(own - vdd) > 1e-9 else args.form
         form = forms()[name]
+        point = run_point(env["SIGNOFF_CORNER"], vdd, own, Path(env["SIGNOFF_DIR"]))
+        part = None if name in ("calibrate", "full") else corner_last(point)
         before = children_cpu_s()
-        results, last, lsb = run(form, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
-                                 vdd, Path(env["SIGNOFF_DIR"]), shared=name == "short")
-        figures = summary(results, form, last)
+        results, part, lsb = run(form, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
+                                 vdd, Path(env["SIGNOFF_DIR"]), part, shared=name == "short")
+        if name == "calibrate":
+            part = calibrated(results)
+        figures = summary(results, form, part)
         timing, _ = from_spec()
     except ConvertError as error:
         print(f"convert: {error}", file=sys.stderr)
         return 1
     print(f"# form {name}; residues set in LSB of {lsb[0] * 1e3:.4f} mV (sign 0) and {lsb[1] * 1e3:.4f} mV (sign 1)")
+    selects = calibration_selects() if name == "calibrate" else [part.last] * len(results)
     for k, r in enumerate(results):
-        low, high = expected(r.conversion, last)
+        low, high = (1, MAX_LAST) if name == "calibrate" else expected(r.conversion, part.top)
         print(f"# {k}: sign {r.conversion.sign} residue {r.residue:+.4f} LSB of {r.lsb_mv:.4f} mV code {r.code} "
-              f"(expected {low} to {high}) SHIFT to DONE {r.conversion_ns:.3f} ns energy {r.energy_pj:.3f} pJ")
+              f"(expected {low} to {high}, DONE tap {selects[k]}) SHIFT to DONE {r.conversion_ns:.3f} ns "
+              f"energy {r.energy_pj:.3f} pJ")
     print(f"# bench CPU time {children_cpu_s() - before:.0f} s")
     print(f"lsb_mv = {results[0].lsb_mv:.5f}")
     for key, value in figures.items():
         print(f"{key} = {value}")
 
     # a failed command voids every figure above, so they are printed first for the log
-    wrong = wrong_codes(results, form, last) + unsettled(results, timing)
+    if name == "calibrate":
+        wrong = reached_end(results)
+    else:
+        wrong = wrong_codes(results, form, part.top) + unsettled(results, timing)
     for line in wrong:
         print(f"convert: {line}", file=sys.stderr)
     return 1 if wrong else 0

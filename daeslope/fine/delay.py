@@ -16,17 +16,22 @@ from daeslope.spec import SizingError
 
 TAP_CELL  = "sky130_fd_sc_hd__buf_1"
 
-# The drawn tap's loads: the next tap, its two SIGN gates, its LAST select
+# The drawn tap's loads: the next tap, its two SIGN gates, its DONE select
 # gate and its capture flip-flop, each with its other inputs held as in a
 # conversion with SIGN low.
 TAP_LOADS = [
     (TAP_CELL,                    "A",   {}),
     ("sky130_fd_sc_hd__and2b_1",  "B",   {"A_N": "0", "X": "nc"}),
     ("sky130_fd_sc_hd__and2_1",   "A",   {"B": "0", "X": "nc"}),
-    ("sky130_fd_sc_hd__nand2_1",  "A",   {"B": "0", "Y": "nc"}),
-    ("sky130_fd_sc_hd__dfrtp_1",  "D",   {"CLK": "0", "RESET_B": "vdd", "Q": "nc"}),
+    ("sky130_fd_sc_hd__nand3_1",  "A",   {"B": "0", "C": "0", "Y": "nc"}),
+    ("sky130_fd_sc_hd__dfxtp_1",  "D",   {"CLK": "0", "Q": "nc"}),
 ]
-TAP_WIRE_FF   = 4.0     # each tap output, from the drawn line's extraction
+
+# The tap wire is fitted, not extracted. With 11 fF the hand tap at tt is
+# 0.227 ns, against the 0.23 ns mean of taps 2 to 16 that the taps bench
+# measures on the extracted 44-tap line. The extraction itself puts about
+# 7.5 fF of wire on a slope tap, so the rest stands for what the tables miss.
+TAP_WIRE_FF   = 11.0
 INNER_WIRE_FF = 1.0     # between the buffers of one tap
 
 START_TRANSITION_NS = 0.05

@@ -2,10 +2,12 @@
 # delay_line.py   Delay taps, SIGN gates, unit logic and capacitor drivers
 # ----------------------------------------------------------------------------
 # Rows from the bottom: capacitor drivers on VREFP and VREFN, a gap that
-# keeps the two wells apart, the logic of two units (or2, xnor2), the tap
-# with its two SIGN gates, its LAST select gate, and the LAST decoder. Each
-# slope tap's slice holds the units that it moves in either sign, so every
-# gated tap runs straight down to its unit.
+# keeps the two wells apart, the logic of two units (or2, xnor2), the LAST
+# decoder, the LAST select gate, the two SIGN gates and the tap at the top,
+# next to its capture flip-flop. Each slope tap's slice holds the units that
+# it moves in either sign, so every gated tap runs straight down to its unit.
+# Taps 1 to 16 move the units; the taps beyond carry dummy loads that drive
+# nothing.
 
 from __future__ import annotations
 
@@ -18,18 +20,24 @@ from daeslope.stdcell import Block, Instance, pack, width
 TAP_CELL    = "buf_1"
 DRIVER      = "inv_1"
 SLICE       = 3.68          # one tap: well tap and xnor2, the widest of its rows
-HEAD        = 3.22
+HEAD        = 11.04         # as the capture's head, so each flip-flop lies over its tap
 
 # ---- Rows ------------------------------------------------------------------
 ROW_DRIVER  = 0
 ROW_OR      = (2, 4)        # the slice's two units: or2 rows, then xnor2 rows
 ROW_XOR     = (3, 5)
-ROW_TAP     = 6
-ROW_SIGN0   = 7
-ROW_SIGN1   = 8
-ROW_GATE    = 9             # each tap's nand2 with its select, for the DONE tap
-ROW_SELECT  = 10            # LAST decoder, and the tree that joins the selected tap
-LAST_BITS   = 4             # L from 17 to 32
+ROW_SELECT  = 6             # LAST decoder, and the tree that joins the selected tap
+ROW_GATE    = 7             # each tap's nand3 with its select, for the DONE tap
+ROW_SIGN0   = 8
+ROW_SIGN1   = 9
+ROW_TAP     = 10            # top row, next to the capture
+LAST_TAP    = 48            # L from 17 to 48
+MAX_BITS    = 5             # four in the and4 decoder, one in the select gate
+
+# The slope taps' routed nets come out about 1 fF longer than the capture
+# taps', so a capture tap's second dummy is a buf_1 (0.64 fF more than the
+# and2_1 pin it stands for). Its output switches as the live gate's does.
+SIGN_CELLS   = {True: "and2_1", False: "buf_1"}
 
 LOGIC_RAILS  = ("VDD", "VSS", "VDD", "VSS")
 DRIVER_RAILS = ("VREFP", "VREFN", "VREFP", "VSS")
@@ -61,16 +69,24 @@ def sources(pairs: int = 6) -> dict[str, dict[int, Source]]:
     return found
 
 
-def taps(bits: int = LAST_BITS) -> int:
+def taps() -> int:
     """Taps in the line: the 16 steps and one for each L that LAST can select."""
-    return 16 + 2 ** bits
+    return LAST_TAP
 
 
-def last_code(last: int, bits: int = LAST_BITS) -> int:
+def last_bits(last: int = LAST_TAP) -> int:
+    """Width of the LAST bus for a line of last taps."""
+    bits = (last - 17).bit_length()
+    if bits > MAX_BITS:
+        raise stdcell.BlockError(f"{last} taps need {bits} LAST bits, over the {MAX_BITS} that the select decodes")
+    return bits
+
+
+def last_code(last: int, line: int = LAST_TAP) -> int:
     """LAST for a DONE tap L."""
     code = last - 17
-    if not 0 <= code < 2 ** bits:
-        raise stdcell.BlockError(f"L = {last} is outside 17 to {16 + 2 ** bits}, the taps that LAST selects")
+    if not 17 <= last <= line:
+        raise stdcell.BlockError(f"L = {last} is outside 17 to {line}, the taps that LAST selects")
     return code
 
 
@@ -96,22 +112,20 @@ def slope_units(pairs: int = 6) -> dict[int, list[schedule.Unit]]:
     return held
 
 
-def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int = 6) -> Block:
+def block(last: int, stages: int = 1, order: list[int] | None = None, pairs: int = 6) -> Block:
     """The delay line with L = last taps; order chains the slices (the layout's own)."""
-    if last < schedule_steps():
-        raise stdcell.BlockError(f"L = {last} is shorter than the {schedule_steps()} switching steps")
+    if last <= schedule_steps():
+        raise stdcell.BlockError(f"L = {last} is not longer than the {schedule_steps()} switching steps")
     order = list(range(1, last + 1)) if order is None else order
     if sorted(order) != list(range(1, last + 1)):
         raise stdcell.BlockError("the slice order does not hold each tap once")
-    bits = (last - 16).bit_length() - 1
-    if last - 16 != 2 ** bits:
-        raise stdcell.BlockError(f"{last} taps: the line holds 16 and a power of two that LAST selects")
+    bits = last_bits(last)
     tap_ports = [f"T{k}" for k in range(1, last + 1)]
     selects = [f"LAST{i}" for i in range(bits)]
     ports = ["START", "RST", "SHIFT", "SIGN", *selects, *tap_ports, "TL",
              *[port_name(u) for u in schedule.units(pairs)]]
     b = Block("delay_line", ports + ["VDD", "VSS", "VREFP", "VREFN"], ["VDD", "VSS", "VREFP", "VREFN"])
-    b.rows = {ROW_DRIVER: DRIVER_RAILS, **{r: LOGIC_RAILS for r in range(ROW_OR[0], ROW_SELECT + 1)}}
+    b.rows = {ROW_DRIVER: DRIVER_RAILS, **{r: LOGIC_RAILS for r in range(ROW_OR[0], ROW_TAP + 1)}}
     well = lambda row, x: Instance(f"well_{row}_{round(x / 0.46)}", "tapvpwrvgnd_1", {})
     driver_well = lambda x: Instance(f"wellr_{round(x / 0.46)}", "tap_1", {}, ("VREFP", "VREFN"), ("VREFP", "VSS"))
 
@@ -130,12 +144,13 @@ def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int
     pack(b, ROW_OR[0],  [], 0, head)
     pack(b, ROW_DRIVER, [], 0, head)
     complements = [Instance(f"lastb{i}", "inv_1", {"A": f"LAST{i}", "Y": f"lastb{i}"}) for i in range(bits)]
-    pack(b, ROW_GATE,   [well(ROW_GATE, 0), *complements[:2]], 0, head)
-    pack(b, ROW_SELECT, [well(ROW_SELECT, 0), *complements[2:]], 0, head)
+    pack(b, ROW_GATE,   [well(ROW_GATE, 0), *complements[:3]], 0, head)
+    pack(b, ROW_SELECT, [well(ROW_SELECT, 0), *complements[3:]], 0, head)
 
-    # tap slices: two buffers, the SIGN gates, and the units of a slope tap
+    # tap slices: the tap, its SIGN gates or their dummies, and the units of a slope tap
     found = sources(pairs)
     held = slope_units(pairs)
+    tree = tree_cells(last, bits)
     x = head
     previous = "t0"
     for k in order:
@@ -144,24 +159,29 @@ def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int
                                                     "X": out if s == stages else f"tap{k}_n{s}"})
                  for s in range(1, stages + 1)]
         pack(b, ROW_TAP, [well(ROW_TAP, x), *chain], x, x + SLICE)
-        used = "" if k <= schedule_steps() else "nc_"      # taps past the last step drive no unit
-        pack(b, ROW_SIGN0, [well(ROW_SIGN0, x), Instance(f"g{k}_0", "and2b_1", {"A_N": "sgn", "B": out,
-                                                                                 "X": f"{used}g{k}_0"})], x, x + SLICE)
-        pack(b, ROW_SIGN1, [well(ROW_SIGN1, x), Instance(f"g{k}_1", "and2_1", {"A": out, "B": "sgn",
-                                                                                "X": f"{used}g{k}_1"})], x, x + SLICE)
-        # the DONE tap: a nand2 in every slice, so every tap sees its load
-        chosen = k > last - 2 ** bits
-        pack(b, ROW_GATE, [well(ROW_GATE, x), Instance(f"sel{k}", "nand2_1", {
-            "A": out, "B": f"sel_{k}" if chosen else "lo", "Y": f"nd_{k}" if chosen else f"nc_nd_{k}"})],
-             x, x + SLICE)
+        if k <= schedule_steps():
+            gates = ({"A_N": "sgn", "B": out, "X": f"g{k}_0"}, {"A": out, "B": "sgn", "X": f"g{k}_1"})
+        else:
+            gates = ({"A_N": "hi", "B": out, "X": f"nc_g{k}_0"}, {"A": out, "X": f"nc_g{k}_1"})
+        pack(b, ROW_SIGN0, [well(ROW_SIGN0, x), Instance(f"g{k}_0", "and2b_1", gates[0])], x, x + SLICE)
+        pack(b, ROW_SIGN1, [well(ROW_SIGN1, x), Instance(f"g{k}_1", SIGN_CELLS[k <= schedule_steps()],
+                                                         gates[1])], x, x + SLICE)
+        # the DONE tap: a nand3 in every slice, so every tap sees its load
+        chosen = k > schedule_steps()
         if chosen:
-            code = k - (last - 2 ** bits + 1)
-            pins = {pin: (f"LAST{i}" if code >> i & 1 else f"lastb{i}") for i, pin in enumerate("ABCD"[:bits])}
+            code = last_code(k, last)
+            high = code >> 4 & 1 if bits > 4 else 1
+            top_bit = ("LAST4" if high else "lastb4") if bits > 4 else "hi"
+            pack(b, ROW_GATE, [well(ROW_GATE, x), Instance(f"sel{k}", "nand3_1", {
+                "A": out, "B": f"sel_{k}", "C": top_bit, "Y": f"nd_{k}"})], x, x + SLICE)
+            pins = {pin: ((f"LAST{i}" if code >> i & 1 else f"lastb{i}") if i < bits else "hi")
+                    for i, pin in enumerate("ABCD")}
             pack(b, ROW_SELECT, [well(ROW_SELECT, x), Instance(f"dec{k}", "and4_1", {**pins, "X": f"sel_{k}"})],
                  x, x + SLICE)
         else:
-            tree = tree_cell(k, last, bits)
-            pack(b, ROW_SELECT, [well(ROW_SELECT, x), *([tree] if tree else [])], x, x + SLICE)
+            pack(b, ROW_GATE, [well(ROW_GATE, x), Instance(f"sel{k}", "nand3_1", {
+                "A": out, "B": "lo", "C": "lo", "Y": f"nc_nd_{k}"})], x, x + SLICE)
+            pack(b, ROW_SELECT, [well(ROW_SELECT, x), *([tree[k]] if k in tree else [])], x, x + SLICE)
         drivers = []
         for level, unit in enumerate(held.get(k, [])):
             or_gate, xor_gate, driver = unit_cells(unit, found[unit.name])
@@ -170,32 +190,41 @@ def block(last: int, stages: int = 2, order: list[int] | None = None, pairs: int
             drivers.append(driver)
         if not drivers:
             for row in (*ROW_OR, *ROW_XOR):
-                pack(b, row, [], x, x + SLICE)
+                pack(b, row, [well(row, x)], x, x + SLICE)
         pack(b, ROW_DRIVER, [driver_well(x), *drivers], x, x + SLICE)
         previous = out
         x += SLICE
     # the last tap sees the load of a next tap
     pack(b, ROW_TAP, [well(ROW_TAP, x), Instance("tapend", TAP_CELL, {"A": previous, "X": "nc_end"})], x, x + SLICE)
     for row in b.rows:
-        if row != ROW_TAP:
-            pack(b, row, [], x, x + SLICE)
+        if row not in (ROW_TAP, ROW_DRIVER):
+            pack(b, row, [well(row, x)], x, x + SLICE)
+    pack(b, ROW_DRIVER, [driver_well(x)], x, x + SLICE)
     b.check()
     return b
 
 
-def tree_cell(k: int, last: int, bits: int) -> Instance | None:
-    """The tree that joins the selected tap's nand2 output, in the first slices: TL is high
-    once the selected tap is."""
-    first = last - 2 ** bits + 1
-    groups = 2 ** bits // 4
-    if bits != 4:
-        raise stdcell.BlockError("the DONE tree is drawn for four LAST bits")
-    if k <= groups:
-        members = [f"nd_{first + 4 * (k - 1) + i}" for i in range(4)]
-        return Instance(f"any{k}", "and4_1", {**dict(zip("ABCD", members)), "X": f"any_{k}"})
-    if k == groups + 1:
-        return Instance("done_tap", "nand4_1", {**{p: f"any_{i + 1}" for i, p in enumerate("ABCD")}, "Y": "TL"})
-    return None
+def tree_cells(last: int, bits: int) -> dict[int, Instance]:
+    """The tree that joins the select gates' outputs, one cell in each of the first slices: and4
+    levels down to four nets or fewer, then a nand that makes TL high once the selected tap is."""
+    nets = [f"nd_{k}" for k in range(schedule_steps() + 1, last + 1)]
+    cells: list[Instance] = []
+    level = 0
+    while len(nets) > 4:
+        groups = [nets[i:i + 4] for i in range(0, len(nets), 4)]
+        nets = []
+        for g, members in enumerate(groups, start=1):
+            out = f"any_{level}_{g}"
+            pins = dict(zip("ABCD", members + ["hi"] * (4 - len(members))))
+            cells.append(Instance(f"any{level}_{g}", "and4_1", {**pins, "X": out}))
+            nets.append(out)
+        level += 1
+    final = {1: "inv_1", 2: "nand2_1", 3: "nand3_1", 4: "nand4_1"}[len(nets)]
+    pins = {"A": nets[0]} if final == "inv_1" else dict(zip("ABCD", nets))
+    cells.append(Instance("done_tap", final, {**pins, "Y": "TL"}))
+    if len(cells) > schedule_steps():
+        raise stdcell.BlockError(f"the DONE tree of {last} taps needs {len(cells)} cells, over the slope slices")
+    return {k: cell for k, cell in enumerate(cells, start=1)}
 
 
 def unit_cells(unit: schedule.Unit, by_sign: dict[int, Source]) -> tuple[Instance, Instance, Instance]:
@@ -241,8 +270,8 @@ def pins(b: Block, last: int, plates: dict[str, float] | None = None) -> None:
     for inst in b.instances:
         if inst.name == "done_tap":
             b.pins["TL"] = ("top", inst.x + 2.5)
-        elif inst.name.startswith("any"):
-            b.pins[f"LAST{int(inst.name[3:]) - 1}"] = ("top", inst.x + 2.5)
+        elif inst.name.startswith("any0_") and int(inst.name[5:]) <= last_bits(last):
+            b.pins[f"LAST{int(inst.name[5:]) - 1}"] = ("top", inst.x + 2.5)
         elif inst.name.startswith("tap") and inst.name.endswith("_1") and inst.cell == TAP_CELL:
             k = int(inst.name[3:].split("_")[0])
             b.pins[f"T{k}"] = ("top", inst.x + 0.7)
@@ -258,7 +287,7 @@ def ties(b: Block) -> list[tuple]:
     return [("paint", "locali", round(x + 0.085, 3), 2.40, round(x + 0.375, 3), 2.66) for x in driver_taps(b)]
 
 
-def plan(last: int, stages: int = 2, plates: dict[str, float] | None = None) -> tuple[Block, Block]:
+def plan(last: int, stages: int = 1, plates: dict[str, float] | None = None) -> tuple[Block, Block]:
     """The schematic, and the block as the layout draws it, in slice order."""
     schematic = block(last, stages)
     drawn = block(last, stages, order=slices(last))
@@ -279,11 +308,16 @@ def tap_loads(b: Block) -> dict[str, tuple]:
 
 
 def check_loads(b: Block) -> None:
-    """Every tap must drive the same gates; the first tap that differs is named."""
+    """The slope taps must drive the same gates, and so must the capture taps; the first tap that
+    differs from its kind is named."""
     loads = tap_loads(b)
     if not loads:
         raise stdcell.BlockError("no tap has a load")
-    common = max(set(loads.values()), key=lambda v: sum(1 for x in loads.values() if x == v))
-    for net in sorted(loads, key=lambda n: int(n[1:])):
-        if loads[net] != common:
-            raise stdcell.BlockError(f"{net} drives {', '.join(loads[net])}, not {', '.join(common)}")
+    for kind in (range(1, schedule_steps() + 1), range(schedule_steps() + 1, len(loads) + 1)):
+        nets = [f"T{k}" for k in kind if f"T{k}" in loads]
+        if not nets:
+            continue
+        common = max({loads[n] for n in nets}, key=lambda v: sum(1 for n in nets if loads[n] == v))
+        for net in nets:
+            if loads[net] != common:
+                raise stdcell.BlockError(f"{net} drives {', '.join(loads[net])}, not {', '.join(common)}")

@@ -14,11 +14,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from daeslope import kit
-from daeslope.fine import schedule
+from daeslope.fine import delay_line, schedule
 
 SHIFT_LSB  = 4
 STEPS      = 16
-TAPS       = 32
+TAPS       = delay_line.taps()
 PLATES     = ("VXP", "VXN")
 SOURCE     = Path(__file__).with_name("decisions.toml")
 
@@ -220,15 +220,18 @@ class Model:
     weights:   dict                  # sign -> Weights
     curves:    dict                  # sign -> Curve
     taps_ns:   list                  # tap k fires taps_ns[k - 1] after START
-    last:      int
+    last:      int                   # top code, the count of a residue beyond the range
     shift_ns:  dict = field(default_factory=lambda: {0: 0.0, 1: 0.0})    # decision, bench less curve
     capture_ns: dict = field(default_factory=lambda: {0: 0.0, 1: 0.0})   # decision to capture
     offset_lsb: float = 0.0          # comparator sees the difference plus this
     lead_ns:   float = 0.0           # a tap counts when it rose this long before the capture clock
+    select:    int | None = None     # tap that raises DONE when it comes before last; its code is last
 
     def __post_init__(self):
         if not 1 <= self.last <= len(self.taps_ns):
             raise ModelError(f"L = {self.last} lies outside the {len(self.taps_ns)} taps")
+        if self.select is not None and not 1 <= self.select <= self.last:
+            raise ModelError(f"the DONE tap {self.select} lies outside 1 to the top code {self.last}")
         if any(b < a for a, b in zip(self.taps_ns, self.taps_ns[1:])):
             raise ModelError("the tap times must not fall")
 
@@ -263,12 +266,14 @@ class Model:
         return self.taps_ns[step - 1] + after + self.shift_ns[sign]
 
     def code(self, residue: float, sign: int) -> int:
-        """Captured count: taps fired when the capture clocks, clipped at tap L."""
+        """Captured count: taps fired when the capture clocks, clipped at the top code."""
         t = self.decision_ns(residue, sign)
         if t is None or t <= 0:
             return 0
+        if self.select is not None and t >= self.taps_ns[self.select - 1]:
+            return self.last
         at = min(t, self.taps_ns[self.last - 1]) + self.capture_ns[sign] - self.lead_ns
-        return min(bisect.bisect_right(self.taps_ns, at), TAPS)
+        return min(bisect.bisect_right(self.taps_ns, at), self.last)
 
     def edge(self, code: int, sign: int, low: float = -4.5, high: float = 13.0, tol: float = 1e-4) -> float | None:
         """Lowest residue that gives code or more, by bisection; None when none in low to high does."""

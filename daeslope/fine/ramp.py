@@ -252,12 +252,15 @@ class Setup:
     lsb:     dict = field(default_factory=dict)     # sign -> volts
     runs:    int = 0
     decks:   int = 0
+    select:  int | None = None      # the tap that raises DONE, when not the top code
 
 
 def run_points(setup: Setup, wanted: list[tuple[int, float]], last: int, expect: dict | None = None,
                margin: float = None) -> list[Point]:
     """Converts every (sign, residue); each run ends a few taps past its expected decision,
-    or past tap L, and one that ends before DONE runs again to tap L."""
+    or past the top code `last`, and one that ends before DONE runs again to the top code. LAST
+    selects the setup's DONE tap, or `last` when it has none."""
+    select = last if setup.select is None else setup.select
     runs, names = [], []
     margin = TAP_SLACK if margin is None else margin
     limit = setup.timing.start(0) + (last + TAIL_TAPS) * setup.tap_ns * TAP_MARGIN + READ_NS + 0.5
@@ -276,8 +279,8 @@ def run_points(setup: Setup, wanted: list[tuple[int, float]], last: int, expect:
     decks = {}
     for part in dealt:
         setup.decks += 1
-        decks[f"d{setup.decks:03d}"] = (deck(setup.header, setup.netlist, setup.vdd, setup.timing, setup.cdac, last,
-                                             part), [r[0] for r in part])
+        decks[f"d{setup.decks:03d}"] = (deck(setup.header, setup.netlist, setup.vdd, setup.timing, setup.cdac,
+                                             select, part), [r[0] for r in part])
     waves = simulate(setup.folder, decks, setup.jobs)
     points, again = [], []
     for name, sign, residue, short in names:
@@ -531,16 +534,22 @@ def short(setup: Setup, corner: str, cap: str, run_folder: Path, source: Path = 
     setup.lsb = {s: weights[s].lsb_v for s in (0, 1)}
 
     # the convert bench's transient: anchor of sign 1, the long conversion, the second
-    results, found = convert.short_form(setup.vdd, setup.header, setup.netlist, run_folder)
+    try:
+        part = convert.corner_last(corner)
+    except convert.ConvertError as error:
+        raise RampError(str(error)) from None
+    setup.select = part.last
+    results, found = convert.short_form(setup.vdd, setup.header, setup.netlist, run_folder, part.last)
     print(f"# shared transient {found.folder.name}: {found.cpu_s:.0f} CPU-s, "
           f"{'run by this bench' if found.ran_here else 'read from the bench that ran it'}", flush=True)
-    wrong = convert.wrong_codes(results, convert.forms()["short"], convert.MAX_LAST)
+    wrong = convert.wrong_codes(results, convert.forms()["short"], part.top)
     if wrong:
         raise RampError("; ".join(wrong))
     anchor1, long, second = shared_points(results, read_waves(found.waves), setup)
     taps = drawn_taps(long)
     setup.tap_ns = (taps[-1] - taps[0]) / (len(taps) - 1)
-    m = fitted(model.Model(weights, curves, taps, convert.MAX_LAST, lead_ns=SETUP_TAP * setup.tap_ns), {1: anchor1})
+    m = fitted(model.Model(weights, curves, taps, part.top, lead_ns=SETUP_TAP * setup.tap_ns, select=part.last),
+               {1: anchor1})
 
     # anchor of sign 0 and the checks of sign 1, then the checks of sign 0
     signs = CHECK_SIGNS.get(corner, (0, 1))
@@ -612,7 +621,7 @@ def samples(m: model.Model, plates: model.Plates, vdd: float, offset_lsb: float,
         drawn = model.mismatched(plates, rng)
         weights = {s: model.weights(drawn, s, vdd) for s in (0, 1)}
         one = model.Model(weights, m.curves, m.taps_ns, m.last, dict(m.shift_ns), dict(m.capture_ns),
-                          float(rng.normal(0.0, offset_lsb)), m.lead_ns)
+                          float(rng.normal(0.0, offset_lsb)), m.lead_ns, m.select)
         value, missed = 0.0, 0
         reach = abs(one.offset_lsb) + 1.0
         for s in (0, 1):
@@ -658,11 +667,16 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
     for p in batch:
         p.residue *= weights[p.sign].lsb_v / setup.lsb[p.sign]      # set in the model's LSB
     report(batch, None)
-    last = convert.MAX_LAST
+    try:
+        part = convert.corner_last(corner)
+    except convert.ConvertError as error:
+        raise RampError(str(error)) from None
+    last = part.top
+    setup.select = part.last
     if form.calibrate:
-        last = convert.last_from_code(max(p.code for p in batch[len(signs):]))
         for p in batch[len(signs):]:
-            print(f"# calibration sign {p.sign}: code {p.code} at {p.residue:.3f} LSB, L = {last}")
+            print(f"# calibration sign {p.sign}: code {p.code} at {p.residue:.3f} LSB; the table's L is "
+                  f"{part.last}, top code {part.top}")
 
     # model with the drawn taps and the anchors' decision and capture
     longest = max(batch, key=lambda p: len(p.taps_ns)).taps_ns
@@ -671,7 +685,8 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
     step = (longest[-1] - longest[0]) / (len(longest) - 1)
     taps = list(longest) + [longest[-1] + step * k for k in range(1, convert.TAPS - len(longest) + 1)]
     setup.tap_ns = max(step, tap)
-    m = fitted(model.Model(weights, curves, taps, last, lead_ns=SETUP_TAP * setup.tap_ns), anchors)
+    m = fitted(model.Model(weights, curves, taps, last, lead_ns=SETUP_TAP * setup.tap_ns, select=part.last),
+               anchors)
 
     # seeds: predicted edges, bracketed, and the extra residues
     targets = {s: None if form.codes is None else {c + k for r in form.codes for c in [m.code(r, s)] for k in (0, 1)}

@@ -15,7 +15,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from daeslope import stdcell
-from daeslope.fine import slope_array
+from daeslope.fine import delay_line, slope_array
 from daeslope.layout import Layout, snap
 from daeslope.stdcell import Block
 
@@ -40,7 +40,8 @@ SPACE       = {"metal2": 0.14, "metal3": 0.30, "metal4": 0.30, "metal5": 1.60}
 
 # ---- Channels --------------------------------------------------------------
 B_MARGIN    = 1.00          # from an edge to the first metal 3 line
-B_INPUTS    = ("SIGN", "START", "RST", "SHIFT", "LAST0", "LAST1", "LAST2", "LAST3")
+LAST_PORTS  = tuple(f"LAST{i}" for i in range(delay_line.last_bits()))
+B_INPUTS    = ("SIGN", "START", "RST", "SHIFT", *LAST_PORTS)
 C_VIA_Y     = 1.60          # via 2 on each lane, in the array's frame
 A_VSS       = 1.50          # channel A, from the capture's top edge
 A_VDDA      = 3.10
@@ -55,7 +56,7 @@ A_LINES     = {             # comparator pin: capture pin, metal 4 level
 }
 
 PORTS = ["VDD", "VDDA", "VSS", "VREFP", "VREFN", "VXP", "VXN", "RST", "EN", "SIGN", "SHIFT", "START",
-         "LAST0", "LAST1", "LAST2", "LAST3", *[f"T{k}" for k in range(1, 33)], "DONE"]
+         *LAST_PORTS, *[f"T{k}" for k in range(1, delay_line.taps() + 1)], "DONE"]
 
 
 class TopError(ValueError):
@@ -71,7 +72,7 @@ def plate_pins() -> dict[str, float]:
 
 def instances(line: Block, capture: Block, comparator_ports: list[str]) -> list[tuple[str, list[str], str]]:
     """The four cells with their nets, in each cell's own port order. The line's taps are the
-    inner nets tap1 to tap32; the capture's outputs are the ports T1 to T32."""
+    inner nets tap1 to tapN; the capture's outputs are the ports T1 to TN."""
     taps = {p: f"tap{p[1:]}" for p in line.ports if p[:1] == "T" and p[1:].isdigit()}
     outputs = {p: f"T{p[1:]}" for p in capture.ports if p[:1] == "Q" and p[1:].isdigit()}
     joined = {"INP": "VXP", "INN": "VXN", "OUT": "cmp", "CMP": "cmp", "TL": "tl", "HOLD": "hold", "HU": "hu",
@@ -177,7 +178,9 @@ def plan(line: Block, capture: Block, array: dict, comparator: dict) -> Top:
     d1 = y_line + line_h
     y_cap = snap(d1 + 2 * B_MARGIN + (len(B_INPUTS) - 1) * M3_PITCH)
     c0 = y_cap + capture_h
-    turn_x = snap(comparator["x1"] + 0.2)
+    # the comparator moves right until its inputs clear the logic by a metal 5 line and its gap
+    clear = line.width() + M5_W + M5_GAP
+    turn_x = snap(max(comparator["x1"] + 0.2, clear + comparator["pins"]["INN"][0]))
     turn_y = snap(c0 + A_HEIGHT + comparator["pins"]["OUT"][1])
     top.places = [("slope_array", "", ARRAY_X, 0.0), ("delay_line", "", 0.0, y_line),
                   ("code_capture", "", 0.0, y_cap), ("ct_comparator", "180", turn_x, turn_y)]

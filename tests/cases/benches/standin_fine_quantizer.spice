@@ -8,7 +8,7 @@
 c1 c0 c1 {w*l*2e-15}
 .ends sky130_fd_pr__cap_mim_m3_1
 
-.subckt fine_quantizer VDD VDDA VSS VREFP VREFN VXP VXN RST EN SIGN SHIFT START LAST0 LAST1 LAST2 LAST3 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 DONE
+.subckt fine_quantizer VDD VDDA VSS VREFP VREFN VXP VXN RST EN SIGN SHIFT START LAST0 LAST1 LAST2 LAST3 LAST4 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 DONE
 * supplies
 ra   VDDA na 5k
 sa   na VSS EN VSS swen
@@ -153,6 +153,70 @@ rt32 tap31 rc32 1k
 ct32 rc32 VSS 0.3p
 bt32 tap32 VSS v = v(rc32) > 0.9 ? 1.8 : 0
 ro32 tap32 T32 1
+rt33 tap32 rc33 1k
+ct33 rc33 VSS 0.3p
+bt33 tap33 VSS v = v(rc33) > 0.9 ? 1.8 : 0
+ro33 tap33 T33 1
+rt34 tap33 rc34 1k
+ct34 rc34 VSS 0.3p
+bt34 tap34 VSS v = v(rc34) > 0.9 ? 1.8 : 0
+ro34 tap34 T34 1
+rt35 tap34 rc35 1k
+ct35 rc35 VSS 0.3p
+bt35 tap35 VSS v = v(rc35) > 0.9 ? 1.8 : 0
+ro35 tap35 T35 1
+rt36 tap35 rc36 1k
+ct36 rc36 VSS 0.3p
+bt36 tap36 VSS v = v(rc36) > 0.9 ? 1.8 : 0
+ro36 tap36 T36 1
+rt37 tap36 rc37 1k
+ct37 rc37 VSS 0.3p
+bt37 tap37 VSS v = v(rc37) > 0.9 ? 1.8 : 0
+ro37 tap37 T37 1
+rt38 tap37 rc38 1k
+ct38 rc38 VSS 0.3p
+bt38 tap38 VSS v = v(rc38) > 0.9 ? 1.8 : 0
+ro38 tap38 T38 1
+rt39 tap38 rc39 1k
+ct39 rc39 VSS 0.3p
+bt39 tap39 VSS v = v(rc39) > 0.9 ? 1.8 : 0
+ro39 tap39 T39 1
+rt40 tap39 rc40 1k
+ct40 rc40 VSS 0.3p
+bt40 tap40 VSS v = v(rc40) > 0.9 ? 1.8 : 0
+ro40 tap40 T40 1
+rt41 tap40 rc41 1k
+ct41 rc41 VSS 0.3p
+bt41 tap41 VSS v = v(rc41) > 0.9 ? 1.8 : 0
+ro41 tap41 T41 1
+rt42 tap41 rc42 1k
+ct42 rc42 VSS 0.3p
+bt42 tap42 VSS v = v(rc42) > 0.9 ? 1.8 : 0
+ro42 tap42 T42 1
+rt43 tap42 rc43 1k
+ct43 rc43 VSS 0.3p
+bt43 tap43 VSS v = v(rc43) > 0.9 ? 1.8 : 0
+ro43 tap43 T43 1
+rt44 tap43 rc44 1k
+ct44 rc44 VSS 0.3p
+bt44 tap44 VSS v = v(rc44) > 0.9 ? 1.8 : 0
+ro44 tap44 T44 1
+rt45 tap44 rc45 1k
+ct45 rc45 VSS 0.3p
+bt45 tap45 VSS v = v(rc45) > 0.9 ? 1.8 : 0
+ro45 tap45 T45 1
+rt46 tap45 rc46 1k
+ct46 rc46 VSS 0.3p
+bt46 tap46 VSS v = v(rc46) > 0.9 ? 1.8 : 0
+ro46 tap46 T46 1
+rt47 tap46 rc47 1k
+ct47 rc47 VSS 0.3p
+bt47 tap47 VSS v = v(rc47) > 0.9 ? 1.8 : 0
+ro47 tap47 T47 1
+rt48 tap47 rc48 1k
+ct48 rc48 VSS 0.3p
+bt48 tap48 VSS v = v(rc48) > 0.9 ? 1.8 : 0
+ro48 tap48 T48 1
 bcmp cmp VSS v = v(SIGN) > 0.9 ? (v(tap5) > 0.9 ? 0 : 1.8) : (v(tap5) > 0.9 ? 1.8 : 0)
 rdn  tap20 DONE 1
 .ends fine_quantizer

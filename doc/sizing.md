@@ -4,14 +4,14 @@
 
 ## 1. Agreement at tt
 
-The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-21 at commit 38a931a with uncommitted changes.
+The sizing step predicts the unit delay, the comparator's input noise and offset, and its decision under the slope's staircase by equations. Each prediction is compared below with ngspice at tt (1.8 V, 27 C): on the schematic netlist, and for the staircase on the comparator as the sign-off extracts it, since the hand figure counts the drawn cell's wiring. A pair agrees when the ratio lies within a factor of 1.3. The figures come from the run of `daeslope compare` on 2026-12-22 at commit 035d5ff with uncommitted changes.
 
 | Figure | Hand | ngspice | Unit | Ratio | Agrees | Method |
 |---|---|---|---|---|---|---|
-| unit delay | 0.2566 | 0.2003 | ns | 1.282 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
+| unit delay | 0.2273 | 0.1961 | ns | 1.159 | yes | Liberty tables of the tap cell at its load, against a chain of kit cells |
 | comparator input noise | 251.8 | 314.8 | uV rms | 0.800 | yes | shot noise over the chain's bandwidth, against .noise |
 | comparator offset sigma | 3.227 | 3.381 | mV | 0.954 | yes | pair mismatch over the gain ahead, against 200 samples |
-| decision of +0.125 LSB under the staircase | 2.878 | 3.118 | ns | 0.923 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.257 ns tap |
+| decision of +0.125 LSB under the staircase | 2.703 | 2.93 | ns | 0.922 | yes | linear stages and the mirror's charge at o4, against the staircase deck on the extracted comparator at a 0.227 ns tap |
 
 The offset uses seeds 1 to 200 of the kit's mismatch models, one thread for each ngspice run.
 
@@ -33,16 +33,16 @@ The budgets of `specs/paper_12b.toml` are listed below beside the figures of "A 
 
 ## 3. Fine Stage of specs/fine_11b.toml
 
-The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 2 sky130_fd_sc_hd__buf_1 driving the next tap, its and2b_1 and and2_1 SIGN gates, its nand2_1 LAST select and its dfrtp_1, with 4 fF of wire. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
+The first stage resolves 7 bits and the sign, and each side holds 1060 units of 2 um by 2 um cap_mim_m3_1 (9.245 fF typical, 7.517 fF to 11.239 fF at the passive corners). The delay line's tap is 1 sky130_fd_sc_hd__buf_1 driving the next tap, its and2b_1 and and2_1 SIGN gates, its nand3_1 DONE select and its dfxtp_1, with 11 fF of wire. The comparator delay is the hand estimate for a one-LSB step. The figures by corner are listed below.
 
 | Corner | LSB (mV) | Unit delay (ns) | Comparator delay (ns) | Ratio |
 |---|---|---|---|---|
-| tt | 1.698 | 0.257 | 1.72 | 6.71 |
-| ss_cold | 1.509 | 0.552 | 1.99 | 3.60 |
-| ss_hot | 1.509 | 0.483 | 2.08 | 4.29 |
-| ff_cold | 1.840 | 0.168 | 1.43 | 8.50 |
-| ff_hot | 1.840 | 0.173 | 1.49 | 8.61 |
+| tt | 1.698 | 0.227 | 1.72 | 7.58 |
+| ss_cold | 1.509 | 0.501 | 1.99 | 3.96 |
+| ss_hot | 1.509 | 0.430 | 2.08 | 4.82 |
+| ff_cold | 1.840 | 0.147 | 1.43 | 9.71 |
+| ff_hot | 1.840 | 0.151 | 1.49 | 9.87 |
 
-The largest ratio gives the last tap L = 26, and L taps with the capture take 14.91 ns at the slowest corner. START must follow SHIFT by 2.00 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
+The largest ratio gives the last tap L = 27, and L taps with the capture take 14.04 ns at the slowest corner. START must follow SHIFT by 2.00 ns, 1.5 times the comparator's recovery from the level shift to half an LSB on the other side at the slowest corner.
 
-Note that 26 taps and the capture take 14.91 ns at ss_cold, over the 14.0 ns budget.
+Note that 27 taps and the capture take 14.04 ns at ss_cold, over the 14.0 ns budget.
