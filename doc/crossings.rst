@@ -236,3 +236,79 @@ edge, which is the capture phase of rule R2 rather than a reset left
 undone. Each crossing's misses stand in ``signoff/pending`` as a row of its
 own; none was made a corner of the sign-off, whose short form costs about
 ten minutes of one core a corner.
+
+5. One Buffer a Tap at the Crossings
+------------------------------------
+
+The delay line of one ``buf_1`` a tap, 48 taps long, was calibrated and
+converted at the five crossings outside CI: ``make last`` ran the calibrate
+form (``signoff sim signoff/crossings.toml calibrate``), and the short form
+then ran with ``signoff sim signoff/crossings.toml convert --corner
+sf_hot_low,fs_cold_high,ff_hot_low,ss_cold_high,tt_passives_high -j 4``,
+both on the sources of commit f7ee4ef, each at the crossing's own supply.
+The energy row's points at 1.8 V were not calibrated at the crossings, so
+the bench refused them, and the energy is given at the crossing's own
+supply. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - L, top code
+     - Latency (taps)
+     - SHIFT to DONE (ns)
+     - Energy (pJ)
+     - VDDA, VDD, VREFP (pJ)
+     - Slope tap (ns)
+     - Tap agreement
+   * - sf_hot_low, 1.6 V
+     - 29, 37
+     - 8
+     - 12.73
+     - 16.89
+     - 6.72, 9.09, 1.07
+     - 0.290
+     - 0.64 %
+   * - fs_cold_high, 1.95 V
+     - 33, 41
+     - 8
+     - 9.91
+     - 24.58
+     - 9.50, 13.50, 1.57
+     - 0.196
+     - 0.84 %
+   * - ff_hot_low, 1.6 V
+     - 34, 42
+     - 8
+     - 12.05
+     - 17.45
+     - 6.81, 9.47, 1.18
+     - 0.240
+     - 0.95 %
+   * - ss_cold_high, 1.95 V
+     - 27, 35
+     - 8
+     - 11.15
+     - 24.62
+     - 10.03, 13.13, 1.46
+     - 0.267
+     - 1.09 %
+   * - tt_passives_high, 1.6 V
+     - 33, 40
+     - 7
+     - 15.93
+     - 15.88
+     - 5.63, 9.08, 1.17
+     - 0.351
+     - 0.83 %
+
+Every residue beyond the range gave its top code exactly, and the two kinds
+of tap agree within 1.1 %. The largest top code, 42 at ff_hot_low, leaves
+six taps of the line unused. Four crossings meet the 15 ns row; none meets
+energy_pj. At tt_passives_high (-40 C, 1.6 V, passives high) the first
+conversion of the run, 0.47 LSB of sign 1, raised DONE 0.70 ns after START
+with code 2, and the same residue 100 ns later gave code 20, so the bench
+failed on its second-conversion check. Most likely the comparator had not
+settled by the first START of the run, 9.1 ns after EN rose; this was not
+probed further. That crossing's SHIFT to
+DONE is 15.93 ns. Both stand in ``signoff/pending``.

@@ -152,9 +152,11 @@ capture taps were tried, listed below with the departure they gave.
      - 4.6 % at tt, ss_hot and ff_cold, capture taps faster
      - taps bench on the second 44-tap build
    * - ``and2b_1`` resting and ``buf_1`` switching (0.64 fF more)
-     - 0.08 % tt, 1.2 % ss_hot, 0.13 % ff_cold, 0.22 % ff_hot
-     - convert bench's short form, 48-tap line (ss_cold lost to a run stopped
-       for memory)
+     - 0.89 % tt, 2.08 % ss_hot, 0.51 % ff_cold, 1.13 % ff_hot, 0.64 to
+       1.09 % at the crossings; none at ss_cold, whose conversions decided at
+       START (``doc/fine_quantizer.rst``, section 6.4)
+     - convert bench's short form on the 48-tap line, sign-off run on
+       f7ee4ef and ``doc/crossings.rst``, section 5
 
 A switching dummy did not close the gap, which came from the routing: the
 extracted slope-tap nets hold 5.5 to 5.7 fF of wire, the capture-tap nets 4.4
@@ -163,8 +165,8 @@ all five corners are those of CI, in ``doc/fine_quantizer.rst``, section 6.3.
 
 The slope taps measured in the same conversions are 0.238 ns at tt, 0.353 ns
 at ss_hot and 0.179 and 0.180 ns at ff_cold and ff_hot. The taps bench, with
-the comparator replaced by a held input, gave 0.45 ns at ss_cold on the
-second build. Each tap's own delay is in the taps bench's log as
+the comparator's output held low, gave 0.45 ns at ss_cold on the second
+build. Each tap's own delay is in the taps bench's log as
 ``tap_ns_K`` and each step's tap-to-plate time as ``drive_ns_K``; the bench
 runs outside CI and costs 6 to 10 CPU minutes a corner.
 

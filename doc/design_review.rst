@@ -246,8 +246,9 @@ cover each finding, and what is still open.
 The review of the code-map change found CM1 to CM5 (the plan's design
 review, section 5). Each is listed below with its failing case, severity,
 fix and cover. CM1 is covered by the shared transient of the convert and
-ramp benches and the model-based short form of the ramp bench. The others
-stay open until the delay line, capture and code map are rebuilt.
+ramp benches and the model-based short form of the ramp bench. CM2 and CM3
+are covered by CI's rows on the rebuilt delay line and capture, and CM4 and
+CM5 stay open until the code map is built.
 
 .. list-table::
    :header-rows: 1
@@ -279,14 +280,19 @@ stay open until the delay line, capture and code map are rebuilt.
      - Dummy loads hold the two kinds of tap within 3 %, the staircase bench
        judges the mapped DNL, and a half-tap capture phase follows past
        0.4 LSB.
-     - Open: the delay line and the staircase's mapped DNL are not rebuilt.
+     - The row ``tap_agree`` (at most 3 %), judged by the convert bench at
+       five corners in CI (``doc/delay_line.rst``, section 4). Open: the
+       staircase's mapped DNL and the half-tap phase, with the code map.
    * - CM3
      - At about 70 fJ a flip-flop, L = 36 costs 2.5 pJ in capture alone, so
        3.5 pJ for all logic cannot hold.
      - serious
      - A logic line of 4 pJ at the largest L, the comparator's of 4.5 pJ, and
        a capture region built as a short ring with a lap counter as a lever.
-     - Open: the convert bench does not yet split its energy per supply.
+     - The convert bench's energy split per supply (VDDA, VDD, VREFP) at
+       five corners at 1.8 V, sign-off run on f7ee4ef (``doc/fine_quantizer.rst``,
+       section 6.4), and the ring weighed against a flip-flop a tap
+       (``doc/delay_line.rst``, section 5). The logic line is not met.
    * - CM4
      - A noiseless 15-conversion calibration hides an edge scatter of
        0.09 LSB rms, so a bench DNL of 0.25 LSB reads 0.68 LSB in use after

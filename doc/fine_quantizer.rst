@@ -484,11 +484,140 @@ settle within 1.67 ns of SHIFT at ss_cold, inside the 2.0 ns lead at every
 corner. The common-mode shift of the ramp bench fell to 0.68 to 0.77 LSB at
 every corner (1.42 LSB at ss_cold before), so cm_shift_lsb now holds.
 
+6.4 Short Form with One Buffer a Tap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay line of one ``buf_1`` a tap, 48 taps, with its capture without
+reset (``doc/delay_line.rst``), ran the short form in the sign-off run on the
+sources of commit f7ee4ef (``signoff run signoff/fine.toml -j 4``), each
+point at its own L and top code from ``daeslope/fine/last.toml``. The
+results are listed below: conversion time at each corner's own supply, and
+the energy at 1.8 V with its part on each supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - L, top code
+     - SHIFT to DONE (ns)
+     - Energy (pJ)
+     - VDDA, comparator (pJ)
+     - VDD, logic (pJ)
+     - VREFP, array (pJ)
+     - Tap agreement
+   * - tt
+     - 31, 39
+     - 11.26
+     - 21.07
+     - 8.32
+     - 11.40
+     - 1.36
+     - 0.89 %
+   * - ss_cold
+     - 43, 48
+     - none
+     - 20.30
+     - 7.50
+     - 11.31
+     - 1.49
+     - none
+   * - ss_hot
+     - 28, 37
+     - 14.92
+     - 22.37
+     - 9.03
+     - 11.84
+     - 1.50
+     - 2.08 %
+   * - ff_cold
+     - 33, 41
+     - 9.14
+     - 20.43
+     - 7.74
+     - 11.46
+     - 1.24
+     - 0.51 %
+   * - ff_hot
+     - 34, 42
+     - 9.56
+     - 23.81
+     - 10.01
+     - 12.54
+     - 1.25
+     - 1.13 %
+
+At 1.8 V the points take their L from the calibration at 1.8 V (30 to 32).
+At ss_cold, at 1.6 V, both conversions of 0.47 LSB of sign 1 raised DONE
+0.93 ns after START with code 2, so the bench gave no figure there. The
+comparator's held output had reached only 0.56 V by START, and the capture
+read it as crossed. The hold bench, on the comparator alone, holds the same
+output high at ss_cold. The difference is the output line: the comparator
+was moved 60 um to the right so that its inputs clear the wider logic, and
+its output now runs that much farther to the capture's decision gate. The
+fix is to keep the comparator in place and run the top-plate lines past the
+logic on metal 5 over the comparator, which has no metal 4 or 5; it is not
+built. At the other corners SHIFT to DONE meets the 15 ns row, ss_hot by
+0.08 ns, and the energy row is missed everywhere, as listed in
+``signoff/pending``.
+
+Three changes were measured for the two rows, listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - SHIFT to DONE (ns)
+     - Energy at tt (pJ)
+     - Run
+   * - 1
+     - two ``buf_1`` a tap, flip-flops with reset, L = 32 (section 6.3)
+     - 14.27 tt, 25.51 ss_cold, 20.62 ss_hot
+     - 22.77 (VDD 12.30)
+     - CI on 0aa34d5
+   * - 2
+     - one ``buf_1`` a tap, 48 taps, flip-flops without reset, dummy loads;
+       L two above the calibration code
+     - 13.14 tt, 18.02 ss_hot, 10.57 ff_cold, 11.00 ff_hot
+     - 21.79 (VDD 11.59)
+     - short form on f7ee4ef's design before the probe
+   * - 3
+     - as 2, with L chosen so that the top code, not tap L, lies two above
+       the calibration code
+     - 11.26 tt, 14.92 ss_hot, 9.14 ff_cold, 9.56 ff_hot
+     - 21.07 (VDD 11.40)
+     - sign-off run on f7ee4ef
+   * - 4
+     - as 2, with a wake-up lead of 4.0 ns instead of 7.1 ns
+     - 13.14 tt
+     - 20.93 (VDDA 7.97 against 8.85)
+     - short form at tt, outside the tree
+
+Against attempt 1, one buffer a tap took 1.1 ns off SHIFT to DONE at tt and
+2.6 ns at ss_hot although L rose from 32 to 39 and 37, and the choice of L
+took another 1.9 and 3.1 ns. The energy fell by only 1.7 pJ
+at tt: the logic's part, 11.4 pJ, fell 0.9 pJ although the line has half as
+many buffers, because 48 flip-flops and 48 taps switch in every conversion
+whatever L is, and the comparator's part fell by the time saved.
+
+Meeting 10 pJ needs each part at the plan's line. The comparator draws
+about 0.29 pJ a ns at tt and is on for the 7.1 ns wake-up lead, the 2.0 ns
+lead and the slope, 8.3 pJ in all with its overshoot; at 4.5 pJ it would
+have to be on for about 15 ns with no overshoot, which needs a start-up
+that settles in about 3 ns (attempt 4 shows 0.28 pJ a ns of lead) or half
+the current. The logic's 11.4 pJ is 2.8 times its line of 4 pJ. The
+capture's flip-flops and their clock take about 2.6 pJ with 4 fF of wire a
+node on kit cells (``doc/delay_line.rst``, section 5) and the 48 taps about
+1.6 pJ, so the line alone, stopped at the top code, would still need the
+clock's energy halved and the unit logic's wiring cut. Neither row is shown
+out of reach by this, so no out_of_reach record is written.
+
 7. Hand Check
 -------------
 
-``daeslope size`` prints the hand budget of the plan's section 3.6. The two
-points that the bench is held to are compared below with the full form;
+``daeslope size`` prints the hand budget of the plan's section 3.6 for one
+``buf_1`` a tap, each part against its line. The two points that the bench
+is held to are compared below with the short form of section 6.4;
 ``tests/test_hand_check.py`` requires agreement within a factor of 1.5, so
 that a factor of 2 fails.
 
@@ -501,29 +630,28 @@ that a factor of 2 fails.
      - Ratio
      - Verdict
    * - SHIFT to DONE, ss_cold
-     - 17.47 ns (L = 23, tap 0.552 ns)
-     - 28.59 ns (L = 32)
-     - 1.64
+     - 14.03 ns (L = 23, tap 0.501 ns)
+     - none (section 6.4)
+     - none
      - miss
-   * - same, at the bench's L = 32
-     - 22.44 ns
-     - 28.59 ns
-     - 1.27
+   * - same formula at the bench's L, tt, ss_hot, ff_cold, ff_hot
+     - 9.27, 14.48, 7.01, 7.29 ns
+     - 11.26, 14.92, 9.14, 9.56 ns
+     - 1.21, 1.03, 1.30, 1.31
      - agrees
    * - energy, tt
-     - 9.21 pJ
-     - 22.01 pJ
-     - 2.39
+     - 12.29 pJ
+     - 21.07 pJ
+     - 1.71
      - miss
 
-The time misses because the hand takes its own L from the hand decision
-model, which is short of the calibration at ss_cold, and the sizing's tap,
-which is 12 % shorter than the drawn tap; with the bench's L the formula
-agrees within 1.27, the rest being the drawn tap and the DONE logic. The
-energy misses because the hand counts the comparator at its sized current
-and the logic as pin capacitance charged once, and leaves out the cells'
-internal energy, the capture's clocking and the reset. Both misses are
-listed cases (strict expected failures) and rows of ``signoff/pending``.
+The time has no bench figure at ss_cold to meet; at the bench's L the plan's
+formula, lead plus L + 1 taps, agrees within 1.31, the rest being the DONE
+path of 7 to 9 taps that the formula leaves out. The energy misses because
+the hand counts the comparator at its sized current without the start-up's
+overshoot and the logic as node capacitance with one wire figure a node.
+Both misses are listed cases (strict expected failures) and rows of
+``signoff/pending``.
 
 8. Compute Budget
 -----------------

@@ -1150,6 +1150,7 @@ def test_a_form_without_its_own_calibration_needs_the_part(tmp_path):
     ("runs/ss_cold_vdd_1.8", 1.8, 1.6, "ss_cold_vdd_1.8"),
     ("runs/ss_cold", 1.6, 1.6, "ss_cold"),
     ("runs/other", 1.8, 1.6, "ss_cold_vdd_1.8"),
+    ("runs/tt_vdd_1.8", 1.8, 1.8, "tt"),
 ])
 def test_a_run_point_is_its_folder_or_the_corner_and_supply(folder, vdd, own, point):
     corner = point.split("_vdd_")[0]

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_hand_check.py   Hand budget of plan 3.6 against the convert bench
 # ----------------------------------------------------------------------------
-# The bench figures are the record of a full-form run, with each corner's
-# calibrated L, in tests/cases/benches/convert_full.txt.
+# The bench figures are the record of a short-form run at each corner's L,
+# in tests/cases/benches/convert_short.txt.
 
 import math
 import re
@@ -13,16 +13,16 @@ import pytest
 from daeslope import spec as specs
 from daeslope.fine import energy
 
-RECORD = Path(__file__).parent / "cases" / "benches" / "convert_full.txt"
+RECORD = Path(__file__).parent / "cases" / "benches" / "convert_short.txt"
 
 
 def record(path: Path = RECORD) -> dict[str, dict[str, float]]:
-    """Figures by corner from the lines 'convert_full CORNER: name=value, ...'; a garbled line fails."""
+    """Figures by corner from the lines 'convert CORNER: name=value, ...'; a garbled line fails."""
     found = {}
     for line in path.read_text().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
-        m = re.match(r"^convert_full (\S+): (.*)$", line)
+        m = re.match(r"^convert (\S+): (.*)$", line)
         if m is None:
             raise ValueError(f"garbled record line: {line!r}")
         found[m[1]] = {k: float(v) for k, v in (item.split("=") for item in m[2].split(", "))}
@@ -42,26 +42,27 @@ def hand() -> dict[str, float]:
 
 # ---- The two points ----------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_time): the record is "
-                                       "of commit d4a4ba4, two buf_1 a tap and L = 32 at ss_cold, against the "
-                                       "hand's one buf_1 a tap and its own L of 23")
+@pytest.mark.xfail(strict=True, raises=KeyError,
+                   reason="listed miss (signoff/pending daeslope:case:hand_time): the record holds no ss_cold "
+                          "figure, because the short form's conversions of 0.47 LSB decided at START there")
 def test_shift_to_done_at_ss_cold_agrees_with_the_bench():
     assert energy.agrees(hand()["shift_done_ns"], bench("ss_cold", "conversion_ns"))
 
 
-def test_shift_to_done_at_ss_cold_agrees_with_the_formula_at_the_benchs_own_l():
-    """Plan 3.6's lead plus L + 1 taps, with the sizing's tap and the L that the bench's calibration chose."""
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "ff_hot"])
+def test_shift_to_done_agrees_with_the_formula_at_the_benchs_own_l(corner):
+    """Plan 3.6's lead plus L + 1 taps, with the sizing's tap and the DONE tap of the record's run."""
     from daeslope.fine import stage
 
     fine = stage.size(specs.load("specs/fine_11b.toml"))
-    last = bench("ss_cold", "last_tap")
-    formula = fine.shift_to_start_ns + (last + 1) * fine.unit_delay_ns["ss_cold"]
-    assert energy.agrees(formula, bench("ss_cold", "conversion_ns"))
+    last = bench(corner, "last_tap")
+    formula = fine.shift_to_start_ns + (last + 1) * fine.unit_delay_ns[corner]
+    assert energy.agrees(formula, bench(corner, "conversion_ns"))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_energy): the record is "
-                                       "of commit d4a4ba4, whose capture flip-flops held a reset in contention, "
-                                       "and the hand counts node capacitance and the comparator's sized current only")
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending daeslope:case:hand_energy): hand 12.3 pJ "
+                                       "at tt against the bench's 21.1 pJ; the hand counts node capacitance and "
+                                       "the comparator's sized current only, and no wiring beyond a figure a node")
 def test_energy_at_tt_agrees_with_the_bench():
     assert energy.agrees(hand()["energy_pj"], bench("tt", "energy_pj"))
 
@@ -113,13 +114,13 @@ def test_a_budget_without_the_checked_corners_fails():
 
 def test_a_garbled_record_fails(tmp_path):
     bad = tmp_path / "record.txt"
-    bad.write_text("convert_full tt conversion_ns 17\n")
+    bad.write_text("convert tt conversion_ns 17\n")
     with pytest.raises(ValueError, match="garbled"):
         record(bad)
 
 
-@pytest.mark.parametrize("line", ["convert_full tt: conversion_ns=seventeen\n",
-                                  "convert_full tt: conversion_ns\n"])
+@pytest.mark.parametrize("line", ["convert tt: conversion_ns=seventeen\n",
+                                  "convert tt: conversion_ns\n"])
 def test_a_record_figure_that_is_not_a_number_fails(tmp_path, line):
     bad = tmp_path / "record.txt"
     bad.write_text(line)

@@ -560,7 +560,7 @@ def run_point(corner: str, vdd: float, own: float | None, folder: Path) -> str:
     """The point of a sign-off run: its folder's name, which sign-off gives as the corner or as the
     corner and the supply; a crossing has no own supply in the specification to tell them by."""
     name = Path(folder).name
-    if name == corner or name == f"{corner}_vdd_{vdd:g}":
+    if own is None and name in (corner, f"{corner}_vdd_{vdd:g}"):
         return name
     return point_name(corner, vdd, own)
 

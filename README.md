@@ -34,7 +34,11 @@ the ramp takes the codes of the whole range from the behavioural model,
 fitted on the convert bench's transient of the same corner, which the two
 benches share, and holds the model with three transistor conversions of its
 own. The dense ramp reads the comparator's offset from the values table of
-the last sign-off run, so `make signoff` must have run first.
+the last sign-off run, so `make signoff` must have run first. `make last`
+calibrates every corner, the energy row's 1.8 V points and the crossings,
+and writes each point's DONE tap and top code to `daeslope/fine/last.toml`,
+which the convert and ramp benches read; it must run again after every
+change of the layout.
 
 ## 2. Tools
 
