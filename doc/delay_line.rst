@@ -154,7 +154,8 @@ capture taps were tried, listed below with the departure they gave.
    * - ``and2b_1`` resting and ``buf_1`` switching (0.64 fF more)
      - 0.89 % tt, 2.08 % ss_hot, 0.51 % ff_cold, 1.13 % ff_hot, 0.64 to
        1.09 % at the crossings; none at ss_cold, whose conversions decided at
-       START (``doc/fine_quantizer.rst``, section 6.4)
+       START (``doc/fine_quantizer.rst``, section 6.4), where the calibrate
+       form's probe (taps 18 to 29) gives 0.55 %
      - convert bench's short form on the 48-tap line, sign-off run on
        f7ee4ef and ``doc/crossings.rst``, section 5
 

@@ -281,8 +281,9 @@ CM5 stay open until the code map is built.
        judges the mapped DNL, and a half-tap capture phase follows past
        0.4 LSB.
      - The row ``tap_agree`` (at most 3 %), judged by the convert bench at
-       five corners in CI (``doc/delay_line.rst``, section 4). Open: the
-       staircase's mapped DNL and the half-tap phase, with the code map.
+       five corners in CI, met at four and not measured at ss_cold
+       (``doc/delay_line.rst``, section 4). Open: the staircase's mapped DNL
+       and the half-tap phase, with the code map.
    * - CM3
      - At about 70 fJ a flip-flop, L = 36 costs 2.5 pJ in capture alone, so
        3.5 pJ for all logic cannot hold.
