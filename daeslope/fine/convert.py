@@ -71,7 +71,6 @@ TAPS        = delay_line.taps()
 MAX_LAST    = TAPS          # the last tap that LAST selects
 LAST_TABLE  = Path(__file__).with_name("last.toml")
 PROBE_LAST  = 30            # DONE tap of the calibration's beyond-range conversion
-STEPS_AND_ONE = 17          # the first tap that LAST selects
 SLOPE_TAPS  = (2, 16)       # tap 1 holds the chain's input gate
 CAPTURE_TAP = 18            # from here to the tap before L
 
@@ -543,8 +542,8 @@ def read_last_table(path: Path = LAST_TABLE) -> dict[str, Part]:
     found = {}
     for point, last in lasts.items():
         top = tops[point]
-        if not isinstance(last, int) or not STEPS_AND_ONE <= last <= MAX_LAST:
-            raise ConvertError(f"{path}: L = {last!r} at {point} is outside {STEPS_AND_ONE} to {MAX_LAST}")
+        if not isinstance(last, int) or not delay_line.FIRST_LAST <= last <= MAX_LAST:
+            raise ConvertError(f"{path}: L = {last!r} at {point} is outside {delay_line.FIRST_LAST} to {MAX_LAST}")
         if not isinstance(top, int) or not last <= top <= MAX_LAST:
             raise ConvertError(f"{path}: top code {top!r} at {point} is outside {last} to {MAX_LAST}")
         found[point] = Part(last, top)
@@ -586,9 +585,9 @@ def write_last_table(runs: Path, path: Path = LAST_TABLE) -> dict[str, Part]:
     if not found:
         raise ConvertError(f"{runs} holds no POINT/command.log of the calibrate bench")
     for point, part in found.items():
-        if not STEPS_AND_ONE <= part.last <= part.top <= MAX_LAST:
+        if not delay_line.FIRST_LAST <= part.last <= part.top <= MAX_LAST:
             raise ConvertError(f"{runs}/{point}: L = {part.last} and top code {part.top} do not lie in order "
-                               f"within {STEPS_AND_ONE} to {MAX_LAST}")
+                               f"within {delay_line.FIRST_LAST} to {MAX_LAST}")
     table = read_last_table(path) if Path(path).exists() else {}
     table |= found
     clipped = sorted(point for point, part in table.items() if part.top == MAX_LAST)
@@ -764,7 +763,7 @@ def calibrated(results: list[Result]) -> Part:
         raise ConvertError(f"the probe gave code {results[2].code} with DONE from tap {PROBE_LAST}: no latency "
                            f"of the TL path can be read from it")
     code = max(r.code for r in results[:2])
-    last = min(max(code + 2 - latency, STEPS_AND_ONE), MAX_LAST)
+    last = min(max(code + 2 - latency, delay_line.FIRST_LAST), MAX_LAST)
     return Part(last, min(last + latency, MAX_LAST))
 
 
@@ -964,8 +963,6 @@ def main(argv: list[str] | None = None) -> int:
         before = children_cpu_s()
         results, part, lsb = run(form, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}",
                                  vdd, Path(env["SIGNOFF_DIR"]), part, shared=name == "short")
-        if name == "calibrate":
-            part = calibrated(results)
         figures = summary(results, form, part)
         timing, _ = from_spec()
     except ConvertError as error:

@@ -31,6 +31,7 @@ ROW_GATE    = 7             # each tap's nand3 with its select, for the DONE tap
 ROW_SIGN0   = 8
 ROW_SIGN1   = 9
 ROW_TAP     = 10            # top row, next to the capture
+FIRST_LAST  = 17            # the first tap that LAST selects
 LAST_TAP    = 48            # L from 17 to 48
 MAX_BITS    = 5             # four in the and4 decoder, one in the select gate
 
@@ -76,7 +77,7 @@ def taps() -> int:
 
 def last_bits(last: int = LAST_TAP) -> int:
     """Width of the LAST bus for a line of last taps."""
-    bits = (last - 17).bit_length()
+    bits = (last - FIRST_LAST).bit_length()
     if bits > MAX_BITS:
         raise stdcell.BlockError(f"{last} taps need {bits} LAST bits, over the {MAX_BITS} that the select decodes")
     return bits
@@ -84,9 +85,9 @@ def last_bits(last: int = LAST_TAP) -> int:
 
 def last_code(last: int, line: int = LAST_TAP) -> int:
     """LAST for a DONE tap L."""
-    code = last - 17
-    if not 17 <= last <= line:
-        raise stdcell.BlockError(f"L = {last} is outside 17 to {line}, the taps that LAST selects")
+    code = last - FIRST_LAST
+    if not FIRST_LAST <= last <= line:
+        raise stdcell.BlockError(f"L = {last} is outside {FIRST_LAST} to {line}, the taps that LAST selects")
     return code
 
 

@@ -527,6 +527,14 @@ def common_over_range(m: model.Model, points: list[Point]) -> tuple[float, float
     return worst, seen
 
 
+def table_part(corner: str) -> convert.Part:
+    """The corner's DONE tap and top code from the calibration table."""
+    try:
+        return convert.corner_last(corner)
+    except convert.ConvertError as error:
+        raise RampError(str(error)) from None
+
+
 def short(setup: Setup, corner: str, cap: str, run_folder: Path, source: Path = model.SOURCE) -> dict:
     curves = model.curves(corner, source)
     plates = model.plates(setup.netlist_text, cap, setup.cdac.units, setup.cdac.w_um, setup.cdac.l_um)
@@ -534,10 +542,7 @@ def short(setup: Setup, corner: str, cap: str, run_folder: Path, source: Path = 
     setup.lsb = {s: weights[s].lsb_v for s in (0, 1)}
 
     # the convert bench's transient: anchor of sign 1, the long conversion, the second
-    try:
-        part = convert.corner_last(corner)
-    except convert.ConvertError as error:
-        raise RampError(str(error)) from None
+    part = table_part(corner)
     setup.select = part.last
     results, found = convert.short_form(setup.vdd, setup.header, setup.netlist, run_folder, part.last)
     print(f"# shared transient {found.folder.name}: {found.cpu_s:.0f} CPU-s, "
@@ -667,10 +672,7 @@ def ramp(setup: Setup, form: Form, corner: str, cap: str, source: Path = model.S
     for p in batch:
         p.residue *= weights[p.sign].lsb_v / setup.lsb[p.sign]      # set in the model's LSB
     report(batch, None)
-    try:
-        part = convert.corner_last(corner)
-    except convert.ConvertError as error:
-        raise RampError(str(error)) from None
+    part = table_part(corner)
     last = part.top
     setup.select = part.last
     if form.calibrate:
