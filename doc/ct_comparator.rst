@@ -49,8 +49,11 @@ From SHIFT to START the fine quantizer holds the comparator (section 8.1).
 HOLD shorts the outputs of the first two stages, and HU or HD pulls one
 output of the third stage down through a long ``nfet_01v8`` so that the
 mirror stage rests on the side that means "not crossed" for the selected
-SIGN, OUT high with HU and low with HD. The slope therefore starts from the
-same state whatever the residue and the level shift left behind.
+SIGN, OUT high with HU and low with HD. On the comparator alone, with ideal
+hold edges, the slope therefore starts from the same state whatever the
+residue and the level shift left behind. In the fine quantizer a residue on
+the wrong side of SIGN can still leave OUT at its crossed level at START
+(section 8.1, pending row daeslope:ramp:wrong_side).
 
 2. Ports
 --------
@@ -131,10 +134,17 @@ drop and the tail currents, with the model's narrowing and head resistance.
 4. Performance
 --------------
 
-The figures below come from the sign-off run of 2026-12-20 on the sources of
-commit dbfb72c, on the netlist extracted from the layout, with the hand
-predictions beside them. The offset is the standard deviation
-of 40 mismatch samples at each corner.
+The table below gives the hand predictions and two sets of figures, both on
+the netlist extracted from the layout. The per-corner figures of the latest
+sign-off run are not at hand. The noise and the first offset row are of the
+build before the hold: the sign-off run of 2026-12-20 on the sources of
+commit dbfb72c, with 40 mismatch samples at each corner. The second offset
+row is of the present part, with the hold: section 8.4's fresh draw of 200
+samples on the sources of commit 0aa34d5, whose comparator is the present
+one. In CI on a clean clone of commit 0aa34d5 the present part gave
+offset_sigma_mv of 4.15 to 4.60 mV over 40 samples and noise_uv of 166 to
+275 uV rms, over the five corners (section 8.4), so the first offset row
+understates the present part by up to a quarter.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +157,7 @@ of 40 mismatch samples at each corner.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - noise (uV rms)
+   * - noise (uV rms), before the hold
      - 440
      - 209 to 296
      - 218.1
@@ -155,7 +165,7 @@ of 40 mismatch samples at each corner.
      - 240.0
      - 213.8
      - 265.0
-   * - offset sigma (mV)
+   * - offset sigma (mV), before the hold, 40 samples
      - 7
      - 3.20
      - 3.59
@@ -163,6 +173,14 @@ of 40 mismatch samples at each corner.
      - 3.38
      - 4.49
      - 4.25
+   * - offset sigma (mV), with the hold, 200 samples
+     - 7
+     - 3.20
+     - 3.61
+     - 3.93
+     - 3.62
+     - 3.75
+     - 3.79
 
 The hand offset adds the pair's threshold mismatch to that of each later stage
 divided by the gain before it. Against 200 mismatch samples of the schematic
@@ -913,8 +931,14 @@ the outputs of stages 1 and 2 through ``nfet_01v8_lvt`` switches of
 1 um / 0.15 um. HU pulls a3 and HD pulls b3 down through a long
 ``nfet_01v8`` (0.42 um / 4 um), which tips the mirror stage to the side that
 means "not crossed". Because the mirror stage slews slowly at ss_cold, HU
-also pulls o5 low and HD pulls o4 low, so OUT sits at its "not crossed"
-level at START at every corner. A test with the output pulls alone, and
+also pulls o5 low and HD pulls o4 low, so that on the comparator alone,
+with ideal hold edges, OUT sits at its "not crossed" level at START at every
+corner. In the fine quantizer the hold lines come through the capture head
+and the top level's wiring, and a residue about 3.2 LSB on the wrong side of
+SIGN leaves OUT at its crossed level at START at tt, ss_hot and ss_cold, so
+that DONE rises 0.6 to 1.0 ns after START with code 3, before the plates
+cross; the ff corners decide after the crossing (pending row
+daeslope:ramp:wrong_side). A test with the output pulls alone, and
 stage 3 balanced instead of tipped, let o4 drift back to the inverter
 threshold after the release and decide residues up to -2.1 LSB within about
 one tap on the schematic at tt. A tip copied from the bias (about 6.6 uA) instead of the long
@@ -968,8 +992,10 @@ logic). The lead is therefore 2.0 ns (``stage.HOLD_LEAD_NS``), against
 4.22 ns of overload recovery before, and every transient bench takes it from
 the sizing.
 
-The staircase bench with the hold and the 2.0 ns lead decides no residue at
-START at any corner, in either direction, from -4 LSB up. Its raw-curve
+The staircase bench with the hold and the 2.0 ns lead drives HOLD, HU and HD
+with ideal edges on the comparator alone. There it decides no residue at
+START at any corner, in either direction, from -4 LSB up; the fine quantizer
+does not (above). Its raw-curve
 figures are listed below, rising and falling.
 
 .. list-table::

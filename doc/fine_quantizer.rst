@@ -515,7 +515,7 @@ the energy at 1.8 V with its part on each supply.
      - 0.89 %
    * - ss_cold
      - 43, 48
-     - none
+     - missed
      - 20.30
      - 7.50
      - 11.31
@@ -549,6 +549,9 @@ the energy at 1.8 V with its part on each supply.
 At 1.8 V the points take their L from the calibration at 1.8 V (30 to 32).
 At ss_cold, at 1.6 V, both conversions of 0.47 LSB of sign 1 raised DONE
 0.93 ns after START with code 2, so the bench gave no figure there. The
+row is missed at ss_cold all the same: with L at 43, a residue beyond the
+range of either sign raised DONE well over 15 ns after SHIFT on the extracted
+fine quantizer, in a run outside the project's benches. The
 comparator's held output had reached only 0.56 V by START, and the capture
 read it as crossed. The hold bench, on the comparator alone, holds the same
 output high at ss_cold. The difference is the output line: the comparator
@@ -631,7 +634,7 @@ that a factor of 2 fails.
      - Verdict
    * - SHIFT to DONE, ss_cold
      - 14.03 ns (L = 23, tap 0.501 ns)
-     - none (section 6.4)
+     - missed, no figure (section 6.4)
      - none
      - miss
    * - same formula at the bench's L, tt, ss_hot, ff_cold, ff_hot
@@ -747,8 +750,9 @@ the decks now do so.
 9. Open Items
 -------------
 
-- conversion_ns is over 15 ns at ss_cold and ss_hot, energy_pj over 10 pJ
-  at every corner (``signoff/pending``).
+- conversion_ns is over 15 ns at ss_cold and meets at ss_hot by 0.08 ns
+  (section 6.4); energy_pj is over 10 pJ at every corner
+  (``signoff/pending``).
 - The part's L at ss_cold lies beyond 32.
 - The hand budget misses both checked points.
 - The ramp bench and the behavioural model are described in
