@@ -134,17 +134,12 @@ drop and the tail currents, with the model's narrowing and head resistance.
 4. Performance
 --------------
 
-The table below gives the hand predictions and two sets of figures, both on
-the netlist extracted from the layout. The per-corner figures of the latest
-sign-off run are not at hand. The noise and the first offset row are of the
-build before the hold: the sign-off run of 2026-12-20 on the sources of
-commit dbfb72c, with 40 mismatch samples at each corner. The second offset
-row is of the present part, with the hold: section 8.4's fresh draw of 200
-samples on the sources of commit 0aa34d5, whose comparator is the present
-one. In CI on a clean clone of commit 0aa34d5 the present part gave
-offset_sigma_mv of 4.15 to 4.60 mV over 40 samples and noise_uv of 166 to
-275 uV rms, over the five corners (section 8.4), so the first offset row
-understates the present part by up to a quarter.
+The figures below come from the latest sign-off run, CI of 2026-12-22 on a
+clean clone of commit 2819d8d, on the netlist extracted from the layout, with
+the hand predictions beside them. The offset is the standard deviation of 40
+mismatch samples at each corner. The last row is section 8.4's fresh draw of
+200 samples on the sources of commit 0aa34d5, whose comparator is the present
+one.
 
 .. list-table::
    :header-rows: 1
@@ -157,23 +152,23 @@ understates the present part by up to a quarter.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - noise (uV rms), before the hold
+   * - noise (uV rms)
      - 440
      - 209 to 296
-     - 218.1
-     - 273.9
-     - 240.0
-     - 213.8
-     - 265.0
-   * - offset sigma (mV), before the hold, 40 samples
+     - 231.9
+     - 166.0
+     - 261.2
+     - 209.6
+     - 274.5
+   * - offset sigma (mV), 40 samples
      - 7
      - 3.20
-     - 3.59
-     - 3.42
-     - 3.38
-     - 4.49
-     - 4.25
-   * - offset sigma (mV), with the hold, 200 samples
+     - 4.15
+     - 4.60
+     - 4.19
+     - 4.28
+     - 4.29
+   * - offset sigma (mV), 200 samples
      - 7
      - 3.20
      - 3.61
