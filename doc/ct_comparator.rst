@@ -928,8 +928,7 @@ the outputs of stages 1 and 2 through ``nfet_01v8_lvt`` switches of
 means "not crossed". Because the mirror stage slews slowly at ss_cold, HU
 also pulls o5 low and HD pulls o4 low, so that on the comparator alone,
 with ideal hold edges, OUT sits at its "not crossed" level at START at every
-corner. In the fine quantizer the hold lines come through the capture head
-and the top level's wiring, and a residue about 3.2 LSB on the wrong side of
+corner. In the fine quantizer a residue about 3.2 LSB on the wrong side of
 SIGN leaves OUT at its crossed level at START at tt, ss_hot and ss_cold, so
 that DONE rises 0.6 to 1.0 ns after START with code 3, before the plates
 cross; the ff corners decide after the crossing (pending row

@@ -549,17 +549,18 @@ the energy at 1.8 V with its part on each supply.
 At 1.8 V the points take their L from the calibration at 1.8 V (30 to 32).
 At ss_cold, at 1.6 V, both conversions of 0.47 LSB of sign 1 raised DONE
 0.93 ns after START with code 2, so the bench gave no figure there. The
-row is missed at ss_cold all the same: with L at 43, a residue beyond the
-range of either sign raised DONE well over 15 ns after SHIFT on the extracted
-fine quantizer, in a run outside the project's benches. The
 comparator's held output had reached only 0.56 V by START, and the capture
 read it as crossed. The hold bench, on the comparator alone, holds the same
-output high at ss_cold. The difference is the output line: the comparator
-was moved 60 um to the right so that its inputs clear the wider logic, and
-its output now runs that much farther to the capture's decision gate. The
+output high at ss_cold. The likely difference is the output line: the
+comparator was moved 60 um to the right so that its inputs clear the wider
+logic, and its output now runs that much farther to the capture's decision
+gate. The
 fix is to keep the comparator in place and run the top-plate lines past the
 logic on metal 5 over the comparator, which has no metal 4 or 5; it is not
-built. At the other corners SHIFT to DONE meets the 15 ns row, ss_hot by
+built. The conversion_ns row is missed at ss_cold all the same: with L at
+43, a residue beyond the range of either sign raised DONE well over 15 ns
+after SHIFT on the extracted fine quantizer, in a run outside the project's
+benches. At the other corners SHIFT to DONE meets the 15 ns row, ss_hot by
 0.08 ns, and the energy row is missed everywhere, as listed in
 ``signoff/pending``.
 
